@@ -1,0 +1,89 @@
+"""tats size | netlist | benches | layout | lef | build"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from tats import benches, spec
+from tats.sizing import output_stage
+
+LIMITS = Path("signoff/ldd.limits.toml")
+
+
+def _stage(limits: Path) -> output_stage.OutputStage:
+    return output_stage.size(spec.from_limits(limits))
+
+
+def _write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
+def size(args: argparse.Namespace) -> None:
+    stage = _stage(args.limits)
+    print(f"groups: {stage.group_devices} x npn13G2 Nx={stage.choices.group_nx} a side")
+    print(f"tail: {stage.tail_devices} x Nx={stage.choices.tail_nx}, reference {stage.choices.reference_devices} x "
+          f"Nx={stage.choices.reference_nx}, gain {stage.gain:.2f}")
+    print(f"mirror resistors: reference {stage.reference_resistor.value:.1f} ohm, tail {stage.tail_resistor.value:.2f} ohm")
+    print(f"mismatch sigma {100 * stage.mismatch_sigma:.2f} %")
+    for corner, amplitude in stage.amplitude.items():
+        print(f"amplitude at {corner}: {1e3 * amplitude:.3f} mA")
+
+
+def netlist(args: argparse.Namespace) -> None:
+    cell = output_stage.circuit(_stage(args.limits))
+    _write(args.out / "netlists" / f"{cell.name}.spice", cell.spice("tats netlist"))
+
+
+def write_benches(args: argparse.Namespace) -> None:
+    cell = output_stage.circuit(_stage(args.limits))
+    _write(args.out / "benches" / "imod.sp", benches.imod(cell))
+    _write(args.out / "benches" / "headroom.sp", benches.headroom(cell))
+
+
+def layout(args: argparse.Namespace) -> None:
+    from tats.layout import floorplan
+
+    stage = _stage(args.limits)
+    path = args.out / "gds" / "ldd_out.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    floorplan.write(stage, path)
+    print(f"wrote {path}")
+
+
+def lef(args: argparse.Namespace) -> None:
+    from tats import lef as lef_writer
+
+    gds = args.out / "gds" / "ldd_out.gds"
+    _write(args.out / "lef" / "ldd_out.lef", lef_writer.abstract(gds, "ldd_out"))
+
+
+def build(args: argparse.Namespace) -> None:
+    netlist(args)
+    write_benches(args)
+    layout(args)
+    lef(args)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="tats", description="Sizes the laser driver and writes its views")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file")
+    parser.add_argument("--out", type=Path, default=Path("build"), help="folder for the views")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function in (("size", size), ("netlist", netlist), ("benches", write_benches), ("layout", layout),
+                           ("lef", lef), ("build", build)):
+        commands.add_parser(name).set_defaults(function=function)
+    args = parser.parse_args(argv)
+    try:
+        args.function(args)
+    except (spec.SpecError, output_stage.SizingError, ValueError) as error:
+        print(f"tats: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,428 @@
+"""Sizing of the cascode output stage: switching and cascode groups, tail mirror, cascode reference,
+replica, keep-alive and VCCL.
+
+`size` turns a DriverSpec into a typed OutputStage from the equations below, and `levels` evaluates
+the DC levels of a sized stage at any corner, supply, temperature, ISET and data state with the same
+equations, so that the sizing can be checked against the headroom bench.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from tats import kit
+from tats.circuit import Subcircuit
+from tats.spec import DriverSpec
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Resistor:
+    value: float
+    width: float
+    length: float
+
+    @classmethod
+    def of(cls, value: float, width: float) -> "Resistor":
+        length = kit.rppd_length(value, width)
+        return cls(kit.rppd_resistance(width, length), width, length)
+
+    @classmethod
+    def at_length(cls, value: float, length: float) -> "Resistor":
+        """Width for a value at a fixed body length, so that resistors of one length track."""
+        sheet = kit.RPPD_SHEET["typ"]
+        width = (sheet * length + 2 * kit.RPPD_HEAD) / value
+        width = round(width / 5e-9) * 5e-9
+        if width < kit.RPPD_MIN_WIDTH:
+            raise SizingError(f"a {value:.0f} ohm rppd of length {length} would be narrower than allowed")
+        return cls(kit.rppd_resistance(width, length), width, length)
+
+    def at(self, passive: str) -> float:
+        return kit.rppd_resistance(self.width, self.length, passive)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    value: float
+    width: float
+    length: float
+
+    @classmethod
+    def square(cls, value: float) -> "Capacitor":
+        side = math.sqrt(value / kit.CMIM_AREA)
+        side = round(side / 5e-9) * 5e-9
+        return cls(kit.cmim_capacitance(side, side), side, side)
+
+
+@dataclass(frozen=True)
+class Choices:
+    """Design choices that the equations start from."""
+
+    switch_current_per_emitter: float = 1e-3
+    group_nx: int = 10
+    reference_devices: int = 4
+    reference_nx: int = 1
+    tail_nx: int = 10
+    gain_nominal: float = 100.0
+    degeneration: float = 0.12
+    mirror_resistor_length: float = 5e-6
+    cascode_emitter: float = 0.92
+    switch_vce: float = 0.38
+    swing: float = 0.30
+    keep_alive_nx: int = 2
+    keep_alive_degeneration: float = 0.20
+    cascode_reference_current: float = 1.5e-3
+    cascode_reference_nx: int = 2
+    replica_current: float = 0.5e-3
+    vccl_drop: float = 1.0
+    vccl_reference_current: float = 0.2e-3
+    vccl_load_current: float = 0.3e-3
+    driver_current: float = 1.8e-3
+    driver_width: float = 200e-6
+    driver_length: float = 0.45e-6
+    driver_fingers: int = 20
+    common_base_offset: float = 0.25
+    common_base_bias_current: float = 0.15e-3
+    base_line_decoupling: float = 5e-12
+    iset_compensation: float = 2e-12
+    cascode_decoupling: float = 2e-12
+    model_margin: float = 0.01
+    resistor_width: float = 1e-6
+
+
+@dataclass(frozen=True)
+class OutputStage:
+    spec: DriverSpec
+    choices: Choices
+    group_devices: int
+    tail_devices: int
+    reference_resistor: Resistor
+    tail_resistor: Resistor
+    mismatch_sigma: float
+    cascode_upper: Resistor
+    cascode_lower: Resistor
+    replica_upper: Resistor
+    replica_lower: Resistor
+    keep_alive_feed: Resistor
+    keep_alive_diode_resistor: Resistor
+    keep_alive_sink_resistor: Resistor
+    vccl_upper: Resistor
+    vccl_lower: Resistor
+    vccl_load: Resistor
+    driver_pulldown: Resistor
+    common_base_feed: Resistor
+    common_base_offset: Resistor
+    base_line_cap: Capacitor
+    iset_cap: Capacitor
+    cascode_cap: Capacitor
+    amplitude: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def gain(self) -> float:
+        return self.tail_devices * self.reference_resistor.value / (
+            self.choices.reference_devices * self.tail_resistor.value)
+
+
+@dataclass(frozen=True)
+class Condition:
+    passive: str
+    hbt: str
+    vcc: float
+    temp: float
+    iset: float
+    data_high: bool = True
+
+    @classmethod
+    def at_corner(cls, name: str, iset: float, data_high: bool = True, temp: float | None = None,
+                  vcc: float | None = None) -> "Condition":
+        corner = kit.CORNERS[name]
+        return cls(corner.passive, corner.hbt, corner.vcc if vcc is None else vcc,
+                   corner.temp if temp is None else temp, iset, data_high)
+
+
+def _vbe(current: float, nx: int, condition: Condition) -> float:
+    return kit.vbe(max(current, 1e-9) / nx, condition.hbt, condition.temp)
+
+
+def _alpha(current: float, nx: int, condition: Condition) -> float:
+    b = kit.beta(current / nx, condition.hbt, condition.temp)
+    return b / (b + 1)
+
+
+def mirror_tail(reference: Resistor, tail: Resistor, tail_devices: int, choices: Choices,
+                condition: Condition) -> float:
+    """Tail current for an ISET, from the base line that the reference sets."""
+    if condition.iset <= 0:
+        return 0.0
+    nr, nt = choices.reference_devices, tail_devices
+    reference_current = condition.iset / _alpha(condition.iset, choices.reference_nx, condition) / nr
+    rr, rt = reference.at(condition.passive), tail.at(condition.passive)
+    base_line = _vbe(reference_current, choices.reference_nx, condition) + reference_current * rr
+    vce_reference = base_line - reference_current * rr + choices.common_base_offset
+    vce_tail = choices.switch_vce
+
+    current = reference_current * rr / rt
+    for _ in range(60):
+        error = _vbe(current, choices.tail_nx, condition) + current * rt - base_line
+        slope = kit.thermal_voltage(condition.temp) / current + rt
+        current = max(current - error / slope, 1e-9)
+    early = (1 + vce_tail / kit.EARLY_VOLTAGE) / (1 + vce_reference / kit.EARLY_VOLTAGE)
+    return nt * current * early
+
+
+def modulation_amplitude(reference: Resistor, tail: Resistor, tail_devices: int, group_devices: int,
+                         choices: Choices, condition: Condition) -> float:
+    tail_current = mirror_tail(reference, tail, tail_devices, choices, condition)
+    if tail_current == 0:
+        return 0.0
+    group_nx = group_devices * choices.group_nx
+    return tail_current * _alpha(tail_current, group_nx, condition) ** 2
+
+
+def mismatch_sigma(choices: Choices, tail_devices: int, temp: float = 27.0) -> float:
+    """Relative sigma of the tail current from the kit's IS and rppd mismatch."""
+    vt = kit.thermal_voltage(temp)
+    spread = math.sqrt(1 / choices.reference_devices + 1 / tail_devices)
+    from_is = kit.MISMATCH_IS_SIGMA * vt / (choices.degeneration + vt) * spread
+    from_resistor = kit.MISMATCH_RPPD_SIGMA * choices.degeneration / (choices.degeneration + vt) * spread
+    return math.hypot(from_is, from_resistor)
+
+
+def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
+    kit.check_kit(spec.kit)
+    c = choices
+    imod = spec.modulation.imod_min
+    iset_max = spec.modulation.iset_max
+
+    # switching and cascode groups
+    group_devices = math.ceil(imod / (c.group_nx * c.switch_current_per_emitter) - 1e-9)
+    if imod / (group_devices * c.group_nx) > spec.breakdown.icmax_emitter:
+        raise SizingError("the switch groups exceed ICMAX")
+
+    # tail mirror, current densities matched
+    reference_emitters = c.reference_devices * c.reference_nx
+    if c.reference_devices < 4:
+        raise SizingError("the mirror's reference needs at least four instances against IS mismatch")
+    tail_devices = round(c.gain_nominal * reference_emitters / c.tail_nx)
+    reference_current = iset_max / c.reference_devices
+    reference = Resistor.at_length(c.degeneration / reference_current, c.mirror_resistor_length)
+
+    sigma = mismatch_sigma(c, tail_devices)
+    typical = Condition.at_corner("tt", iset_max)
+    slow = Condition.at_corner("slow_hot", iset_max)
+    needed = {"slow_hot": imod * (1 + c.model_margin),
+              "tt": imod * (1 + spec.modulation.mismatch_sigmas * sigma) * (1 + c.model_margin)}
+
+    def amplitude(resistor: Resistor, condition: Condition) -> float:
+        return modulation_amplitude(reference, resistor, tail_devices, group_devices, c, condition)
+
+    # Solve the tail resistor for the stricter of the two needs by bisection.
+    nominal_tail = reference.value * tail_devices / (c.gain_nominal * c.reference_devices)
+    low, high = 0.8 * nominal_tail, 1.2 * nominal_tail
+    for _ in range(60):
+        middle = (low + high) / 2
+        trial = Resistor.at_length(middle, c.mirror_resistor_length)
+        if amplitude(trial, slow) >= needed["slow_hot"] and amplitude(trial, typical) >= needed["tt"]:
+            low = middle
+        else:
+            high = middle
+    tail = Resistor.at_length(low, c.mirror_resistor_length)
+    if amplitude(tail, slow) < needed["slow_hot"] or amplitude(tail, typical) < needed["tt"]:
+        tail = Resistor.at_length(low - 5e-3 * low, c.mirror_resistor_length)
+
+    vcc = spec.supply.vcc_nom
+    nominal = Condition("typ", "typ", vcc, 27.0, iset_max)
+
+    # cascode reference: divider on VCC with a diode, so that the cascode emitter sits at its level
+    cascode_device_current = imod / group_devices
+    cascode_vbe = _vbe(cascode_device_current, c.group_nx, nominal)
+    diode_vbe = _vbe(c.cascode_reference_current, c.cascode_reference_nx, nominal)
+    lower_node = c.cascode_emitter + cascode_vbe - diode_vbe
+    cascode_base_current = imod / kit.beta(c.switch_current_per_emitter)
+    cascode_lower = Resistor.of(lower_node / c.cascode_reference_current, c.resistor_width)
+    vb = lower_node + diode_vbe
+    cascode_upper = Resistor.of((vcc - vb) / (c.cascode_reference_current + cascode_base_current), c.resistor_width)
+
+    # replica of the switch base level
+    switch_emitter = c.cascode_emitter - c.switch_vce
+    switch_vbe = _vbe(cascode_device_current, c.group_nx, nominal)
+    replica_vbe = _vbe(c.replica_current, 1, nominal)
+    replica_node = switch_emitter + switch_vbe - replica_vbe
+    replica_lower = Resistor.of(replica_node / c.replica_current, c.resistor_width)
+    replica_upper = Resistor.of((vcc - replica_node - replica_vbe) / c.replica_current, c.resistor_width)
+
+    # keep-alive sinks, a mirror of a resistor-fed diode
+    keep_alive = spec.modulation.keep_alive_fraction * imod
+    diode_current = keep_alive / c.keep_alive_nx
+    keep_alive_sink = Resistor.of(c.keep_alive_degeneration / keep_alive, c.resistor_width)
+    keep_alive_diode = Resistor.of(c.keep_alive_degeneration / diode_current, c.resistor_width)
+    keep_alive_feed = Resistor.of(
+        (vcc - _vbe(diode_current, 1, nominal) - c.keep_alive_degeneration) / diode_current, c.resistor_width)
+
+    # VCCL follower from a diode-and-resistor reference
+    follower_vbe = _vbe(c.vccl_load_current, 1, nominal)
+    reference_drop = c.vccl_drop - follower_vbe
+    vccl_upper = Resistor.of(reference_drop / c.vccl_reference_current, c.resistor_width)
+    vccl_node = vcc - reference_drop
+    vccl_lower = Resistor.of((vccl_node - _vbe(c.vccl_reference_current, 1, nominal)) / c.vccl_reference_current,
+                             c.resistor_width)
+    vccl_load = Resistor.of((vcc - c.vccl_drop) / c.vccl_load_current, c.resistor_width)
+
+    # base-line driver and common-base device that holds the reference's collector
+    base_line = _vbe(reference_current, c.reference_nx, nominal) + reference_current * reference.value
+    driver_pulldown = Resistor.of(base_line / c.driver_current, c.resistor_width)
+    offset = Resistor.of(c.common_base_offset / c.common_base_bias_current, c.resistor_width)
+    bias_top = base_line + _vbe(c.common_base_bias_current, 1, nominal) + c.common_base_offset
+    common_base_feed = Resistor.of((vcc - bias_top) / c.common_base_bias_current, c.resistor_width)
+
+    return OutputStage(
+        spec=spec, choices=c, group_devices=group_devices, tail_devices=tail_devices,
+        reference_resistor=reference, tail_resistor=tail, mismatch_sigma=sigma,
+        cascode_upper=cascode_upper, cascode_lower=cascode_lower,
+        replica_upper=replica_upper, replica_lower=replica_lower,
+        keep_alive_feed=keep_alive_feed, keep_alive_diode_resistor=keep_alive_diode,
+        keep_alive_sink_resistor=keep_alive_sink,
+        vccl_upper=vccl_upper, vccl_lower=vccl_lower, vccl_load=vccl_load,
+        driver_pulldown=driver_pulldown, common_base_feed=common_base_feed, common_base_offset=offset,
+        base_line_cap=Capacitor.square(c.base_line_decoupling),
+        iset_cap=Capacitor.square(c.iset_compensation),
+        cascode_cap=Capacitor.square(c.cascode_decoupling),
+        amplitude={"tt": amplitude(tail, typical), "slow_hot": amplitude(tail, slow),
+                   "fast_cold": amplitude(tail, Condition.at_corner("fast_cold", iset_max))},
+    )
+
+
+def levels(stage: OutputStage, condition: Condition) -> dict[str, float]:
+    """DC levels of the sized stage, from the same equations as the sizing."""
+    c = stage.choices
+    load = stage.spec.load
+    vcc = condition.vcc
+    passive = condition.passive
+
+    tail = mirror_tail(stage.reference_resistor, stage.tail_resistor, stage.tail_devices, c, condition)
+    device_current = max(tail / stage.group_devices, 1e-9)
+    base_current = tail / kit.beta(max(device_current / c.group_nx, 1e-6), condition.hbt, condition.temp)
+
+    def divider(upper: Resistor, lower: Resistor, nx: int, load_current: float) -> float:
+        ru, rl = upper.at(passive), lower.at(passive)
+        low, high = 1e-9, vcc / rl
+        for _ in range(80):
+            current = (low + high) / 2
+            top = current * rl + _vbe(current, nx, condition)
+            if (vcc - top) / ru - load_current > current:
+                low = current
+            else:
+                high = current
+        return low * rl + _vbe(low, nx, condition)
+
+    vb = divider(stage.cascode_upper, stage.cascode_lower, c.cascode_reference_nx, base_current)
+    vrep = divider(stage.replica_upper, stage.replica_lower, 1, 0.0)
+
+    keep_alive = stage.spec.modulation.keep_alive_fraction * stage.spec.modulation.imod_min
+    on_cascode = vb - _vbe(device_current + keep_alive / stage.group_devices, c.group_nx, condition)
+    off_cascode = vb - _vbe(keep_alive / stage.group_devices, c.group_nx, condition)
+    switch_emitter = vrep - _vbe(device_current, c.group_nx, condition)
+    tail_emitter = tail / stage.tail_devices * stage.tail_resistor.at(passive)
+
+    sunk_on = tail + keep_alive
+    pin_on = load.pin_voltage(vcc, sunk_on)
+    pin_off = load.pin_voltage(vcc, keep_alive)
+    return {
+        "vb": vb,
+        "vrep": vrep,
+        "cascode_emitter_on": on_cascode,
+        "cascode_emitter_off": off_cascode,
+        "switch_emitter": switch_emitter,
+        "tail_emitter": tail_emitter,
+        "pin_on": pin_on,
+        "pin_off": pin_off,
+        "vce_cascode_on": pin_on - on_cascode,
+        "vce_cascode_off": pin_off - off_cascode,
+        "vce_switch": on_cascode - switch_emitter,
+        "vce_tail": switch_emitter - tail_emitter,
+        "tail_current": tail,
+    }
+
+
+PORTS = ["VCC", "GND", "ISET", "INP", "INN", "OUTP", "OUTN", "VREP", "VCCL"]
+
+
+def circuit(stage: OutputStage, name: str = "ldd_out") -> Subcircuit:
+    """The stage as a flat subcircuit. OUTP is the laser output: its switch has its base on INN, so data
+    high (INP above INN) turns it off and lights the laser."""
+    c = stage.choices
+    cell = Subcircuit(name, list(PORTS))
+
+    def npn(device: str, collector: str, base: str, emitter: str, nx: int, group: str) -> None:
+        cell.add(device, kit.NPN, {"c": collector, "b": base, "e": emitter, "bn": "GND"}, group, Nx=nx)
+
+    def rppd(device: str, a: str, b: str, resistor: Resistor, group: str) -> None:
+        cell.add(device, kit.RPPD, {"1": a, "2": b, "bn": "GND"}, group, w=resistor.width, l=resistor.length, b=0)
+
+    def cmim(device: str, plus: str, minus: str, capacitor: Capacitor, group: str) -> None:
+        cell.add(device, kit.CMIM, {"plus": plus, "minus": minus}, group, w=capacitor.width, l=capacitor.length)
+
+    # cascode pair
+    for index in range(stage.group_devices):
+        npn(f"cas_p{index}", "OUTP", "VB", "CEP", c.group_nx, "cascode_p")
+    for index in range(stage.group_devices):
+        npn(f"cas_n{index}", "OUTN", "VB", "CEN", c.group_nx, "cascode_n")
+
+    # switching pair
+    for index in range(stage.group_devices):
+        npn(f"sw_p{index}", "CEP", "INN", "TAIL", c.group_nx, "switch_p")
+    for index in range(stage.group_devices):
+        npn(f"sw_n{index}", "CEN", "INP", "TAIL", c.group_nx, "switch_n")
+
+    # tail mirror
+    for index in range(stage.tail_devices):
+        npn(f"tail{index}", "TAIL", "BL", f"TE{index}", c.tail_nx, "tail")
+        rppd(f"tail{index}", f"TE{index}", "GND", stage.tail_resistor, "tail")
+    for index in range(c.reference_devices):
+        npn(f"ref{index}", "RC", "BL", f"RE{index}", c.reference_nx, "reference")
+        rppd(f"ref{index}", f"RE{index}", "GND", stage.reference_resistor, "reference")
+
+    # reference collector held by a common-base device
+    npn("cb", "ISET", "CB", "RC", 1, "common_base")
+    rppd("cbfeed", "VCC", "CB", stage.common_base_feed, "common_base")
+    rppd("cboffset", "CB", "CBD", stage.common_base_offset, "common_base")
+    npn("cbdiode", "CBD", "CBD", "BL", 1, "common_base")
+    cmim("iset", "ISET", "GND", stage.iset_cap, "common_base")
+
+    # base-line driver
+    cell.add("drv", kit.NMOS_HV, {"d": "VCC", "g": "ISET", "s": "BL", "b": "GND"}, "driver",
+             w=c.driver_width, l=c.driver_length, ng=c.driver_fingers)
+    rppd("drvload", "BL", "GND", stage.driver_pulldown, "driver")
+    cmim("bl", "BL", "GND", stage.base_line_cap, "driver")
+
+    # cascode reference
+    rppd("vbtop", "VCC", "VB", stage.cascode_upper, "cascode_reference")
+    npn("vbdiode", "VB", "VB", "VD", c.cascode_reference_nx, "cascode_reference")
+    rppd("vbbottom", "VD", "GND", stage.cascode_lower, "cascode_reference")
+    cmim("vb", "VB", "GND", stage.cascode_cap, "cascode_reference")
+
+    # replica of the switch base level
+    rppd("reptop", "VCC", "VREP", stage.replica_upper, "replica")
+    npn("repdiode", "VREP", "VREP", "VRD", 1, "replica")
+    rppd("repbottom", "VRD", "GND", stage.replica_lower, "replica")
+
+    # keep-alive
+    rppd("kafeed", "VCC", "KB", stage.keep_alive_feed, "keep_alive")
+    npn("kadiode", "KB", "KB", "KE", 1, "keep_alive")
+    rppd("kadiode", "KE", "GND", stage.keep_alive_diode_resistor, "keep_alive")
+    npn("ka_p", "CEP", "KB", "KEP", c.keep_alive_nx, "keep_alive")
+    rppd("ka_p", "KEP", "GND", stage.keep_alive_sink_resistor, "keep_alive")
+    npn("ka_n", "CEN", "KB", "KEN", c.keep_alive_nx, "keep_alive")
+    rppd("ka_n", "KEN", "GND", stage.keep_alive_sink_resistor, "keep_alive")
+
+    # VCCL
+    rppd("vccltop", "VCC", "VX", stage.vccl_upper, "vccl")
+    npn("vccldiode", "VX", "VX", "VXE", 1, "vccl")
+    rppd("vcclbottom", "VXE", "GND", stage.vccl_lower, "vccl")
+    npn("vccl", "VCC", "VX", "VCCL", 1, "vccl")
+    rppd("vcclload", "VCCL", "GND", stage.vccl_load, "vccl")
+    return cell

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from tats.layout import (cap_cmim, layer, new_layout, npn13g2, ptap1, rppd, sg13_hv_nmos, strap, via_count,  # noqa: E402
+                         via_stack, wire_width)
+
+
+@pytest.fixture
+def top():
+    # The cell keeps no reference to its layout, which would be freed under it.
+    layout = new_layout()
+    yield layout.create_cell("top")
+    del layout
+
+
+def test_via_count_past_a_multiple():
+    assert via_count(0.8e-3) == 2
+    assert via_count(0.81e-3) == 3
+
+
+def test_wire_width_past_a_limit():
+    assert wire_width("Metal2", 0.4e-3) == pytest.approx(0.2)
+    assert wire_width("Metal2", 0.41e-3) == pytest.approx(0.21)
+    assert wire_width("Metal1", 0.1e-3) == pytest.approx(0.16)
+    assert wire_width("TopMetal1", 30e-3) == pytest.approx(2.0)
+
+
+def test_unknown_layer_raises():
+    assert layer("Metal1.text") == (8, 25)
+    with pytest.raises(KeyError):
+        layer("Metal9")
+    with pytest.raises(KeyError):
+        wire_width("GatPoly", 1e-3)
+
+
+@pytest.mark.parametrize("emitters", [0, 11])
+def test_npn_emitter_count_out_of_range(top, emitters):
+    with pytest.raises(ValueError):
+        npn13g2(top, emitters)
+
+
+def test_npn_bars(top):
+    small, large = npn13g2(top, 1), npn13g2(top, 10, at=(30.0, 0.0))
+    assert small["C"].box.height() == pytest.approx(0.24)
+    assert large["C"].box.height() == pytest.approx(0.44)
+    assert large["B"].box.height() == pytest.approx(0.24)
+    assert large["E"].layer == "Metal2"
+    assert large["E"].box.height() == pytest.approx(1.555)
+    assert large["E"].box.width() == pytest.approx(18.5)
+
+
+def test_devices_report_every_terminal(top):
+    mos = sg13_hv_nmos(top, 4.0, 0.45, 2, at=(60.0, 0.0))
+    devices = [
+        ("C B E", npn13g2(top, 10, orientation="R90")),
+        ("PLUS MINUS", rppd(top, 1.0, 4.0, at=(30.0, 0.0))),
+        ("PLUS MINUS", cap_cmim(top, 10.0, 10.0, at=(40.0, 0.0))),
+        ("D G S", mos),
+        ("TIE", ptap1(top, at=(70.0, 0.0))),
+    ]
+    for names, device in devices:
+        assert set(device.terminals) == set(names.split()), device.model
+        assert all(not terminal.box.empty() for terminal in device.terminals.values())
+    assert len(mos["S"].boxes) == 2 and len(mos["D"].boxes) == 1
+    assert mos["G"].layer == "Metal1"
+
+
+def test_via_stack_and_strap_counts(top):
+    stack = via_stack(top, "Metal1", "Metal3", centre=(0.0, 0.0), current=1.7e-3)
+    assert min(stack.vias.values()) >= 5
+    device = npn13g2(top, 10, at=(20.0, 0.0))
+    emitter = strap(top, device["E"].box, "Metal2", 10e-3)
+    assert emitter.layer == "Metal3" and emitter.vias >= 25
+    assert emitter.box.height() == pytest.approx(5.0)
