@@ -105,7 +105,7 @@ def _number(value: float | int) -> str:
     if isinstance(value, int):
         return str(value)
     for scale, suffix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m")):
-        if abs(value) < scale * 1000:
+        if abs(value) < scale * 999.9995:
             text = f"{value / scale:.4f}".rstrip("0").rstrip(".")
             return text + suffix
     return f"{value:.6g}"

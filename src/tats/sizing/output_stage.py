@@ -199,9 +199,10 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     iset_max = spec.modulation.iset_max
 
     # switching and cascode groups
+    if c.switch_current_per_emitter > spec.breakdown.icmax_emitter:
+        raise SizingError(f"{1e3 * c.switch_current_per_emitter:.2f} mA per emitter exceeds ICMAX "
+                          f"({1e3 * spec.breakdown.icmax_emitter:.2f} mA)")
     group_devices = math.ceil(imod / (c.group_nx * c.switch_current_per_emitter) - 1e-9)
-    if imod / (group_devices * c.group_nx) > spec.breakdown.icmax_emitter:
-        raise SizingError("the switch groups exceed ICMAX")
 
     # tail mirror, current densities matched
     reference_emitters = c.reference_devices * c.reference_nx
@@ -426,3 +427,27 @@ def circuit(stage: OutputStage, name: str = "ldd_out") -> Subcircuit:
     npn("vccl", "VCC", "VX", "VCCL", 1, "vccl")
     rppd("vcclload", "VCCL", "GND", stage.vccl_load, "vccl")
     return cell
+
+
+def net_currents(stage: OutputStage) -> dict[str, float]:
+    """Largest current that any wire of each net carries, over the corners, for sizing the wires."""
+    c = stage.choices
+    tail = max(stage.amplitude.values()) * 1.05
+    keep_alive = stage.spec.modulation.keep_alive_fraction * stage.spec.modulation.imod_min
+    output = tail + keep_alive
+    bias = (c.cascode_reference_current + c.replica_current + c.vccl_reference_current + c.vccl_load_current
+            + keep_alive / c.keep_alive_nx + c.common_base_bias_current + c.driver_current) * 1.3
+    currents = {
+        "OUTP": output, "OUTN": output, "CEP": output, "CEN": output, "TAIL": tail,
+        "GND": tail + 2 * keep_alive + bias,
+        "VCC": bias,
+        "VB": c.cascode_reference_current * 1.3 + tail / 100,
+        "BL": c.driver_current * 1.3 + tail / 100,
+        "KEP": keep_alive * 1.3, "KEN": keep_alive * 1.3,
+        "VCCL": c.vccl_load_current * 1.3,
+    }
+    for index in range(stage.tail_devices):
+        currents[f"TE{index}"] = tail / stage.tail_devices
+    for net in circuit(stage).nets():
+        currents.setdefault(net, 1e-3)
+    return currents

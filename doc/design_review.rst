@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan of the driver was reviewed before any design work. Each finding below names the failing case,
+its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
+A severity is critical where a requirement could not be met as planned, and major where it would be met
+only with luck. The second table holds the cases of a second review of the plan, which was done by
+reading the plan and the specification.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 33 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A beta helper puts two VBE across the mirror's reference, 1.46 to 1.73 V against the 1.4 V limit.
+     - critical
+     - No helper. A common-base npn13G2, biased one VBE plus 0.25 V above the base line, holds the
+       reference's collector, and an hv NMOS follower on VCC drives the base line. The reference's VCE is
+       about one VBE plus 0.25 V.
+     - ``test_netlist_has_no_stacked_beta_helper``; rows ``headroom_low`` and ``headroom_high``. The
+       static check of every device comes with the breakdown bound (next part).
+   * - 2
+     - Followers with their collectors on VCC sit across 1.9 to 2.35 V.
+     - critical
+     - The only npn follower in ``ldd_out`` is the VCCL follower, whose VCE is about 1.0 V by design. The
+       base-line driver is an hv NMOS. VCCL is brought out for the pre-driver's followers.
+     - ``headroom_high``; the static check (next part); the pre-driver's followers when it is built.
+   * - 3
+     - Switch and tail levels came from a follower chain and the cascode level from a divider, and drift
+       apart with supply and temperature.
+     - critical
+     - The switch base level is a replica of the cascode reference (the same divider and diode form), so
+       the switch and tail VCE follow the cascode emitter. The replica is the port VREP.
+     - ``headroom_low`` and ``headroom_high`` at −40 °C and 125 °C at each corner's supply;
+       ``test_levels_keep_headroom_at_the_extremes``.
+   * - 4
+     - High VCC with heat puts CML tails past 1.4 V, and no corner covered it.
+     - critical
+     - The headroom rows run at 3.465 V and 125 °C. The CML tails come with the swing reference.
+     - ``headroom_high`` at fast_cold and 125 °C; the static check at four extremes (next part).
+   * - 5
+     - The overshoot budget used the pre-driver's edge, not the edge of the current in the bond wire.
+     - critical
+     - Collector snubbers and the bound with the current's edge.
+     - Next part: the bound, its test against a simulated edge, and the ``vce`` row.
+   * - 6
+     - A fast disable edge overshoots past BVCEO.
+     - major
+     - The tail is never switched; the burst enable acts in the pre-driver.
+     - Later part: the pre-driver and the ``breakdown`` bench with enable and disable edges.
+   * - 7
+     - Enable settling is slow at low ISET.
+     - major
+     - The tail and its reference run whenever VCC is up, as built in ``ldd_out``.
+     - Later part: the ``settle`` row at ISET = 30 uA and 300 uA.
+   * - 8
+     - The shrunk cascode trips only on current density, and a clamped Vsat lookup would accept it.
+     - major
+     - The bound checks J against ICMAX on its own and refuses a lookup outside its table.
+     - Next part: the bound's tests and the faults ``shrunk_cascode`` and ``no_snubber``.
+   * - 9
+     - The laser lases while the driver is disabled.
+     - major
+     - When disabled, the pre-driver forces the laser-side switch on and the bias is switched off.
+     - Later part: the burst enable and the ``dark`` row (see case 1 of the second review).
+   * - 10
+     - The 0.6 mA keep-alive on each pin fails a 0.3 mA limit on pin current at ISET = 0.
+     - major
+     - ``imod.zero_ma`` is the modulation amplitude, the absolute difference of the pin current with data
+       high and low, and the bench lists it in ``as_printed``.
+     - ``test_imod_matches_the_sizing_model``; row ``imod_zero``.
+   * - 11
+     - With one reference instance the ×100 mirror has too little mismatch margin for ten samples.
+     - major
+     - Four Nx = 1 reference instances against forty Nx = 10 tail instances at equal current density.
+       The gain is sized for 30 mA at slow_hot and for 30 mA plus three sigma at typical, with 1 % of
+       model margin. The sizing's sigma (1.13 %) counts the kit's 10 % IS sigma and a 1.5 % rppd sigma.
+     - ``test_mismatch_sigma_by_hand``, ``test_tail_resistor_by_hand``; row ``imod_full`` over ten samples.
+   * - 12
+     - The CI budget did not close at the measured simulation speed.
+     - major
+     - Each bench's run time is measured at every corner before it joins CI.
+     - The run times of ``imod`` and ``headroom`` in ``doc/output_stage.rst``; CI's wall time in every
+       closing note.
+   * - 13
+     - The PCell's Metal1 bars and Metal2 emitter plate are far over their current rating at 10 mA.
+     - major
+     - Every bar of the 30 mA groups is strapped along its whole length with via columns sized for its
+       current.
+     - The layout of ``ldd_out``. The check of every bar and via array comes in the next part.
+   * - 14
+     - The laser model settles on a negative photon density.
+     - major
+     - The photon density is clamped smoothly at zero.
+     - Later part: the laser model and its test from DC up and down.
+   * - 15
+     - The relaxation-frequency check cannot pass as written.
+     - major
+     - The check compares the natural frequency from the two poles within 25 %.
+     - Later part: the laser model's test.
+   * - 16
+     - The tail mirror's base line is kicked at each crossing.
+     - major
+     - 5 pF on the base line and an hv NMOS follower biased at 1.8 mA, as sized in ``ldd_out``.
+     - ``test_base_line_decoupling_and_driver``; the ``eye`` row when the eye bench exists.
+   * - 17
+     - IR drop in the ground shared by the mirror's reference and tail moves the gain unseen.
+     - major
+     - The reference's emitter resistors return to the tail's ground through a Kelvin connection.
+     - The layout of ``ldd_out``; the IR-drop check comes in the next part.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 20 40
+
+   * - #
+     - Case
+     - Status
+     - Rule and cover
+   * - 1
+     - With a low ISET the disabled stage pulls too little current from the laser. It held: with data low
+       (laser-side switch on) and the laser bias off, the laser carried 22.1 mA at ISET = 30 uA and
+       23.7 mA at ISET = 0 at tt, and 23.4 mA and 25.0 mA at fast_cold, against a 20.8 mA threshold.
+     - not built yet
+     - While disabled, the laser-side pull-down is topped up to at least 18 mA whatever ISET is, and
+       ``dark_ma`` is the worst over ISET = 0, 30 and 300 uA. It comes with the burst enable, and the row
+       ``dark`` stays pending until then.
+   * - 2
+     - The enable bench as planned ends 6 ns after the edge, so a 10 ns settling limit could not be
+       exceeded, and a slow drift would be hidden. It held for the plan.
+     - not built yet
+     - The enable bench runs to at least 17 ns after the edge, takes the data-driven level from a run that
+       is always enabled, and fails when the output is outside the band at the end. It comes with the
+       burst enable; ``settle`` stays pending.
+   * - 3
+     - No bench operates the selector's second path. It held for the plan.
+     - not built yet
+     - The pattern runs through each path with other data on the other input, both counted in
+       ``bit_errors``, and both SEL levels join the static check, ``headroom`` and ``breakdown``. It comes
+       with the selector, which stays pending.
+   * - 4
+     - The plan named no laser output and no data polarity. It held for the plan.
+     - fixed
+     - OUTP is the laser output. Data high (INP above INN) turns its switch off and lights the laser. The
+       pin current is the current out of the pin, so the amplitude is positive for the right polarity and
+       a swapped polarity gives about −31 mA, which ``test_imod_sees_swapped_data_as_negative`` checks.
+
+The figures of case 1 come from ``python3 tests/cases/dark_low_iset.py`` on the schematic of
+``ldd_out`` (data low, laser bias source at 0), at the commit that added this table.

@@ -1,0 +1,65 @@
+"""Runs a bench deck in ngspice outside signoff, at one corner on the schematic, for the tool's own tests."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from tats import kit
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(limits: Path, corner: str, temp: float | None = None) -> str:
+    data = tomllib.loads(Path(limits).read_text())
+    found = next((c for c in data["corner"] if c["name"] == corner), None)
+    if found is None:
+        raise SimulationError(f"{limits} has no corner {corner}")
+    params = " ".join(f"{name}={value}" for name, value in found["params"].items())
+    return "\n".join([
+        f".lib cornerHBT.lib hbt_{found['hbt']}",
+        f".lib cornerMOShv.lib mos_{found['process']}",
+        f".lib cornerRES.lib res_{found['res']}",
+        f".lib cornerCAP.lib cap_{found['cap']}",
+        f".temp {found['temp'] if temp is None else temp}",
+        f".param vdd={found['vdd']} {params}",
+    ])
+
+
+def run(deck: str, netlist: str, limits: Path, corner: str, folder: Path, temp: float | None = None,
+        timeout: int = 300) -> dict[str, float]:
+    """Figures printed as name = number. A failed run, an unparsed figure or no figure raises."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on this machine")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "dut.spice").write_text(netlist)
+    title, body = deck.split("\n", 1)
+    (folder / "run.sp").write_text("\n".join([title, corner_header(limits, corner, temp), ".include dut.spice", body]))
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT)
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=timeout)
+    output = result.stdout + result.stderr
+    (folder / "run.out").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error|error:", output, re.MULTILINE):
+        raise SimulationError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+    figures = {}
+    for name, value in FIGURE.findall(output):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"figure {name} = {value} is not a number") from None
+    if not figures:
+        raise SimulationError(f"ngspice printed no figure in {folder}")
+    return figures

@@ -1,0 +1,89 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from tats import benches, kit
+from tats.circuit import Subcircuit
+from tats.sim import SimulationError, run
+from tats.sizing import output_stage
+from tats.spec import DriverSpec
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ldd.limits.toml"
+FIXTURE = ROOT / "tests" / "cases" / "headroom_fixture.spice"
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return output_stage.size(DriverSpec())
+
+
+@pytest.fixture(scope="module")
+def cell(stage):
+    return output_stage.circuit(stage)
+
+
+def fixture_cell(order: str) -> Subcircuit:
+    cell = Subcircuit("ldd_out", list(output_stage.PORTS))
+    for name in order:
+        upper = name.upper()
+        cell.add(name, kit.NPN, {"c": f"C{upper}", "b": f"B{upper}", "e": f"E{upper}", "bn": "GND"}, "fixture", Nx=1)
+    return cell
+
+
+def test_headroom_deck_covers_every_npn(cell):
+    deck = benches.headroom(cell)
+    npns = {d.instance for d in cell.devices if d.model == kit.NPN}
+    assert benches.covered_devices(deck) == npns
+
+
+def test_headroom_coverage_sees_a_dropped_device(cell):
+    deck = benches.headroom(cell)
+    dropped = re.sub(r"\* XQtail7\n(.*\n){9}", "", deck)
+    assert "XQtail7" not in benches.covered_devices(dropped)
+
+
+def fixture_operating_points(folder: Path) -> dict[str, tuple[float, float]]:
+    """VCE and IC of each fixture device from a plain operating point, a second simulation."""
+    lines = ["fixture operating points", "xdut vcc 0 iset inp inn outp outn vrep vccl ldd_out", "Vcc vcc 0 3.3",
+             ".control", "op"]
+    for name in "abcd":
+        lines += [f"let vce_{name} = v(xdut.c{name}) - v(xdut.e{name})",
+                  f"let ic_{name} = @q.xdut.xq{name}.qnpn13g2[ic]",
+                  f'echo "vce_{name} = $&vce_{name}"', f'echo "ic_{name} = $&ic_{name}"']
+    lines += [".endc", ".end"]
+    figures = run("\n".join(lines) + "\n", FIXTURE.read_text(), LIMITS, "tt", folder)
+    return {name: (figures[f"vce_{name}"], figures[f"ic_{name}"]) for name in "abcd"}
+
+
+@pytest.mark.parametrize("order", ["abcd", "dcba"])
+def test_headroom_picks_least_conducting_and_greatest_of_all(order, tmp_path):
+    points = fixture_operating_points(tmp_path / "op")
+    # b carries 9 uA, just under the 10 uA that counts as conducting, and has the lowest VCE of all
+    assert points["b"][1] < benches.CONDUCTING < points["a"][1]
+    assert points["b"][0] == min(vce for vce, _ in points.values())
+    conducting = [vce for vce, ic in points.values() if ic >= benches.CONDUCTING]
+    figures = run(benches.headroom(fixture_cell(order)), FIXTURE.read_text(), LIMITS, "tt", tmp_path / "bench")
+    assert figures["vce_min_v"] == pytest.approx(min(conducting), abs=1e-3)
+    assert figures["vce_max_v"] == pytest.approx(max(vce for vce, _ in points.values()), abs=1e-3)
+
+
+def test_headroom_with_a_wrong_probe_fails(tmp_path):
+    deck = benches.headroom(fixture_cell("abcd")).replace("xqa.qnpn13g2[ic]", "xqz.qnpn13g2[ic]")
+    with pytest.raises(SimulationError):
+        run(deck, FIXTURE.read_text(), LIMITS, "tt", tmp_path)
+
+
+def test_imod_matches_the_sizing_model(cell, stage, tmp_path):
+    figures = run(benches.imod(cell), cell.spice("tats netlist"), LIMITS, "tt", tmp_path)
+    assert figures["full_ma"] == pytest.approx(1e3 * stage.amplitude["tt"], rel=0.02)
+    assert figures["zero_ma"] < 0.01
+    assert figures["monotonic"] == 1
+
+
+def test_imod_sees_swapped_data_as_negative(cell, tmp_path):
+    swapped = cell.spice("tats netlist").replace(" INN TAIL ", " SWAP TAIL ").replace(" INP TAIL ", " INN TAIL ")
+    swapped = swapped.replace(" SWAP TAIL ", " INP TAIL ")
+    figures = run(benches.imod(cell), swapped, LIMITS, "tt", tmp_path)
+    assert figures["full_ma"] < -25

@@ -1,0 +1,111 @@
+import dataclasses
+import math
+
+import pytest
+
+from tats import kit
+from tats.sizing import output_stage as stage_module
+from tats.sizing.output_stage import Choices, Condition, SizingError, levels, size
+from tats.spec import DriverSpec
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return size(DriverSpec())
+
+
+def test_groups_by_hand(stage):
+    # 30 mA at 1 mA per emitter in Nx = 10 devices
+    assert stage.group_devices == 3
+
+
+def test_tail_density_matches_the_reference(stage):
+    # gain 100 with four Nx = 1 references: 400 emitters, forty Nx = 10 devices
+    assert stage.tail_devices == 40
+    assert stage.choices.reference_devices >= 4
+
+
+def test_reference_resistor_by_hand(stage):
+    # 0.12 V across each reference resistor at 300 uA / 4 = 75 uA
+    assert stage.reference_resistor.value == pytest.approx(0.12 / 75e-6, rel=0.01)
+    assert stage.reference_resistor.length == stage.tail_resistor.length
+
+
+def test_mismatch_sigma_by_hand(stage):
+    vt = 8.617333e-5 * 300.15
+    spread = math.sqrt(1 / 4 + 1 / 40)
+    by_is = 0.10 * vt / (0.12 + vt) * spread
+    by_resistor = 0.015 * 0.12 / (0.12 + vt) * spread
+    assert stage.mismatch_sigma == pytest.approx(math.hypot(by_is, by_resistor), rel=1e-3)
+    assert stage.mismatch_sigma == pytest.approx(0.01133, rel=0.01)
+
+
+def test_tail_resistor_by_hand(stage):
+    # typical needs 30 mA (1 + 3 sigma)(1 + 1 % model margin) = 31.33 mA, alpha^2 = 0.9967
+    device_current = 30e-3 * (1 + 3 * 0.01133) * 1.01 / 0.9967 / 40
+    base_line = 0.7813 + 75e-6 * stage.reference_resistor.value
+    vbe = 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(device_current / 10 / 75e-6)
+    assert stage.tail_resistor.value == pytest.approx((base_line - vbe) / device_current, rel=0.01)
+
+
+def test_amplitude_meets_both_needs(stage):
+    assert stage.amplitude["slow_hot"] >= 30e-3 * 1.01
+    assert stage.amplitude["tt"] >= 30e-3 * (1 + 3 * stage.mismatch_sigma) * 1.01
+
+
+def test_cascode_reference_by_hand(stage):
+    # diode at 0.75 mA per emitter, cascode at 1 mA per emitter, emitter at 0.92 V
+    diode = 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(0.75e-3 / 75e-6)
+    lower = 0.92 + 0.8742 - diode
+    assert stage.cascode_lower.value == pytest.approx(lower / 1.5e-3, rel=0.01)
+    upper = (3.3 - lower - diode) / (1.5e-3 + 30e-3 / 607)
+    assert stage.cascode_upper.value == pytest.approx(upper, rel=0.01)
+
+
+def test_keep_alive_by_hand(stage):
+    # 2 % of 30 mA with 0.2 V of degeneration
+    assert stage.keep_alive_sink_resistor.value == pytest.approx(0.2 / 0.6e-3, rel=0.01)
+    assert stage.keep_alive_diode_resistor.value == pytest.approx(0.2 / 0.3e-3, rel=0.01)
+
+
+def test_base_line_decoupling_and_driver(stage):
+    assert stage.base_line_cap.value == pytest.approx(5e-12, rel=0.01)
+    assert stage.driver_pulldown.value == pytest.approx((0.7813 + 0.12) / 1.8e-3, rel=0.02)
+
+
+def test_three_references_fail():
+    with pytest.raises(SizingError, match="four"):
+        size(DriverSpec(), Choices(reference_devices=3))
+
+
+def test_current_density_just_past_icmax_fails():
+    with pytest.raises(SizingError, match="ICMAX"):
+        size(DriverSpec(), Choices(switch_current_per_emitter=3.51e-3))
+    size(DriverSpec(), Choices(switch_current_per_emitter=3.5e-3))
+
+
+def test_levels_keep_headroom_at_the_extremes(stage):
+    for corner in ("tt", "slow_hot", "fast_cold"):
+        for temp in (-40.0, 125.0):
+            found = levels(stage, Condition.at_corner(corner, 300e-6, temp=temp))
+            assert 0.3 < found["vce_switch"] < 1.4
+            assert 0.3 < found["vce_tail"] < 1.4
+            assert 0.3 < found["vce_cascode_on"] < found["vce_cascode_off"] < 1.4
+
+
+def test_netlist_has_no_stacked_beta_helper(stage):
+    cell = stage_module.circuit(stage)
+    references = [d for d in cell.group("reference") if d.model == kit.NPN]
+    reference_collectors = {d.nets["c"] for d in references}
+    base_line = {d.nets["b"] for d in references}
+    assert reference_collectors == {"RC"} and base_line == {"BL"}
+    # no npn has its base on the reference collector and its emitter on the base line
+    for device in cell.devices:
+        if device.model == kit.NPN:
+            assert not (device.nets["b"] in reference_collectors and device.nets["e"] in base_line)
+
+
+def test_laser_output_switch_is_driven_by_inn(stage):
+    cell = stage_module.circuit(stage)
+    assert {d.nets["b"] for d in cell.group("switch_p") if d.model == kit.NPN} == {"INN"}
+    assert {d.nets["c"] for d in cell.group("cascode_p")} == {"OUTP"}

@@ -1,0 +1,48 @@
+# TATS
+
+TATS sizes a current-mode laser-diode driver on IHP SG13G2 from equations written as Python code, and writes each block's SPICE netlist, its GDS through the kit's SG13_dev PCells, and its LEF. The design follows the 2.5 Gb/s laser-driver IC of Riishøj ("2.5 Gb/s Laser-Driver GaAs IC", J. Lightwave Technol., 1993), moved from GaAs MESFETs to SiGe HBTs. It is meant for people who model burst-mode optical transmitters and need a driver whose every size can be traced to an equation.
+
+The first cell is `ldd_out`, the cascode output stage with its tail mirror, cascode reference, replica level, keep-alive and reduced rail VCCL. The pre-driver, the 2:1 selector and the swing reference join the same cell later.
+
+## Setting up and running
+
+The project needs Python 3.11 with `klayout`, `numpy` and `pytest`, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic and Netgen, and the sign-off command `signoff`. On a fresh machine:
+
+    python3 -m pip install "klayout>=0.30" "numpy>=1.26" "pytest>=7"
+    make          # sizes the driver and builds every netlist, bench, GDS and LEF under build/
+    make test     # the tests
+
+`make views` copies the built netlists, benches and LEF over the committed ones in `netlists/`, `benches/` and `lef/`. `.ci/run` does all of the above from nothing, then runs the sign-off and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs but does not contain. `signoff run signoff/ldd.toml` judges the layout (DRC, LVS, extraction, LEF), simulates the benches on the extracted netlist at every corner, and compares the committed views with the ones just built. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which names every figure not yet met and every block of the specification not yet built, with the reason.
+
+## The output driver
+
+| Port | Function |
+|---|---|
+| VCC, GND | 3.3 V ± 5 % supply and ground |
+| ISET | modulation setting, 0 to 300 uA into the pin, mirrored with a gain of about 106 into the tail |
+| INP, INN | switch bases; data high is INP above INN |
+| OUTP | laser output. Data high turns its switch off, so the laser carries its highest current (light) |
+| OUTN | complementary output, loaded like OUTP |
+| VREP | replica of the switch base level, for the pre-driver |
+| VCCL | reduced rail about 1 V below VCC, for followers whose emitters sit low |
+
+The pin current is the current out of a pin into the package. At OUTP it is about −0.6 mA (the keep-alive) with data high and about −31 mA with data low, so the modulation amplitude, the pin current with data high minus data low, is positive for the right polarity.
+
+Wires and vias are sized against the process specification's current-density limits for 11 years at 105 °C (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA per via).
+
+## Repository
+
+| Path | Content |
+|---|---|
+| `src/tats/` | the package: kit facts, specification, sizing, SPICE writer, benches, layout, LEF |
+| `benches/` | ngspice decks, written by `tats benches` |
+| `netlists/` | SPICE of each cell, written by `tats netlist` |
+| `lef/` | LEF of each laid-out cell, written by `tats lef` |
+| `signoff/` | `ldd.toml`, the locked `ldd.limits.toml`, and `pending` |
+| `doc/` | design notes and the design-review table |
+| `tests/` | pytest; `cases/` holds our own inputs |
+| `build/` | GDS, extraction and sign-off output, never committed |
