@@ -1,10 +1,10 @@
-import re
 from pathlib import Path
 
 import pytest
 
-from tats import benches, kit
+from tats import benches, kit, measure
 from tats.circuit import Subcircuit
+from tats.measure import MeasureError
 from tats.sim import SimulationError, run
 from tats.sizing import output_stage
 from tats.spec import DriverSpec
@@ -32,16 +32,11 @@ def fixture_cell(order: str) -> Subcircuit:
     return cell
 
 
-def test_headroom_deck_covers_every_npn(cell):
-    deck = benches.headroom(cell)
-    npns = {d.instance for d in cell.devices if d.model == kit.NPN}
-    assert benches.covered_devices(deck) == npns
-
-
-def test_headroom_coverage_sees_a_dropped_device(cell):
-    deck = benches.headroom(cell)
-    dropped = re.sub(r"\* XQtail7\n(.*\n){9}", "", deck)
-    assert "XQtail7" not in benches.covered_devices(dropped)
+def test_headroom_measures_every_npn_of_the_design(cell, tmp_path):
+    figures = run(benches.headroom(cell), cell.spice("tats netlist"), LIMITS, "tt", tmp_path, post=measure.headroom_run)
+    measured = {line.split()[0] for line in (tmp_path / "headroom_devices.txt").read_text().splitlines()}
+    assert measured == {d.instance.lower() for d in cell.devices if d.model == kit.NPN}
+    assert 0.3 < figures["vce_min_v"] < figures["vce_max_v"] < 1.4
 
 
 def fixture_operating_points(folder: Path) -> dict[str, tuple[float, float]]:
@@ -61,18 +56,41 @@ def fixture_operating_points(folder: Path) -> dict[str, tuple[float, float]]:
 def test_headroom_picks_least_conducting_and_greatest_of_all(order, tmp_path):
     points = fixture_operating_points(tmp_path / "op")
     # b carries 9 uA, just under the 10 uA that counts as conducting, and has the lowest VCE of all
-    assert points["b"][1] < benches.CONDUCTING < points["a"][1]
+    assert points["b"][1] < measure.CONDUCTING < points["a"][1]
     assert points["b"][0] == min(vce for vce, _ in points.values())
-    conducting = [vce for vce, ic in points.values() if ic >= benches.CONDUCTING]
-    figures = run(benches.headroom(fixture_cell(order)), FIXTURE.read_text(), LIMITS, "tt", tmp_path / "bench")
+    conducting = [vce for vce, ic in points.values() if ic >= measure.CONDUCTING]
+    fixture = FIXTURE.read_text()
+    if order == "dcba":
+        body, ends = fixture.rsplit(".ends", 1)
+        head, *blocks = body.split("\n* ")
+        fixture = "\n* ".join([head, *reversed(blocks)]) + "\n.ends" + ends
+    figures = run(benches.headroom(fixture_cell(order)), fixture, LIMITS, "tt", tmp_path / "bench",
+                  post=measure.headroom_run)
     assert figures["vce_min_v"] == pytest.approx(min(conducting), abs=1e-3)
     assert figures["vce_max_v"] == pytest.approx(max(vce for vce, _ in points.values()), abs=1e-3)
 
 
-def test_headroom_with_a_wrong_probe_fails(tmp_path):
-    deck = benches.headroom(fixture_cell("abcd")).replace("xqa.qnpn13g2[ic]", "xqz.qnpn13g2[ic]")
-    with pytest.raises(SimulationError):
-        run(deck, FIXTURE.read_text(), LIMITS, "tt", tmp_path)
+def test_headroom_without_its_raw_file_fails(tmp_path):
+    deck = benches.headroom(fixture_cell("abcd")).replace("write headroom.raw", "")
+    with pytest.raises(MeasureError, match="no headroom.raw"):
+        run(deck, FIXTURE.read_text(), LIMITS, "tt", tmp_path, post=measure.headroom_run)
+
+
+def test_headroom_with_a_garbled_raw_file_fails(tmp_path):
+    run(benches.headroom(fixture_cell("abcd")), FIXTURE.read_text(), LIMITS, "tt", tmp_path, post=measure.headroom_run)
+    raw = tmp_path / "headroom.raw"
+    raw.write_text(raw.read_text().replace("Values:", "Values:\n garbled", 1))
+    with pytest.raises(MeasureError):
+        measure.headroom_run(tmp_path)
+
+
+def test_headroom_without_a_device_current_fails(tmp_path):
+    run(benches.headroom(fixture_cell("abcd")), FIXTURE.read_text(), LIMITS, "tt", tmp_path, post=measure.headroom_run)
+    fixture = (tmp_path / "dut.spice").read_text().replace("XQd CD BD ED GND npn13G2 Nx=1",
+                                                           "XQd CD BD ED GND npn13G2 Nx=1\nXQe CD BD ED GND npn13G2 Nx=1")
+    (tmp_path / "dut.spice").write_text(fixture)
+    with pytest.raises(MeasureError, match="xqe"):
+        measure.headroom_run(tmp_path)
 
 
 def test_imod_matches_the_sizing_model(cell, stage, tmp_path):

@@ -54,11 +54,11 @@ def test_amplitude_meets_both_needs(stage):
 
 
 def test_cascode_reference_by_hand(stage):
-    # diode at 0.75 mA per emitter, cascode at 1 mA per emitter, emitter at 0.92 V
-    diode = 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(0.75e-3 / 75e-6)
+    # diode at 2.5 mA in three emitters, cascode at 1 mA per emitter, emitter at 0.92 V
+    diode = 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(2.5e-3 / 3 / 75e-6)
     lower = 0.92 + 0.8742 - diode
-    assert stage.cascode_lower.value == pytest.approx(lower / 1.5e-3, rel=0.01)
-    upper = (3.3 - lower - diode) / (1.5e-3 + 30e-3 / 607)
+    assert stage.cascode_lower.value == pytest.approx(lower / 2.5e-3, rel=0.01)
+    upper = (3.3 - lower - diode) / (2.5e-3 + 30e-3 / 607)
     assert stage.cascode_upper.value == pytest.approx(upper, rel=0.01)
 
 

@@ -58,7 +58,7 @@ def lef(args: argparse.Namespace) -> None:
     from tats import lef as lef_writer
 
     gds = args.out / "gds" / "ldd_out.gds"
-    _write(args.out / "lef" / "ldd_out.lef", lef_writer.abstract(gds, "ldd_out"))
+    _write(args.out / "lef" / "ldd_out.lef", lef_writer.abstract(gds, "ldd_out", output_stage.PORTS))
 
 
 def build(args: argparse.Namespace) -> None:

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import tomllib
 from pathlib import Path
+from typing import Callable
 
 from tats import kit
 
@@ -35,8 +36,9 @@ def corner_header(limits: Path, corner: str, temp: float | None = None) -> str:
 
 
 def run(deck: str, netlist: str, limits: Path, corner: str, folder: Path, temp: float | None = None,
-        timeout: int = 300) -> dict[str, float]:
-    """Figures printed as name = number. A failed run, an unparsed figure or no figure raises."""
+        timeout: int = 300, post: Callable[[Path], str] | None = None) -> dict[str, float]:
+    """Figures printed as name = number, by the deck or by a post step that reads the run's folder.
+    A failed run, an unparsed figure or no figure raises."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimulationError("ngspice is not on this machine")
@@ -54,6 +56,8 @@ def run(deck: str, netlist: str, limits: Path, corner: str, folder: Path, temp: 
     (folder / "run.out").write_text(output)
     if result.returncode != 0 or re.search(r"^Error|error:", output, re.MULTILINE):
         raise SimulationError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+    if post is not None:
+        output = post(folder)
     figures = {}
     for name, value in FIGURE.findall(output):
         try:

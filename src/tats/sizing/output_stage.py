@@ -75,8 +75,8 @@ class Choices:
     swing: float = 0.30
     keep_alive_nx: int = 2
     keep_alive_degeneration: float = 0.20
-    cascode_reference_current: float = 1.5e-3
-    cascode_reference_nx: int = 2
+    cascode_reference_current: float = 2.5e-3
+    cascode_reference_nx: int = 3
     replica_current: float = 0.5e-3
     vccl_drop: float = 1.0
     vccl_reference_current: float = 0.2e-3

@@ -1,0 +1,294 @@
+"""Rows of small bias devices for the floorplan, wired by Metal2 stubs to one Metal3 track a net.
+
+A row places its devices left to right on a Metal1 ground rail over a ptap1 row. Every terminal that
+is not on GND is brought to Metal2 at a tap beside or above its device and rises as a vertical stub
+to its net's track above the row; ground terminals drop to the rail on Metal1.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from tats.sizing.output_stage import OutputStage, net_currents
+
+from .pcells import Device, npn13g2, rppd, sg13_hv_nmos
+from .ptap import TIE_WIDTH, tie_row
+from .route import rectangle, route, stack_side, via_stack
+from .rules import cut_between, cut_rule, snap, snap_up, via_count, wire_width
+from .strap import strap
+
+GAP = 2.5
+RAIL_CLEARANCE = 1.5
+TRACK_CLEARANCE = 1.2
+TRACK_SPACE = 0.6
+STUB_OFFSET = 0.35
+FLAT_LENGTH = 10.0
+
+
+def branch_currents(stage: OutputStage) -> dict[str, float]:
+    """Largest DC current of every device, with the margin of net_currents, keyed by the netlist's name."""
+    c = stage.choices
+    nets = net_currents(stage)
+    modulation = stage.spec.modulation
+    keep_alive = modulation.keep_alive_fraction * modulation.imod_min
+    margin = 1.3
+    return {
+        "vbtop": nets["VB"], "vbdiode": c.cascode_reference_current * margin, "vbbottom": c.cascode_reference_current * margin,
+        "reptop": c.replica_current * margin, "repdiode": c.replica_current * margin, "repbottom": c.replica_current * margin,
+        "kafeed": keep_alive / c.keep_alive_nx * margin, "kadiode": keep_alive / c.keep_alive_nx * margin,
+        "ka_p": nets["KEP"], "ka_n": nets["KEN"],
+        "vccltop": c.vccl_reference_current * margin, "vccldiode": c.vccl_reference_current * margin,
+        "vcclbottom": c.vccl_reference_current * margin, "vccl": nets["VCCL"], "vcclload": nets["VCCL"],
+        "cbfeed": c.common_base_bias_current * margin, "cboffset": c.common_base_bias_current * margin,
+        "cbdiode": c.common_base_bias_current * margin, "cb": modulation.iset_max * margin,
+        "drv": c.driver_current * margin, "drvload": c.driver_current * margin,
+    }
+
+
+@dataclass
+class Tap:
+    net: str
+    x: float
+    y: float
+    current: float
+
+
+@dataclass
+class Row:
+    cell: db.Cell
+    left: float
+    bottom: float
+    currents: dict[str, float]
+    taps: list[Tap] = field(default_factory=list)
+    devices: dict[str, Device] = field(default_factory=dict)
+    ground_current: float = 0.0
+    cursor: float = 0.0
+    top: float = 0.0
+    tracks: dict[str, db.DBox] = field(default_factory=dict)
+    rail: db.DBox = field(default_factory=db.DBox)
+    base: float = 0.0
+    low: float = 0.0
+    right: float = 0.0
+
+    def __post_init__(self) -> None:
+        self.cursor = self.left
+        self.base = self.bottom + TIE_WIDTH + RAIL_CLEARANCE
+        self.top = self.base
+
+    def stub_width(self, current: float) -> float:
+        return max(0.5, wire_width("Metal2", current))
+
+    def current(self, net: str, branch: float) -> float:
+        return min(self.currents.get(net, 1e-3), branch)
+
+    def place(self, make, name: str, probe=None) -> Device:
+        trial = (probe or make)((0.0, 0.0))
+        box = trial.bbox
+        trial.instance.delete()
+        device = make((snap(self.cursor - box.left), snap(self.base - box.bottom)))
+        self.cursor = device.bbox.right + GAP
+        self.top = max(self.top, device.bbox.top)
+        self.devices[name] = device
+        return device
+
+    # devices
+
+    def npn(self, name: str, emitters: int, collector: str, base: str, emitter: str, branch: float) -> Device:
+        device = self.place(lambda at: npn13g2(self.cell, emitters, at=at), name)
+        self.collector_tap(device, collector, self.current(collector, branch))
+        self.base_tap(device, base, self.current(base, branch))
+        self.emitter_tap(device, emitter, self.current(emitter, branch))
+        self.cursor += 1.0
+        return device
+
+    def collector_tap(self, device: Device, net: str, current: float) -> None:
+        width = self.stub_width(current)
+        bar = device["C"].box
+        grown = strap(self.cell, bar, "Metal1", current, grow="high", width=max(width, 0.6))
+        self.taps.append(Tap(net, snap(bar.center().x), snap(grown.box.center().y), current))
+
+    def base_tap(self, device: Device, net: str, current: float) -> None:
+        width = self.stub_width(current)
+        bar = device["B"].box
+        grown = strap(self.cell, bar, "Metal1", current, grow="low", inset=0.03, width=max(0.4, wire_width("Metal2", current)))
+        x = snap(bar.right + STUB_OFFSET + width / 2)
+        y = snap(grown.box.center().y)
+        route(self.cell, "Metal2", (grown.box.center().x, y), (x, y), width=grown.box.height())
+        self.taps.append(Tap(net, x, y, current))
+
+    def emitter_tap(self, device: Device, net: str, current: float) -> None:
+        width = self.stub_width(current)
+        plate = device["E"].box
+        x = snap(plate.left - STUB_OFFSET - width / 2)
+        y = snap(plate.center().y)
+        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=min(plate.height(), max(width, 0.5)))
+        self.taps.append(Tap(net, x, y, current))
+
+    def resistor(self, name: str, value, plus: str, minus: str, branch: float) -> Device:
+        """An rppd from the stage's Resistor; PLUS is its lower (R0) or right (R90) head. Long ones lie flat."""
+        width, length = value.width * 1e6, value.length * 1e6
+        flat = length > FLAT_LENGTH
+        orientation = "R90" if flat else "R0"
+        if not flat and plus != "GND":
+            self.cursor += 1.5
+        device = self.place(lambda at: rppd(self.cell, width, length, at=at, orientation=orientation), name)
+        for terminal, net in (("PLUS", plus), ("MINUS", minus)):
+            head = device[terminal].box
+            current = self.current(net, branch)
+            if net == "GND":
+                self.ground(head, branch, flat and terminal == "PLUS", flat)
+            elif flat:
+                self.flat_head_tap(head, net, current, outward=1 if terminal == "PLUS" else -1)
+            elif terminal == "MINUS":
+                self.upper_head_tap(head, net, current)
+            else:
+                self.lower_head_tap(head, net, current)
+        return device
+
+    def ground(self, head: db.DBox, current: float, right: bool, flat: bool) -> None:
+        width = max(head.width() if not flat else 0.3, wire_width("Metal1", current))
+        if not flat:
+            centre = head.center().x
+            box = db.DBox(snap(centre - width / 2), self.bottom, snap(centre + width / 2), head.top)
+        elif right:
+            box = db.DBox(head.left, self.bottom, snap(head.left + width), head.top)
+        else:
+            box = db.DBox(snap(head.right - width), self.bottom, head.right, head.top)
+        rectangle(self.cell, "Metal1", box)
+        self.ground_current += current
+
+    def pad(self, box: db.DBox, count: int, along: str) -> db.DBox:
+        """box grown along y ("up"/"down") or x ("left"/"right") until it holds count Via1."""
+        cut = cut_rule("Via1")
+        margin = 2 * max(cut.below_endcap, cut.above_endcap)
+        pitch = cut.size + cut.array_space
+        if along in ("up", "down"):
+            across = max(1, math.floor((box.width() - margin + cut.space) / (cut.size + cut.space)))
+            lines = math.ceil(count / across)
+            need = snap_up(lines * pitch - cut.array_space + margin)
+            if along == "up":
+                return db.DBox(box.left, box.bottom, box.right, max(box.top, box.bottom + need))
+            return db.DBox(box.left, min(box.bottom, box.top - need), box.right, box.top)
+        across = max(1, math.floor((box.height() - margin + cut.space) / (cut.size + cut.space)))
+        lines = math.ceil(count / across)
+        need = snap_up(lines * pitch - cut.array_space + margin)
+        if along == "right":
+            return db.DBox(box.left, box.bottom, max(box.right, box.left + need), box.top)
+        return db.DBox(min(box.left, box.right - need), box.bottom, box.right, box.top)
+
+    def upper_head_tap(self, head: db.DBox, net: str, current: float) -> None:
+        area = self.pad(db.DBox(head.left, head.top, head.right, head.top + 0.3), via_count(current), "up")
+        rectangle(self.cell, "Metal1", area + head)
+        via_stack(self.cell, "Metal1", "Metal2", box=area, current=current)
+        self.top = max(self.top, area.top)
+        self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
+
+    def lower_head_tap(self, head: db.DBox, net: str, current: float) -> None:
+        width = self.stub_width(current)
+        right = head.left - STUB_OFFSET
+        seed = db.DBox(snap(right - max(width, 0.5)), head.bottom - 0.3, right, head.top)
+        area = self.pad(seed, via_count(current), "left")
+        rectangle(self.cell, "Metal1", db.DBox(area.left, head.bottom, head.center().x, head.top))
+        rectangle(self.cell, "Metal1", area)
+        via_stack(self.cell, "Metal1", "Metal2", box=area, current=current)
+        self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
+
+    def flat_head_tap(self, head: db.DBox, net: str, current: float, outward: int) -> None:
+        span = max(1.0, self.stub_width(current))
+        if outward > 0:
+            seed = db.DBox(snap(head.right - span), head.top, head.right, head.top + 0.3)
+        else:
+            seed = db.DBox(head.left, head.top, snap(head.left + span), head.top + 0.3)
+        area = self.pad(seed, via_count(current), "up")
+        rectangle(self.cell, "Metal1", area + head)
+        via_stack(self.cell, "Metal1", "Metal2", box=area, current=current)
+        self.top = max(self.top, area.top)
+        self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
+
+    def nmos(self, name: str, width: float, length: float, fingers: int, drain: str, gate: str, source: str,
+             branch: float) -> Device:
+        """An hv nmos with its gate contacts below; drain strips comb up to a top bar, sources down to a bottom bar."""
+        self.cursor += 2.0
+        device = self.place(lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact="bottom"), name,
+                            lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact=None))
+        strip_current = branch / len(device["D"].boxes)
+        count = via_count(strip_current)
+        drains, sources = device["D"].boxes, device["S"].boxes
+        low = min(box.bottom for box in drains)
+        high = max(box.top for box in drains)
+        contact = device["G"].box
+        top_bar = db.DBox(min(b.left for b in drains) - 0.2, high + 0.6, max(b.right for b in drains) + 0.2,
+                          high + 0.6 + max(0.5, wire_width("Metal2", self.current(drain, branch))))
+        bottom_bar = db.DBox(min(b.left for b in sources) - 0.2, contact.bottom - 0.8 - max(0.5, wire_width("Metal2", branch)),
+                             max(b.right for b in sources) + 0.2, contact.bottom - 0.8)
+        for strip in drains:
+            finger = db.DBox(strip.center().x - 0.15, low + 1.0, strip.center().x + 0.15, top_bar.top)
+            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 1.0, finger.right, high - 0.5))
+            rectangle(self.cell, "Metal2", finger)
+            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), count=count)
+        for strip in sources:
+            finger = db.DBox(strip.center().x - 0.15, bottom_bar.bottom, strip.center().x + 0.15, high - 1.0)
+            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 0.5, finger.right, high - 1.0))
+            rectangle(self.cell, "Metal2", finger)
+            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), count=count)
+        rectangle(self.cell, "Metal2", top_bar)
+        rectangle(self.cell, "Metal2", bottom_bar)
+        self.top = max(self.top, top_bar.top)
+        self.taps.append(Tap(drain, snap(top_bar.center().x), snap(top_bar.center().y), self.current(drain, branch)))
+
+        # source bar out to the right, gate out to the left
+        current = self.current(source, branch)
+        x = snap(bottom_bar.right + 1.0 + self.stub_width(current) / 2)
+        y = snap(bottom_bar.center().y)
+        route(self.cell, "Metal2", (bottom_bar.center().x, y), (x, y), width=bottom_bar.height())
+        self.taps.append(Tap(source, x, y, current))
+        # The gate draws no DC current, and its wire keeps the contact row's height to stay clear of the strips.
+        gate_current = 1e-6
+        x = snap(device.bbox.left - 1.2)
+        route(self.cell, "Metal1", (contact.center().x, contact.center().y), (x, contact.center().y), width=contact.height())
+        area = self.pad(db.DBox(x - 0.4, contact.center().y - 0.25, x + 0.4, contact.center().y + 0.25), 2, "down")
+        rectangle(self.cell, "Metal1", area)
+        via_stack(self.cell, "Metal1", "Metal2", box=area, count=2)
+        self.taps.append(Tap(gate, x, snap(area.center().y), gate_current))
+        self.cursor = max(self.cursor, bottom_bar.right + 3.0)
+        return device
+
+    # wiring
+
+    def finish(self, exports: dict[str, str] | None = None) -> "Row":
+        """Ground rail and ties under the row, then one Metal3 track a net above it. Exports carry a track
+        to the row's "left" or "right" end, or to "both"."""
+        exports = exports or {}
+        self.right = self.cursor - GAP
+        # The rail grows downward past its ties, so that the devices keep their clearance.
+        tie_row(self.cell, (self.left, self.bottom), self.right - self.left)
+        height = max(TIE_WIDTH, wire_width("Metal1", self.ground_current))
+        self.rail = rectangle(self.cell, "Metal1", db.DBox(self.left, self.bottom + TIE_WIDTH - height, self.right,
+                                                          self.bottom + TIE_WIDTH))
+        self.low = self.rail.bottom
+
+        y = self.top + TRACK_CLEARANCE
+        nets = list(dict.fromkeys(tap.net for tap in self.taps))
+        for net in nets:
+            taps = [tap for tap in self.taps if tap.net == net]
+            total = min(self.currents.get(net, 1e-3), sum(tap.current for tap in taps))
+            width = max(0.5, wire_width("Metal3", total))
+            side = max(stack_side(cut_between("Metal2", "Metal3"), via_count(tap.current)) for tap in taps)
+            centre = snap(y + max(width, side) / 2)
+            low = min(tap.x for tap in taps) - width / 2
+            high = max(tap.x for tap in taps) + width / 2
+            if exports.get(net) in ("left", "both"):
+                low = self.left
+            if exports.get(net) in ("right", "both"):
+                high = self.right
+            track = db.DBox(low, centre - width / 2, high, centre + width / 2)
+            rectangle(self.cell, "Metal3", track)
+            self.tracks[net] = track
+            for tap in taps:
+                route(self.cell, "Metal2", (tap.x, tap.y), (tap.x, centre), width=self.stub_width(tap.current))
+                via_stack(self.cell, "Metal2", "Metal3", centre=(tap.x, centre), current=tap.current)
+            y = centre + max(width, side) / 2 + TRACK_SPACE
+        self.top = y
+        return self
+
