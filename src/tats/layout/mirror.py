@@ -26,7 +26,9 @@ TIE_CLEARANCE = 0.6
 CLEARANCE = 0.3
 TOP_SPACE = 2.0
 BUS_HEIGHT = 5.0
-PAD_SIDE = 10.0
+# The tail's 33 mA return runs on a wider bus, so that the tail grounds sit close to the Kelvin point.
+GROUND_BUS_HEIGHT = 12.0
+PAD_SIDE = 12.0
 PIN_LENGTH = 2.0
 # pSD of a ptap1 past its Activ
 PSD_OVERHANG = 0.03
@@ -301,7 +303,7 @@ def mirror(layout: db.Layout, stage) -> Block:
     # buses and pad
     top_tie = ties[-1] + tie_pad / 2
     ground_top = snap(ties[0] + tie_pad / 2)
-    ground_height = max(BUS_HEIGHT, wire_width("TopMetal1", currents.ground))
+    ground_height = max(GROUND_BUS_HEIGHT, wire_width("TopMetal1", currents.ground))
     ground_bus = rectangle(cell, "TopMetal1", db.DBox(left, ground_top - ground_height, right, ground_top))
     pad = rectangle(cell, "TopMetal1", db.DBox(centre - PAD_SIDE / 2, ground_top - PAD_SIDE, centre + PAD_SIDE / 2,
                                                ground_top))
@@ -330,7 +332,7 @@ def mirror(layout: db.Layout, stage) -> Block:
     drop = snap(min(channels, key=lambda x: abs(x - centre)))
     reach = [unit.kelvin.center().x for unit in references] + [drop]
     horizontal(cell, "Metal4", min(reach), max(reach), kelvin_y, currents.kelvin)
-    joint = snap(pad.bottom + (PAD_SIDE - ground_height) / 2)
+    joint = snap(pad.center().y)
     vertical(cell, "Metal4", drop, joint, kelvin_y, currents.kelvin)
     if abs(drop - centre) > 1e-6:
         horizontal(cell, "Metal4", min(drop, centre), max(drop, centre), joint, currents.kelvin)
