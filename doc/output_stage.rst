@@ -33,7 +33,7 @@ Cascode reference and replica
 -----------------------------
 
 VB comes from a divider on VCC with a diode (three emitters at 2.5 mA), so that the cascode emitters sit
-near 0.92 V at 3.3 V and move with about a third of VCC, as the pin levels do. The divider carries 2.5 mA
+near 0.92 V at 3.3 V and move with 0.39 of VCC, close to the pins' 0.47. The divider carries 2.5 mA
 so that the cascodes' base current, which is largest at slow_hot, moves VB by under 30 mV. A 2 pF
 capacitor holds VB. The replica is the same divider and diode form set 0.38 V lower, and its top node
 VREP is the level of a switch base that is high. The pre-driver will take its output level from VREP, so
@@ -46,3 +46,106 @@ Each cascode emitter has a 0.6 mA keep-alive sink (2 % of the 30 mA maximum), an
 0.2 V of degeneration mirrored from a resistor-fed diode. It holds the off cascode's emitter and appears
 as an offset of about 0.6 mA on both outputs. VCCL is a follower from a diode-and-resistor reference,
 about 1 V below VCC, with a 0.3 mA load, brought out for the pre-driver's followers.
+
+Levels
+------
+
+``tats.sizing.output_stage.levels`` gives the DC levels from the sizing's own equations. At ISET =
+300 uA with data high they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt (3.3 V, 27 °C)
+     - slow_hot (3.135 V, 125 °C)
+     - fast_cold (3.465 V, −40 °C)
+   * - VB
+     - 1.794 V
+     - 1.656 V
+     - 1.897 V
+   * - VREP (switch base, high)
+     - 1.414 V
+     - 1.316 V
+     - 1.491 V
+   * - cascode emitter, conducting side
+     - 0.915 V
+     - 0.837 V
+     - 0.983 V
+   * - switch emitters
+     - 0.537 V
+     - 0.499 V
+     - 0.577 V
+   * - tail emitter resistors
+     - 0.117 V
+     - 0.129 V
+     - 0.106 V
+   * - pin, conducting / off
+     - 1.331 / 2.075 V
+     - 1.252 / 1.997 V
+     - 1.408 / 2.153 V
+
+Measured figures
+----------------
+
+``signoff run signoff/ldd.toml`` at commit 9243a10 passed lock, drc, lvs, pex, lef and rebuilt for
+``ldd_out`` (307.2 x 178.7 um, 54,884 um²) and ended ``SIGNOFF OPEN``, with every open item on the
+pending list. The rows below were met on the extracted netlist (capacitance only, as the kit's npn13G2
+gets no wire resistance from Magic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``imod_full``
+     - at least 30 mA
+     - 31.25 mA; ten mismatch samples 30.88 to 32.03 mA
+     - 31.04 mA
+     - 31.33 mA
+   * - ``imod_zero``
+     - at most 0.3 mA
+     - 7.1e-7 mA
+     - 5.4e-5 mA
+     - 8.5e-8 mA
+   * - ``headroom_low``, −40 / 125 °C
+     - at least 0.3 V
+     - 0.380 / 0.381 V
+     - 0.339 / 0.342 V
+     - 0.410 / 0.368 V
+   * - ``headroom_high``, −40 / 125 °C
+     - at most 1.4 V
+     - 1.096 / 1.002 V
+     - 1.091 / 0.992 V
+     - 1.103 / 1.004 V
+
+The lowest headroom is that of the tail devices at slow_hot and −40 °C, and of the switches at
+slow_hot and 125 °C. At fast_cold and 125 °C the conducting cascodes set it. The slow_hot and fast_cold
+figures of ``imod_full`` come from the corner runs of the ``imod`` bench, which the row itself judges
+only over its ten samples.
+
+The ten samples have a mean of 31.34 mA and a sigma of 0.37 mA (1.18 %). The sizing's estimate of the
+sigma is 1.13 %, and its amplitude at typical is 31.33 mA against the 31.25 mA that the bench measured.
+``test_imod_matches_the_sizing_model`` holds the two within 2 %.
+
+Every bench run took between 0.23 and 0.35 s of ngspice time on this machine, at every corner and
+sample (timed by running each run folder's ``run.sp`` again with ``ngspice -b``). The ``spec`` check of
+the whole run took 21 s, drc 10 s, lvs 5 s and pex 4 s.
+
+Known weaknesses
+----------------
+
+* The extraction is capacitance only, so the drop on the tail's 33 mA ground return is not simulated.
+  A hand estimate on the first 5 um bus (TopMetal1 at 18 mOhm/sq) put the tail grounds 0 to 2.9 mV
+  above the Kelvin point, about 1 % of tail current. The bus is 12 um now. The IR-drop check of the
+  next part will measure it.
+* ngspice warns once per run that a resistor on the common-base bias (VCC to CB) passed the r3_cmc
+  model's vmax, which is 9.9e9 V by default, so the warning comes from an iteration on the way to the
+  operating point at ISET = 0, not from the solution. The VBIC model also reports a NaN in its
+  temperature limiting function once per run.
+* At ISET = 0 the loop that holds the reference is idle, and a step of ISET from 0 to 300 uA takes about
+  12 ns to charge the ISET node before the tail current rises. ISET is a static setting, and the tail
+  never switches, so no row depends on it.

@@ -109,3 +109,39 @@ def test_laser_output_switch_is_driven_by_inn(stage):
     cell = stage_module.circuit(stage)
     assert {d.nets["b"] for d in cell.group("switch_p") if d.model == kit.NPN} == {"INN"}
     assert {d.nets["c"] for d in cell.group("cascode_p")} == {"OUTP"}
+
+
+def vbe_typical(current_per_emitter):
+    # the kit's VBE at 75 uA and 1 mA per emitter, typical at 27 C, joined by the diode law
+    return 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(current_per_emitter / 75e-6)
+
+
+def test_replica_by_hand(stage):
+    # switch emitter 0.92 - 0.38 V; the replica diode runs at 0.5 mA in one emitter, the switches at 1 mA
+    node = 0.92 - 0.38 + 0.8742 - vbe_typical(0.5e-3)
+    assert stage.replica_lower.value == pytest.approx(node / 0.5e-3, rel=0.01)
+    assert stage.replica_upper.value == pytest.approx((3.3 - node - vbe_typical(0.5e-3)) / 0.5e-3, rel=0.01)
+
+
+def test_vccl_by_hand(stage):
+    # 1.0 V below VCC: the follower's VBE at 0.3 mA plus the drop of its 0.2 mA reference
+    drop = 1.0 - vbe_typical(0.3e-3)
+    assert stage.vccl_upper.value == pytest.approx(drop / 0.2e-3, rel=0.01)
+    assert stage.vccl_lower.value == pytest.approx((3.3 - drop - vbe_typical(0.2e-3)) / 0.2e-3, rel=0.01)
+    assert stage.vccl_load.value == pytest.approx(2.3 / 0.3e-3, rel=0.01)
+
+
+def test_common_base_bias_by_hand(stage):
+    # base one VBE at 0.15 mA plus 0.25 V above the base line, which sits at VBE(75 uA) + 0.12 V
+    base_line = vbe_typical(75e-6) + 75e-6 * stage.reference_resistor.value
+    assert stage.common_base_offset.value == pytest.approx(0.25 / 0.15e-3, rel=0.01)
+    top = base_line + vbe_typical(0.15e-3) + 0.25
+    assert stage.common_base_feed.value == pytest.approx((3.3 - top) / 0.15e-3, rel=0.01)
+
+
+def test_capacitors_by_hand(stage):
+    # cap_cmim at 1.5 fF/um2 plus 0.04 fF/um of edge
+    side = stage.iset_cap.width * 1e6
+    assert stage.iset_cap.value == pytest.approx((1.5 * side ** 2 + 0.04 * 4 * side) * 1e-15, rel=1e-3)
+    assert stage.iset_cap.value == pytest.approx(2e-12, rel=0.01)
+    assert stage.cascode_cap.value == pytest.approx(2e-12, rel=0.01)
