@@ -135,6 +135,16 @@ Every bench run took between 0.23 and 0.35 s of ngspice time on this machine, at
 sample (timed by running each run folder's ``run.sp`` again with ``ngspice -b``). The ``spec`` check of
 the whole run took 21 s, drc 10 s, lvs 5 s and pex 4 s.
 
+Base line during switching
+--------------------------
+
+``python3 tests/cases/base_line_kick.py`` toggles the switches at 2.5 Gb/s through a 130 ps RC stand-in
+for the pre-driver, with ISET = 300 uA and the reference load, on the schematic. The switches' common
+emitter dips by about 95 mV at each crossing, and the base line moves by 13.5 mV peak to peak at tt
+(893 to 907 mV), 13.9 mV at slow_hot and 13.7 mV at fast_cold. With 0.12 V of degeneration, 7 mV on the
+base line moves the tail by about 5 % for the length of the kick. The ``eye`` row will judge whether the
+5 pF and the 1.8 mA driver are enough. The figures were made at the commit that added this section.
+
 Known weaknesses
 ----------------
 

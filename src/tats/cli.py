@@ -1,4 +1,4 @@
-"""tats size | netlist | benches | layout | lef | build"""
+"""Command line of TATS: sizing, netlist, benches, layout and LEF."""
 
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
 # TATS
 
-TATS sizes a current-mode laser-diode driver on IHP SG13G2 from equations written as Python code, and writes each block's SPICE netlist, its GDS through the kit's SG13_dev PCells, and its LEF. The design follows the 2.5 Gb/s laser-driver IC of Riishøj ("2.5 Gb/s Laser-Driver GaAs IC", J. Lightwave Technol., 1993), moved from GaAs MESFETs to SiGe HBTs. It is meant for people who model burst-mode optical transmitters and need a driver whose every size can be traced to an equation.
+TATS sizes a current-mode laser-diode driver on IHP SG13G2 from equations written as Python code, and writes each block's SPICE netlist, its GDS through the kit's SG13_dev PCells, and its LEF. The design follows the 2.5 Gb/s laser-driver IC of Riishøj ("2.5 Gb/s Laser-Driver GaAs IC", J. Lightwave Technol., 1993), redrawn with the SiGe HBTs of SG13G2. It is meant for people who model burst-mode optical transmitters and need a driver whose every size can be traced to an equation.
 
 The first cell is `ldd_out`, the cascode output stage with its tail mirror, cascode reference, replica level, keep-alive and reduced rail VCCL. The pre-driver, the 2:1 selector and the swing reference join the same cell later.
 
