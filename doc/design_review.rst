@@ -88,8 +88,8 @@ Findings of the first review
      - The CI budget did not close at the measured simulation speed.
      - major
      - Each bench's run time is measured at every corner before it joins CI.
-     - The run times of ``imod`` and ``headroom`` in ``doc/output_stage.rst``; CI's wall time in every
-       closing note.
+     - The run times of ``imod`` and ``headroom`` in the design note Output stage, section Measured
+       figures; CI's wall time in every closing note.
    * - 13
      - The PCell's Metal1 bars and Metal2 emitter plate are far over their current rating at 10 mA.
      - major
