@@ -4,7 +4,7 @@ Design review
 The plan of the driver was reviewed before any design work. Each finding below names the failing case,
 its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
 A severity is critical where a requirement could not be met as planned, and major where it would be met
-only with luck. The second table holds the cases of a second review of the plan, which was done by
+only with luck. The voltages and currents quoted in the failing cases are the review's own. The second table holds the cases of a second review of the plan, which was done by
 reading the plan and the specification.
 
 Findings of the first review
@@ -82,7 +82,8 @@ Findings of the first review
      - major
      - Four Nx = 1 reference instances against forty Nx = 10 tail instances at equal current density.
        The gain is sized for 30 mA at slow_hot and for 30 mA plus three sigma at typical, with 1 % of
-       model margin. The sizing's sigma (1.13 %) counts the kit's 10 % IS sigma and a 1.5 % rppd sigma.
+       model margin. The sizing's sigma (1.13 %, from ``tats size`` at commit 9243a10) counts the kit's
+       10 % IS sigma and a 1.5 % rppd sigma.
      - ``test_mismatch_sigma_by_hand``, ``test_tail_resistor_by_hand``; row ``imod_full`` over ten samples.
    * - 12
      - The CI budget did not close at the measured simulation speed.
@@ -157,4 +158,6 @@ Cases of the second review
        a swapped polarity gives about −31 mA, which ``test_imod_sees_swapped_data_as_negative`` checks.
 
 The figures of case 1 come from ``python3 tests/cases/dark_low_iset.py`` on the schematic of
-``ldd_out`` (data low, laser bias source at 0), at the commit that added this table.
+``ldd_out`` (data low, laser bias source at 0), run at commit 9c9894c. As a hand check at ISET = 0 and
+3.3 V, the laser takes (3.3 − 1.0)/95 = 24.2 mA from the supply less 50/95 of the 0.6 mA keep-alive,
+about 23.9 mA, against the 23.69 mA simulated.

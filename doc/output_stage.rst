@@ -19,7 +19,8 @@ the ΔVBE error vanishes. Both resistors have the same body length (5 um), so th
 the same fraction of each and their ratio holds over corners and temperature. The degeneration is 0.12 V
 at ISET = 300 uA. The tail resistor is then trimmed so that the amplitude reaches 30 mA at slow_hot and
 30 mA plus three sigma of mismatch at typical, each with 1 % of margin for the sizing model. The sizing's
-sigma is 1.13 %, from the kit's 10 % IS sigma on every instance and a 1.5 % rppd sigma.
+sigma is 1.13 % (``tats size`` at commit 9243a10), from the kit's 10 % IS sigma on every instance and a
+1.5 % rppd sigma.
 
 A stacked beta helper would put two VBE across the reference, so the reference's collector is held by
 a common-base npn13G2 instead. Its base sits one VBE plus 0.25 V above the base line, set by a diode and
@@ -51,7 +52,7 @@ Levels
 ------
 
 ``tats.sizing.output_stage.levels`` gives the DC levels from the sizing's own equations. At ISET =
-300 uA with data high they are:
+300 uA with data high they are as follows (evaluated at commit 9243a10, whose sizing is unchanged since):
 
 .. list-table::
    :header-rows: 1
@@ -143,15 +144,16 @@ for the pre-driver, with ISET = 300 uA and the reference load, on the schematic.
 emitter dips by about 95 mV at each crossing, and the base line moves by 13.5 mV peak to peak at tt
 (893 to 907 mV), 13.9 mV at slow_hot and 13.7 mV at fast_cold. With 0.12 V of degeneration, 7 mV on the
 base line moves the tail by about 5 % for the length of the kick. The ``eye`` row will judge whether the
-5 pF and the 1.8 mA driver are enough. The figures were made at the commit that added this section.
+5 pF and the 1.8 mA driver are enough. The figures were made at commit 2790549.
 
 Known weaknesses
 ----------------
 
 * The extraction is capacitance only, so the drop on the tail's 33 mA ground return is not simulated.
-  A hand estimate on the first 5 um bus (TopMetal1 at 18 mOhm/sq) put the tail grounds 0 to 2.9 mV
-  above the Kelvin point, about 1 % of tail current. The bus is 12 um now. The IR-drop check of the
-  next part will measure it.
+  A hand estimate on the first 5 um bus (TopMetal1 at 18 mOhm/sq, from the kit's Magic extraction
+  rules), made while the block was drawn at commit 728d8dc, put the tail grounds 0 to 2.9 mV above the
+  Kelvin point, about 1 % of tail current. The bus is 12 um now, and it has not been estimated again.
+  The IR-drop check of the next part will measure it.
 * ngspice warns once per run that a resistor on the common-base bias (VCC to CB) passed the r3_cmc
   model's vmax, which is 9.9e9 V by default, so the warning comes from an iteration on the way to the
   operating point at ISET = 0, not from the solution. The VBIC model also reports a NaN in its
