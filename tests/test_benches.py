@@ -105,3 +105,16 @@ def test_imod_sees_swapped_data_as_negative(cell, tmp_path):
     swapped = swapped.replace(" SWAP TAIL ", " INP TAIL ")
     figures = run(benches.imod(cell), swapped, LIMITS, "tt", tmp_path)
     assert figures["full_ma"] < -25
+
+
+def test_headroom_refuses_a_cell_with_hierarchy():
+    netlist = FIXTURE.read_text().replace("XQa CA BA EA GND npn13G2 Nx=1", "XQa CA BA EA GND inner")
+    with pytest.raises(MeasureError, match="inner"):
+        measure.subcircuit(netlist)
+
+
+def test_headroom_reads_the_extracted_form_of_a_device():
+    ports, devices = measure.subcircuit(".subckt ldd_out A GND\nX81 tail bl emitter___ GND npn13g2 nx=10\n"
+                                        "X0 emitter___ GND GND rppd l=5u w=9.165u b=0\n.ends\n")
+    assert ports == ["a", "gnd"]
+    assert devices == [measure.Bipolar("x81", "tail", "bl", "emitter___")]

@@ -17,6 +17,9 @@ CELL = "ldd_out"
 DUT = "xdut"
 CONDUCTING = 10e-6
 
+# kit devices that a flat cell may hold; an instance of anything else would hide its npn13G2 from the count
+LEAVES = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "ptap1", "ntap1"}
+
 
 class MeasureError(RuntimeError):
     pass
@@ -56,7 +59,10 @@ def subcircuit(text: str, cell: str = CELL) -> tuple[list[str], list[Bipolar]]:
             break
         if keyword.startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
-            if nodes and nodes[-1].lower() == "npn13g2":
+            if not nodes or nodes[-1].lower() not in LEAVES:
+                raise MeasureError(f"{words[0]} is an instance of {nodes[-1] if nodes else 'nothing'}, "
+                                   f"whose npn13G2 would go unmeasured")
+            if nodes[-1].lower() == "npn13g2":
                 if len(nodes) != 5:
                     raise MeasureError(f"npn13G2 instance {words[0]} has {len(nodes) - 1} terminals, not 4")
                 devices.append(Bipolar(words[0].lower(), *(node.lower() for node in nodes[:3])))
