@@ -13,7 +13,6 @@ from tats.layout.rules import STACK  # noqa: E402
 from tats.sizing import output_stage  # noqa: E402
 from tats.spec import DriverSpec  # noqa: E402
 
-pytest.importorskip("tats.layout.mirror")
 
 PORTS = output_stage.PORTS
 
