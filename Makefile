@@ -9,17 +9,24 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 BENCHES = build/benches/imod.sp build/benches/headroom.sp
 
+DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7"
+STAMP = build/dependencies.stamp
+
 .PHONY: all views test signoff clean
 
 all: $(NETLISTS) $(BENCHES) $(GDS) $(LEFS)
 
-build/netlists/%.spice: $(SOURCES)
+$(STAMP):
+	$(PYTHON) -c "import klayout.db, numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(DEPENDENCIES)
+	mkdir -p build && touch $@
+
+build/netlists/%.spice: $(SOURCES) | $(STAMP)
 	$(TATS) netlist
 
-$(BENCHES) &: $(SOURCES)
+$(BENCHES) &: $(SOURCES) | $(STAMP)
 	$(TATS) benches
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(STAMP)
 	$(TATS) layout
 
 build/lef/%.lef: build/gds/%.gds
@@ -30,7 +37,7 @@ views: all
 	cp $(LEFS) lef/
 	cp $(BENCHES) benches/
 
-test:
+test: | $(STAMP)
 	$(PYTHON) -m pytest
 
 signoff: all

@@ -48,6 +48,29 @@ Each cascode emitter has a 0.6 mA keep-alive sink (2 % of the 30 mA maximum), an
 as an offset of about 0.6 mA on both outputs. VCCL is a follower from a diode-and-resistor reference,
 about 1 V below VCC, with a 0.3 mA load, brought out for the pre-driver's followers.
 
+Benches
+-------
+
+Both benches drive ``ldd_out`` with the reference load on each output: 0.15 pF of pad on the chip
+side, 0.5 nH of bond wire, 50 Ω of back termination to its own source at VCC, a lossless 50 Ω line of
+150 ps, and the laser module (45 Ω, 0.5 nH, 0.3 pF) with a diode of IS = 65.52 pA and N = 2 standing in
+for the laser, biased with 10 mA. The switch bases are driven by ideal sources at VREP and 0.3 V below
+it, until the pre-driver drives them. A 0 V source in each bond wire gives the pin current, positive out
+of the chip.
+
+``imod`` sweeps ISET from 0 to ``iset_max`` in 20 steps with data low and high. ``full_ma`` is the
+amplitude at ``iset_max`` and ``zero_ma`` the absolute amplitude at ISET = 0, both at OUTP, and
+``monotonic`` is 1 when the amplitude never falls as ISET rises.
+
+``headroom`` takes the four static states (ISET at 0 and at ``iset_max``, data low and high) as one DC
+sweep with every device current saved, and ``python3 -m tats.measure headroom`` computes the figures
+from the run's folder. ``vce_min_v`` is the lowest VCE of an npn13G2 that carries at least 10 uA,
+``vce_max_v`` the highest VCE of any. The measurement reads the list of npn13G2 from the netlist that
+the run simulated, because the extracted netlist that ``signoff`` simulates names its devices afresh
+(X81 and so on) and gives the tail emitters names of its own. A test checks that the list read from the
+schematic is exactly the typed design's list of npn13G2, and the measurement refuses a cell that holds
+instances of anything other than kit devices.
+
 Levels
 ------
 
