@@ -156,6 +156,7 @@ Cases of the second review
      - OUTP is the laser output. Data high (INP above INN) turns its switch off and lights the laser. The
        pin current is the current out of the pin, so the amplitude is positive for the right polarity and
        a swapped polarity gives about −31 mA, which ``test_imod_sees_swapped_data_as_negative`` checks.
+       The eye bench, when it comes, counts bit errors against this polarity with no automatic inversion.
 
 The figures of case 1 come from ``python3 tests/cases/dark_low_iset.py`` on the schematic of
 ``ldd_out`` (data low, laser bias source at 0), run at commit 9c9894c. As a hand check at ISET = 0 and
