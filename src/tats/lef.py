@@ -11,8 +11,9 @@ from pathlib import Path
 import klayout.db as db
 
 from tats.layout.layers import layer
+from tats.layout.rules import STACK
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+METALS = [*STACK, "TopMetal2"]
 
 USE = {"VCC": ("INOUT", "POWER"), "GND": ("INOUT", "GROUND")}
 DIRECTION = {"ISET": "INPUT", "INP": "INPUT", "INN": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT",

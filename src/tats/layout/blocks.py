@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from tats.sizing.output_stage import OutputStage, net_currents
+from tats.sizing.output_stage import OutputStage
 
 from .pcells import Device, npn13g2, rppd, sg13_hv_nmos
 from .ptap import TIE_WIDTH, tie_row
@@ -24,26 +24,6 @@ TRACK_CLEARANCE = 1.2
 TRACK_SPACE = 0.6
 STUB_OFFSET = 0.35
 FLAT_LENGTH = 10.0
-
-
-def branch_currents(stage: OutputStage) -> dict[str, float]:
-    """Largest DC current of every device, with the margin of net_currents, keyed by the netlist's name."""
-    c = stage.choices
-    nets = net_currents(stage)
-    modulation = stage.spec.modulation
-    keep_alive = modulation.keep_alive_fraction * modulation.imod_min
-    margin = 1.3
-    return {
-        "vbtop": nets["VB"], "vbdiode": c.cascode_reference_current * margin, "vbbottom": c.cascode_reference_current * margin,
-        "reptop": c.replica_current * margin, "repdiode": c.replica_current * margin, "repbottom": c.replica_current * margin,
-        "kafeed": keep_alive / c.keep_alive_nx * margin, "kadiode": keep_alive / c.keep_alive_nx * margin,
-        "ka_p": nets["KEP"], "ka_n": nets["KEN"],
-        "vccltop": c.vccl_reference_current * margin, "vccldiode": c.vccl_reference_current * margin,
-        "vcclbottom": c.vccl_reference_current * margin, "vccl": nets["VCCL"], "vcclload": nets["VCCL"],
-        "cbfeed": c.common_base_bias_current * margin, "cboffset": c.common_base_bias_current * margin,
-        "cbdiode": c.common_base_bias_current * margin, "cb": modulation.iset_max * margin,
-        "drv": c.driver_current * margin, "drvload": c.driver_current * margin,
-    }
 
 
 @dataclass

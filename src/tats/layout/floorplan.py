@@ -11,9 +11,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tats.sizing.output_stage import OutputStage, net_currents
+from tats.sizing.output_stage import OutputStage, device_currents, net_currents
 
-from .blocks import STUB_OFFSET, Row, branch_currents
+from .blocks import STUB_OFFSET, Row
 from .mirror import mirror
 from .pcells import cap_cmim, micron, new_layout, npn13g2, rppd, variant
 from .ptap import TIE_GAP, TIE_WIDTH, tie_ring, tie_row
@@ -110,7 +110,7 @@ def build(stage: OutputStage) -> db.Layout:
     layout = new_layout()
     top = layout.create_cell(NAME)
     currents = net_currents(stage)
-    branch = branch_currents(stage)
+    branch = device_currents(stage)
     columns = column_currents(branch)
 
     # mirror block at the bottom centre

@@ -11,6 +11,8 @@ from functools import cache
 
 import klayout.db as db
 
+from tats import kit
+
 from .layers import KLAYOUT_TECH, index
 from .rules import deck, snap
 
@@ -18,15 +20,10 @@ LIBRARY = "SG13_dev"
 
 # npn13G2 as drawn: emitters on a 1.85 um pitch, the collector bar above the emitters and the base bar below
 NPN_PITCH = 1.85
-NPN_EMITTERS = range(1, 11)
 NPN_COLLECTOR_WIDTH_SINGLE = 0.24
 NPN_COLLECTOR_WIDTH_MULTIPLE = 0.44
 NPN_BASE_WIDTH = 0.24
 NPN_EMITTER_PLATE_WIDTH = 1.555
-
-# cap_cmim: 1.5 fF/um2 and 0.04 fF/um of perimeter (cmim_core CJ and CJSW), top plate PLUS on TopMetal1 through Vmim
-CMIM_AREA_CAPACITANCE = 1.5e-15
-CMIM_PERIMETER_CAPACITANCE = 40e-18
 
 # sg13_hv_nmos source and drain strips are Cont-wide Metal1 (0.16 um), too narrow for a Via1 without a pad
 MOS_STRIP_WIDTH = 0.16
@@ -133,8 +130,7 @@ def npn13g2(parent: db.Cell, emitters: int, at=(0.0, 0.0), orientation="R0") -> 
     emitter plate 1.555 um wide. Bars run 1.85 (Nx - 1) + 1.85 um (C, E) or + 1.95 um (B) along x.
     The PCell's own p+ ring (Activ and pSD, no contacts) is the bulk; it needs a ptap1 nearby.
     """
-    if not isinstance(emitters, int) or emitters not in NPN_EMITTERS:
-        raise ValueError(f"npn13G2 takes Nx from 1 to 10, not {emitters!r}")
+    kit.check_nx(emitters)
     cell, instance, trans = place(parent, "npn13G2", {"Nx": emitters}, at, orientation)
     bars = [box for box in boxes(cell, "Metal1") if box.width() > 1.0]
     collector = [box for box in bars if box.center().y > 0]
@@ -155,7 +151,7 @@ def rppd(parent: db.Cell, width: float, length: float, bends: int = 0, at=(0.0, 
     """An rppd (schematic name rppd, PCell rppd, model res_rppd): two Metal1 contact heads, PLUS below the body."""
     if bends < 0:
         raise ValueError(f"rppd takes b >= 0, not {bends}")
-    if width < 0.5 - 1e-9 or length < 0.5 - 1e-9:
+    if width < kit.RPPD_MIN_WIDTH * 1e6 - 1e-9 or length < 0.5 - 1e-9:
         raise ValueError(f"rppd needs w and l of at least 0.5 um, not {width} x {length}")
     cell, instance, trans = place(parent, "rppd", {"w": micron(width), "l": micron(length), "b": bends}, at, orientation)
     heads = sorted(boxes(cell, "Metal1"), key=lambda box: (box.center().y, box.center().x))
@@ -178,10 +174,6 @@ def cap_cmim(parent: db.Cell, width: float, length: float, at=(0.0, 0.0), orient
         "MINUS": terminal("Metal5", trans, *boxes(cell, "Metal5")),
     }
     return device
-
-
-def capacitance(width: float, length: float) -> float:
-    return CMIM_AREA_CAPACITANCE * width * length + CMIM_PERIMETER_CAPACITANCE * 2 * (width + length)
 
 
 def sg13_hv_nmos(parent: db.Cell, width: float, length: float, gates: int = 1, at=(0.0, 0.0), orientation="R0",

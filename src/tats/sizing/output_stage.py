@@ -429,6 +429,10 @@ def circuit(stage: OutputStage, name: str = "ldd_out") -> Subcircuit:
     return cell
 
 
+# margin of the bias currents over their sized values, for wires and via arrays
+CURRENT_MARGIN = 1.3
+
+
 def net_currents(stage: OutputStage) -> dict[str, float]:
     """Largest current that any wire of each net carries, over the corners, for sizing the wires."""
     c = stage.choices
@@ -436,18 +440,38 @@ def net_currents(stage: OutputStage) -> dict[str, float]:
     keep_alive = stage.spec.modulation.keep_alive_fraction * stage.spec.modulation.imod_min
     output = tail + keep_alive
     bias = (c.cascode_reference_current + c.replica_current + c.vccl_reference_current + c.vccl_load_current
-            + keep_alive / c.keep_alive_nx + c.common_base_bias_current + c.driver_current) * 1.3
+            + keep_alive / c.keep_alive_nx + c.common_base_bias_current + c.driver_current) * CURRENT_MARGIN
     currents = {
         "OUTP": output, "OUTN": output, "CEP": output, "CEN": output, "TAIL": tail,
         "GND": tail + 2 * keep_alive + bias,
         "VCC": bias,
-        "VB": c.cascode_reference_current * 1.3 + tail / 100,
-        "BL": c.driver_current * 1.3 + tail / 100,
-        "KEP": keep_alive * 1.3, "KEN": keep_alive * 1.3,
-        "VCCL": c.vccl_load_current * 1.3,
+        "VB": c.cascode_reference_current * CURRENT_MARGIN + tail / 100,
+        "BL": c.driver_current * CURRENT_MARGIN + tail / 100,
+        "KEP": keep_alive * CURRENT_MARGIN, "KEN": keep_alive * CURRENT_MARGIN,
+        "VCCL": c.vccl_load_current * CURRENT_MARGIN,
     }
     for index in range(stage.tail_devices):
         currents[f"TE{index}"] = tail / stage.tail_devices
     for net in circuit(stage).nets():
         currents.setdefault(net, 1e-3)
     return currents
+
+
+def device_currents(stage: OutputStage) -> dict[str, float]:
+    """Largest DC current of every device, with the margin of net_currents, keyed by the netlist's name."""
+    c = stage.choices
+    nets = net_currents(stage)
+    modulation = stage.spec.modulation
+    keep_alive = modulation.keep_alive_fraction * modulation.imod_min
+    margin = CURRENT_MARGIN
+    return {
+        "vbtop": nets["VB"], "vbdiode": c.cascode_reference_current * margin, "vbbottom": c.cascode_reference_current * margin,
+        "reptop": c.replica_current * margin, "repdiode": c.replica_current * margin, "repbottom": c.replica_current * margin,
+        "kafeed": keep_alive / c.keep_alive_nx * margin, "kadiode": keep_alive / c.keep_alive_nx * margin,
+        "ka_p": nets["KEP"], "ka_n": nets["KEN"],
+        "vccltop": c.vccl_reference_current * margin, "vccldiode": c.vccl_reference_current * margin,
+        "vcclbottom": c.vccl_reference_current * margin, "vccl": nets["VCCL"], "vcclload": nets["VCCL"],
+        "cbfeed": c.common_base_bias_current * margin, "cboffset": c.common_base_bias_current * margin,
+        "cbdiode": c.common_base_bias_current * margin, "cb": modulation.iset_max * margin,
+        "drv": c.driver_current * margin, "drvload": c.driver_current * margin,
+    }
