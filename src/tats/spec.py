@@ -43,6 +43,11 @@ class Load:
     ilaser: float = 10e-3
 
     @property
+    def high_frequency_resistance(self) -> float:
+        """What the collector sees through the bond wire once the line is charged: Rterm and Z0 in parallel."""
+        return self.rterm * self.z0 / (self.rterm + self.z0)
+
+    @property
     def dc_resistance(self) -> float:
         return self.rterm * self.rmatch / (self.rterm + self.rmatch)
 

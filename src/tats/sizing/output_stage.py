@@ -92,6 +92,8 @@ class Choices:
     cascode_decoupling: float = 2e-12
     model_margin: float = 0.01
     resistor_width: float = 1e-6
+    snubber_capacitance: float = 2.2e-12
+    snubber_resistor_width: float = 10e-6
 
 
 @dataclass(frozen=True)
@@ -119,6 +121,8 @@ class OutputStage:
     base_line_cap: Capacitor
     iset_cap: Capacitor
     cascode_cap: Capacitor
+    snubber_resistor: Resistor
+    snubber_cap: Capacitor
     amplitude: dict[str, float] = field(default_factory=dict)
 
     @property
@@ -292,6 +296,8 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
         base_line_cap=Capacitor.square(c.base_line_decoupling),
         iset_cap=Capacitor.square(c.iset_compensation),
         cascode_cap=Capacitor.square(c.cascode_decoupling),
+        snubber_resistor=Resistor.of(spec.load.high_frequency_resistance, c.snubber_resistor_width),
+        snubber_cap=Capacitor.square(c.snubber_capacitance),
         amplitude={"tt": amplitude(tail, typical), "slow_hot": amplitude(tail, slow),
                    "fast_cold": amplitude(tail, Condition.at_corner("fast_cold", iset_max))},
     )
@@ -420,6 +426,12 @@ def circuit(stage: OutputStage, name: str = "ldd_out") -> Subcircuit:
     npn("ka_n", "CEN", "KB", "KEN", c.keep_alive_nx, "keep_alive")
     rppd("ka_n", "KEN", "GND", stage.keep_alive_sink_resistor, "keep_alive")
 
+    # collector snubbers to VCC
+    for side, collector in (("p", "OUTP"), ("n", "OUTN")):
+        node = f"SN{side.upper()}"
+        rppd(f"snub_{side}", collector, node, stage.snubber_resistor, "snubber")
+        cmim(f"snub_{side}", node, "VCC", stage.snubber_cap, "snubber")
+
     # VCCL
     rppd("vccltop", "VCC", "VX", stage.vccl_upper, "vccl")
     npn("vccldiode", "VX", "VX", "VXE", 1, "vccl")
@@ -449,6 +461,7 @@ def net_currents(stage: OutputStage) -> dict[str, float]:
         "BL": c.driver_current * CURRENT_MARGIN + tail / 100,
         "KEP": keep_alive * CURRENT_MARGIN, "KEN": keep_alive * CURRENT_MARGIN,
         "VCCL": c.vccl_load_current * CURRENT_MARGIN,
+        "SNP": output, "SNN": output,
     }
     for index in range(stage.tail_devices):
         currents[f"TE{index}"] = tail / stage.tail_devices
@@ -474,4 +487,5 @@ def device_currents(stage: OutputStage) -> dict[str, float]:
         "cbfeed": c.common_base_bias_current * margin, "cboffset": c.common_base_bias_current * margin,
         "cbdiode": c.common_base_bias_current * margin, "cb": modulation.iset_max * margin,
         "drv": c.driver_current * margin, "drvload": c.driver_current * margin,
+        "snub_p": nets["SNP"], "snub_n": nets["SNN"],
     }
