@@ -154,3 +154,24 @@ def rppd_length(resistance: float, width: float, passive: str = "typ") -> float:
 
 def cmim_capacitance(width: float, length: float) -> float:
     return CMIM_AREA * width * length + CMIM_EDGE * 2 * (width + length)
+
+
+# npn13G2 emitter resistance: the model's re = 7.13 ohm * 4 / Nx, its corner factor vbic_re and its exponent xre
+EMITTER_RESISTANCE_NX4 = 7.13
+EMITTER_RESISTANCE_CORNER = {"typ": 1.0, "bcs": 0.73, "wcs": 1.27}
+EMITTER_RESISTANCE_EXPONENT = -0.42
+MODEL_TNOM = 27.0
+
+# cap_cmim area capacitance factor of each corner (cap_carea)
+CMIM_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+
+def emitter_resistance(nx: int, hbt: str = "typ", temp: float = 27.0) -> float:
+    check_nx(nx)
+    try:
+        factor = EMITTER_RESISTANCE_CORNER[hbt]
+    except KeyError:
+        raise KitError(f"no npn13G2 corner {hbt!r}") from None
+    ratio = (temp + 273.15) / (MODEL_TNOM + 273.15)
+    return EMITTER_RESISTANCE_NX4 * 4 / nx * factor * ratio ** EMITTER_RESISTANCE_EXPONENT
+

@@ -12,6 +12,7 @@ import math
 from dataclasses import dataclass, field
 
 from tats import kit
+from tats.bound import edge
 from tats.circuit import Subcircuit
 from tats.spec import DriverSpec
 
@@ -92,8 +93,10 @@ class Choices:
     cascode_decoupling: float = 2e-12
     model_margin: float = 0.01
     resistor_width: float = 1e-6
-    snubber_capacitance: float = 2.2e-12
     snubber_resistor_width: float = 10e-6
+    snubber_capacitance_max: float = 4e-12
+    drive_time_constant: float = 130e-12
+    bound_margin: float = 0.05
 
 
 @dataclass(frozen=True)
@@ -101,6 +104,8 @@ class OutputStage:
     spec: DriverSpec
     choices: Choices
     group_devices: int
+    cascode_devices: int
+    cascode_nx: int
     tail_devices: int
     reference_resistor: Resistor
     tail_resistor: Resistor
@@ -196,6 +201,48 @@ def mismatch_sigma(choices: Choices, tail_devices: int, temp: float = 27.0) -> f
     return math.hypot(from_is, from_resistor)
 
 
+@dataclass(frozen=True)
+class BoundFigure:
+    """The paper's cascode bound at one corner: the modulation current against the largest that the
+    cascode's BVCEO allows, with the bond-wire edge tI that the drive and the snubber give."""
+
+    corner: str
+    current: float
+    current_per_emitter: float
+    vsat: float
+    edge: float
+    pair_edge: float
+    window: float
+    load_resistance: float
+    limit: float
+
+    @property
+    def margin(self) -> float:
+        return self.limit - self.current
+
+
+def bound_figure(spec: DriverSpec, choices: Choices, switch_devices: int, cascode_emitters: int,
+                 snubber_resistor: Resistor, snubber_capacitance: float, amplitude: float, sigma: float,
+                 corner: str) -> BoundFigure:
+    """The bound at a corner. A current per emitter past ICMAX or outside the Vsat table raises."""
+    at = kit.CORNERS[corner]
+    current = amplitude * (1 + spec.modulation.mismatch_sigmas * sigma)
+    keep_alive = spec.modulation.keep_alive_fraction * spec.modulation.imod_min
+    per_emitter = (current + keep_alive) / cascode_emitters
+    if per_emitter > spec.breakdown.icmax_emitter:
+        raise SizingError(f"{1e3 * per_emitter:.2f} mA per emitter exceeds ICMAX ({1e3 * spec.breakdown.icmax_emitter:.2f} mA)")
+    vsat = kit.vsat(per_emitter, at.hbt, at.temp)
+    network = edge.Network(spec.load.cpad, spec.load.lpkg, spec.load.high_frequency_resistance,
+                           snubber_resistor.at(at.passive), snubber_capacitance * kit.CMIM_CORNER[at.passive])
+    emitter_resistance = kit.emitter_resistance(choices.group_nx, at.hbt, at.temp) / switch_devices
+    found = edge.bond_wire_edge(current, emitter_resistance, kit.thermal_voltage(at.temp), choices.drive_time_constant,
+                                choices.swing, network)
+    limit = edge.breakdown_limit(spec.breakdown.bvceo, vsat, spec.load.high_frequency_resistance, spec.load.lpkg,
+                                 found.bond_wire)
+    return BoundFigure(corner, current, per_emitter, vsat, found.bond_wire, found.pair, found.window,
+                       spec.load.high_frequency_resistance, limit)
+
+
 def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     kit.check_kit(spec.kit)
     c = choices
@@ -238,6 +285,34 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     tail = Resistor.at_length(low, c.mirror_resistor_length)
     if amplitude(tail, slow) < needed["slow_hot"] or amplitude(tail, typical) < needed["tt"]:
         tail = Resistor.at_length(low - 5e-3 * low, c.mirror_resistor_length)
+
+    amplitudes = {"tt": amplitude(tail, typical), "slow_hot": amplitude(tail, slow),
+                  "fast_cold": amplitude(tail, Condition.at_corner("fast_cold", iset_max))}
+
+    # collector snubbers: the resistor is the load's high-frequency resistance, so that the collector never
+    # sees more than RL, and the capacitor is the least that keeps the bound with its margin at every corner
+    snubber_resistor = Resistor.of(spec.load.high_frequency_resistance, c.snubber_resistor_width)
+    zobel = spec.load.lpkg / spec.load.high_frequency_resistance ** 2
+
+    def bound_holds(capacitance: float) -> bool:
+        for corner in kit.CORNERS:
+            found = bound_figure(spec, c, group_devices, group_devices * c.group_nx, snubber_resistor, capacitance,
+                                 amplitudes[corner], sigma, corner)
+            if found.limit < found.current * (1 + c.bound_margin):
+                return False
+        return True
+
+    if not bound_holds(c.snubber_capacitance_max):
+        raise SizingError(f"no snubber up to {1e12 * c.snubber_capacitance_max:.1f} pF keeps the breakdown bound")
+    low, high = zobel, c.snubber_capacitance_max
+    if bound_holds(low):
+        high = low
+    while high - low > 0.01e-12:
+        middle = (low + high) / 2
+        low, high = (low, middle) if bound_holds(middle) else (middle, high)
+    snubber_cap = Capacitor.square(high)
+    if not bound_holds(snubber_cap.value):
+        snubber_cap = Capacitor.square(high + 0.01e-12)
 
     vcc = spec.supply.vcc_nom
     nominal = Condition("typ", "typ", vcc, 27.0, iset_max)
@@ -285,7 +360,8 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     common_base_feed = Resistor.of((vcc - bias_top) / c.common_base_bias_current, c.resistor_width)
 
     return OutputStage(
-        spec=spec, choices=c, group_devices=group_devices, tail_devices=tail_devices,
+        spec=spec, choices=c, group_devices=group_devices, cascode_devices=group_devices, cascode_nx=c.group_nx,
+        tail_devices=tail_devices,
         reference_resistor=reference, tail_resistor=tail, mismatch_sigma=sigma,
         cascode_upper=cascode_upper, cascode_lower=cascode_lower,
         replica_upper=replica_upper, replica_lower=replica_lower,
@@ -296,10 +372,7 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
         base_line_cap=Capacitor.square(c.base_line_decoupling),
         iset_cap=Capacitor.square(c.iset_compensation),
         cascode_cap=Capacitor.square(c.cascode_decoupling),
-        snubber_resistor=Resistor.of(spec.load.high_frequency_resistance, c.snubber_resistor_width),
-        snubber_cap=Capacitor.square(c.snubber_capacitance),
-        amplitude={"tt": amplitude(tail, typical), "slow_hot": amplitude(tail, slow),
-                   "fast_cold": amplitude(tail, Condition.at_corner("fast_cold", iset_max))},
+        snubber_resistor=snubber_resistor, snubber_cap=snubber_cap, amplitude=amplitudes,
     )
 
 
@@ -330,8 +403,8 @@ def levels(stage: OutputStage, condition: Condition) -> dict[str, float]:
     vrep = divider(stage.replica_upper, stage.replica_lower, 1, 0.0)
 
     keep_alive = stage.spec.modulation.keep_alive_fraction * stage.spec.modulation.imod_min
-    on_cascode = vb - _vbe(device_current + keep_alive / stage.group_devices, c.group_nx, condition)
-    off_cascode = vb - _vbe(keep_alive / stage.group_devices, c.group_nx, condition)
+    on_cascode = vb - _vbe((tail + keep_alive) / stage.cascode_devices, stage.cascode_nx, condition)
+    off_cascode = vb - _vbe(keep_alive / stage.cascode_devices, stage.cascode_nx, condition)
     switch_emitter = vrep - _vbe(device_current, c.group_nx, condition)
     tail_emitter = tail / stage.tail_devices * stage.tail_resistor.at(passive)
 
@@ -374,10 +447,10 @@ def circuit(stage: OutputStage, name: str = "ldd_out") -> Subcircuit:
         cell.add(device, kit.CMIM, {"plus": plus, "minus": minus}, group, w=capacitor.width, l=capacitor.length)
 
     # cascode pair
-    for index in range(stage.group_devices):
-        npn(f"cas_p{index}", "OUTP", "VB", "CEP", c.group_nx, "cascode_p")
-    for index in range(stage.group_devices):
-        npn(f"cas_n{index}", "OUTN", "VB", "CEN", c.group_nx, "cascode_n")
+    for index in range(stage.cascode_devices):
+        npn(f"cas_p{index}", "OUTP", "VB", "CEP", stage.cascode_nx, "cascode_p")
+    for index in range(stage.cascode_devices):
+        npn(f"cas_n{index}", "OUTN", "VB", "CEN", stage.cascode_nx, "cascode_n")
 
     # switching pair
     for index in range(stage.group_devices):
