@@ -81,7 +81,10 @@ def test_three_references_fail():
 def test_current_density_just_past_icmax_fails():
     with pytest.raises(SizingError, match="ICMAX"):
         size(DriverSpec(), Choices(switch_current_per_emitter=3.51e-3))
-    size(DriverSpec(), Choices(switch_current_per_emitter=3.5e-3))
+    # At ICMAX one Nx = 10 group has a Vsat of about 0.43 V, and only a 10 pF snubber keeps the cascode bound.
+    with pytest.raises(SizingError, match="snubber"):
+        size(DriverSpec(), Choices(switch_current_per_emitter=3.5e-3))
+    size(DriverSpec(), Choices(switch_current_per_emitter=3.5e-3, snubber_capacitance_max=20e-12))
 
 
 def test_levels_keep_headroom_at_the_extremes(stage):
