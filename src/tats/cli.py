@@ -1,4 +1,4 @@
-"""Command line of TATS: sizing, netlist, benches, layout and LEF."""
+"""Command line of TATS: sizing, static check, netlist, benches, layout and LEF."""
 
 from __future__ import annotations
 
@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 from tats import benches, spec
+from tats.bound import static
+from tats.circuit import Subcircuit
 from tats.sizing import output_stage
 
 LIMITS = Path("signoff/ldd.limits.toml")
@@ -33,8 +35,25 @@ def size(args: argparse.Namespace) -> None:
         print(f"amplitude at {corner}: {1e3 * amplitude:.3f} mA")
 
 
+def _checked(args: argparse.Namespace, folder: Path | None = None) -> tuple[Subcircuit, static.Report]:
+    driver = spec.from_limits(args.limits)
+    cell = output_stage.circuit(output_stage.size(driver))
+    return cell, static.check(cell, static.ldd_out(cell, driver), driver, folder)
+
+
+def check(args: argparse.Namespace) -> None:
+    try:
+        _, report = _checked(args, args.runs)
+    except static.StaticError as error:
+        if error.report is not None:
+            print(error.report.text())
+        raise
+    print(report.text())
+
+
 def netlist(args: argparse.Namespace) -> None:
-    cell = output_stage.circuit(_stage(args.limits))
+    cell, report = _checked(args)
+    print(f"static check of {cell.name} passed ({report.points} operating points, {report.seconds:.1f} s)")
     _write(args.out / "netlists" / f"{cell.name}.spice", cell.spice("tats netlist"))
 
 
@@ -73,6 +92,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file")
     parser.add_argument("--out", type=Path, default=Path("build"), help="folder for the views")
     commands = parser.add_subparsers(dest="command", required=True)
+    checker = commands.add_parser("check", help="static check of every device against the breakdown limits")
+    checker.add_argument("--runs", type=Path, help="keep the runs in this folder")
+    checker.set_defaults(function=check)
     for name, function in (("size", size), ("netlist", netlist), ("benches", write_benches), ("layout", layout),
                            ("lef", lef), ("build", build)):
         commands.add_parser(name).set_defaults(function=function)
