@@ -25,14 +25,16 @@ Findings of the first review
      - No helper. A common-base npn13G2, biased one VBE plus 0.25 V above the base line, holds the
        reference's collector, and an hv NMOS follower on VCC drives the base line. The reference's VCE is
        about one VBE plus 0.25 V.
-     - ``test_netlist_has_no_stacked_beta_helper``; rows ``headroom_low`` and ``headroom_high``. The
-       static check of every device comes with the breakdown bound (next part).
+     - ``test_netlist_has_no_stacked_beta_helper``; rows ``headroom_low`` and ``headroom_high``; the
+       static check, which ``test_beta_helper_across_the_reference_fails`` shows refusing a simulated
+       helper, and which ``tats netlist`` runs before it writes the netlist.
    * - 2
      - Followers with their collectors on VCC sit across 1.9 to 2.35 V.
      - critical
      - The only npn follower in ``ldd_out`` is the VCCL follower, whose VCE is about 1.0 V by design. The
        base-line driver is an hv NMOS. VCCL is brought out for the pre-driver's followers.
-     - ``headroom_high``; the static check (next part); the pre-driver's followers when it is built.
+     - ``headroom_high``; the static check, which ``test_follower_on_vcc_fails`` shows refusing a follower
+       on VCC; the pre-driver's followers when it is built.
    * - 3
      - Switch and tail levels came from a follower chain and the cascode level from a divider, and drift
        apart with supply and temperature.
@@ -45,7 +47,8 @@ Findings of the first review
      - High VCC with heat puts CML tails past 1.4 V, and no corner covered it.
      - critical
      - The headroom rows run at 3.465 V and 125 °C. The CML tails come with the swing reference.
-     - ``headroom_high`` at fast_cold and 125 °C; the static check at four extremes (next part).
+     - ``headroom_high`` at fast_cold and 125 °C; the static check at the four extremes of supply and
+       temperature under each of the three model sets.
    * - 5
      - The overshoot budget used the pre-driver's edge, not the edge of the current in the bond wire.
      - critical

@@ -159,6 +159,86 @@ Every bench run took between 0.23 and 0.35 s of ngspice time on this machine, at
 sample (timed by running each run folder's ``run.sp`` again with ``ngspice -b``). The ``spec`` check of
 the whole run took 21 s, drc 10 s, lvs 5 s and pex 4 s.
 
+Static check
+------------
+
+``tats check`` compares every npn13G2 and hv MOS of ``ldd_out`` in every static state with the locked
+breakdown limits, and ``tats netlist`` and ``tats build`` run the same check first and write nothing when
+it fails. The operating points come from DC runs of the schematic at VCC = 3.135 V and 3.465 V, each at
+−40 °C and 125 °C, under each of the three model sets (typ with tt, wcs with ss, bcs with ff), so
+twelve runs, two at a time. Each run holds the eight static states: ISET at 0 and at ``iset_max``, data
+low and high, and the laser bias on and off, with the benches' reference load and drive. ISET is swept
+downward, because the step from 0 up to ``iset_max`` does not converge with the collector snubbers in
+the netlist. Every point is matched to its state by the sweep values that the run saved, and a failed
+run, a missing or garbled raw file, a missing vector or a device without results fails the check.
+
+The worst figure of each quantity, from ``tats check`` at commit 102b076:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Worst
+     - Device
+     - State
+     - Condition
+   * - VCE
+     - 1.4 V
+     - 1.120 V
+     - ``XQcas_n0``
+     - ISET 300 uA, data low, bias on
+     - wcs, ss, 3.465 V, −40 °C
+   * - VCB
+     - 3.8 V
+     - 0.838 V
+     - ``XQtail0``
+     - ISET 0, data low, bias on
+     - wcs, ss, 3.465 V, −40 °C
+   * - reverse VBE
+     - 1.0 V
+     - −0.017 V (never reversed)
+     - ``XQsw_n0``
+     - ISET 0, data low, bias off
+     - wcs, ss, 3.135 V, 125 °C
+   * - IC per emitter
+     - 3.5 mA
+     - 1.067 mA
+     - ``XQcas_p2``
+     - ISET 300 uA, data low, bias off
+     - bcs, ff, 3.465 V, −40 °C
+   * - \|VDS\|
+     - 5.3 V
+     - 3.314 V
+     - ``XMdrv``
+     - ISET 0, data low, bias on
+     - wcs, ss, 3.465 V, −40 °C
+   * - \|VGS\|
+     - 3.63 V
+     - 1.092 V
+     - ``XMdrv``
+     - ISET 300 uA, data high, bias on
+     - wcs, ss, 3.135 V, −40 °C
+   * - \|VGD\|
+     - 3.63 V
+     - 2.604 V
+     - ``XMdrv``
+     - ISET 0, data low, bias on
+     - wcs, ss, 3.465 V, −40 °C
+
+The highest VCE is that of the off cascode on OUTN, at the slow model set with the highest supply and
+the lowest temperature. The ``headroom`` rows do not reach that condition, since they run each corner at
+its own supply, and its 1.120 V on the schematic lies 17 mV above their highest figure on the extracted
+netlist.
+
+The whole check took 6.7 to 7.9 s on this machine over four runs of ``tats check`` at commit 102b076
+(7.1 to 8.4 s for the command), with two runs of ngspice at a time and 0.9 to 1.9 s for each run. Each run solves four operating points
+from scratch, because ngspice sets its junctions afresh at every ``dc`` command and at every step of a
+sweep's second source, and each takes about 300 Newton iterations with gmin stepping. The runs use
+KLU, which was 2.5 times faster than the default solver here and gave the same node voltages within
+0.5 mV at all twelve conditions. They set ngspice's ``num_threads`` to 1, because ngspice starts a
+second thread whatever ``OMP_NUM_THREADS`` says.
+
 Base line during switching
 --------------------------
 
@@ -181,6 +261,10 @@ Known weaknesses
   model's vmax, which is 9.9e9 V by default, so the warning comes from an iteration on the way to the
   operating point at ISET = 0, not from the solution. The VBIC model also reports a NaN in its
   temperature limiting function once per run.
+* The static check judges npn13G2 and hv MOS only. The breakdown table has no limit for rppd or
+  cap_cmim, so their voltages are not checked.
+* The benches that ``tats.sim`` and ``signoff`` run do not set ``num_threads``, so each of their ngspice
+  runs uses two threads.
 * At ISET = 0 the loop that holds the reference is idle, and a step of ISET from 0 to 300 uA takes about
   12 ns to charge the ISET node before the tail current rises. ISET is a static setting, and the tail
   never switches, so no row depends on it.

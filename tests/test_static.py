@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tats import cli, kit, spec
+from tats import benches, cli, kit, spec
 from tats.bound import static
 from tats.bound.static import Condition, Fixture, Point, State, StaticError, Sweep
 from tats.circuit import Subcircuit
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ldd.limits.toml"
 TYPICAL = Condition("tt", 3.3, 27.0)
 HOT = Condition("slow_hot", 3.465, 125.0)
-LIMIT = spec.Breakdown()
+LIMIT = spec.from_limits(LIMITS).breakdown
 
 
 @pytest.fixture(scope="module")
@@ -22,7 +22,7 @@ def driver():
 
 
 def pair(names: str = "ab") -> Subcircuit:
-    """One npn13G2 with Nx = 2 and one hv MOS of each kind a letter, for the judging tests."""
+    """An npn13G2 (Nx = 2), an sg13_hv_nmos and an sg13_hv_pmos for each letter, for the judging tests."""
     cell = Subcircuit("pair", ["VCC", "GND"])
     for name in names:
         upper = name.upper()
@@ -341,7 +341,6 @@ def ldd_out(driver):
 
 def test_ldd_out_fixture_reuses_the_bench_frame(ldd_out):
     cell, fixture = ldd_out
-    from tats import benches
     assert list(fixture.lines) == benches._frame(cell)
     assert len(fixture.states()) == len(set(fixture.states())) == 8
     assert all("dc Iset $&imax 0 " in sweep.commands[-1] for sweep in fixture.sweeps)

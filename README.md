@@ -10,6 +10,9 @@ The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Ma
 
     make          # sizes the driver and builds every netlist, bench, GDS and LEF under build/
     make test     # the tests
+    PYTHONPATH=src python3 -m tats.cli check   # the static check's report
+
+The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails it.
 
 `make views` copies the built netlists, benches and LEF over the committed ones in `netlists/`, `benches/` and `lef/`. `.ci/run` does all of the above from nothing, then runs the sign-off and prints `signoff/pending`.
 
