@@ -1,4 +1,4 @@
-"""Command line of TATS: sizing, static check, netlist, benches, layout and LEF."""
+"""Command line of TATS: sizing, the cascode bound and static check, netlist, benches, layout and LEF."""
 
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from tats import benches, spec
-from tats.bound import static
+from tats.bound import cascode, static
 from tats.circuit import Subcircuit
 from tats.sizing import output_stage
 
@@ -33,15 +33,30 @@ def size(args: argparse.Namespace) -> None:
     print(f"mismatch sigma {100 * stage.mismatch_sigma:.2f} %")
     for corner, amplitude in stage.amplitude.items():
         print(f"amplitude at {corner}: {1e3 * amplitude:.3f} mA")
+    print(f"snubbers: {stage.snubber_resistor.value:.2f} ohm and {1e12 * stage.snubber_cap.value:.3f} pF")
+    for figure in cascode.check(stage)[:len(stage.amplitude)]:
+        print(_bound_line(figure))
+
+
+def _bound_line(figure: output_stage.BoundFigure) -> str:
+    return (f"bound at {figure.corner}: {1e3 * figure.current:.2f} mA against {1e3 * figure.limit:.2f} mA "
+            f"(J {1e3 * figure.current_per_emitter:.3f} mA, Vsat {figure.vsat:.3f} V, tI {1e12 * figure.edge:.1f} ps, "
+            f"pair {1e12 * figure.pair_edge:.1f} ps, RL {figure.load_resistance:.1f} ohm)")
 
 
 def _checked(args: argparse.Namespace, folder: Path | None = None) -> tuple[Subcircuit, static.Report]:
+    """The sized cell, once the cascode bound and the static check have passed."""
     driver = spec.from_limits(args.limits)
-    cell = output_stage.circuit(output_stage.size(driver))
+    stage = output_stage.size(driver)
+    cascode.check(stage)
+    cell = output_stage.circuit(stage)
     return cell, static.check(cell, static.ldd_out(cell, driver), driver, folder)
 
 
 def check(args: argparse.Namespace) -> None:
+    stage = _stage(args.limits)
+    for figure in cascode.check(stage):
+        print(_bound_line(figure))
     try:
         _, report = _checked(args, args.runs)
     except static.StaticError as error:
@@ -53,7 +68,8 @@ def check(args: argparse.Namespace) -> None:
 
 def netlist(args: argparse.Namespace) -> None:
     cell, report = _checked(args)
-    print(f"static check of {cell.name} passed ({report.points} operating points, {report.seconds:.1f} s)")
+    print(f"cascode bound and static check of {cell.name} passed ({report.points} operating points, "
+          f"{report.seconds:.1f} s)")
     _write(args.out / "netlists" / f"{cell.name}.spice", cell.spice("tats netlist"))
 
 
