@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 import klayout.db as db  # noqa: E402
 
 from tats import kit  # noqa: E402
-from tats.layout import floorplan, layer, via_count  # noqa: E402
+from tats.layout import floorplan, layer, new_layout, via_count, via_stack  # noqa: E402
 from tats.layout.rules import STACK  # noqa: E402
 from tats.sizing import output_stage  # noqa: E402
 from tats.spec import DriverSpec  # noqa: E402
@@ -88,7 +88,9 @@ def test_group_collectors_strapped_for_their_current(layout, stage):
         assert (cuts & db.Region(collector.to_itype(layout.dbu))).count() >= needed
 
 
-def test_no_two_ports_share_a_metal_net(layout):
+@pytest.fixture(scope="module")
+def nets(layout):
+    """The top cell's metal nets, joined through the vias and named by the port labels."""
     top = layout.top_cell()
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     cuts = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -103,5 +105,82 @@ def test_no_two_ports_share_a_metal_net(layout):
         extractor.connect(metals[lower], vias[cut])
         extractor.connect(vias[cut], metals[upper])
     extractor.extract_netlist()
+    return extractor, metals
+
+
+def test_no_two_ports_share_a_metal_net(nets):
+    extractor, _ = nets
     names = [net.name for net in extractor.netlist().circuit_by_name("ldd_out").each_net() if net.name]
     assert sorted(name for name in names if name in PORTS) == sorted(PORTS)
+
+
+# A snubber's resistor and cap must lie within this distance of the cascodes under their collector bus,
+# and the resistor within it of a substrate tie.
+SNUBBER_REACH = 5.0
+
+
+def pcell_instances(cell: db.Cell, pcell: str, width: float) -> list[db.Instance]:
+    return [instance for instance in cell.each_inst() if instance.cell.basic_name() == pcell
+            and abs(float(instance.cell.pcell_parameters_by_name()["w"].rstrip("u")) - width * 1e6) < 1e-6]
+
+
+def gap(first: db.DBox, second: db.DBox) -> float:
+    dx = max(0.0, first.left - second.right, second.left - first.right)
+    dy = max(0.0, first.bottom - second.top, second.bottom - first.top)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_snubbers_sit_on_their_collectors(layout, nets, stage):
+    top = layout.top_cell()
+    extractor, metals = nets
+    resistors = pcell_instances(top, "rppd", stage.snubber_resistor.width)
+    caps = pcell_instances(top, "cmim", stage.snubber_cap.width)
+    assert len(resistors) == 2 and len(caps) == 2
+    groups = [i for i in npn_instances(top) if i.cell.dbbox().width() > 20.0]
+    cascode_level = max(i.dcplx_trans.disp.y for i in groups)
+    ties = [i.dbbox() for i in top.each_inst() if i.cell.basic_name() == "ptap1"]
+
+    def net(name: str, point: db.DPoint) -> db.Net:
+        found = extractor.probe_net(metals[name], point)
+        assert found is not None, f"no {name} at {point}"
+        return found
+
+    for side, output in (("p", "OUTP"), ("n", "OUTN")):
+        def on_side(instance: db.Instance) -> bool:
+            return (instance.dbbox().center().x < 0) == (side == "p")
+
+        resistor = next(i for i in resistors if on_side(i))
+        cap = next(i for i in caps if on_side(i))
+        metal1 = db.Region(resistor.cell.begin_shapes_rec(layout.find_layer(*layer("Metal1")))).merged()
+        heads = sorted((polygon.transformed(resistor.cplx_trans).bbox().to_dtype(layout.dbu) for polygon in metal1.each()),
+                       key=lambda head: abs(head.center().x))
+        assert len(heads) == 2
+        inner, outer = (net("Metal1", head.center()) for head in heads)
+        assert outer.name == output
+        assert inner.cluster_id == net("TopMetal1", cap.dbbox().center()).cluster_id
+        assert not inner.name
+        assert net("Metal5", cap.dbbox().center()).name == "VCC"
+
+        cascodes = db.DBox()
+        for instance in groups:
+            if on_side(instance) and instance.dcplx_trans.disp.y == cascode_level:
+                cascodes += instance.dbbox()
+        assert gap(resistor.dbbox(), cascodes) <= SNUBBER_REACH
+        assert gap(cap.dbbox(), cascodes) <= SNUBBER_REACH
+        assert min(gap(resistor.dbbox(), tie) for tie in ties) <= SNUBBER_REACH
+
+    for pair in (resistors, caps):
+        left, right = sorted(pair, key=lambda i: i.dbbox().center().x)
+        assert left.dbbox().transformed(db.DTrans(db.DTrans.M90)) == right.dbbox()
+
+
+def test_snubber_stack_width_is_the_least_that_holds_its_vias():
+    layout = new_layout()
+    cell = layout.create_cell("stack")
+    width = floorplan.stack_width("Metal1", "TopMetal1", 10.0, 33.6e-3)
+    stack = via_stack(cell, "Metal1", "TopMetal1", box=db.DBox(0.0, 0.0, width, 10.0), current=33.6e-3)
+    assert min(stack.vias.values()) >= via_count(33.6e-3)
+    with pytest.raises(ValueError):
+        via_stack(cell, "Metal1", "TopMetal1", box=db.DBox(20.0, 0.0, 20.0 + width - 0.01, 10.0), current=33.6e-3)
+    with pytest.raises(ValueError):
+        floorplan.stack_width("Metal1", "TopMetal1", 0.5, 1e-3)

@@ -15,10 +15,10 @@ from tats.sizing.output_stage import OutputStage, device_currents, net_currents
 
 from .blocks import STUB_OFFSET, Row
 from .mirror import mirror
-from .pcells import cap_cmim, micron, new_layout, npn13g2, rppd, variant
+from .pcells import Device, cap_cmim, micron, new_layout, npn13g2, rppd, variant
 from .ptap import TIE_GAP, TIE_WIDTH, tie_ring, tie_row
-from .route import label, rectangle, route, via_stack
-from .rules import metal, snap, snap_up, wire_width
+from .route import grid, label, rectangle, route, via_stack
+from .rules import GRID, Cut, cut_between, deck, metal, snap, snap_up, via_count, wire_width
 from .strap import strap
 
 NAME = "ldd_out"
@@ -130,6 +130,7 @@ def build(stage: OutputStage) -> db.Layout:
     sides = {side: draw_side(top, stage, currents, side, ys, yc, middle) for side in ("p", "n")}
     keep_alive = {side: draw_keep_alive(top, stage, currents, side, ys, sink_x) for side in ("p", "n")}
     p, n = sides["p"], sides["n"]
+    snubbers = {side: draw_snubber(top, stage, branch[f"snub_{side}"], side, sides[side].collector_bus) for side in ("p", "n")}
 
     # shared tail, keep-alive collectors and the cascode base line
     tail = rectangle(top, "TopMetal1", p.emitter_bus + n.emitter_bus)
@@ -237,14 +238,16 @@ def build(stage: OutputStage) -> db.Layout:
                                                      vcc_y + vcc_width / 2), current=supply)
     for lanes, side in ((left_lanes, "left"), (right_lanes, "right")):
         lanes.tap("VCC", "Metal5", vcc_y, columns[side]["VCC"])
+    snubber_supply(top, snubbers, left_lanes, branch["snub_p"])
     left_lanes.draw()
     right_lanes.draw()
 
     # output pads and port labels
-    top_edge = snap(max(yc + 20.0, left.top, right.top, vb_cap.bbox.top + 1.0, iset_cap.bbox.top + 1.0))
+    top_edge = snap(max(yc + 20.0, left.top, right.top, vb_cap.bbox.top + 1.0, iset_cap.bbox.top + 1.0,
+                        snubbers["p"].capacitor.bbox.top + 1.0))
     for side, text in (("p", "OUTP"), ("n", "OUTN")):
         bus = sides[side].collector_bus
-        middle = snap(bus.center().x)
+        middle = snubbers[side].pad_middle
         rectangle(top, "TopMetal1", db.DBox(middle - PAD / 2, bus.top - 1.0, middle + PAD / 2, top_edge))
         label(top, "TopMetal1", (middle, top_edge - PAD / 2), text)
     label(top, "TopMetal1", gnd_pad.center(), "GND")
@@ -560,3 +563,113 @@ def corner_cap(cell: db.Cell, value, at: tuple[float, float], toward: str):
     x, y = at
     left = x if toward == "left" else x - side - 1.2
     return cap_cmim(cell, side, value.length * 1e6, at=(snap(left + 0.6), snap(y + 0.6)))
+
+
+# snubbers: space from a cap's Metal5 plate to the resistor's via stack (Mn.f), and setback of each via stack
+# from its resistor head, which keeps the two stacks' TopMetal1 1.64 um apart across the resistor
+SNUBBER_CAP_SPACE = 0.7
+SNUBBER_SETBACK = 0.1
+
+
+@dataclass
+class Snubber:
+    resistor: Device
+    capacitor: Device
+    pad_middle: float
+
+
+def draw_snubber(cell: db.Cell, stage: OutputStage, current: float, side: str, bus: db.DBox) -> Snubber:
+    """One side's collector snubber over its collector bus. The cap runs from the axis outward, where its
+    Metal5 plate meets the other side's, and the rppd lies beyond it with one head toward the cap's top
+    plate and the other under the output pad, which moves outward past it. The n side mirrors the p side."""
+    sign = -1 if side == "p" else 1
+
+    def span(near: float, far: float, bottom: float, top: float) -> db.DBox:
+        """A box from near to far (distances from the axis) on this side."""
+        return db.DBox(min(sign * near, sign * far), bottom, max(sign * near, sign * far), top)
+
+    def reach(box: db.DBox) -> tuple[float, float]:
+        return tuple(sorted((sign * box.left, sign * box.right)))
+
+    # cap beside the axis, its top plate 1.64 um above the bus and from the other side's, its Metal5 plate
+    # joined to the other side's on the axis
+    space = metal("TopMetal1").space
+    bottom = snap_up(bus.top + space + 0.1)
+    value = stage.snubber_cap
+    width, length = value.width * 1e6, value.length * 1e6
+    trial = cap_cmim(cell, width, length)
+    inset = width - trial["PLUS"].box.right
+    trial.instance.delete()
+    offset = snap_up(max(deck()["Mim_b"] / 2, space / 2 - inset))
+    capacitor = cap_cmim(cell, width, length, at=(sign * (offset + width), bottom),
+                         orientation="R0" if side == "p" else "MY")
+    plate = capacitor["MINUS"].box
+    plate_near, plate_edge = reach(plate)
+    rectangle(cell, "Metal5", span(0.0, max(plate_near, 0.0) + 1.0, plate.bottom, plate.top))
+    top_plate = reach(capacitor["PLUS"].box)[1]
+
+    # resistor across, a via stack on each head
+    value = stage.snubber_resistor
+    size = (value.width * 1e6, value.length * 1e6)
+    orientation = "R90" if side == "p" else "MXR90"
+    trial = rppd(cell, *size, orientation=orientation)
+    inner, outer = sorted((reach(trial[name].box) for name in ("PLUS", "MINUS")))
+    low, high = trial["PLUS"].box.bottom, trial["PLUS"].box.top
+    trial.instance.delete()
+    stack = stack_width("Metal1", "TopMetal1", high - low, current)
+    start = plate_edge + SNUBBER_CAP_SPACE
+    origin = snap(start + stack + SNUBBER_SETBACK - inner[0])
+    resistor = rppd(cell, *size, at=(sign * origin, snap(bottom - low)), orientation=orientation)
+    low, high = resistor["PLUS"].box.bottom, resistor["PLUS"].box.top
+    inner = (origin + inner[0], origin + inner[1])
+    outer = (origin + outer[0], origin + outer[1])
+    near_stack = span(start, start + stack, low, high)
+    far_start = outer[1] + SNUBBER_SETBACK
+    if far_start + PAD > reach(bus)[1]:
+        raise ValueError(f"the {side} snubber pushes its output pad past the end of the collector bus")
+    far_stack = span(far_start, far_start + stack, low, high)
+    for head, stack_box in ((inner, near_stack), (outer, far_stack)):
+        reached = reach(stack_box)
+        rectangle(cell, "Metal1", span(min(head[0], reached[0]), max(head[1], reached[1]), low, high))
+        via_stack(cell, "Metal1", "TopMetal1", box=stack_box, current=current)
+
+    # SNP across the cap's Metal5 rim into its top plate; the pad covers the OUTP stack
+    rectangle(cell, "TopMetal1", span(start + 1.0, top_plate - 1.0, low, high))
+    return Snubber(resistor, capacitor, snap(sign * (far_start + PAD / 2)))
+
+
+def snubber_supply(cell: db.Cell, snubbers: dict[str, Snubber], lanes: Lanes, current: float) -> None:
+    """A Metal5 strap along the top of each cap's plate, out under the output pad to the p side's VCC lane.
+
+    The n side's strap has no lane within reach and ends there, so that both output pads have the same
+    plate under them; the caps' plates are joined on the axis, so it is on VCC all the same.
+    """
+    lane = lanes.lanes["VCC"]
+    width = wire_width("Metal5", current)
+    y = snap(snubbers["p"].capacitor["MINUS"].box.top - width / 2)
+    for side, snubber in snubbers.items():
+        plate = snubber.capacitor["MINUS"].box
+        inside, end = (plate.left + 1.0, -abs(lane.x)) if side == "p" else (plate.right - 1.0, abs(lane.x))
+        rectangle(cell, "Metal5", db.DBox(min(end, inside), y - width / 2, max(end, inside), y + width / 2))
+    lanes.tap("VCC", "Metal5", y, current)
+
+
+def stack_width(lower: str, upper: str, height: float, current: float) -> float:
+    """Least width of a via stack of this height whose arrays hold the vias for current on every cut."""
+    needed = via_count(current)
+
+    def holds(width: float) -> bool:
+        return all(fits(db.DBox(0.0, 0.0, width, height), cut, needed) for cut in cut_between(lower, upper))
+
+    if not holds(1e3):
+        raise ValueError(f"no {lower} to {upper} via stack {height} um high holds {needed} vias a cut")
+    width = metal(upper).width
+    while not holds(width):
+        width = snap(width + 2 * GRID)
+    return width
+
+
+def fits(box: db.DBox, cut: Cut, needed: int) -> bool:
+    area = box.enlarged(-cut.below_endcap, -cut.below_endcap) & box.enlarged(-cut.above_endcap, -cut.above_endcap)
+    columns, rows, _, _ = grid(area, cut)
+    return columns * rows >= needed
