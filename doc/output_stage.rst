@@ -48,6 +48,58 @@ Each cascode emitter has a 0.6 mA keep-alive sink (2 % of the 30 mA maximum), an
 as an offset of about 0.6 mA on both outputs. VCCL is a follower from a diode-and-resistor reference,
 about 1 V below VCC, with a 0.3 mA load, brought out for the pre-driver's followers.
 
+Collector snubbers
+------------------
+
+Each collector has a snubber to VCC, an rppd in series with a cap_cmim, which carries the fast part of
+the current edge so that the bond wire sees a slower one. Both come from the sizing
+(``snubber_resistor`` and ``snubber_cap`` of the sized stage), at present 25 Ω (w = 10 um,
+l = 0.695 um) and 2.2 pF (38.3 um square) until the bound sizes them.
+
+The snubbers are drawn over the collector buses, above the cascodes. Each cap runs from the axis
+outward, its top plate (SNP or SNN) 1.64 um above the bus, and the Metal5 bottom plates of the two caps
+meet on the axis. The rppd lies across between the cap and the output pad. A via stack on its inner head
+feeds the cap's top plate on TopMetal1, and a via stack on its outer head lies under the output pad, so
+the pad is centred 55.1 um from the axis, 7.6 um beyond the middle of the bus. The path from the bus
+through the resistor to the edge of the top plate is about 21 um. A Metal5 strap along the top edge of
+each cap runs out under the output pad, and on the OUTP side it meets the left VCC lane, which is
+carried up to it. The OUTN side's strap ends at the same distance from the axis, so that both pads have
+the same metal under them. The top bar of the substrate ring round the groups ties the resistors'
+substrate, 2.6 um below them. Resistors, caps and via stacks are drawn from the sized values, so a cap
+of another size is placed in the same way, with the pad further out for a larger one.
+
+The resistors' via stacks, the top-plate feeds, the straps and the strap's via stack onto the lane are
+sized for the output current (33.6 mA), which the sizing gives for SNP and SNN. The differential part of
+the snubber current closes from one bottom plate to the other without entering the VCC wiring, so only
+the sum of the two currents flows in the VCC lane. Its average is zero, as for any capacitor current,
+and the lane keeps the width of its bias current. ``python3 tests/cases/snubber_current.py`` toggles the
+switches at 2.5 Gb/s through a 130 ps RC stand-in for the pre-driver with ISET = 300 uA, on the
+schematic, and gave the currents below at commit ef37172.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - tt
+     - slow_hot
+     - fast_cold
+   * - each snubber, peak
+     - −10.4 to 10.2 mA
+     - −9.5 to 9.3 mA
+     - −11.1 to 10.9 mA
+   * - OUTP snubber, rms
+     - 5.3 mA
+     - 5.5 mA
+     - 5.1 mA
+   * - sum of the two, peak
+     - −0.56 to 1.75 mA
+     - −0.56 to 2.07 mA
+     - −0.59 to 1.61 mA
+   * - sum of the two, rms
+     - 0.68 mA
+     - 0.71 mA
+     - 0.68 mA
+
 Benches
 -------
 
@@ -112,10 +164,12 @@ Levels
 Measured figures
 ----------------
 
-``signoff run signoff/ldd.toml`` at commit 9243a10 passed lock, drc, lvs, pex, lef and rebuilt for
-``ldd_out`` (307.2 x 178.7 um, 54,884 um²) and ended ``SIGNOFF OPEN``, with every open item on the
-pending list. The rows below were met on the extracted netlist (capacitance only, as the kit's npn13G2
-gets no wire resistance from Magic).
+``signoff run signoff/ldd.toml`` at commit 9243a10, before the collector snubbers, passed lock, drc,
+lvs, pex, lef and rebuilt for ``ldd_out`` (307.2 x 178.7 um, 54,884 um²) and ended ``SIGNOFF OPEN``,
+with every open item on the pending list. The rows below were met on that extracted netlist
+(capacitance only, as the kit's npn13G2 gets no wire resistance from Magic). With the snubbers,
+``signoff run signoff/ldd.toml --only drc,lvs,pex,lef,rebuilt`` at commit a949482 passed for ``ldd_out``
+of 307.2 x 206.5 um (63,439 um², 1,755 fF of wiring), and the rows have not been run on it yet.
 
 .. list-table::
    :header-rows: 1

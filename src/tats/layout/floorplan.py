@@ -1,5 +1,6 @@
 """Floorplan of ldd_out: the tail mirror block at the bottom centre, the switching and cascode groups
-above it as mirror images about its vertical axis, and a column of bias rows on either side.
+above it as mirror images about its vertical axis with the collector snubbers over them, and a column of
+bias rows on either side.
 
 The 30 mA paths are gathered on TopMetal1 from every Nx = 10 device's strapped bars. Bias rows carry
 their nets on Metal3 tracks to Metal4 lanes beside the mirror, and the lanes take them to the mirror's
