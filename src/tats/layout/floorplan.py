@@ -299,21 +299,21 @@ class Side:
     bbox: db.DBox
 
 
-def origins(cell: db.Cell, stage: OutputStage, side: str, middle: float) -> list[tuple[float, str]]:
+def origins(cell: db.Cell, devices: int, emitters: int, side: str, middle: float) -> list[tuple[float, str]]:
     """Device origins of one side's group, innermost first, its inner outline middle from the axis;
     the n side mirrors the p side about x = 0."""
-    outline = variant(cell.layout(), "npn13G2", {"Nx": stage.choices.group_nx}).dbbox()
+    outline = variant(cell.layout(), "npn13G2", {"Nx": emitters}).dbbox()
     found = []
-    for index in range(stage.group_devices):
+    for index in range(devices):
         x = -(middle + outline.right + index * (outline.width() + DEVICE_SPACE))
         found.append((snap(x), "R0") if side == "p" else (snap(-x), "MY"))
     return found
 
 
-def draw_group(cell: db.Cell, stage: OutputStage, side: str, y: float, middle: float, current: float, base_current: float):
+def draw_group(cell: db.Cell, count: int, emitter_count: int, side: str, y: float, middle: float, current: float,
+               base_current: float):
     devices, collectors, emitters, bases = [], [], [], []
-    emitter_count = stage.choices.group_nx
-    for x, orientation in origins(cell, stage, side, middle):
+    for x, orientation in origins(cell, count, emitter_count, side, middle):
         device = npn13g2(cell, emitter_count, at=(x, y), orientation=orientation)
         bar = device["C"].box
         collector = strap(cell, bar, "Metal1", current, grow="high").box
@@ -343,11 +343,12 @@ def draw_side(cell: db.Cell, stage: OutputStage, currents: dict[str, float], sid
               middle: float) -> Side:
     outer = "OUTP" if side == "p" else "OUTN"
     switch_base = "INN" if side == "p" else "INP"
-    device_current = currents[outer] / stage.group_devices
-    cascodes, collector_bus, upper_emitters, cascode_bases = draw_group(cell, stage, side, yc, middle, device_current,
-                                                                        currents["VB"])
-    switches, lower_collectors, tail_bus, switch_bases = draw_group(cell, stage, side, ys, middle, device_current,
-                                                                    currents[switch_base])
+    cascodes, collector_bus, upper_emitters, cascode_bases = draw_group(
+        cell, stage.cascode_devices, stage.cascode_nx, side, yc, middle, currents[outer] / stage.cascode_devices,
+        currents["VB"])
+    switches, lower_collectors, tail_bus, switch_bases = draw_group(
+        cell, stage.group_devices, stage.choices.group_nx, side, ys, middle, currents[outer] / stage.group_devices,
+        currents[switch_base])
 
     # buses on TopMetal1 and base lines on Metal2
     rectangle(cell, "TopMetal1", collector_bus)
