@@ -53,8 +53,11 @@ Collector snubbers
 
 Each collector has a snubber to VCC, an rppd in series with a cap_cmim, which carries the fast part of
 the current edge so that the bond wire sees a slower one. Both come from the sizing
-(``snubber_resistor`` and ``snubber_cap`` of the sized stage), at present 25 Ω (w = 10 um,
-l = 0.695 um) and 2.2 pF (38.3 um square) until the bound sizes them.
+(``snubber_resistor`` and ``snubber_cap`` of the sized stage). The resistor is the load's
+high-frequency resistance, Rterm in parallel with Z0 (25 Ω, w = 10 um, l = 0.695 um), so that the
+collector never sees more than RL at any frequency and its swing does not peak. The capacitor is the
+least that keeps the cascode bound (next section) with 5 % of margin at every corner, found by
+bisection from L/RL² = 0.8 pF upward. It is 2.18 pF (38.2 um square), and fast_cold sets it.
 
 The snubbers are drawn over the collector buses, above the cascodes. Each cap runs from the axis
 outward, its top plate (SNP or SNN) 1.64 um above the bus, and the Metal5 bottom plates of the two caps
@@ -99,6 +102,74 @@ schematic, and gave the currents below at commit ef37172.
      - 0.68 mA
      - 0.71 mA
      - 0.68 mA
+
+Cascode bound
+-------------
+
+The cascode's VCE swings between Vsat, where it still conducts, and its off level, which must stay
+under BVCEO. The reference paper bounds the modulation current by Imod < (BV − Vsat)/RL, and in the
+kit's terms, with the bond wire's L·dI/dt added at each end of the swing, the tool uses
+
+    Imod < (BVCEO − Vsat(J)) / (RL + 2·Lpkg/tI),
+
+where RL is Rterm in parallel with Z0 and tI is the 20 to 80 % time of the current in the bond wire.
+``tats.bound.edge`` computes tI. The differential drive rises as an RC edge of 130 ps from −0.3 V to
++0.3 V, and the fraction x of the tail in the side that turns on follows vd = VT·ln(x/(1 − x)) +
+re·I·(2x − 1), where re is the emitter resistance of one side's three npn13G2 (the model's 7.13 Ω ×
+4/Nx, with its corner factor and temperature exponent). That current leaves the collector node, which
+holds the pad capacitance, the snubber and the bond wire into RL, and the node's linear equations are
+integrated exactly in steps of 0.5 ps. The pair's window (20 to 80 %) is 2·(VT·ln 4 + 0.6·re·I),
+109 mV at tt.
+
+``tats.bound.cascode`` checks the bound on the cascodes that the netlist holds (every npn13G2 whose
+collector is OUTP or OUTN), at each corner, with the modulation current raised by three sigma of
+mismatch. The current per emitter is held to ICMAX first, on its own, and Vsat comes from the kit's
+table (``python3 -m tats.characterise``), which refuses any current outside 0.25 to 3.5 mA rather than
+clamp it. A design that breaks the bound is refused with the device, J, Vsat, tI, RL and the margin in
+the message. ``tats netlist`` and ``tats build`` run the bound and the static check before they write
+anything. A cascode group cut to one Nx = 1 device (the fault ``shrunk_cascode``) carries 33 mA in one
+emitter and is refused through ICMAX, not through VCE.
+
+``tats size`` at commit {SIZE_COMMIT} gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Imod + 3σ
+     - J
+     - Vsat
+     - pair edge
+     - tI
+     - bound
+   * - tt
+     - 32.40 mA
+     - 1.100 mA
+     - 0.191 V
+     - 47.6 ps
+     - 104.6 ps
+     - 34.98 mA
+   * - slow_hot
+     - 32.21 mA
+     - 1.094 mA
+     - 0.235 V
+     - 60.2 ps
+     - 124.9 ps
+     - 35.31 mA
+   * - fast_cold
+     - 32.49 mA
+     - 1.103 mA
+     - 0.158 V
+     - 37.4 ps
+     - 88.0 ps
+     - 34.16 mA
+
+Without the snubbers tI would be about 42 ps at tt, and the bound 24.7 mA, under the 32.4 mA that the
+stage carries, so the tool refuses the stage without them.
+
+The Vsat table is the DC characteristic with the model's self-heating, as every bench simulates it. On a
+fast swing the device stays at the temperature it reached at VCE = 1 V, and the isothermal Vsat there is
+17 to 18 mV higher at 1 mA per emitter, which lowers the bound by about 0.5 mA. The 5 % margin covers it.
 
 Benches
 -------
