@@ -1,8 +1,8 @@
 """Bench decks of the output driver, written from the typed design.
 
 The decks instantiate `ldd_out` by name and take VCC from {vdd} and the locked parameters from the
-corner. The headroom deck saves every device current and leaves the figures to `tats.measure`, which
-reads the npn13G2 list from the netlist that the run simulated.
+corner. The headroom and breakdown decks save every device current and leave the figures to
+`tats.measure`, which reads the list of devices from the netlist that the run simulated.
 """
 
 from __future__ import annotations
@@ -13,6 +13,19 @@ GENERATOR = "tats benches"
 
 LASER_DIODE = ".model laser_standin d is=65.52p n=2"
 
+# RC drive of the switch bases, a stand-in for the pre-driver's edge
+DRIVE_TIME_CONSTANT = 130e-12
+DRIVE_RESISTANCE = 130.0
+DATA_EDGE = 1e-12
+
+# breakdown stimulus: disabled, the pattern, eight ones, eight zeros, disabled
+PATTERN = "01100101110100"
+BREAKDOWN_BITS = PATTERN + "1" * 8 + "0" * 8
+ENABLE_TIME = 1e-9
+END_SETTLING = 2e-9
+BIAS_EDGE = 100e-12
+MAXIMUM_STEP = 5e-12
+
 
 def _node(cell: Subcircuit, net: str) -> str:
     if net == "GND":
@@ -22,8 +35,9 @@ def _node(cell: Subcircuit, net: str) -> str:
     return f"xdut.{net.lower()}"
 
 
-def _reference_load(side: str) -> list[str]:
-    """The reference load of one output: pad, bond wire, back termination, line and laser stand-in."""
+def reference_load(side: str, bias: str = "{ilaser}") -> list[str]:
+    """The reference load of one output: pad, bond wire, back termination, line and laser stand-in with its
+    bias source, whose value may be a waveform."""
     return [
         f"Cpad_{side} out{side} 0 {{cpad}}",
         f"Vpin_{side} out{side} bond_{side} 0",
@@ -34,24 +48,67 @@ def _reference_load(side: str) -> list[str]:
         f"Lmod_{side} mod_{side} anode_{side} 0.5n",
         f"Cmod_{side} anode_{side} 0 0.3p",
         f"Dlaser_{side} anode_{side} 0 laser_standin",
-        f"Ibias_{side} 0 anode_{side} {{ilaser}}",
+        f"Ibias_{side} 0 anode_{side} {bias}",
     ]
 
 
-def _frame(cell: Subcircuit) -> list[str]:
+def _time(start: float, bits: int, offset: float = 0.0) -> str:
+    """A time in the deck, from a start, a count of bits at the corner's bitrate and an offset in seconds."""
+    term = f"{start:g}+{bits}/bitrate" if bits else f"{start:g}"
+    return f"{{{term}+{offset:g}}}" if offset else f"{{{term}}}"
+
+
+def _pwl(points: list[tuple[str, str]]) -> str:
+    """A PWL source's value, on continuation lines where it is long."""
+    words = [f"{time} {value}" for time, value in points]
+    lines, line = [], "pwl("
+    for word in words:
+        if len(line) + len(word) > 100:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    return "\n".join(lines + [line.rstrip() + ")"])
+
+
+def rc_drive(bits: str, start: float) -> list[str]:
+    """Data of sharp 0/1 steps, low before `start` and after the last bit, through an ideal R-C of
+    DRIVE_TIME_CONSTANT, on the switch bases at the replica's level."""
+    points = [("0", "0")]
+    level = "0"
+    for index, bit in enumerate(bits + "0"):
+        if bit != level:
+            points += [(_time(start, index), level), (_time(start, index, DATA_EDGE), bit)]
+            level = bit
+    return [
+        f"Vbit bit 0 {_pwl(points)}",
+        f"Rdrive bit data {DRIVE_RESISTANCE:g}",
+        f"Cdrive data 0 {1e12 * DRIVE_TIME_CONSTANT / DRIVE_RESISTANCE:g}p",
+        "* the B sources buffer the R-C, so that the base load does not change its time constant",
+        *_switch_bases(),
+    ]
+
+
+def _switch_bases() -> list[str]:
+    return [
+        "Binp inp 0 V = v(vrep) - 0.3*(1 - v(data))",
+        "Binn inn 0 V = v(vrep) - 0.3*v(data)",
+    ]
+
+
+def _frame(cell: Subcircuit, data: list[str] | None = None, iset: str = "0", bias: str = "{ilaser}") -> list[str]:
     ports = " ".join(_node(cell, port) for port in cell.ports)
+    if data is None:
+        data = ["Vdata data 0 1", "* switch bases at the replica's level, until the pre-driver drives them",
+                *_switch_bases()]
     return [
         "Vcc vcc 0 {vdd}",
         "Vt vt 0 {vdd}",
         "Vset vset 0 {vdd}",
-        "Iset vset iset 0",
-        "Vdata data 0 1",
-        "* switch bases at the replica's level, until the pre-driver drives them",
-        "Binp inp 0 V = v(vrep) - 0.3*(1 - v(data))",
-        "Binn inn 0 V = v(vrep) - 0.3*v(data)",
+        f"Iset vset iset {iset}",
+        *data,
         f"xdut {ports} {cell.name}",
-        *_reference_load("p"),
-        *_reference_load("n"),
+        *reference_load("p", bias),
+        *reference_load("n", bias),
         LASER_DIODE,
         ".csparam imax = {iset_max}",
     ]
@@ -107,3 +164,31 @@ def headroom(cell: Subcircuit) -> str:
     return "\n".join(lines) + "\n"
 
 
+def breakdown_stop(bitrate: float) -> float:
+    """End of the breakdown bench's transient."""
+    return ENABLE_TIME + len(BREAKDOWN_BITS) / bitrate + END_SETTLING
+
+
+def breakdown(cell: Subcircuit) -> str:
+    """Enable, pattern, eight ones and eight zeros, and disable at ISET = iset_max, with every node voltage
+    and device current written to breakdown.raw for `python3 -m tats.measure breakdown`."""
+    bits = len(BREAKDOWN_BITS)
+    bias = _pwl([("0", "0"), (_time(ENABLE_TIME, 0), "0"), (_time(ENABLE_TIME, 0, BIAS_EDGE), "{ilaser}"),
+                 (_time(ENABLE_TIME, bits), "{ilaser}"), (_time(ENABLE_TIME, bits, BIAS_EDGE), "0")])
+    lines = [
+        f"breakdown bench: VCE and stress of every npn13G2 and hv MOS through enable, data and disable, "
+        f"generated by {GENERATOR}",
+        "* disabled (OUTP switch on, laser bias off), enabled with the pattern, eight ones, eight zeros, disabled",
+        *_frame(cell, rc_drive(BREAKDOWN_BITS, ENABLE_TIME), iset="{iset_max}", bias=bias),
+        ".options savecurrents",
+        "* trapezoidal integration adds no damping that could hide an overshoot",
+        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
+        f".csparam stop = {_time(ENABLE_TIME, bits, END_SETTLING)}",
+        ".control",
+        f"tran 1p $&stop 0 {1e12 * MAXIMUM_STEP:g}p",
+        "set filetype=binary",
+        "write breakdown.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

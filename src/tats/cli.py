@@ -42,6 +42,7 @@ def write_benches(args: argparse.Namespace) -> None:
     cell = output_stage.circuit(_stage(args.limits))
     _write(args.out / "benches" / "imod.sp", benches.imod(cell))
     _write(args.out / "benches" / "headroom.sp", benches.headroom(cell))
+    _write(args.out / "benches" / "breakdown.sp", benches.breakdown(cell))
 
 
 def layout(args: argparse.Namespace) -> None:

@@ -1,8 +1,9 @@
 """Figures that the benches' decks cannot compute themselves, from what the decks write.
 
-The headroom figures need the collector and emitter of every npn13G2, and an extracted netlist names
-its devices afresh, so they are read from the netlist that the run simulated: every npn13G2 instance of
-the cell is measured, whatever it is called there.
+The headroom and breakdown figures need the terminals of every npn13G2 and hv MOS, and an extracted
+netlist names its devices afresh, so they are read from the netlist that the run simulated: every such
+instance of the cell is measured, whatever it is called there. The breakdown limits are the corner's
+locked parameters, which signoff hands to the post step as SIGNOFF_<PARAMETER>.
 """
 
 from __future__ import annotations
@@ -13,12 +14,20 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from tats import benches
+
 CELL = "ldd_out"
 DUT = "xdut"
 CONDUCTING = 10e-6
 
 # kit devices that a flat cell may hold; an instance of anything else would hide its npn13G2 from the count
 LEAVES = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "ptap1", "ntap1"}
+NPN = "npn13g2"
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+LIMITS = ("bvceo", "bvcbo", "bvebo", "icmax_emitter", "bvdss_hv", "vgate_hv")
 
 
 class MeasureError(RuntimeError):
@@ -43,10 +52,20 @@ def _logical_lines(text: str) -> list[str]:
     return lines
 
 
-def subcircuit(text: str, cell: str = CELL) -> tuple[list[str], list[Bipolar]]:
-    """Ports and npn13G2 instances of a subcircuit in a SPICE text."""
+@dataclass(frozen=True)
+class Transistor:
+    """An npn13G2 (nets collector, base, emitter) or an hv MOS (nets drain, gate, source)."""
+
+    name: str
+    model: str
+    nets: tuple[str, str, str]
+    nx: int = 1
+
+
+def transistors(text: str, cell: str = CELL) -> tuple[list[str], list[Transistor]]:
+    """Ports, npn13G2 and hv MOS instances of a subcircuit in a SPICE text."""
     ports: list[str] | None = None
-    devices: list[Bipolar] = []
+    found: list[Transistor] = []
     for line in _logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
@@ -57,17 +76,37 @@ def subcircuit(text: str, cell: str = CELL) -> tuple[list[str], list[Bipolar]]:
             continue
         if keyword.startswith(".ends"):
             break
-        if keyword.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if not nodes or nodes[-1].lower() not in LEAVES:
-                raise MeasureError(f"{words[0]} is an instance of {nodes[-1] if nodes else 'nothing'}, "
-                                   f"whose npn13G2 would go unmeasured")
-            if nodes[-1].lower() == "npn13g2":
-                if len(nodes) != 5:
-                    raise MeasureError(f"npn13G2 instance {words[0]} has {len(nodes) - 1} terminals, not 4")
-                devices.append(Bipolar(words[0].lower(), *(node.lower() for node in nodes[:3])))
+        if not keyword.startswith("x"):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        model = nodes[-1] if nodes else ""
+        if model not in LEAVES:
+            raise MeasureError(f"{words[0]} is an instance of {model or 'nothing'}, "
+                               f"whose npn13G2 or MOS would go unmeasured")
+        if model not in (NPN, *MOS):
+            continue
+        if len(nodes) != 5:
+            raise MeasureError(f"{model} instance {words[0]} has {len(nodes) - 1} terminals, not 4")
+        nx = 1
+        if model == NPN:
+            try:
+                nx = float(params["nx"])
+            except (KeyError, ValueError):
+                nx = 0.0
+            if not nx.is_integer() or nx < 1:
+                raise MeasureError(f"npn13G2 instance {words[0]} has no integer Nx")
+            nx = int(nx)
+        found.append(Transistor(words[0].lower(), model, (nodes[0], nodes[1], nodes[2]), nx))
     if ports is None:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
+    return ports, found
+
+
+def subcircuit(text: str, cell: str = CELL) -> tuple[list[str], list[Bipolar]]:
+    """Ports and npn13G2 instances of a subcircuit in a SPICE text."""
+    ports, found = transistors(text, cell)
+    devices = [Bipolar(device.name, *device.nets) for device in found if device.model == NPN]
     if not devices:
         raise MeasureError(f"subcircuit {cell} has no npn13G2")
     return ports, devices
@@ -181,13 +220,161 @@ def headroom_run(folder: Path, deck_name: str = "run.sp", raw_name: str = "headr
     return f"vce_min_v = {lowest:.6g}\nvce_max_v = {highest:.6g}\n"
 
 
+def read_binary_raw(path: Path) -> dict[str, np.ndarray]:
+    """Vectors of an ngspice binary raw file with one real plot."""
+    data = path.read_bytes()
+    marker = b"\nBinary:\n"
+    if marker not in data:
+        raise MeasureError(f"{path.name} has no binary values")
+    head, values = data.split(marker, 1)
+    try:
+        header = head.decode("ascii")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path.name} has a header that is not text") from None
+    flags = re.search(r"^Flags:\s*(.*)$", header, re.MULTILINE)
+    if not flags or flags.group(1).split() != ["real"]:
+        raise MeasureError(f"{path.name} does not hold one real plot")
+    match = re.search(r"No\. Variables:\s*(\d+)", header)
+    points = re.search(r"No\. Points:\s*(\d+)", header)
+    if not match or not points or "\nVariables:" not in header:
+        raise MeasureError(f"{path.name} does not say how many variables and points it holds")
+    count, point_count = int(match.group(1)), int(points.group(1))
+    names = []
+    for line in header.split("\nVariables:", 1)[1].splitlines():
+        words = line.split()
+        if len(words) >= 3:
+            if words[0] != str(len(names)):
+                raise MeasureError(f"{path.name} lists variable {words[0]} out of order")
+            names.append(words[1].lower())
+    if len(names) != count or not names or names[0] != "time":
+        raise MeasureError(f"{path.name} lists {len(names)} variables, not {count} starting with time")
+    if point_count < 2 or len(values) != point_count * count * 8:
+        raise MeasureError(f"{path.name} holds {len(values)} bytes of values, not {point_count * count * 8}")
+    table = np.frombuffer(values, dtype="<f8").reshape(point_count, count)
+    if not np.isfinite(table).all():
+        raise MeasureError(f"{path.name} holds values that are not finite")
+    if (np.diff(table[:, 0]) < 0).any():
+        raise MeasureError(f"{path.name} has a time axis that falls")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def corner_limits(environment: dict[str, str]) -> dict[str, float]:
+    """The locked breakdown limits and the bitrate of the corner, from the post step's environment."""
+    limits = {}
+    for name in (*LIMITS, "bitrate"):
+        key = f"SIGNOFF_{name.upper()}"
+        try:
+            limits[name] = float(environment[key])
+        except KeyError:
+            raise MeasureError(f"{key} is not set") from None
+        except ValueError:
+            raise MeasureError(f"{key} = {environment[key]} is not a number") from None
+        if not limits[name] > 0:
+            raise MeasureError(f"{key} = {environment[key]} is not positive")
+    return limits
+
+
+@dataclass(frozen=True)
+class Worst:
+    value: float
+    device: str
+    quantity: str
+    time: float
+
+
+def _node_voltage(vectors: dict[str, np.ndarray], net: str, nodes: dict[str, str]) -> np.ndarray:
+    node = nodes.get(net, f"{DUT}.{net}")
+    if node in ("0", "gnd"):
+        return np.zeros_like(vectors["time"])
+    try:
+        return vectors[f"v({node})"]
+    except KeyError:
+        raise MeasureError(f"the run saved no voltage of {node}") from None
+
+
+def stress_ratios(device: Transistor, vectors: dict[str, np.ndarray], nodes: dict[str, str],
+                  limits: dict[str, float]) -> dict[str, np.ndarray]:
+    """Every stress ratio of one device over time, keyed by quantity and limit."""
+    first, second, third = (_node_voltage(vectors, net, nodes) for net in device.nets)
+    if device.model == NPN:
+        key = f"i(@q.{DUT}.{device.name}.qnpn13g2[ic])"
+        if key not in vectors:
+            raise MeasureError(f"the run saved no collector current of {device.name}")
+        return {
+            "vce/bvceo": (first - third) / limits["bvceo"],
+            "vcb/bvcbo": (first - second) / limits["bvcbo"],
+            "veb/bvebo": (third - second) / limits["bvebo"],
+            "ic/icmax_emitter": np.abs(vectors[key]) / device.nx / limits["icmax_emitter"],
+        }
+    return {
+        "vds/bvdss_hv": np.abs(first - third) / limits["bvdss_hv"],
+        "vgs/vgate_hv": np.abs(second - third) / limits["vgate_hv"],
+        "vgd/vgate_hv": np.abs(second - first) / limits["vgate_hv"],
+    }
+
+
+def breakdown(devices: list[Transistor], vectors: dict[str, np.ndarray], nodes: dict[str, str],
+              limits: dict[str, float]) -> tuple[Worst, Worst, dict[str, dict[str, float]]]:
+    """Largest VCE of any npn13G2 and largest stress ratio of any device, over every saved point."""
+    if not any(device.model == NPN for device in devices):
+        raise MeasureError("the cell has no npn13G2")
+    if "time" not in vectors:
+        raise MeasureError("the run saved no time axis")
+    time = vectors["time"]
+    vce_max: Worst | None = None
+    stress: Worst | None = None
+    detail = {}
+    for device in devices:
+        ratios = stress_ratios(device, vectors, nodes, limits)
+        detail[device.name] = {}
+        for quantity, ratio in ratios.items():
+            index = int(np.argmax(ratio))
+            detail[device.name][quantity] = float(ratio[index])
+            if stress is None or ratio[index] > stress.value:
+                stress = Worst(float(ratio[index]), device.name, quantity, float(time[index]))
+        if device.model == NPN:
+            vce = ratios["vce/bvceo"] * limits["bvceo"]
+            index = int(np.argmax(vce))
+            if vce_max is None or vce[index] > vce_max.value:
+                vce_max = Worst(float(vce[index]), device.name, "vce", float(time[index]))
+    return vce_max, stress, detail
+
+
+def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "run.sp",
+                  raw_name: str = "breakdown.raw") -> str:
+    """The breakdown figures of a finished run in a folder, as the bench prints them."""
+    deck_path, raw_path = folder / deck_name, folder / raw_name
+    for path in (deck_path, raw_path):
+        if not path.is_file():
+            raise MeasureError(f"no {path.name} in {folder}")
+    limits = corner_limits(environment)
+    deck = deck_path.read_text()
+    ports, devices = transistors(_included(deck, folder))
+    nodes = instance_nodes(deck, ports)
+    vectors = read_binary_raw(raw_path)
+    stop = benches.breakdown_stop(limits["bitrate"])
+    if abs(vectors["time"][-1] - stop) > 1e-6 * stop:
+        raise MeasureError(f"the run ends at {vectors['time'][-1]:.4g} s, not at {stop:.4g} s")
+    vce_max, stress, detail = breakdown(devices, vectors, nodes, limits)
+    lines = [f"vce_max_v {vce_max.value:.4f} set by {vce_max.device} ({vce_max.quantity}) at "
+             f"{1e9 * vce_max.time:.4f} ns",
+             f"stress {stress.value:.4f} set by {stress.device} ({stress.quantity}) at {1e9 * stress.time:.4f} ns"]
+    for device in devices:
+        lines.append(f"{device.name} {device.model} nets {' '.join(device.nets)} nx {device.nx} "
+                     + " ".join(f"{quantity}={value:.4f}" for quantity, value in detail[device.name].items()))
+    (folder / "breakdown_devices.txt").write_text("\n".join(lines) + "\n")
+    return f"vce_max_v = {vce_max.value:.6g}\nstress = {stress.value:.6g}\n"
+
+
 def main(argv: list[str]) -> int:
-    if argv[1:] != ["headroom"]:
-        print("usage: python3 -m tats.measure headroom", file=sys.stderr)
+    steps = {"headroom": lambda folder: headroom_run(folder),
+             "breakdown": lambda folder: breakdown_run(folder, dict(os.environ))}
+    if len(argv) != 2 or argv[1] not in steps:
+        print("usage: python3 -m tats.measure headroom|breakdown", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        print(headroom_run(folder), end="")
+        print(steps[argv[1]](folder), end="")
     except MeasureError as error:
         print(f"tats.measure: {error}", file=sys.stderr)
         return 1

@@ -45,11 +45,12 @@ def run(deck: str, netlist: str, limits: Path, corner: str, folder: Path, temp: 
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     spiceinit = pdk_root / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    # ngspice takes its thread count from num_threads and runs two threads without it, whatever OMP_NUM_THREADS says
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
     (folder / "dut.spice").write_text(netlist)
     title, body = deck.split("\n", 1)
     (folder / "run.sp").write_text("\n".join([title, corner_header(limits, corner, temp), ".include dut.spice", body]))
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT)
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
                             timeout=timeout)
     output = result.stdout + result.stderr
