@@ -360,7 +360,8 @@ def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "r
              f"{1e9 * vce_max.time:.4f} ns",
              f"stress {stress.value:.4f} set by {stress.device} ({stress.quantity}) at {1e9 * stress.time:.4f} ns"]
     for device in devices:
-        lines.append(f"{device.name} {device.model} nets {' '.join(device.nets)} nx {device.nx} "
+        nx = f" nx {device.nx}" if device.model == NPN else ""
+        lines.append(f"{device.name} {device.model} nets {' '.join(device.nets)}{nx} "
                      + " ".join(f"{quantity}={value:.4f}" for quantity, value in detail[device.name].items()))
     (folder / "breakdown_devices.txt").write_text("\n".join(lines) + "\n")
     return f"vce_max_v = {vce_max.value:.6g}\nstress = {stress.value:.6g}\n"
