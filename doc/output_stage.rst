@@ -51,12 +51,12 @@ about 1 V below VCC, with a 0.3 mA load, brought out for the pre-driver's follow
 Benches
 -------
 
-Both benches drive ``ldd_out`` with the reference load on each output: 0.15 pF of pad on the chip
+Every bench drives ``ldd_out`` with the reference load on each output: 0.15 pF of pad on the chip
 side, 0.5 nH of bond wire, 50 Ω of back termination to its own source at VCC, a lossless 50 Ω line of
 150 ps, and the laser module (45 Ω, 0.5 nH, 0.3 pF) with a diode of IS = 65.52 pA and N = 2 standing in
 for the laser, biased with 10 mA. The switch bases are driven by ideal sources at VREP and 0.3 V below
-it, until the pre-driver drives them. A 0 V source in each bond wire gives the pin current, positive out
-of the chip.
+it, until the pre-driver drives them, and the ``breakdown`` bench drives them through an R-C (see
+below). A 0 V source in each bond wire gives the pin current, positive out of the chip.
 
 ``imod`` sweeps ISET from 0 to ``iset_max`` in 20 steps with data low and high. ``full_ma`` is the
 amplitude at ``iset_max`` and ``zero_ma`` the absolute amplitude at ISET = 0, both at OUTP, and
@@ -159,6 +159,144 @@ Every bench run took between 0.23 and 0.35 s of ngspice time on this machine, at
 sample (timed by running each run folder's ``run.sp`` again with ``ngspice -b``). The ``spec`` check of
 the whole run took 21 s, drc 10 s, lvs 5 s and pex 4 s.
 
+Breakdown bench
+---------------
+
+``breakdown`` takes ``ldd_out`` at ISET = ``iset_max`` through the states that the burst enable will
+produce, and checks every npn13G2 and hv MOS of the cell at every time point. The run starts disabled,
+with data low (the OUTP switch on) and the laser bias off. At 1 ns the bias comes on and the pattern
+01100101110100 starts at ``bitrate``, followed by eight ones and eight zeros. The driver is then
+disabled again (data low, bias off), and the run ends 2 ns later, 15 ns in all at 2.5 Gb/s. Both
+outputs carry the reference load, and both laser stand-ins are biased and switched alike.
+
+The switch bases are driven as the pre-driver will drive them at its fastest. The data is a PWL of sharp
+0/1 steps (1 ps) filtered by an ideal R-C of 130 ps (130 Ω and 1 pF). The B sources that set the bases
+(INP = VREP − 0.3·(1 − d) and INN = VREP − 0.3·d, where d is the filtered data) draw no current from
+the R-C, so they act as an ideal buffer and the base load does not change the time constant. The
+``eye`` bench will take the same drive and the same load from ``tats.benches``.
+
+The laser bias switches with a 100 ps edge rather than a step. It stands in for the bias-current DAC,
+whose output cannot step, and the bench is there to judge the driver's own edges. A 1 ps edge gave the
+same figures at fast_cold on the schematic (within 0.1 mV), so the edge hides no stress.
+
+The deck sets its own time-step control: trapezoidal integration, which adds no numerical damping that
+could hide an overshoot, reltol = 1e-3, abstol = 1e-12, vntol = 1e-6 and a maximum step of 5 ps. At
+fast_cold on the schematic, maximum steps of 1 ps and 2 ps, gear integration and reltol = 1e-4 each
+moved ``vce_max_v`` by less than 0.1 mV. The run completed at every corner, on the schematic and on the
+extracted netlist.
+
+The deck saves every node voltage and device current (``.options savecurrents``) in the binary raw file
+``breakdown.raw``. ``python3 -m tats.measure breakdown`` then reads the netlist that the run simulated
+(``run.sp`` and its includes), lists every npn13G2 and hv MOS of ``ldd_out`` with its nets and Nx,
+reads the raw file with numpy and computes two figures. ``vce_max_v`` is the largest VCE of any
+npn13G2 at any time. VCE is read at the collector node, and the cascodes' collectors are OUTP and OUTN,
+on the chip side of the bond wire. ``stress`` is the largest ratio of a quantity below to its limit,
+over every device and every time point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Quantity
+     - Limit
+   * - npn13G2
+     - VCE
+     - ``bvceo``
+   * - npn13G2
+     - VCB
+     - ``bvcbo``
+   * - npn13G2
+     - reverse VBE (VE − VB)
+     - ``bvebo``
+   * - npn13G2
+     - collector current per emitter, \|IC\|/Nx
+     - ``icmax_emitter``
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - \|VDS\|
+     - ``bvdss_hv``
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - \|VGS\| and \|VGD\|
+     - ``vgate_hv``
+
+The limits are the corner's locked parameters, which ``signoff`` hands to the post step as
+``SIGNOFF_BVCEO``, ``SIGNOFF_BVCBO``, ``SIGNOFF_BVEBO``, ``SIGNOFF_ICMAX_EMITTER``, ``SIGNOFF_BVDSS_HV``
+and ``SIGNOFF_VGATE_HV``, and the code holds no copy of them. The step also writes
+``breakdown_devices.txt`` in the run folder. Its first two lines name the device, the quantity and the
+time that set each figure, and the rest give every device's nets and its worst ratio of each quantity.
+The measurement fails on an instance of anything other than a kit device, which could hide a
+transistor, on an npn13G2 without an integer Nx, on a device whose voltages or collector current were
+not saved, on a missing limit, on a raw file that is missing or garbled (its header, its byte count, a
+value that is not finite, a time axis that falls) and on a run that ends before the stimulus does.
+
+``tests/test_breakdown.py`` runs the bench on the schematic at tt. It checks that the devices measured
+are exactly the typed design's npn13G2 and hv MOS, that the stimulus holds the pattern, the time
+constant and the bias switching, and that ``vce_max_v`` is within 0.5 % of the cascodes' largest VCE
+from a second simulation, in which ngspice measures max(v(outp) − v(xdut.cep)) and max(v(outn) −
+v(xdut.cen)) itself. Hand-made waveforms take each quantity just past and just under its limit, pick
+the worst device and time from unequal values in both orders, and meet every refusal above. VCB cannot
+pass BVCBO unless VCE or the reverse VBE has passed its own limit first (VCB = VCE + VEB, and 1.4 V +
+1.0 V is less than 3.8 V), so for VCB the test checks the ratio alone.
+
+The layout does not hold the collector snubbers yet, so lvs fails and the extracted netlist lacks them.
+The schematic figures judge the design as it stands, and the extracted ones are those of the stage
+without snubbers. Both sets were made at commit 8511bf5, on the schematic with ``signoff sim
+signoff/ldd.toml breakdown --corner CORNER --schematic`` and on the extracted netlist with ``signoff run
+signoff/ldd.toml --only spec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``vce_max_v``, schematic
+     - 1.084 V
+     - 1.013 V
+     - 1.143 V
+   * - ``stress``, schematic
+     - 0.774
+     - 0.724
+     - 0.816
+   * - ``vce_max_v``, extracted without snubbers
+     - 1.129 V
+     - 1.037 V
+     - 1.261 V
+   * - ``stress``, extracted without snubbers
+     - 0.807
+     - 0.741
+     - 0.901
+
+In every run both figures were set by the VCE of an OUTN cascode (``xqcas_n0`` on the schematic, the
+extracted device ``x91`` whose collector is OUTN), 0.1 to 0.45 ns after a falling data edge, when the
+OUTN side turns off. The next largest ratios were the driver NMOS's \|VDS\| (0.44 to 0.48) and the
+cascodes' collector current per emitter (0.31 to 0.32, about 1.1 mA). The reverse VBE ratio stayed
+negative, so no npn13G2 saw a reverse base-emitter voltage.
+
+The run times below are those of ngspice alone, one thread, from each run folder's ``run.sp`` run again
+with ``ngspice -b``, two at a time. The binary raw file is about a third of the size of an ASCII one
+(45.0 MB against 130.6 MB at fast_cold on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - slow_hot
+     - fast_cold
+   * - schematic
+     - 19.7 s, 55.2 MB
+     - 37.5 s, 78.6 MB
+     - 16.4 s, 45.0 MB
+   * - extracted without snubbers
+     - 54.9 s, 115.9 MB
+     - 116.3 s, 122.7 MB
+     - 51.3 s, 113.2 MB
+
+The whole ``spec`` check of that run took 157 s. ngspice on this machine takes its thread count from
+its own ``num_threads`` variable and runs two threads whatever ``OMP_NUM_THREADS`` says, so
+``tats.sim`` sets ``num_threads`` to 1 for the tool's own runs. The runs under ``signoff`` used one core.
+
 Base line during switching
 --------------------------
 
@@ -181,6 +319,10 @@ Known weaknesses
   model's vmax, which is 9.9e9 V by default, so the warning comes from an iteration on the way to the
   operating point at ISET = 0, not from the solution. The VBIC model also reports a NaN in its
   temperature limiting function once per run.
+* The ``breakdown`` bench's ``stress`` covers npn13G2 and hv MOS only. The rppd and cap_cmim devices,
+  the collector snubbers among them, have no limit in the locked limits file.
+* When several devices share the worst value, as the three devices of a cascode group do on the
+  schematic, ``breakdown_devices.txt`` names the first of them in the netlist.
 * At ISET = 0 the loop that holds the reference is idle, and a step of ISET from 0 to 300 uA takes about
   12 ns to charge the ISET node before the tail current rises. ISET is a static setting, and the tail
   never switches, so no row depends on it.
