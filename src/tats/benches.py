@@ -8,13 +8,15 @@ corner. The headroom and breakdown decks save every device current and leave the
 from __future__ import annotations
 
 from tats.circuit import Subcircuit
+from tats.sizing.output_stage import Choices
 
 GENERATOR = "tats benches"
 
 LASER_DIODE = ".model laser_standin d is=65.52p n=2"
 
-# RC drive of the switch bases, a stand-in for the pre-driver's edge
-DRIVE_TIME_CONSTANT = 130e-12
+# RC drive of the switch bases, a stand-in for the pre-driver's edge, as the cascode bound assumes it
+DRIVE_TIME_CONSTANT = Choices().drive_time_constant
+SWING = Choices().swing
 DRIVE_RESISTANCE = 130.0
 DATA_EDGE = 1e-12
 
@@ -90,8 +92,8 @@ def rc_drive(bits: str, start: float) -> list[str]:
 
 def _switch_bases() -> list[str]:
     return [
-        "Binp inp 0 V = v(vrep) - 0.3*(1 - v(data))",
-        "Binn inn 0 V = v(vrep) - 0.3*v(data)",
+        f"Binp inp 0 V = v(vrep) - {SWING:g}*(1 - v(data))",
+        f"Binn inn 0 V = v(vrep) - {SWING:g}*v(data)",
     ]
 
 
