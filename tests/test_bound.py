@@ -151,3 +151,42 @@ def test_just_past_the_bound_is_refused_and_just_inside_passes(stage):
 def test_sizing_refuses_when_no_snubber_can_keep_the_bound():
     with pytest.raises(output_stage.SizingError, match="snubber"):
         size(DriverSpec(), output_stage.Choices(snubber_capacitance_max=0.5e-12))
+
+
+def test_edge_matches_a_simulated_bond_wire_current(stage, tmp_path):
+    """The tool's tI against the 20 to 80 % time of the pin current, in a second simulation of the schematic
+    at tt, with the benches' load and 130 ps drive. The tool leaves out the devices' own capacitance and
+    reads 10 to 20 % short, which is the safe side for the bound."""
+    from pathlib import Path
+
+    from tats import benches
+    from tats.sim import run
+
+    cell = output_stage.circuit(stage)
+    rise, fall = 1.4e-9, 2.2e-9
+    lines = [
+        "bond-wire edge: pin current of OUTP through one rising and one falling data edge",
+        *benches._frame(cell, benches.rc_drive("0110", 1e-9), iset="{iset_max}"),
+        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
+        ".control",
+        "tran 1p 3n 0 2p",
+        "let pin = vpin_p#branch",
+        f"meas tran on find pin at={rise - 0.05e-9}",
+        f"meas tran off find pin at={fall - 0.05e-9}",
+        "let low = on + 0.2*(off - on)",
+        "let high = on + 0.8*(off - on)",
+        "meas tran t20 when pin=$&low rise=1",
+        "meas tran t80 when pin=$&high rise=1",
+        "let edge_ps = (t80 - t20)*1e12",
+        "let swing_ma = (off - on)*1000",
+        'echo "edge_ps = $&edge_ps"',
+        'echo "swing_ma = $&swing_ma"',
+        ".endc",
+        ".end",
+    ]
+    limits = Path(__file__).resolve().parents[1] / "signoff" / "ldd.limits.toml"
+    figures = run("\n".join(lines) + "\n", cell.spice("tats netlist"), limits, "tt", tmp_path)
+    simulated = figures["edge_ps"] * 1e-12
+    assert 29 < figures["swing_ma"] < 34
+    tool = figure_at(stage, "tt").edge
+    assert 0.75 < tool / simulated < 1.25
