@@ -8,6 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 from tats.layout import (cap_cmim, layer, new_layout, npn13g2, ptap1, rppd, sg13_hv_nmos, strap, via_count,  # noqa: E402
                          via_stack, wire_width)
 
+NPN = {"nets": {"C": "C", "B": "B", "E": "E"}, "currents": {"C": 1e-3, "B": 1e-5, "E": 1e-3}}
+TWO = {"nets": {"PLUS": "P", "MINUS": "M"}, "current": 1e-4}
+
 
 @pytest.fixture
 def top():
@@ -40,11 +43,11 @@ def test_unknown_layer_raises():
 @pytest.mark.parametrize("emitters", [0, 11])
 def test_npn_emitter_count_out_of_range(top, emitters):
     with pytest.raises(ValueError):
-        npn13g2(top, emitters)
+        npn13g2(top, emitters, name="q", **NPN)
 
 
 def test_npn_bars(top):
-    small, large = npn13g2(top, 1), npn13g2(top, 10, at=(30.0, 0.0))
+    small, large = npn13g2(top, 1, name="small", **NPN), npn13g2(top, 10, at=(30.0, 0.0), name="large", **NPN)
     assert small["C"].box.height() == pytest.approx(0.24)
     assert large["C"].box.height() == pytest.approx(0.44)
     assert large["B"].box.height() == pytest.approx(0.24)
@@ -54,11 +57,12 @@ def test_npn_bars(top):
 
 
 def test_devices_report_every_terminal(top):
-    mos = sg13_hv_nmos(top, 4.0, 0.45, 2, at=(60.0, 0.0))
+    mos = sg13_hv_nmos(top, 4.0, 0.45, 2, at=(60.0, 0.0), name="mos", nets={"D": "D", "G": "G", "S": "S"},
+                       currents={"D": 1e-4, "G": 1e-6, "S": 1e-4})
     devices = [
-        ("C B E", npn13g2(top, 10, orientation="R90")),
-        ("PLUS MINUS", rppd(top, 1.0, 4.0, at=(30.0, 0.0))),
-        ("PLUS MINUS", cap_cmim(top, 10.0, 10.0, at=(40.0, 0.0))),
+        ("C B E", npn13g2(top, 10, orientation="R90", name="q", **NPN)),
+        ("PLUS MINUS", rppd(top, 1.0, 4.0, at=(30.0, 0.0), name="r", **TWO)),
+        ("PLUS MINUS", cap_cmim(top, 10.0, 10.0, at=(40.0, 0.0), name="c", **TWO)),
         ("D G S", mos),
         ("TIE", ptap1(top, at=(70.0, 0.0))),
     ]
@@ -70,9 +74,9 @@ def test_devices_report_every_terminal(top):
 
 
 def test_via_stack_and_strap_counts(top):
-    stack = via_stack(top, "Metal1", "Metal3", centre=(0.0, 0.0), current=1.7e-3)
+    stack = via_stack(top, "Metal1", "Metal3", centre=(0.0, 0.0), net="A", current=1.7e-3)
     assert min(stack.vias.values()) >= 5
-    device = npn13g2(top, 10, at=(20.0, 0.0))
-    emitter = strap(top, device["E"].box, "Metal2", 10e-3)
+    device = npn13g2(top, 10, at=(20.0, 0.0), name="q", **NPN)
+    emitter = strap(top, device["E"].box, "Metal2", 10e-3, net="E")
     assert emitter.layer == "Metal3" and emitter.vias >= 25
     assert emitter.box.height() == pytest.approx(5.0)

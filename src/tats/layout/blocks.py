@@ -12,7 +12,8 @@ import klayout.db as db
 
 from tats.sizing.output_stage import OutputStage
 
-from .pcells import Device, npn13g2, rppd, sg13_hv_nmos
+from .currents import paused
+from .pcells import Device, base_current, npn13g2, rppd, sg13_hv_nmos
 from .ptap import TIE_WIDTH, tie_row
 from .route import rectangle, route, stack_side, via_stack
 from .rules import cut_between, cut_rule, snap, snap_up, via_count, wire_width
@@ -63,9 +64,10 @@ class Row:
         return min(self.currents.get(net, 1e-3), branch)
 
     def place(self, make, name: str, probe=None) -> Device:
-        trial = (probe or make)((0.0, 0.0))
-        box = trial.bbox
-        trial.instance.delete()
+        with paused(self.cell.layout()):
+            trial = (probe or make)((0.0, 0.0))
+            box = trial.bbox
+            trial.instance.delete()
         device = make((snap(self.cursor - box.left), snap(self.base - box.bottom)))
         self.cursor = device.bbox.right + GAP
         self.top = max(self.top, device.bbox.top)
@@ -75,7 +77,9 @@ class Row:
     # devices
 
     def npn(self, name: str, emitters: int, collector: str, base: str, emitter: str, branch: float) -> Device:
-        device = self.place(lambda at: npn13g2(self.cell, emitters, at=at), name)
+        nets = {"C": collector, "B": base, "E": emitter}
+        currents = {"C": branch, "B": base_current(branch, emitters), "E": branch}
+        device = self.place(lambda at: npn13g2(self.cell, emitters, at=at, name=name, nets=nets, currents=currents), name)
         self.collector_tap(device, collector, self.current(collector, branch))
         self.base_tap(device, base, self.current(base, branch))
         self.emitter_tap(device, emitter, self.current(emitter, branch))
@@ -85,16 +89,17 @@ class Row:
     def collector_tap(self, device: Device, net: str, current: float) -> None:
         width = self.stub_width(current)
         bar = device["C"].box
-        grown = strap(self.cell, bar, "Metal1", current, grow="high", width=max(width, 0.6))
+        grown = strap(self.cell, bar, "Metal1", current, grow="high", width=max(width, 0.6), net=net)
         self.taps.append(Tap(net, snap(bar.center().x), snap(grown.box.center().y), current))
 
     def base_tap(self, device: Device, net: str, current: float) -> None:
         width = self.stub_width(current)
         bar = device["B"].box
-        grown = strap(self.cell, bar, "Metal1", current, grow="low", inset=0.03, width=max(0.4, wire_width("Metal2", current)))
+        grown = strap(self.cell, bar, "Metal1", current, grow="low", inset=0.03, width=max(0.4, wire_width("Metal2", current)),
+                      net=net)
         x = snap(bar.right + STUB_OFFSET + width / 2)
         y = snap(grown.box.center().y)
-        route(self.cell, "Metal2", (grown.box.center().x, y), (x, y), width=grown.box.height())
+        route(self.cell, "Metal2", (grown.box.center().x, y), (x, y), width=grown.box.height(), net=net, current=current)
         self.taps.append(Tap(net, x, y, current))
 
     def emitter_tap(self, device: Device, net: str, current: float) -> None:
@@ -102,7 +107,8 @@ class Row:
         plate = device["E"].box
         x = snap(plate.left - STUB_OFFSET - width / 2)
         y = snap(plate.center().y)
-        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=min(plate.height(), max(width, 0.5)))
+        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=min(plate.height(), max(width, 0.5)), net=net,
+              current=current)
         self.taps.append(Tap(net, x, y, current))
 
     def resistor(self, name: str, value, plus: str, minus: str, branch: float) -> Device:
@@ -112,7 +118,9 @@ class Row:
         orientation = "R90" if flat else "R0"
         if not flat and plus != "GND":
             self.cursor += 1.5
-        device = self.place(lambda at: rppd(self.cell, width, length, at=at, orientation=orientation), name)
+        nets = {"PLUS": plus, "MINUS": minus}
+        device = self.place(lambda at: rppd(self.cell, width, length, at=at, orientation=orientation, name=name, nets=nets,
+                                            current=branch), name)
         for terminal, net in (("PLUS", plus), ("MINUS", minus)):
             head = device[terminal].box
             current = self.current(net, branch)
@@ -135,7 +143,7 @@ class Row:
             box = db.DBox(head.left, self.bottom, snap(head.left + width), head.top)
         else:
             box = db.DBox(snap(head.right - width), self.bottom, head.right, head.top)
-        rectangle(self.cell, "Metal1", box)
+        rectangle(self.cell, "Metal1", box, net="GND", current=current, along="y")
         self.ground_current += current
 
     def pad(self, box: db.DBox, count: int, along: str) -> db.DBox:
@@ -159,8 +167,8 @@ class Row:
 
     def upper_head_tap(self, head: db.DBox, net: str, current: float) -> None:
         area = self.pad(db.DBox(head.left, head.top, head.right, head.top + 0.3), via_count(current), "up")
-        rectangle(self.cell, "Metal1", area + head)
-        via_stack(self.cell, "Metal1", "Metal2", box=area, current=current)
+        rectangle(self.cell, "Metal1", area + head, net=net, current=current, along="y")
+        via_stack(self.cell, "Metal1", "Metal2", box=area, net=net, current=current)
         self.top = max(self.top, area.top)
         self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
 
@@ -169,9 +177,10 @@ class Row:
         right = head.left - STUB_OFFSET
         seed = db.DBox(snap(right - max(width, 0.5)), head.bottom - 0.3, right, head.top)
         area = self.pad(seed, via_count(current), "left")
-        rectangle(self.cell, "Metal1", db.DBox(area.left, head.bottom, head.center().x, head.top))
-        rectangle(self.cell, "Metal1", area)
-        via_stack(self.cell, "Metal1", "Metal2", box=area, current=current)
+        rectangle(self.cell, "Metal1", db.DBox(area.left, head.bottom, head.center().x, head.top), net=net, current=current,
+                  along="x")
+        rectangle(self.cell, "Metal1", area, net=net, current=current, kind="pad")
+        via_stack(self.cell, "Metal1", "Metal2", box=area, net=net, current=current)
         self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
 
     def flat_head_tap(self, head: db.DBox, net: str, current: float, outward: int) -> None:
@@ -181,8 +190,8 @@ class Row:
         else:
             seed = db.DBox(head.left, head.top, snap(head.left + span), head.top + 0.3)
         area = self.pad(seed, via_count(current), "up")
-        rectangle(self.cell, "Metal1", area + head)
-        via_stack(self.cell, "Metal1", "Metal2", box=area, current=current)
+        rectangle(self.cell, "Metal1", area + head, net=net, current=current, along="y")
+        via_stack(self.cell, "Metal1", "Metal2", box=area, net=net, current=current)
         self.top = max(self.top, area.top)
         self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
 
@@ -190,9 +199,16 @@ class Row:
              branch: float) -> Device:
         """An hv nmos with its gate contacts below; drain strips comb up to a top bar, sources down to a bottom bar."""
         self.cursor += 2.0
-        device = self.place(lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact="bottom"), name,
-                            lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact=None))
+        # The gate draws no DC current, and its wire keeps the contact row's height to stay clear of the strips.
+        gate_current = 1e-6
+        nets = {"D": drain, "G": gate, "S": source}
+        currents = {"D": branch, "G": gate_current, "S": branch}
+        device = self.place(lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact="bottom", name=name,
+                                                    nets=nets, currents=currents), name,
+                            lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact=None, name=name,
+                                                    nets=nets, currents=currents))
         strip_current = branch / len(device["D"].boxes)
+        source_strip_current = branch / len(device["S"].boxes)
         count = via_count(strip_current)
         drains, sources = device["D"].boxes, device["S"].boxes
         low = min(box.bottom for box in drains)
@@ -204,16 +220,20 @@ class Row:
                              max(b.right for b in sources) + 0.2, contact.bottom - 0.8)
         for strip in drains:
             finger = db.DBox(strip.center().x - 0.15, low + 1.0, strip.center().x + 0.15, top_bar.top)
-            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 1.0, finger.right, high - 0.5))
-            rectangle(self.cell, "Metal2", finger)
-            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), count=count)
+            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), net=drain,
+                      current=strip_current)
+            rectangle(self.cell, "Metal2", finger, net=drain, current=strip_current)
+            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), count=count,
+                      net=drain, current=strip_current)
         for strip in sources:
             finger = db.DBox(strip.center().x - 0.15, bottom_bar.bottom, strip.center().x + 0.15, high - 1.0)
-            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 0.5, finger.right, high - 1.0))
-            rectangle(self.cell, "Metal2", finger)
-            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), count=count)
-        rectangle(self.cell, "Metal2", top_bar)
-        rectangle(self.cell, "Metal2", bottom_bar)
+            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), net=source,
+                      current=source_strip_current)
+            rectangle(self.cell, "Metal2", finger, net=source, current=source_strip_current)
+            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), count=count,
+                      net=source, current=source_strip_current)
+        rectangle(self.cell, "Metal2", top_bar, net=drain, current=self.current(drain, branch))
+        rectangle(self.cell, "Metal2", bottom_bar, net=source, current=branch)
         self.top = max(self.top, top_bar.top)
         self.taps.append(Tap(drain, snap(top_bar.center().x), snap(top_bar.center().y), self.current(drain, branch)))
 
@@ -221,15 +241,14 @@ class Row:
         current = self.current(source, branch)
         x = snap(bottom_bar.right + 1.0 + self.stub_width(current) / 2)
         y = snap(bottom_bar.center().y)
-        route(self.cell, "Metal2", (bottom_bar.center().x, y), (x, y), width=bottom_bar.height())
+        route(self.cell, "Metal2", (bottom_bar.center().x, y), (x, y), width=bottom_bar.height(), net=source, current=current)
         self.taps.append(Tap(source, x, y, current))
-        # The gate draws no DC current, and its wire keeps the contact row's height to stay clear of the strips.
-        gate_current = 1e-6
         x = snap(device.bbox.left - 1.2)
-        route(self.cell, "Metal1", (contact.center().x, contact.center().y), (x, contact.center().y), width=contact.height())
+        route(self.cell, "Metal1", (contact.center().x, contact.center().y), (x, contact.center().y), width=contact.height(),
+              net=gate, current=gate_current)
         area = self.pad(db.DBox(x - 0.4, contact.center().y - 0.25, x + 0.4, contact.center().y + 0.25), 2, "down")
-        rectangle(self.cell, "Metal1", area)
-        via_stack(self.cell, "Metal1", "Metal2", box=area, count=2)
+        rectangle(self.cell, "Metal1", area, net=gate, current=gate_current, kind="pad")
+        via_stack(self.cell, "Metal1", "Metal2", box=area, count=2, net=gate, current=gate_current)
         self.taps.append(Tap(gate, x, snap(area.center().y), gate_current))
         self.cursor = max(self.cursor, bottom_bar.right + 3.0)
         return device
@@ -245,7 +264,7 @@ class Row:
         tie_row(self.cell, (self.left, self.bottom), self.right - self.left)
         height = max(TIE_WIDTH, wire_width("Metal1", self.ground_current))
         self.rail = rectangle(self.cell, "Metal1", db.DBox(self.left, self.bottom + TIE_WIDTH - height, self.right,
-                                                          self.bottom + TIE_WIDTH))
+                                                          self.bottom + TIE_WIDTH), net="GND", current=self.ground_current)
         self.low = self.rail.bottom
 
         y = self.top + TRACK_CLEARANCE
@@ -263,11 +282,12 @@ class Row:
             if exports.get(net) in ("right", "both"):
                 high = self.right
             track = db.DBox(low, centre - width / 2, high, centre + width / 2)
-            rectangle(self.cell, "Metal3", track)
+            rectangle(self.cell, "Metal3", track, net=net, current=total, along="x")
             self.tracks[net] = track
             for tap in taps:
-                route(self.cell, "Metal2", (tap.x, tap.y), (tap.x, centre), width=self.stub_width(tap.current))
-                via_stack(self.cell, "Metal2", "Metal3", centre=(tap.x, centre), current=tap.current)
+                route(self.cell, "Metal2", (tap.x, tap.y), (tap.x, centre), width=self.stub_width(tap.current), net=net,
+                      current=tap.current)
+                via_stack(self.cell, "Metal2", "Metal3", centre=(tap.x, centre), net=net, current=tap.current)
             y = centre + max(width, side) / 2 + TRACK_SPACE
         self.top = y
         return self

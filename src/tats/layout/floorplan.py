@@ -14,8 +14,9 @@ import klayout.db as db
 from tats.sizing.output_stage import OutputStage, device_currents, net_currents
 
 from .blocks import STUB_OFFSET, Row
+from .currents import current_map
 from .mirror import mirror
-from .pcells import cap_cmim, micron, new_layout, npn13g2, rppd, variant
+from .pcells import base_current as device_base, cap_cmim, micron, new_layout, npn13g2, rppd, variant
 from .ptap import TIE_GAP, TIE_WIDTH, tie_ring, tie_row
 from .route import label, rectangle, route, via_stack
 from .rules import metal, snap, snap_up, wire_width
@@ -76,21 +77,25 @@ class Lanes:
         lane.low, lane.high = min(lane.low, y), max(lane.high, y)
         x = lane.at(y)
         if layer != "Metal4":
-            via_stack(self.cell, layer, "Metal4", centre=(x, y), current=current)
+            via_stack(self.cell, layer, "Metal4", centre=(x, y), net=net, current=current)
         return x
 
     def draw(self) -> None:
         for lane in self.lanes.values():
             half = lane.width / 2
             if lane.jog is None:
-                rectangle(self.cell, "Metal4", db.DBox(lane.x - half, lane.low - half, lane.x + half, lane.high + half))
+                rectangle(self.cell, "Metal4", db.DBox(lane.x - half, lane.low - half, lane.x + half, lane.high + half),
+                          net=lane.net, current=lane.current, along="y")
                 continue
             y, outer = lane.jog
-            rectangle(self.cell, "Metal4", db.DBox(lane.x - half, lane.low - half, lane.x + half, y + half))
-            rectangle(self.cell, "Metal4", db.DBox(outer - half, y - half, outer + half, lane.high + half))
-            route(self.cell, "Metal5", (lane.x, y), (outer, y), width=max(0.5, wire_width("Metal5", lane.current)))
+            rectangle(self.cell, "Metal4", db.DBox(lane.x - half, lane.low - half, lane.x + half, y + half), net=lane.net,
+                      current=lane.current, along="y")
+            rectangle(self.cell, "Metal4", db.DBox(outer - half, y - half, outer + half, lane.high + half), net=lane.net,
+                      current=lane.current, along="y")
+            route(self.cell, "Metal5", (lane.x, y), (outer, y), width=max(0.5, wire_width("Metal5", lane.current)),
+                  net=lane.net, current=lane.current)
             for x in (lane.x, outer):
-                via_stack(self.cell, "Metal4", "Metal5", centre=(x, y), current=lane.current)
+                via_stack(self.cell, "Metal4", "Metal5", centre=(x, y), net=lane.net, current=lane.current)
 
 
 def lane_width(current: float) -> float:
@@ -102,8 +107,15 @@ def lane_pitch(current: float) -> float:
     return max(lane_width(current), 1.6) + 2 * LANE_SPACE
 
 
-def write(stage: OutputStage, path: Path) -> None:
-    build(stage).write(str(path))
+def write(stage: OutputStage, path: Path, currents_path: Path | None = None) -> None:
+    """The GDS at path and its current map beside it (ldd_out.currents.json), or at currents_path."""
+    layout = build(stage)
+    layout.write(str(path))
+    current_map(layout).write(currents_path or currents_beside(path), NAME)
+
+
+def currents_beside(path: Path) -> Path:
+    return Path(path).with_suffix(".currents.json")
 
 
 def build(stage: OutputStage) -> db.Layout:
@@ -132,26 +144,30 @@ def build(stage: OutputStage) -> db.Layout:
     p, n = sides["p"], sides["n"]
 
     # shared tail, keep-alive collectors and the cascode base line
-    tail = rectangle(top, "TopMetal1", p.emitter_bus + n.emitter_bus)
+    tail = rectangle(top, "TopMetal1", p.emitter_bus + n.emitter_bus, net="TAIL", current=currents["TAIL"], along="x")
     rectangle(top, "TopMetal1", db.DBox(max(tail.left, pins["TAIL"].left), pins["TAIL"].bottom,
-                                        min(tail.right, pins["TAIL"].right), tail.top))
+                                        min(tail.right, pins["TAIL"].right), tail.top), net="TAIL", current=currents["TAIL"],
+              along="y")
     for side in ("p", "n"):
         pad, bus = keep_alive[side].collector, sides[side].middle_bus
-        rectangle(top, "TopMetal1", db.DBox(min(pad.left, bus.left), pad.bottom, max(pad.right, bus.right), pad.top))
-    vb_line = rectangle(top, "Metal2", p.base_line + n.base_line)
+        rectangle(top, "TopMetal1", db.DBox(min(pad.left, bus.left), pad.bottom, max(pad.right, bus.right), pad.top),
+                  net="CEP" if side == "p" else "CEN", current=currents["KEP" if side == "p" else "KEN"], along="x")
+    vb_line = rectangle(top, "Metal2", p.base_line + n.base_line, net="VB", current=currents["VB"], along="x")
 
     # keep-alive base line, dropped to a channel under the switches
     kb_y = snap(ys - KEEP_ALIVE_LINE)
     kb_width = max(0.5, wire_width("Metal2", currents["KB"]))
-    rectangle(top, "Metal2", keep_alive["p"].base + keep_alive["n"].base)
-    route(top, "Metal2", (0.0, keep_alive["p"].base.center().y), (0.0, kb_y), width=kb_width)
+    rectangle(top, "Metal2", keep_alive["p"].base + keep_alive["n"].base, net="KB", current=currents["KB"], along="x")
+    route(top, "Metal2", (0.0, keep_alive["p"].base.center().y), (0.0, kb_y), width=kb_width, net="KB", current=currents["KB"])
 
     # substrate ring round the groups, with a tie row between switches and cascodes
-    ring = tie_ring(top, db.DBox(p.bbox.left, ys - RING_INSIDE, n.bbox.right, p.bbox.top), clearance=1.0).box
+    ring = tie_ring(top, db.DBox(p.bbox.left, ys - RING_INSIDE, n.bbox.right, p.bbox.top), clearance=1.0,
+                    current=CAP_CURRENT).box
     middle_y = snap(p.bbox.top - ROW_PITCH + 1.1)
     inner_left, inner_right = ring.left + TIE_WIDTH + TIE_GAP, ring.right - TIE_WIDTH - TIE_GAP
     tie_row(top, (inner_left, middle_y), inner_right - inner_left)
-    rectangle(top, "Metal1", db.DBox(ring.left + TIE_WIDTH / 2, middle_y + 0.14, ring.right - TIE_WIDTH / 2, middle_y + 0.64))
+    rectangle(top, "Metal1", db.DBox(ring.left + TIE_WIDTH / 2, middle_y + 0.14, ring.right - TIE_WIDTH / 2, middle_y + 0.64),
+              net="GND", current=0.0)
     ring_left, ring_right = ring.left + TIE_WIDTH / 2, ring.right - TIE_WIDTH / 2
 
     # switch bases out beside the groups, toward their ports on the top edge
@@ -159,8 +175,8 @@ def build(stage: OutputStage) -> db.Layout:
     port_width = max(0.5, wire_width("Metal3", currents["INN"]))
     for line, x, net in ((p.switch_base, inn_x, "INN"), (n.switch_base, inp_x, "INP")):
         y = snap(line.center().y)
-        route(top, "Metal2", (line.center().x, y), (x, y), width=line.height())
-        via_stack(top, "Metal2", "Metal3", centre=(x, y), current=currents[net])
+        route(top, "Metal2", (line.center().x, y), (x, y), width=line.height(), net=net, current=currents[net])
+        via_stack(top, "Metal2", "Metal3", centre=(x, y), net=net, current=currents[net])
 
     # Metal4 lanes beside the mirror; VB and ISET jog outward between the mirror and the ring
     jog_y = snap((mirror_box.top + ring.bottom) / 2)
@@ -189,28 +205,30 @@ def build(stage: OutputStage) -> db.Layout:
     left = stack_column(top, left_rows(stage, branch), currents, left_lanes, 1, left_anchor, limit, inn_x,
                         [(stage.base_line_cap, "BL")])
     corner_y = snap(max(ring.bottom, right.top, left.top) + 0.6)
-    vb_cap = corner_cap(top, stage.cascode_cap, (vb_lane.at(corner_y) + CORNER_GAP + 0.6, corner_y), "left")
-    iset_cap = corner_cap(top, stage.iset_cap, (iset_lane.at(corner_y) - CORNER_GAP - 0.6, corner_y), "right")
+    vb_cap = corner_cap(top, stage.cascode_cap, (vb_lane.at(corner_y) + CORNER_GAP + 0.6, corner_y), "left", "vb", "VB")
+    iset_cap = corner_cap(top, stage.iset_cap, (iset_lane.at(corner_y) - CORNER_GAP - 0.6, corner_y), "right", "iset", "ISET")
     for capacitor, lanes, net, edge in ((vb_cap, right_lanes, "VB", ring_right), (iset_cap, left_lanes, "ISET", ring_left)):
         cap_to_lane(top, capacitor, lanes, net)
         ground_y = snap(yc + 2.0)
         plate = capacitor["MINUS"].box
         start = plate.left + 1.0 if edge > plate.right else plate.right - 1.0
-        route(top, "Metal5", (start, ground_y), (edge, ground_y), width=max(1.0, wire_width("Metal5", CAP_CURRENT)))
-        via_stack(top, "Metal1", "Metal5", centre=(edge, ground_y), current=CAP_CURRENT)
+        route(top, "Metal5", (start, ground_y), (edge, ground_y), width=max(1.0, wire_width("Metal5", CAP_CURRENT)), net="GND",
+              current=CAP_CURRENT)
+        via_stack(top, "Metal1", "Metal5", centre=(edge, ground_y), net="GND", current=CAP_CURRENT)
 
     # lanes to the groups and the mirror
     vb_y = snap(vb_line.center().y)
-    route(top, "Metal2", (vb_line.right - 1.0, vb_y), (right_lanes.lanes["VB"].at(vb_y), vb_y), width=vb_line.height())
+    route(top, "Metal2", (vb_line.right - 1.0, vb_y), (right_lanes.lanes["VB"].at(vb_y), vb_y), width=vb_line.height(),
+          net="VB", current=currents["VB"])
     right_lanes.tap("VB", "Metal2", vb_y, currents["VB"])
-    route(top, "Metal2", (0.0, kb_y), (right_lanes.lanes["KB"].x, kb_y), width=kb_width)
+    route(top, "Metal2", (0.0, kb_y), (right_lanes.lanes["KB"].x, kb_y), width=kb_width, net="KB", current=currents["KB"])
     right_lanes.tap("KB", "Metal2", kb_y, currents["KB"])
     ground_y = snap(ys - GROUND_LINE)
     ground_current = columns["groups"]["GND"]
     route(top, "Metal2", (left_lanes.lanes["GND"].x, ground_y), (right_lanes.lanes["GND"].x, ground_y),
-          width=max(1.0, wire_width("Metal2", ground_current)))
+          width=max(1.0, wire_width("Metal2", ground_current)), net="GND", current=ground_current)
     for edge in (ring_left, ring_right):
-        via_stack(top, "Metal1", "Metal2", centre=(edge, ground_y), count=2)
+        via_stack(top, "Metal1", "Metal2", centre=(edge, ground_y), count=2, net="GND", current=CAP_CURRENT)
     for lanes in (left_lanes, right_lanes):
         lanes.tap("GND", "Metal2", ground_y, ground_current)
     mirror_pins(top, block, pins, left_lanes, currents)
@@ -220,21 +238,25 @@ def build(stage: OutputStage) -> db.Layout:
     ground_total = columns["left"]["GND"] + columns["right"]["GND"]
     gnd_pin = pins["GND"]
     gnd_pad = db.DBox(snap(gnd_pin.center().x - PAD / 2), 0.0, snap(gnd_pin.center().x + PAD / 2), PAD)
-    rectangle(top, "TopMetal1", gnd_pad)
+    rectangle(top, "TopMetal1", gnd_pad, net="GND", current=currents["GND"], kind="pad")
     rectangle(top, "TopMetal1", db.DBox(max(gnd_pad.left, gnd_pin.left), gnd_pad.top - 1.0,
-                                        min(gnd_pad.right, gnd_pin.right), gnd_pin.center().y))
+                                        min(gnd_pad.right, gnd_pin.right), gnd_pin.center().y), net="GND",
+              current=currents["GND"], along="y")
     rail_height = max(5.0, wire_width("TopMetal1", ground_total))
     for lanes in (left_lanes, right_lanes):
         ground = lanes.lanes["GND"]
-        rectangle(top, "TopMetal1", db.DBox(min(ground.x, gnd_pad.left), 0.0, max(ground.x, gnd_pad.right), rail_height))
+        rectangle(top, "TopMetal1", db.DBox(min(ground.x, gnd_pad.left), 0.0, max(ground.x, gnd_pad.right), rail_height),
+                  net="GND", current=ground_total, along="x")
         lanes.tap("GND", "TopMetal1", rail_height / 2, ground.current)
     cell_left = min(left.left, left_lanes.lanes["GND"].x - 2.0)
-    vcc_pad = rectangle(top, "TopMetal1", db.DBox(cell_left, 0.0, cell_left + PAD, PAD))
+    vcc_pad = rectangle(top, "TopMetal1", db.DBox(cell_left, 0.0, cell_left + PAD, PAD), net="VCC", current=supply,
+                        kind="pad")
     vcc_y = snap(rail_height + 3.5)
     vcc_width = max(2.0, wire_width("Metal5", supply))
-    route(top, "Metal5", (vcc_pad.center().x, vcc_y), (right_lanes.lanes["VCC"].x, vcc_y), width=vcc_width)
+    route(top, "Metal5", (vcc_pad.center().x, vcc_y), (right_lanes.lanes["VCC"].x, vcc_y), width=vcc_width, net="VCC",
+          current=supply)
     via_stack(top, "Metal5", "TopMetal1", box=db.DBox(vcc_pad.left + 1.0, vcc_y - vcc_width / 2, vcc_pad.right - 1.0,
-                                                     vcc_y + vcc_width / 2), current=supply)
+                                                     vcc_y + vcc_width / 2), net="VCC", current=supply)
     for lanes, side in ((left_lanes, "left"), (right_lanes, "right")):
         lanes.tap("VCC", "Metal5", vcc_y, columns[side]["VCC"])
     left_lanes.draw()
@@ -245,12 +267,14 @@ def build(stage: OutputStage) -> db.Layout:
     for side, text in (("p", "OUTP"), ("n", "OUTN")):
         bus = sides[side].collector_bus
         middle = snap(bus.center().x)
-        rectangle(top, "TopMetal1", db.DBox(middle - PAD / 2, bus.top - 1.0, middle + PAD / 2, top_edge))
+        rectangle(top, "TopMetal1", db.DBox(middle - PAD / 2, bus.top - 1.0, middle + PAD / 2, top_edge), net=text,
+                  current=currents[text], kind="pad", along="y")
         label(top, "TopMetal1", (middle, top_edge - PAD / 2), text)
     label(top, "TopMetal1", gnd_pad.center(), "GND")
     label(top, "TopMetal1", vcc_pad.center(), "VCC")
     for x, line, text in ((inn_x, p.switch_base, "INN"), (inp_x, n.switch_base, "INP")):
-        route(top, "Metal3", (x, snap(line.center().y)), (x, top_edge - port_width / 2), width=port_width)
+        route(top, "Metal3", (x, snap(line.center().y)), (x, top_edge - port_width / 2), width=port_width, net=text,
+              current=currents[text])
         label(top, "Metal3", (x, top_edge - 0.5), text)
     for name, (x, y) in left.ports.items():
         label(top, "Metal3", (x + 0.25, y), name)
@@ -281,7 +305,7 @@ def mirror_pins(cell: db.Cell, block, pins: dict[str, db.DBox], lanes: Lanes, cu
     for net, box, y in (("RC", rc, rc_y), ("BL", bl, bl_y)):
         layer = block.pins[net].layer
         width = max(min(box.height(), 2.0), wire_width(layer, currents[net]))
-        route(cell, layer, (lanes.lanes[net].x, y), (box.center().x, y), width=width)
+        route(cell, layer, (lanes.lanes[net].x, y), (box.center().x, y), width=width, net=net, current=currents[net])
         lanes.tap(net, layer, y, currents[net])
 
 
@@ -306,21 +330,23 @@ def origins(cell: db.Cell, stage: OutputStage, side: str, middle: float) -> list
     return found
 
 
-def draw_group(cell: db.Cell, stage: OutputStage, side: str, y: float, middle: float, current: float, base_current: float):
+def draw_group(cell: db.Cell, stage: OutputStage, side: str, y: float, middle: float, current: float, base_current: float,
+               name: str, nets: dict[str, str]):
     devices, collectors, emitters, bases = [], [], [], []
     emitter_count = stage.choices.group_nx
-    for x, orientation in origins(cell, stage, side, middle):
-        device = npn13g2(cell, emitter_count, at=(x, y), orientation=orientation)
+    for index, (x, orientation) in enumerate(origins(cell, stage, side, middle)):
+        device = npn13g2(cell, emitter_count, at=(x, y), orientation=orientation, name=f"{name}{index}", nets=nets,
+                         currents={"C": current, "B": device_base(current, emitter_count), "E": current})
         bar = device["C"].box
-        collector = strap(cell, bar, "Metal1", current, grow="high").box
+        collector = strap(cell, bar, "Metal1", current, grow="high", net=nets["C"]).box
         via_stack(cell, "Metal2", "Metal5", box=db.DBox(collector.left, y + COLLECTOR_STACK, collector.right, collector.top),
-                  current=current)
+                  net=nets["C"], current=current)
         stack = via_stack(cell, "Metal5", "TopMetal1", box=db.DBox(collector.left, y + COLLECTOR_TOP_METAL, collector.right,
-                                                                  collector.top), current=current)
-        emitter = strap(cell, device["E"].box, "Metal2", current, grow="low").box
-        via_stack(cell, "Metal3", "TopMetal1", box=emitter, current=current)
+                                                                  collector.top), net=nets["C"], current=current)
+        emitter = strap(cell, device["E"].box, "Metal2", current, grow="low", net=nets["E"]).box
+        via_stack(cell, "Metal3", "TopMetal1", box=emitter, net=nets["E"], current=current)
         base = strap(cell, device["B"].box, "Metal1", base_current, grow="low", inset=0.03,
-                     width=wire_width("Metal2", base_current)).box
+                     width=wire_width("Metal2", base_current), net=nets["B"]).box
         devices.append(device)
         collectors.append(stack.pad("TopMetal1"))
         emitters.append(emitter)
@@ -339,18 +365,21 @@ def draw_side(cell: db.Cell, stage: OutputStage, currents: dict[str, float], sid
               middle: float) -> Side:
     outer = "OUTP" if side == "p" else "OUTN"
     switch_base = "INN" if side == "p" else "INP"
+    inner = "CEP" if side == "p" else "CEN"
     device_current = currents[outer] / stage.group_devices
-    cascodes, collector_bus, upper_emitters, cascode_bases = draw_group(cell, stage, side, yc, middle, device_current,
-                                                                        currents["VB"])
-    switches, lower_collectors, tail_bus, switch_bases = draw_group(cell, stage, side, ys, middle, device_current,
-                                                                    currents[switch_base])
+    cascodes, collector_bus, upper_emitters, cascode_bases = draw_group(
+        cell, stage, side, yc, middle, device_current, currents["VB"], f"cas_{side}", {"C": outer, "B": "VB", "E": inner})
+    switches, lower_collectors, tail_bus, switch_bases = draw_group(
+        cell, stage, side, ys, middle, device_current, currents[switch_base], f"sw_{side}",
+        {"C": inner, "B": switch_base, "E": "TAIL"})
 
     # buses on TopMetal1 and base lines on Metal2
-    rectangle(cell, "TopMetal1", collector_bus)
+    rectangle(cell, "TopMetal1", collector_bus, net=outer, current=currents[outer], along="x")
     middle_bus = rectangle(cell, "TopMetal1", db.DBox(lower_collectors.left, lower_collectors.bottom,
-                                                      lower_collectors.right, upper_emitters.top))
-    rectangle(cell, "Metal2", cascode_bases)
-    rectangle(cell, "Metal2", switch_bases)
+                                                      lower_collectors.right, upper_emitters.top), net=inner,
+                           current=currents[inner], along="y")
+    rectangle(cell, "Metal2", cascode_bases, net="VB", current=currents["VB"], along="x")
+    rectangle(cell, "Metal2", switch_bases, net=switch_base, current=currents[switch_base], along="x")
     bbox = span([device.bbox for device in cascodes + switches])
     return Side(collector_bus, middle_bus, tail_bus, cascode_bases, switch_bases, bbox)
 
@@ -366,21 +395,24 @@ def draw_keep_alive(cell: db.Cell, stage: OutputStage, currents: dict[str, float
     """One keep-alive sink beside the axis at the switches' level, its resistor under it to the ring."""
     sign = -1 if side == "p" else 1
     orientation = "R0" if side == "p" else "MY"
-    current = currents["KEP" if side == "p" else "KEN"]
-    device = npn13g2(cell, stage.choices.keep_alive_nx, at=(sign * x, ys), orientation=orientation)
+    emitter_net, collector_net = ("KEP", "CEP") if side == "p" else ("KEN", "CEN")
+    current = currents[emitter_net]
+    device = npn13g2(cell, stage.choices.keep_alive_nx, at=(sign * x, ys), orientation=orientation, name=f"ka_{side}",
+                     nets={"C": collector_net, "B": "KB", "E": emitter_net},
+                     currents={"C": current, "B": device_base(current, stage.choices.keep_alive_nx), "E": current})
 
     # collector up to the switches' collector bus
     bar = device["C"].box
     height = snap_up(ys + COLLECTOR_TOP_METAL + metal("TopMetal1").width + 0.1 - bar.bottom)
-    collector = strap(cell, bar, "Metal1", current, grow="high", width=height).box
+    collector = strap(cell, bar, "Metal1", current, grow="high", width=height, net=collector_net).box
     via_stack(cell, "Metal2", "Metal5", box=db.DBox(collector.left, ys + COLLECTOR_STACK, collector.right, collector.top),
-              current=current)
+              net=collector_net, current=current)
     stack = via_stack(cell, "Metal5", "TopMetal1", box=db.DBox(collector.left, ys + COLLECTOR_TOP_METAL, collector.right,
-                                                              collector.top), current=current)
+                                                              collector.top), net=collector_net, current=current)
 
     # base toward the axis
     base = strap(cell, device["B"].box, "Metal1", currents["KB"], grow="low", inset=0.03,
-                 width=max(0.5, wire_width("Metal2", currents["KB"]))).box
+                 width=max(0.5, wire_width("Metal2", currents["KB"])), net="KB").box
     line = db.DBox(min(base.left, 0.0), base.bottom, max(base.right, 0.0), base.top)
 
     # emitter out on the far side and down to its resistor
@@ -391,20 +423,22 @@ def draw_keep_alive(cell: db.Cell, stage: OutputStage, currents: dict[str, float
     size = (resistor.width * 1e6, resistor.length * 1e6)
     outline = variant(cell.layout(), "rppd", {"w": micron(size[0]), "l": micron(size[1]), "b": 0}).dbbox()
     origin = (snap(stub_x + sign * outline.center().x), snap(device.bbox.bottom - 1.0 - outline.top))
-    sink = rppd(cell, *size, at=origin, orientation=orientation)
+    sink = rppd(cell, *size, at=origin, orientation=orientation, name=f"ka_{side}", nets={"PLUS": "GND", "MINUS": emitter_net},
+                current=current)
     head = sink["MINUS"].box
     plate_y, head_y = snap(plate.center().y), snap(head.center().y)
-    route(cell, "Metal2", (plate.center().x, plate_y), (stub_x, plate_y), width=width)
-    route(cell, "Metal2", (stub_x, plate_y), (stub_x, head_y), width=width)
-    via_stack(cell, "Metal1", "Metal2", box=head, current=current)
+    route(cell, "Metal2", (plate.center().x, plate_y), (stub_x, plate_y), width=width, net=emitter_net, current=current)
+    route(cell, "Metal2", (stub_x, plate_y), (stub_x, head_y), width=width, net=emitter_net, current=current)
+    via_stack(cell, "Metal1", "Metal2", box=head, net=emitter_net, current=current)
 
     # ground through the group ground line
     foot = sink["PLUS"].box
     ground_width = max(foot.width(), wire_width("Metal1", current))
     ground = rectangle(cell, "Metal1", db.DBox(snap(foot.center().x - ground_width / 2), snap(ys - GROUND_LINE - 0.5),
-                                               snap(foot.center().x + ground_width / 2), foot.top))
+                                               snap(foot.center().x + ground_width / 2), foot.top), net="GND", current=current,
+                       along="y")
     via_stack(cell, "Metal1", "Metal2", box=db.DBox(ground.left, ground.bottom, ground.right, ground.bottom + 1.0),
-              current=current)
+              net="GND", current=current)
     return KeepAlive(line, stack.pad("TopMetal1"))
 
 
@@ -494,29 +528,32 @@ def stack_column(cell: db.Cell, rows, currents, lanes: Lanes, toward: int, ancho
         shift = db.DTrans(db.DVector(snap(x), snap(y - row.low)))
         cell.insert(db.DCellInstArray(row.cell.cell_index(), shift))
         row_to_lanes(cell, row, shift, lanes, [net for net, side in exports.items() if side in (inward, "both")])
-        ports.extend((net, shift * row.tracks[net]) for net, side in exports.items() if side != inward)
+        ports.extend((net, shift * row.tracks[net], track_current(row, net)) for net, side in exports.items() if side != inward)
         box = shift * (row.cell.dbbox() + db.DBox(row.left, row.low, row.right, row.top))
         column.left, column.right = min(column.left, box.left), max(column.right, box.right)
         y = box.top + ROW_GAP
 
     # ports out to the column's far side
-    for net, track in ports:
+    for net, track, current in ports:
         if toward < 0:
-            rectangle(cell, "Metal3", db.DBox(track.right - 0.1, track.bottom, column.right, track.top))
+            rectangle(cell, "Metal3", db.DBox(track.right - 0.1, track.bottom, column.right, track.top), net=net,
+                      current=current, along="x")
             column.ports[net] = (column.right, track.center().y)
         else:
-            rectangle(cell, "Metal3", db.DBox(column.left, track.bottom, track.left + 0.1, track.top))
+            rectangle(cell, "Metal3", db.DBox(column.left, track.bottom, track.left + 0.1, track.top), net=net,
+                      current=current, along="x")
             column.ports[net] = (column.left, track.center().y)
     for value, net in caps:
         side = value.width * 1e6
         x = anchor - 0.6 - side if toward > 0 else anchor + 0.6
-        capacitor = cap_cmim(cell, side, value.length * 1e6, at=(snap(x), snap(y + 0.6)))
+        capacitor = cap_cmim(cell, side, value.length * 1e6, at=(snap(x), snap(y + 0.6)), name=net.lower(),
+                             nets={"PLUS": net, "MINUS": "GND"}, current=CAP_CURRENT)
         cap_to_lane(cell, capacitor, lanes, net)
         plate = capacitor["MINUS"].box
         ground_y = snap(plate.center().y - 6.0)
         start = plate.right - 1.0 if toward > 0 else plate.left + 1.0
         route(cell, "Metal5", (start, ground_y), (lanes.lanes["GND"].x, ground_y),
-              width=max(1.0, wire_width("Metal5", CAP_CURRENT)))
+              width=max(1.0, wire_width("Metal5", CAP_CURRENT)), net="GND", current=CAP_CURRENT)
         lanes.tap("GND", "Metal5", ground_y, CAP_CURRENT)
         column.left, column.right = min(column.left, capacitor.bbox.left), max(column.right, capacitor.bbox.right)
         y = capacitor.bbox.top + ROW_GAP
@@ -529,19 +566,28 @@ def row_to_lanes(cell: db.Cell, row: Row, shift: db.DTrans, lanes: Lanes, nets: 
     for net in nets:
         track = shift * row.tracks[net]
         x = lanes.lanes[net].at(track.center().y)
+        current = track_current(row, net)
         if x > track.right:
-            rectangle(cell, "Metal3", db.DBox(track.right - 0.1, track.bottom, x, track.top))
+            rectangle(cell, "Metal3", db.DBox(track.right - 0.1, track.bottom, x, track.top), net=net, current=current,
+                      along="x")
         else:
-            rectangle(cell, "Metal3", db.DBox(x, track.bottom, track.left + 0.1, track.top))
-        current = min(row.currents.get(net, 1e-3), sum(tap.current for tap in row.taps if tap.net == net))
+            rectangle(cell, "Metal3", db.DBox(x, track.bottom, track.left + 0.1, track.top), net=net, current=current,
+                      along="x")
         lanes.tap(net, "Metal3", track.center().y, current)
     ground = lanes.lanes["GND"]
     rail = shift * row.rail
+    ground_current = max(row.ground_current, 1e-4)
     if ground.x > rail.right:
-        rectangle(cell, "Metal1", db.DBox(rail.right - 0.1, rail.bottom, ground.x + 0.5, rail.top))
+        rectangle(cell, "Metal1", db.DBox(rail.right - 0.1, rail.bottom, ground.x + 0.5, rail.top), net="GND",
+                  current=ground_current, along="x")
     else:
-        rectangle(cell, "Metal1", db.DBox(ground.x - 0.5, rail.bottom, rail.left + 0.1, rail.top))
-    lanes.tap("GND", "Metal1", rail.center().y, max(row.ground_current, 1e-4))
+        rectangle(cell, "Metal1", db.DBox(ground.x - 0.5, rail.bottom, rail.left + 0.1, rail.top), net="GND",
+                  current=ground_current, along="x")
+    lanes.tap("GND", "Metal1", rail.center().y, ground_current)
+
+
+def track_current(row: Row, net: str) -> float:
+    return min(row.currents.get(net, 1e-3), sum(tap.current for tap in row.taps if tap.net == net))
 
 
 def cap_to_lane(cell: db.Cell, capacitor, lanes: Lanes, net: str) -> None:
@@ -550,13 +596,14 @@ def cap_to_lane(cell: db.Cell, capacitor, lanes: Lanes, net: str) -> None:
     y = snap(plate.center().y + 4.0)
     x = lanes.lanes[net].at(y)
     edge = plate.right - 1.0 if x > plate.right else plate.left + 1.0
-    route(cell, "TopMetal1", (edge, y), (x, y), width=wire_width("TopMetal1", CAP_CURRENT))
+    route(cell, "TopMetal1", (edge, y), (x, y), width=wire_width("TopMetal1", CAP_CURRENT), net=net, current=CAP_CURRENT)
     lanes.tap(net, "TopMetal1", y, CAP_CURRENT)
 
 
-def corner_cap(cell: db.Cell, value, at: tuple[float, float], toward: str):
-    """A cap with its Metal5 plate's lower corner on the lane side at at."""
+def corner_cap(cell: db.Cell, value, at: tuple[float, float], toward: str, name: str, net: str):
+    """A cap from net to GND with its Metal5 plate's lower corner on the lane side at at."""
     side = value.width * 1e6
     x, y = at
     left = x if toward == "left" else x - side - 1.2
-    return cap_cmim(cell, side, value.length * 1e6, at=(snap(left + 0.6), snap(y + 0.6)))
+    return cap_cmim(cell, side, value.length * 1e6, at=(snap(left + 0.6), snap(y + 0.6)), name=name,
+                    nets={"PLUS": net, "MINUS": "GND"}, current=CAP_CURRENT)

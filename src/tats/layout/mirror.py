@@ -12,7 +12,8 @@ import klayout.db as db
 from tats import kit
 from tats.sizing import output_stage
 
-from .pcells import Terminal, micron, npn13g2, rppd, variant
+from .currents import current_map
+from .pcells import Terminal, base_current, micron, npn13g2, rppd, variant
 from .ptap import TIE_WIDTH, tie_row
 from .route import fit, rectangle, route, stack_side, via_stack, wire
 from .rules import cut_between, metal, snap, snap_up, via_count, wire_width
@@ -49,6 +50,7 @@ class Currents:
     reference_base: float
     base_line: float
     reference_collectors: float
+    reference_branch: float
 
     @property
     def ground(self) -> float:
@@ -115,6 +117,7 @@ def currents_of(stage) -> Currents:
         reference_base=max(references) / lowest_gain(max(references) / choices.reference_nx),
         base_line=net["BL"],
         reference_collectors=net["RC"],
+        reference_branch=stage.spec.modulation.iset_max / choices.reference_devices,
     )
 
 
@@ -122,16 +125,18 @@ def outline(layout: db.Layout, pcell: str, params: dict) -> db.DBox:
     return variant(layout, pcell, params).dbbox()
 
 
-def horizontal(cell: db.Cell, layer: str, left: float, right: float, y: float, current: float,
+def horizontal(cell: db.Cell, layer: str, left: float, right: float, y: float, net: str, current: float,
                width: float | None = None) -> db.DBox:
     size = max(width or 0.0, wire_width(layer, current))
-    return rectangle(cell, layer, db.DBox(snap(left), snap(y - size / 2), snap(right), snap(y - size / 2) + size))
+    return rectangle(cell, layer, db.DBox(snap(left), snap(y - size / 2), snap(right), snap(y - size / 2) + size),
+                     net=net, current=current, along="x")
 
 
-def vertical(cell: db.Cell, layer: str, x: float, bottom: float, top: float, current: float,
+def vertical(cell: db.Cell, layer: str, x: float, bottom: float, top: float, net: str, current: float,
              width: float | None = None) -> db.DBox:
     size = max(width or 0.0, wire_width(layer, current))
-    return rectangle(cell, layer, db.DBox(snap(x - size / 2), snap(bottom), snap(x - size / 2) + size, snap(top)))
+    return rectangle(cell, layer, db.DBox(snap(x - size / 2), snap(bottom), snap(x - size / 2) + size, snap(top)),
+                     net=net, current=current, along="y")
 
 
 def grid(point) -> db.DPoint:
@@ -142,8 +147,8 @@ def grid(point) -> db.DPoint:
 
 def base_tap(cell: db.Cell, bar: db.DBox, x: float, current: float) -> None:
     y = snap(bar.center().y)
-    route(cell, "Metal1", grid((bar.left + bar.height() / 2, y)), grid((x, y)), current=current, width=bar.height())
-    via_stack(cell, "Metal1", "Metal3", centre=grid((x, y)), current=current)
+    route(cell, "Metal1", grid((bar.left + bar.height() / 2, y)), grid((x, y)), net="BL", current=current, width=bar.height())
+    via_stack(cell, "Metal1", "Metal3", centre=grid((x, y)), net="BL", current=current)
 
 
 @dataclass(frozen=True)
@@ -167,27 +172,31 @@ def tail_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index: int
               origin: db.DPoint) -> TailUnit:
     emitter = currents.emitters[index]
     resistor_y = shape.npn.center().y - shape.resistor.center().y
-    device = npn13g2(cell, stage.choices.tail_nx, at=(origin.x, origin.y))
+    name, node = f"tail{index}", f"TE{index}"
+    device = npn13g2(cell, stage.choices.tail_nx, at=(origin.x, origin.y), name=name,
+                     nets={"C": "TAIL", "B": "BL", "E": node},
+                     currents={"C": currents.collector, "B": currents.tail_base, "E": emitter})
     resistor = rppd(cell, stage.tail_resistor.width * 1e6, stage.tail_resistor.length * 1e6,
-                    at=(snap(origin.x + shape.resistor_x), snap(origin.y + resistor_y)))
+                    at=(snap(origin.x + shape.resistor_x), snap(origin.y + resistor_y)), name=name,
+                    nets={"PLUS": "GND", "MINUS": node}, current=emitter)
 
     # collector strap and riser stack
-    strap(cell, device["C"].box, "Metal1", currents.collector, grow="high")
+    strap(cell, device["C"].box, "Metal1", currents.collector, grow="high", net="TAIL")
     plate = device["E"].box
     side = stack_side(cut_between("Metal2", "TopMetal1"), via_count(currents.collector))
     riser = db.DPoint(snap(plate.center().x), snap(plate.top + CLEARANCE + side / 2))
-    via_stack(cell, "Metal2", "TopMetal1", centre=riser, current=currents.collector)
+    via_stack(cell, "Metal2", "TopMetal1", centre=riser, net="TAIL", current=currents.collector)
 
     # emitter to its resistor
-    head = strap(cell, resistor["MINUS"].box, "Metal1", emitter).box
+    head = strap(cell, resistor["MINUS"].box, "Metal1", emitter, net=node).box
     width = wire_width("Metal2", emitter)
     x = snap(head.left + width / 2)
     y = snap(plate.center().y)
-    wire(cell, "Metal2", [(plate.right - width / 2, y), (x, y), grid((x, head.center().y))], current=emitter)
+    wire(cell, "Metal2", [(plate.right - width / 2, y), (x, y), grid((x, head.center().y))], net=node, current=emitter)
 
     # resistor foot to ground
-    foot = strap(cell, resistor["PLUS"].box, "Metal1", emitter).box
-    via_stack(cell, "Metal2", "TopMetal1", centre=foot.center(), current=emitter)
+    foot = strap(cell, resistor["PLUS"].box, "Metal1", emitter, net="GND").box
+    via_stack(cell, "Metal2", "TopMetal1", centre=foot.center(), net="GND", current=emitter)
 
     bar = device["B"].box
     base_tap(cell, bar, origin.x + shape.base_x, currents.tail_base)
@@ -197,12 +206,17 @@ def tail_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index: int
 def reference_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index: int,
                    origin: db.DPoint) -> ReferenceUnit:
     current = currents.references[index]
+    branch = currents.reference_branch
+    name, node = f"ref{index}", f"RE{index}"
     width, length = stage.reference_resistor.width * 1e6, stage.reference_resistor.length * 1e6
     resistor_y = shape.reference.center().y - shape.reference_resistor.center().y
     device = npn13g2(cell, stage.choices.reference_nx,
-                     at=(snap(origin.x + shape.centre_x - shape.reference.center().x), origin.y))
+                     at=(snap(origin.x + shape.centre_x - shape.reference.center().x), origin.y), name=name,
+                     nets={"C": "RC", "B": "BL", "E": node},
+                     currents={"C": branch, "B": base_current(branch, stage.choices.reference_nx), "E": branch})
     resistor = rppd(cell, width, length,
-                    at=(snap(origin.x + shape.resistor_centre_x - width / 2), snap(origin.y + resistor_y)))
+                    at=(snap(origin.x + shape.resistor_centre_x - width / 2), snap(origin.y + resistor_y)), name=name,
+                    nets={"PLUS": "GND", "MINUS": node}, current=branch)
 
     # A narrow rppd's head holds too few Via1 for the current, so each pad runs on past its head.
     top, bottom = resistor["MINUS"].box, resistor["PLUS"].box
@@ -215,12 +229,12 @@ def reference_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index
 
     # emitter to its resistor
     plate = device["E"].box
-    head = via_stack(cell, "Metal1", "Metal2", box=minus, current=current).pad("Metal2")
-    route(cell, "Metal2", grid(plate.center()), grid(head.center()), current=current)
+    head = via_stack(cell, "Metal1", "Metal2", box=minus, net=node, current=current).pad("Metal2")
+    route(cell, "Metal2", grid(plate.center()), grid(head.center()), net=node, current=current)
 
     # collector and Kelvin foot
-    collector = strap(cell, device["C"].box, "Metal1", current, grow="high").box
-    kelvin = via_stack(cell, "Metal1", "Metal4", box=plus, current=current).pad("Metal4")
+    collector = strap(cell, device["C"].box, "Metal1", current, grow="high", net="RC").box
+    kelvin = via_stack(cell, "Metal1", "Metal4", box=plus, net="GND", current=current).pad("Metal4")
 
     bar = device["B"].box
     base_tap(cell, bar, origin.x + shape.base_x, currents.reference_base)
@@ -266,8 +280,8 @@ def mirror(layout: db.Layout, stage) -> Block:
     track = (max(unit.head.top for unit in references) + CLEARANCE
              + wire_width("Metal2", currents.reference_collectors) / 2)
     for unit in references:
-        vertical(cell, "Metal2", unit.collector.center().x, unit.collector.bottom, track, max(currents.references))
-    collectors = horizontal(cell, "Metal2", left, references[-1].collector.center().x, track,
+        vertical(cell, "Metal2", unit.collector.center().x, unit.collector.bottom, track, "RC", max(currents.references))
+    collectors = horizontal(cell, "Metal2", left, references[-1].collector.center().x, track, "RC",
                             currents.reference_collectors)
     kelvin_y = snap(references[0].kelvin.center().y)
     band = collectors.dup()
@@ -298,45 +312,48 @@ def mirror(layout: db.Layout, stage) -> Block:
         tie_row(cell, (left + PSD_OVERHANG, y - TIE_WIDTH / 2), right - left - 2 * PSD_OVERHANG, "x")
         for x in origins:
             via_stack(cell, "Metal1", "TopMetal1", centre=(x + shape.resistor_centre_x + tie_offset, y),
-                      count=via_count(0.0))
+                      count=via_count(0.0), net="GND", current=0.0)
 
     # buses and pad
     top_tie = ties[-1] + tie_pad / 2
     ground_top = snap(ties[0] + tie_pad / 2)
     ground_height = max(GROUND_BUS_HEIGHT, wire_width("TopMetal1", currents.ground))
-    ground_bus = rectangle(cell, "TopMetal1", db.DBox(left, ground_top - ground_height, right, ground_top))
+    ground_bus = rectangle(cell, "TopMetal1", db.DBox(left, ground_top - ground_height, right, ground_top), net="GND",
+                           current=currents.ground, along="x")
     pad = rectangle(cell, "TopMetal1", db.DBox(centre - PAD_SIDE / 2, ground_top - PAD_SIDE, centre + PAD_SIDE / 2,
-                                               ground_top))
+                                               ground_top), net="GND", current=currents.ground, kind="pad")
     tail_bottom = snap_up(top_tie + metal("TopMetal1").space + TOP_SPACE)
     tail_height = max(BUS_HEIGHT, wire_width("TopMetal1", currents.collector * stage.tail_devices))
-    tail_bus = rectangle(cell, "TopMetal1", db.DBox(left, tail_bottom, right, tail_bottom + tail_height))
+    tail_bus = rectangle(cell, "TopMetal1", db.DBox(left, tail_bottom, right, tail_bottom + tail_height), net="TAIL",
+                         current=currents.collector * stage.tail_devices, along="x")
 
     # risers
     for column, x in enumerate(origins):
         placed = [unit for unit in units if unit.column == column]
         lowest = min(unit.riser.y for unit in placed)
-        vertical(cell, "TopMetal1", x + shape.centre_x, lowest, tail_bus.center().y, currents.collector * len(placed))
+        vertical(cell, "TopMetal1", x + shape.centre_x, lowest, tail_bus.center().y, "TAIL", currents.collector * len(placed))
 
         # Ground risers are as wide as the resistors under them, to keep the tail's ground drop small.
         ground_x = x + shape.resistor_centre_x
         half = max(stage.tail_resistor.width * 1e6, wire_width("TopMetal1", sum(unit.current for unit in placed))) / 2
         ground_right = max(ground_x + half, ground_x + tie_offset + tie_pad / 2)
-        rectangle(cell, "TopMetal1", db.DBox(snap(ground_x - half), ground_bus.bottom, snap(ground_right), snap(top_tie)))
+        rectangle(cell, "TopMetal1", db.DBox(snap(ground_x - half), ground_bus.bottom, snap(ground_right), snap(top_tie)),
+                  net="GND", current=sum(unit.current for unit in placed), along="y")
 
         bases = [unit.base_y for unit in placed] + [base_y]
-        vertical(cell, "Metal3", x + shape.base_x, min(bases), max(bases), currents.base_line)
-    base_line = horizontal(cell, "Metal3", left, origins[-1] + shape.base_x, base_y, currents.base_line)
+        vertical(cell, "Metal3", x + shape.base_x, min(bases), max(bases), "BL", currents.base_line)
+    base_line = horizontal(cell, "Metal3", left, origins[-1] + shape.base_x, base_y, "BL", currents.base_line)
 
     # Kelvin return, joining the ground only in the pad
     channels = [x + shape.width + shape.npn.left + COLUMN_GAP / 2 for x in origins]
     drop = snap(min(channels, key=lambda x: abs(x - centre)))
     reach = [unit.kelvin.center().x for unit in references] + [drop]
-    horizontal(cell, "Metal4", min(reach), max(reach), kelvin_y, currents.kelvin)
+    horizontal(cell, "Metal4", min(reach), max(reach), kelvin_y, "GND", currents.kelvin)
     joint = snap(pad.center().y)
-    vertical(cell, "Metal4", drop, joint, kelvin_y, currents.kelvin)
+    vertical(cell, "Metal4", drop, joint, kelvin_y, "GND", currents.kelvin)
     if abs(drop - centre) > 1e-6:
-        horizontal(cell, "Metal4", min(drop, centre), max(drop, centre), joint, currents.kelvin)
-    via_stack(cell, "Metal4", "TopMetal1", centre=(centre, joint), current=currents.kelvin)
+        horizontal(cell, "Metal4", min(drop, centre), max(drop, centre), joint, "GND", currents.kelvin)
+    via_stack(cell, "Metal4", "TopMetal1", centre=(centre, joint), net="GND", current=currents.kelvin)
 
     pins = {
         "TAIL": Terminal("TopMetal1", (tail_bus,)),
@@ -347,5 +364,6 @@ def mirror(layout: db.Layout, stage) -> Block:
     corner = cell.dbbox().p1
     shift = db.DTrans(db.DVector(-corner.x, -corner.y))
     cell.transform(shift)
+    current_map(layout).transform(cell, shift)
     return Block(cell, {name: Terminal(pin.layer, tuple(shift * box for box in pin.boxes))
                         for name, pin in pins.items()})

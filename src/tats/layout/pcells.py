@@ -13,6 +13,7 @@ import klayout.db as db
 
 from tats import kit
 
+from .currents import axis, box_of, record
 from .layers import KLAYOUT_TECH, index
 from .rules import deck, snap
 
@@ -123,7 +124,27 @@ def terminal(layer: str, trans: db.DTrans, *local: db.DBox) -> Terminal:
     return Terminal(layer, tuple(trans * box for box in local))
 
 
-def npn13g2(parent: db.Cell, emitters: int, at=(0.0, 0.0), orientation="R0") -> Device:
+def base_current(collector: float, emitters: int) -> float:
+    """Base current of an npn13G2 at the lowest current gain of the kit's corners."""
+    per_emitter = collector / emitters
+    return collector / min(kit.beta(per_emitter, hbt, temp) for hbt, temp in kit.BETA_TABLE)
+
+
+def record_bars(parent: db.Cell, device: Device, name: str, nets: dict[str, str], currents: dict[str, float],
+         shared: tuple[str, ...] = ()) -> None:
+    """Record the metal bars of the terminals in currents with their net and the device current through
+    each, split evenly over a terminal's bars for the terminals in shared."""
+    for pin, current in currents.items():
+        found = device.terminals[pin]
+        if len(found.boxes) > 1 and pin in shared:
+            current /= len(found.boxes)
+        for box in found.boxes:
+            record(parent, kind="bar", layer=found.layer, net=nets[pin], current=current, box=box_of(box),
+                   device=name, terminal=pin, along=axis(box))
+
+
+def npn13g2(parent: db.Cell, emitters: int, at=(0.0, 0.0), orientation="R0", *, name: str, nets: dict[str, str],
+            currents: dict[str, float]) -> Device:
     """An npn13G2 of emitters 0.07 x 0.9 um: C and B are full-length Metal1 bars, E is the Metal2 plate.
 
     Nx = 1 draws a 0.24 um collector bar and Nx > 1 a 0.44 um one; the base bar is 0.24 um and the
@@ -144,10 +165,12 @@ def npn13g2(parent: db.Cell, emitters: int, at=(0.0, 0.0), orientation="R0") -> 
         "B": terminal("Metal1", trans, base[0]),
         "E": terminal("Metal2", trans, plate[0]),
     }
+    record_bars(parent, device, name, nets, currents)
     return device
 
 
-def rppd(parent: db.Cell, width: float, length: float, bends: int = 0, at=(0.0, 0.0), orientation="R0") -> Device:
+def rppd(parent: db.Cell, width: float, length: float, bends: int = 0, at=(0.0, 0.0), orientation="R0", *, name: str,
+         nets: dict[str, str], current: float) -> Device:
     """An rppd (schematic name rppd, PCell rppd, model res_rppd): two Metal1 contact heads, PLUS below the body."""
     if bends < 0:
         raise ValueError(f"rppd takes b >= 0, not {bends}")
@@ -159,10 +182,12 @@ def rppd(parent: db.Cell, width: float, length: float, bends: int = 0, at=(0.0, 
         raise RuntimeError(f"rppd drew {len(heads)} Metal1 heads")
     device = Device("rppd", instance, trans)
     device.terminals = {"PLUS": terminal("Metal1", trans, heads[0]), "MINUS": terminal("Metal1", trans, heads[1])}
+    record_bars(parent, device, name, nets, {"PLUS": current, "MINUS": current})
     return device
 
 
-def cap_cmim(parent: db.Cell, width: float, length: float, at=(0.0, 0.0), orientation="R0") -> Device:
+def cap_cmim(parent: db.Cell, width: float, length: float, at=(0.0, 0.0), orientation="R0", *, name: str,
+             nets: dict[str, str], current: float) -> Device:
     """A cap_cmim: PLUS is the TopMetal1 plate over the MIM (joined through Vmim), MINUS the Metal5 plate 0.6 um around it."""
     rule = deck()
     if min(width, length) < rule["Mim_a"] - 1e-9 or width * length > rule["Mim_g"]:
@@ -173,11 +198,13 @@ def cap_cmim(parent: db.Cell, width: float, length: float, at=(0.0, 0.0), orient
         "PLUS": terminal("TopMetal1", trans, *boxes(cell, "TopMetal1")),
         "MINUS": terminal("Metal5", trans, *boxes(cell, "Metal5")),
     }
+    record_bars(parent, device, name, nets, {"PLUS": current, "MINUS": current})
     return device
 
 
 def sg13_hv_nmos(parent: db.Cell, width: float, length: float, gates: int = 1, at=(0.0, 0.0), orientation="R0",
-                 gate_contact: str | None = "top") -> Device:
+                 gate_contact: str | None = "top", *, name: str, nets: dict[str, str],
+                 currents: dict[str, float]) -> Device:
     """An sg13_hv_nmos (PCell nmosHV) of total width w: Metal1 strips S, D, S, ... from left to right, one GatPoly a gate.
 
     The PCell draws no gate contact. With gate_contact "top" or "bottom" each finger's poly is carried
@@ -201,11 +228,13 @@ def sg13_hv_nmos(parent: db.Cell, width: float, length: float, gates: int = 1, a
         "G": terminal("GatPoly", trans, *polys),
     }
     if gate_contact:
-        device.terminals["G"] = gate_contacts(parent, trans, polys, strips, gate_contact)
+        device.terminals["G"] = gate_contacts(parent, trans, polys, strips, gate_contact, nets["G"], currents["G"])
+    record_bars(parent, device, name, nets, {"S": currents["S"], "D": currents["D"]}, shared=("S", "D"))
     return device
 
 
-def gate_contacts(parent: db.Cell, trans: db.DTrans, polys: list[db.DBox], strips: list[db.DBox], side: str) -> Terminal:
+def gate_contacts(parent: db.Cell, trans: db.DTrans, polys: list[db.DBox], strips: list[db.DBox], side: str, net: str,
+                  current: float) -> Terminal:
     rule = deck()
     layout = parent.layout()
     contact = rule["Cnt_a"]
@@ -233,9 +262,12 @@ def gate_contacts(parent: db.Cell, trans: db.DTrans, polys: list[db.DBox], strip
             stub = db.DBox(middle - stub_half, cut.bottom - poly_over, middle + stub_half, poly.bottom)
         for layer, box in (("GatPoly", stub), ("Cont", cut), ("Metal1", pad)):
             parent.shapes(index(layout, layer)).insert(trans * box)
+        record(parent, kind="pad", layer="Metal1", net=net, current=current, box=box_of(trans * pad), along=axis(trans * pad))
         pads.append(pad)
     joined = pads[0] + pads[-1]
     parent.shapes(index(layout, "Metal1")).insert(trans * joined)
+    record(parent, kind="bus", layer="Metal1", net=net, current=current, box=box_of(trans * joined),
+           along=axis(trans * joined))
     return Terminal("Metal1", (trans * joined,))
 
 

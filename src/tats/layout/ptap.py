@@ -21,8 +21,10 @@ def tie_row(cell: db.Cell, start, length: float, along: str = "x", width: float 
     raise ValueError(f"along is x or y, not {along!r}")
 
 
-def tie_ring(cell: db.Cell, around: db.DBox, clearance: float = 1.0, width: float = TIE_WIDTH) -> Terminal:
-    """Four ptap1 bars around a box, clearance from it, joined by a closed Metal1 frame over them."""
+def tie_ring(cell: db.Cell, around: db.DBox, clearance: float = 1.0, width: float = TIE_WIDTH, *, net: str = "GND",
+             current: float) -> Terminal:
+    """Four ptap1 bars around a box, clearance from it, joined by a closed Metal1 frame over them that
+    carries current on net."""
     inner = around.enlarged(clearance, clearance)
     outer = inner.enlarged(width, width)
     left, bottom, right, top = (snap(value) for value in (outer.left, outer.bottom, outer.right, outer.top))
@@ -40,7 +42,7 @@ def tie_ring(cell: db.Cell, around: db.DBox, clearance: float = 1.0, width: floa
         db.DBox(right - width + margin, bottom + margin, right - margin, top - margin),
     ]
     for box in frame:
-        rectangle(cell, "Metal1", box)
+        rectangle(cell, "Metal1", box, net=net, current=current)
     return Terminal("Metal1", tuple(frame))
 
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .currents import axis, box_of, record
 from .layers import LABEL_PURPOSE, index
 from .rules import ARRAY_LIMIT, STACK, Cut, cut_between, metal, snap, snap_up, via_count, wire_width
 
@@ -25,8 +26,9 @@ def manhattan(start, end, bend: str = "xy") -> list[db.DPoint]:
     raise ValueError(f"bend is xy or yx, not {bend!r}")
 
 
-def wire(cell: db.Cell, layer: str, points, width: float | None = None, current: float = 0.0) -> db.DPolygon:
-    """A Manhattan wire through points, its ends carried half a width past the last points so that joins are square."""
+def wire(cell: db.Cell, layer: str, points, width: float | None = None, *, net: str, current: float) -> db.DPolygon:
+    """A Manhattan wire of net through points, its ends carried half a width past the last points so that joins
+    are square, at least as wide as current needs."""
     rule = metal(layer)
     width = max(width or 0.0, wire_width(layer, current))
     if width < rule.width - 1e-9:
@@ -38,15 +40,20 @@ def wire(cell: db.Cell, layer: str, points, width: float | None = None, current:
             raise ValueError(f"wire segment {first} to {second} is not Manhattan")
     polygon = db.DPath(path, width, width / 2, width / 2).polygon()
     cell.shapes(index(cell.layout(), layer)).insert(polygon)
+    record(cell, kind="wire", layer=layer, net=net, current=current, path=tuple((p.x, p.y) for p in path), width=width)
     return polygon
 
 
-def route(cell: db.Cell, layer: str, start, end, current: float = 0.0, width: float | None = None, bend: str = "xy") -> db.DPolygon:
-    return wire(cell, layer, manhattan(start, end, bend), width, current)
+def route(cell: db.Cell, layer: str, start, end, *, net: str, current: float, width: float | None = None,
+          bend: str = "xy") -> db.DPolygon:
+    return wire(cell, layer, manhattan(start, end, bend), width, net=net, current=current)
 
 
-def rectangle(cell: db.Cell, layer: str, box: db.DBox) -> db.DBox:
+def rectangle(cell: db.Cell, layer: str, box: db.DBox, *, net: str, current: float, kind: str = "bus",
+              along: str | None = None) -> db.DBox:
+    """A bus, pad or strap of net carrying current along x or y (its long side unless along says)."""
     cell.shapes(index(cell.layout(), layer)).insert(box)
+    record(cell, kind=kind, layer=layer, net=net, current=current, box=box_of(box), along=along or axis(box))
     return box
 
 
@@ -67,7 +74,7 @@ def grid(area: db.DBox, cut: Cut) -> tuple[int, int, float, float]:
     return max(options, key=lambda option: option[0] * option[1])
 
 
-def via_array(cell: db.Cell, cut: Cut, area: db.DBox, count: int | None = None) -> int:
+def via_array(cell: db.Cell, cut: Cut, area: db.DBox, count: int | None = None, *, net: str, current: float) -> int:
     """Fill area (where cut squares may lie) with an array centred in it; at least count, or the call fails."""
     columns, rows, space_x, space_y = grid(area, cut)
     if count is not None and count > 0 and rows * columns > count:
@@ -84,6 +91,8 @@ def via_array(cell: db.Cell, cut: Cut, area: db.DBox, count: int | None = None) 
             x = left + column * (cut.size + space_x)
             y = bottom + row * (cut.size + space_y)
             shapes.insert(db.DBox(x, y, x + cut.size, y + cut.size))
+    extent = (left, bottom, snap(left + span_x), snap(bottom + span_y))
+    record(cell, kind="via", layer=cut.name, net=net, current=current, box=extent, count=rows * columns)
     return rows * columns
 
 
@@ -132,8 +141,8 @@ def grown(box: db.DBox, layer: str) -> db.DBox:
     return db.DBox(snap(centre.x - half_width), snap(centre.y - half_height), snap(centre.x + half_width), snap(centre.y + half_height))
 
 
-def via_stack(cell: db.Cell, lower: str, upper: str, centre=None, box: db.DBox | None = None,
-              current: float = 0.0, count: int | None = None) -> ViaStack:
+def via_stack(cell: db.Cell, lower: str, upper: str, centre=None, box: db.DBox | None = None, *, net: str,
+              current: float, count: int | None = None) -> ViaStack:
     """Pads on every metal from lower to upper and via arrays between them, each with at least
     ceil(current / 0.4 mA) vias (or count). Give box to fill a given area, or centre to take the least pad."""
     cuts = cut_between(lower, upper)
@@ -147,12 +156,12 @@ def via_stack(cell: db.Cell, lower: str, upper: str, centre=None, box: db.DBox |
     low, high = sorted((STACK.index(lower), STACK.index(upper)))
     pads = {layer: grown(box, layer) for layer in STACK[low:high + 1]}
     for layer, pad in pads.items():
-        rectangle(cell, layer, pad)
+        rectangle(cell, layer, pad, net=net, current=current, kind="pad")
     vias = {}
     for cut in cuts:
         margin_below, margin_above = cut.below_endcap, cut.above_endcap
         area = (pads[cut.below].enlarged(-margin_below, -margin_below) & pads[cut.above].enlarged(-margin_above, -margin_above))
-        vias[cut.name] = via_array(cell, cut, area, needed if current or count else None)
+        vias[cut.name] = via_array(cell, cut, area, needed if current or count else None, net=net, current=current)
     return ViaStack(pads, vias)
 
 

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .currents import record
+from .layers import index
 from .route import fit, rectangle
 from .rules import ARRAY_LIMIT, cut_between, metal, metal_above, snap, snap_up, via_count, wire_width
-from .layers import index
 
 
 @dataclass(frozen=True)
@@ -18,8 +19,8 @@ class Strap:
 
 
 def strap(cell: db.Cell, bar: db.DBox, lower: str, current: float, grow: str = "both", inset: float = 0.0,
-          width: float | None = None) -> Strap:
-    """Cover bar, a rectangle on lower, along its whole length with a strap on the metal above.
+          width: float | None = None, *, net: str) -> Strap:
+    """Cover bar, a rectangle on lower, along its whole length with a strap of net on the metal above.
 
     The strap is as wide as the current needs and at least as wide as the bar. It grows about the bar's
     axis ("both"), or from one of its long edges toward higher ("high") or lower ("low") coordinates, that
@@ -76,6 +77,12 @@ def strap(cell: db.Cell, bar: db.DBox, lower: str, current: float, grow: str = "
             else:
                 shapes.insert(db.DBox(across, along, across + cut.size, along + cut.size))
 
+    first = snap(run_start + 0.5 * pitch - cut.size / 2)
+    last = snap(run_start + (columns - 0.5) * pitch - cut.size / 2) + cut.size
+    top_row = first_row + (rows - 1) * (cut.size + row_space) + cut.size
+    extent = (first, first_row, last, top_row) if horizontal else (first_row, first, top_row, last)
+    record(cell, kind="via", layer=cut.name, net=net, current=current, box=extent, count=rows * columns)
+
     box = db.DBox(start, strap_low, end, strap_high) if horizontal else db.DBox(strap_low, start, strap_high, end)
-    rectangle(cell, upper, box)
+    rectangle(cell, upper, box, net=net, current=current, kind="strap", along="x" if horizontal else "y")
     return Strap(upper, box, rows * columns)

@@ -471,13 +471,16 @@ def net_currents(stage: OutputStage) -> dict[str, float]:
 
 
 def device_currents(stage: OutputStage) -> dict[str, float]:
-    """Largest DC current of every device, with the margin of net_currents, keyed by the netlist's name."""
+    """Largest DC current of every device, with the margin of net_currents, keyed by the netlist's name. A
+    reference device of the mirror carries its share of ISET."""
     c = stage.choices
     nets = net_currents(stage)
     modulation = stage.spec.modulation
     keep_alive = modulation.keep_alive_fraction * modulation.imod_min
     margin = CURRENT_MARGIN
-    return {
+    mirror = {f"tail{index}": nets[f"TE{index}"] for index in range(stage.tail_devices)}
+    mirror |= {f"ref{index}": modulation.iset_max / c.reference_devices for index in range(c.reference_devices)}
+    return mirror | {
         "vbtop": nets["VB"], "vbdiode": c.cascode_reference_current * margin, "vbbottom": c.cascode_reference_current * margin,
         "reptop": c.replica_current * margin, "repdiode": c.replica_current * margin, "repbottom": c.replica_current * margin,
         "kafeed": keep_alive / c.keep_alive_nx * margin, "kadiode": keep_alive / c.keep_alive_nx * margin,
