@@ -12,6 +12,9 @@ BENCHES = build/benches/imod.sp build/benches/headroom.sp
 DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7"
 STAMP = build/dependencies.stamp
 
+# A layout that fails its current-density or IR-drop check leaves no GDS behind.
+.DELETE_ON_ERROR:
+
 .PHONY: all views test signoff clean
 
 all: $(NETLISTS) $(BENCHES) $(GDS) $(LEFS)

@@ -12,6 +12,10 @@ from tats.sizing import output_stage
 LIMITS = Path("signoff/ldd.limits.toml")
 
 
+class LayoutRefused(ValueError):
+    pass
+
+
 def _stage(limits: Path) -> output_stage.OutputStage:
     return output_stage.size(spec.from_limits(limits))
 
@@ -45,13 +49,26 @@ def write_benches(args: argparse.Namespace) -> None:
 
 
 def layout(args: argparse.Namespace) -> None:
-    from tats.layout import floorplan
+    from tats.layout import density, floorplan
 
     stage = _stage(args.limits)
     path = args.out / "gds" / "ldd_out.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    floorplan.write(stage, path)
-    print(f"wrote {path}")
+    currents = floorplan.currents_beside(path)
+    floorplan.write(stage, path, currents)
+    print(f"wrote {path} and {currents}")
+    report = density.check(path, currents, stage.choices.degeneration, density.gain_budget(stage.choices))
+    for line in report.summary():
+        print(line)
+    if not report.passed:
+        for finding in report.failures:
+            print(f"tats: {finding}", file=sys.stderr)
+        if report.ir_error:
+            print(f"tats: the mirror's ground return was not solved: {report.ir_error}", file=sys.stderr)
+        if report.ir is not None and not report.ir.passed:
+            print(f"tats: the mirror's ground return moves its gain by {100 * report.ir.gain_error:+.3f} %, past the "
+                  f"budget of {100 * report.ir.budget:.2f} %", file=sys.stderr)
+        raise LayoutRefused(f"{path} fails its current-density or IR-drop check")
 
 
 def lef(args: argparse.Namespace) -> None:

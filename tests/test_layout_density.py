@@ -1,0 +1,389 @@
+import dataclasses
+import json
+import re
+
+import klayout.db as db
+import pytest
+
+from tats import cli
+from tats.layout import density, floorplan, index, label, new_layout, npn13g2, rectangle, route, rppd, strap, via_array
+from tats.layout import via_stack
+from tats.layout.currents import current_map
+from tats.layout.layers import KIT
+from tats.layout.rules import STACK, cut_rule
+from tats.sizing import output_stage
+from tats.sizing.output_stage import Choices
+from tats.spec import DriverSpec
+
+BUDGET = density.gain_budget(Choices())
+DEGENERATION = Choices().degeneration
+
+
+@pytest.fixture
+def drawing():
+    # The cell keeps no reference to its layout, which would be freed under it.
+    layout = new_layout()
+    yield layout, layout.create_cell("probe")
+    del layout
+
+
+def written(layout: db.Layout, top: db.Cell, folder) -> tuple:
+    gds, currents = folder / f"{top.name}.gds", folder / f"{top.name}.currents.json"
+    layout.write(str(gds))
+    current_map(layout).write(currents, top.name)
+    return gds, currents
+
+
+def failures(report, kind: str) -> list:
+    return [finding for finding in report.failures if finding.kind == kind]
+
+
+# wires and via arrays
+
+@pytest.mark.parametrize("current, passed", [(1.0e-3, True), (1.01e-3, False)])
+def test_bus_just_inside_and_just_past_its_limit(drawing, tmp_path, current, passed):
+    layout, top = drawing
+    rectangle(top, "Metal2", db.DBox(0.0, 0.0, 10.0, 0.5), net="A", current=current)
+    report = density.density(*written(layout, top, tmp_path))
+    assert (not report.failures) == passed
+    assert report.worst["bus"].ratio == pytest.approx(current / 1.0e-3)
+    if not passed:
+        assert "net A" in str(report.failures[0]) and "1.010 mA" in str(report.failures[0])
+
+
+@pytest.mark.parametrize("current, passed", [(2.0e-3, True), (2.02e-3, False)])
+def test_bent_wire_measured_on_each_leg(drawing, tmp_path, current, passed):
+    layout, top = drawing
+    route(top, "Metal1", (0.0, 0.0), (8.0, 6.0), net="A", current=2.0e-3)
+    entries = current_map(layout).entries
+    entries[-1] = dataclasses.replace(entries[-1], current=current)
+    report = density.density(*written(layout, top, tmp_path))
+    assert report.checked == 2
+    assert (not report.failures) == passed
+
+
+@pytest.mark.parametrize("current, passed", [(0.8e-3, True), (0.81e-3, False)])
+def test_via_array_one_cut_short(drawing, tmp_path, current, passed):
+    layout, top = drawing
+    cut = cut_rule("Via1")
+    placed = via_array(top, cut, db.DBox(0.0, 0.0, 2.0, 0.19), count=2, net="A", current=current)
+    assert placed == 2
+    report = density.density(*written(layout, top, tmp_path))
+    assert (not report.failures) == passed
+    if not passed:
+        assert "2 cuts, 3 needed" in str(report.failures[0])
+
+
+@pytest.mark.parametrize("order", [(0.45e-3, 0.9e-3), (0.9e-3, 0.45e-3)])
+def test_worst_bus_in_either_order(drawing, tmp_path, order):
+    layout, top = drawing
+    for number, current in enumerate(order):
+        rectangle(top, "Metal2", db.DBox(0.0, 3.0 * number, 10.0, 3.0 * number + 0.5), net=f"N{number}", current=current)
+    report = density.density(*written(layout, top, tmp_path))
+    assert report.worst["bus"].ratio == pytest.approx(0.9)
+    assert report.worst["bus"].net == f"N{order.index(0.9e-3)}"
+
+
+# PCell bars
+
+def npn(top, collector: float) -> object:
+    return npn13g2(top, 10, name="q", nets={"C": "C", "B": "B", "E": "E"},
+                   currents={"C": collector, "B": 0.1e-3, "E": 1e-3})
+
+
+@pytest.mark.parametrize("strap_current, passed", [(11e-3, True), (10.6e-3, False)])
+def test_strapped_bar_one_via_short(drawing, tmp_path, strap_current, passed):
+    layout, top = drawing
+    device = npn(top, 11e-3)
+    made = strap(top, device["C"].box, "Metal1", strap_current, grow="high", net="C")
+    assert made.vias == (28 if passed else 27)
+    report = density.density(*written(layout, top, tmp_path))
+    assert (not report.failures) == passed
+    if not passed:
+        assert [finding.kind for finding in report.failures] == ["bar vias"]
+        assert "C of q" in str(report.failures[0])
+
+
+@pytest.mark.parametrize("collector, passed", [(0.44e-3, True), (0.45e-3, False)])
+def test_bar_tapped_at_one_end(drawing, tmp_path, collector, passed):
+    layout, top = drawing
+    device = npn(top, collector)
+    bar = device["C"].box
+    route(top, "Metal1", (bar.left - 0.22, bar.center().y), (bar.left - 3.0, bar.center().y), width=0.44, net="C",
+          current=0.44e-3)
+    report = density.density(*written(layout, top, tmp_path))
+    assert (not report.failures) == passed
+
+
+def test_bar_sections_between_sparse_vias(drawing, tmp_path):
+    layout, top = drawing
+    device = npn(top, 11e-3)
+    bar = device["C"].box
+    cut = cut_rule("Via1")
+    rectangle(top, "Metal2", db.DBox(bar.left, bar.bottom, bar.right, bar.top + 6.0), net="C", current=11e-3, along="x")
+    # 28 cuts, but bunched at the bar's two ends
+    for left in (bar.left + 0.1, bar.right - 5.9):
+        via_array(top, cut, db.DBox(left, bar.bottom + 0.12, left + 5.8, bar.top - 0.12), count=14, net="C",
+                  current=5.5e-3)
+    report = density.density(*written(layout, top, tmp_path))
+    assert [finding.kind for finding in report.failures] == ["bar"]
+    assert "section" in str(report.failures[0])
+
+
+# map and coverage
+
+def small(drawing, folder):
+    layout, top = drawing
+    rectangle(top, "Metal2", db.DBox(0.0, 0.0, 10.0, 0.5), net="A", current=0.5e-3)
+    via_stack(top, "Metal1", "Metal2", centre=(0.0, 0.25), net="A", current=0.5e-3)
+    return written(layout, top, folder)
+
+
+def test_missing_map_fails(drawing, tmp_path):
+    gds, currents = small(drawing, tmp_path)
+    currents.unlink()
+    with pytest.raises(density.CheckError, match="no current map"):
+        density.density(gds, currents)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "garbled"),
+    ('{"generator": "tats layout", "top": "probe", "cells": ["probe"], "entries": [', "garbled"),
+    ('{"generator": "tats layout", "top": "probe", "cells": ["probe"], "entries": []}', "no entries"),
+    ('{"top": "probe", "generator": "tats layout", "cells": [], "entries": [{}]}', "generator"),
+    ('{"generator": "nokit", "top": "probe", "cells": [], "entries": [{}]}', "written by"),
+    ('{"generator": "tats layout", "top": "probe", "cells": ["probe"], "entries": [{"cell": "probe", "kind": "bus", '
+     '"layer": "Metal2", "net": "A", "current": "1 mA", "box": [0, 0, 10, 0.5], "along": "x"}]}', "current"),
+    ('{"generator": "tats layout", "top": "probe", "cells": ["probe"], "entries": [{"cell": "probe", "kind": "bus", '
+     '"layer": "Metal9", "net": "A", "current": 0.001, "box": [0, 0, 10, 0.5], "along": "x"}]}', "layer"),
+])
+def test_empty_or_garbled_map_fails(drawing, tmp_path, text, message):
+    gds, currents = small(drawing, tmp_path)
+    currents.write_text(text)
+    with pytest.raises(density.CheckError, match=message):
+        density.density(gds, currents)
+
+
+def test_map_naming_a_shape_the_gds_lacks_fails(drawing, tmp_path):
+    gds, currents = small(drawing, tmp_path)
+    document = json.loads(currents.read_text())
+    document["entries"][0]["box"][3] = 0.6
+    currents.write_text(json.dumps(document))
+    with pytest.raises(density.CheckError, match="does not hold"):
+        density.density(gds, currents)
+
+
+def test_narrowed_shape_in_the_gds_fails(drawing, tmp_path):
+    layout, top = drawing
+    rectangle(top, "Metal2", db.DBox(0.0, 0.0, 10.0, 0.5), net="A", current=0.9e-3)
+    shapes = top.shapes(index(layout, "Metal2"))
+    shapes.replace(next(iter(shapes.each())), db.DBox(0.0, 0.0, 10.0, 0.4))
+    with pytest.raises(density.CheckError, match="does not hold"):
+        density.density(*written(layout, top, tmp_path))
+
+
+@pytest.mark.parametrize("name, box", [("Metal3", db.DBox(0.0, 3.0, 6.0, 3.5)), ("Via1", db.DBox(5.0, 0.15, 5.19, 0.34))])
+def test_unrecorded_shape_fails(drawing, tmp_path, name, box):
+    layout, top = drawing
+    rectangle(top, "Metal2", db.DBox(0.0, 0.0, 10.0, 0.5), net="A", current=0.5e-3)
+    top.shapes(index(layout, name)).insert(box)
+    report = density.density(*written(layout, top, tmp_path))
+    assert [finding.kind for finding in report.failures] == ["unrecorded"]
+    assert name in str(report.failures[0])
+
+
+def test_unnamed_cell_fails(drawing, tmp_path):
+    layout, top = drawing
+    rectangle(top, "Metal2", db.DBox(0.0, 0.0, 10.0, 0.5), net="A", current=0.5e-3)
+    other = layout.create_cell("other")
+    other.shapes(index(layout, "Metal2")).insert(db.DBox(0.0, 0.0, 1.0, 1.0))
+    top.insert(db.DCellInstArray(other.cell_index(), db.DTrans(db.DVector(0.0, 5.0))))
+    with pytest.raises(density.CheckError, match="other"):
+        density.density(*written(layout, top, tmp_path))
+
+
+# ground return
+
+TAIL_X = (20.0, 40.0)
+REFERENCE_Y = 12.0
+PAD_X = -12.0
+BUS_WIDTH = 3.0
+
+
+def mirror_cell(layout: db.Layout, name: str, tail_current: float, reference_current: float = 10e-6,
+                tail_x=TAIL_X) -> db.Cell:
+    """Two tail and two reference resistors: the tails return along a TopMetal1 bus to the bond pad, the
+    references along a Metal4 Kelvin wire that joins the bus only inside the pad."""
+    top = layout.create_cell(name)
+    feet = []
+    for number, x in enumerate(tail_x):
+        resistor = rppd(top, 4.0, 2.0, at=(x, 0.0), name=f"tail{number}", nets={"PLUS": "GND", "MINUS": f"TE{number}"},
+                        current=tail_current)
+        via_stack(top, "Metal1", "Metal2", box=resistor["MINUS"].box, net=f"TE{number}", current=tail_current)
+        head = resistor["PLUS"].box.center()
+        via_stack(top, "Metal1", "TopMetal1", centre=(head.x, head.y), net="GND", current=tail_current)
+        feet.append(head)
+    y = feet[0].y
+    pad = rectangle(top, "TopMetal1", db.DBox(PAD_X - 6.0, y - 6.0, PAD_X + 6.0, y + 6.0), net="GND",
+                    current=2 * tail_current, kind="pad")
+    label(top, "TopMetal1", pad.center(), "GND")
+    rectangle(top, "TopMetal1", db.DBox(pad.right, y - BUS_WIDTH / 2, max(tail_x) + 3.0, y + BUS_WIDTH / 2), net="GND",
+              current=2 * tail_current, along="x")
+
+    heads = []
+    for number, x in enumerate(TAIL_X):
+        resistor = rppd(top, 2.0, 2.0, at=(x, REFERENCE_Y), name=f"ref{number}",
+                        nets={"PLUS": "GND", "MINUS": f"RE{number}"}, current=reference_current)
+        head = resistor["PLUS"].box.center()
+        via_stack(top, "Metal1", "Metal4", centre=(head.x, head.y), net="GND", current=reference_current)
+        heads.append(head)
+    kelvin = 2 * reference_current
+    route(top, "Metal4", (max(h.x for h in heads), heads[0].y), (PAD_X, heads[0].y), width=1.0, net="GND", current=kelvin)
+    route(top, "Metal4", (PAD_X, heads[0].y), (PAD_X, y), width=1.0, net="GND", current=kelvin)
+    via_stack(top, "Metal4", "TopMetal1", centre=(PAD_X, y), net="GND", current=kelvin)
+    return top
+
+
+def ir(layout, top, folder):
+    return density.ir_drop(*written(layout, top, folder), DEGENERATION, BUDGET)
+
+
+def test_ground_return_gain_just_past_and_just_inside_budget(tmp_path):
+    # The error is linear in the tail current, so two layouts give the currents that put it at the budget.
+    found = {}
+    for current in (1e-3, 2e-3):
+        layout = new_layout()
+        found[current] = -ir(layout, mirror_cell(layout, "fit", current), tmp_path).gain_error
+    slope = (found[2e-3] - found[1e-3]) / 1e-3
+    offset = found[1e-3] - slope * 1e-3
+    for factor, passed in ((1.03, False), (0.97, True)):
+        current = (factor * BUDGET - offset) / slope
+        layout = new_layout()
+        result = ir(layout, mirror_cell(layout, "probe", current), tmp_path)
+        assert -result.gain_error == pytest.approx(factor * BUDGET, rel=0.005)
+        assert result.passed == passed
+
+
+@pytest.mark.parametrize("tail_x", [TAIL_X, tuple(reversed(TAIL_X))])
+def test_highest_tail_ground_in_either_order(tmp_path, tail_x):
+    layout = new_layout()
+    result = ir(layout, mirror_cell(layout, "probe", 1e-3, tail_x=tail_x), tmp_path)
+    far = f"tail{tail_x.index(max(tail_x))}"
+    assert result.worst_tail.device == far
+    assert result.worst_tail.shared == max(drop.shared for drop in result.tails)
+
+
+def test_bus_section_by_hand(tmp_path):
+    # Between the two tails the bus carries the far tail's current alone.
+    current = 1e-3
+    layout = new_layout()
+    result = ir(layout, mirror_cell(layout, "probe", current), tmp_path)
+    near, far = sorted(result.tails, key=lambda drop: drop.shared)
+    hand = 0.018 * (TAIL_X[1] - TAIL_X[0]) / BUS_WIDTH * current
+    assert far.shared - near.shared == pytest.approx(hand, rel=0.03)
+
+
+def test_ground_return_without_reference_fails(tmp_path):
+    layout = new_layout()
+    top = layout.create_cell("probe")
+    rppd(top, 2.0, 2.0, name="tail0", nets={"PLUS": "GND", "MINUS": "TE0"}, current=1e-3)
+    with pytest.raises(density.CheckError, match="0 reference"):
+        ir(layout, top, tmp_path)
+
+
+def test_sheet_figures_are_the_kits():
+    figures = density.sheet_resistances()
+    text = (KIT / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf").read_text()
+    for name in STACK:
+        assert figures[name] == pytest.approx(float(re.search(rf"CONDUCTOR {name}\s.*RPSQ=([\d.]+)", text).group(1)))
+    for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1"):
+        assert figures[name] == pytest.approx(float(re.search(rf"VIA {name}\s.*RPV=([\d.]+)", text).group(1)))
+
+
+def test_budget_is_a_third_of_the_model_margin():
+    assert BUDGET == pytest.approx(Choices().model_margin / 3)
+
+
+# tats layout
+
+def refused_layout(stage, current: float):
+    layout = new_layout()
+    top = mirror_cell(layout, floorplan.NAME, 1e-3)
+    rectangle(top, "Metal2", db.DBox(0.0, 40.0, 10.0, 40.5), net="OUTP", current=current)
+    return layout
+
+
+@pytest.mark.parametrize("current, code", [(1.0e-3, 0), (1.2e-3, 1)])
+def test_layout_command_refuses_a_failing_layout(monkeypatch, tmp_path, capsys, current, code):
+    monkeypatch.setattr(floorplan, "build", lambda stage: refused_layout(stage, current))
+    assert cli.main(["--out", str(tmp_path), "layout"]) == code
+    out, err = capsys.readouterr()
+    assert (tmp_path / "gds" / "ldd_out.currents.json").is_file()
+    assert "gain error" in out and "check took" in out
+    if code:
+        assert "net OUTP: 1.200 mA against a limit of 1.000 mA" in err
+        assert "(0.000, 40.000; 10.000, 40.500)" in err
+
+
+# ldd_out
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ldd_out")
+    stage = output_stage.size(DriverSpec())
+    gds = folder / "ldd_out.gds"
+    floorplan.write(stage, gds)
+    return stage, gds, floorplan.currents_beside(gds), density.check(gds, floorplan.currents_beside(gds),
+                                                                     stage.choices.degeneration,
+                                                                     density.gain_budget(stage.choices))
+
+
+def test_map_beside_the_gds_names_its_generator(real):
+    _, _, currents, _ = real
+    assert currents.name == "ldd_out.currents.json"
+    assert currents.read_text().startswith('{\n"generator": "tats layout"')
+
+
+def test_every_shape_of_ldd_out_is_mapped(real):
+    *_, report = real
+    assert not failures(report, "unrecorded")
+    assert report.checked > 2000
+
+
+@pytest.mark.xfail(strict=False, reason="ldd_out fails: the 1 um rppd heads of vbtop, vbbottom and drvload carry "
+                                        "2.3 to 3.6 mA across 0.96 um of Metal1 (and the 0.3 um tap beside vbtop's), "
+                                        "and the substrate ring's 0.64 um Metal1 frame carries the caps' 1 mA")
+def test_ldd_out_within_current_density(real):
+    *_, report = real
+    assert not report.failures, "\n".join(str(finding) for finding in report.failures)
+
+
+def test_ldd_out_ground_return_within_budget(real):
+    *_, report = real
+    assert report.ir is not None and report.ir.passed
+    assert len(report.ir.tails) == 40 and len(report.ir.references) == 4
+
+
+@pytest.mark.xfail(strict=False, reason="each tail resistor's via stack to the TopMetal1 riser (Via1 to TopVia1) adds "
+                                        "about 12.5 ohm in series with its 149 ohm, which the sizing leaves out: "
+                                        "about -6.8 % of gain")
+def test_ldd_out_own_connections_within_budget(real):
+    *_, report = real
+    assert abs(report.ir.own_gain_error) <= report.ir.budget
+
+
+def test_kelvin_section_of_ldd_out_by_hand(real):
+    # Between the two outer references on the right the Kelvin wire carries the outer one's current alone.
+    _, gds, currents, report = real
+    found = density.read_map(currents)
+    feet = {entry.device: entry for entry in found.entries if entry.kind == "bar" and entry.device.startswith("ref")
+            and entry.terminal == "PLUS"}
+    kelvin = [entry for entry in found.entries if entry.cell == "tail_mirror" and entry.layer == "Metal4"
+              and entry.kind == "bus" and entry.along == "x"]
+    wire = max(kelvin, key=lambda entry: entry.box[2] - entry.box[0])
+    width = wire.box[3] - wire.box[1]
+    outer, inner = feet["ref3"], feet["ref2"]
+    length = (outer.box[0] + outer.box[2]) / 2 - (inner.box[0] + inner.box[2]) / 2
+    hand = density.sheet_resistances()["Metal4"] * length / width * outer.current
+    drops = {drop.device: drop.shared for drop in report.ir.references}
+    assert drops["ref3"] - drops["ref2"] == pytest.approx(hand, rel=0.03)
