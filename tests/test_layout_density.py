@@ -115,6 +115,22 @@ def test_bar_tapped_at_one_end(drawing, tmp_path, collector, passed):
     assert (not report.failures) == passed
 
 
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_widest_metal_over_a_bar_in_either_order(drawing, tmp_path, order):
+    # The head is 0.96 um long, so 2.5 mA crosses it only into the 3 um wide cover.
+    layout, top = drawing
+    resistor = rppd(top, 1.0, 2.0, name="r", nets={"PLUS": "P", "MINUS": "M"}, current=2.5e-3)
+    head, other = resistor["PLUS"].box, resistor["MINUS"].box
+    for width in order:
+        rectangle(top, "Metal1", db.DBox(head.center().x - width / 2, head.bottom - 3.0, head.center().x + width / 2,
+                                         head.top), net="P", current=2.5e-3 if width > 2 else 0.0, along="y")
+    rectangle(top, "Metal1", db.DBox(other.center().x - 1.5, other.bottom, other.center().x + 1.5, other.top + 3.0),
+              net="M", current=2.5e-3, along="y")
+    report = density.density(*written(layout, top, tmp_path))
+    assert not report.failures
+    assert report.worst["bar"].limit == pytest.approx(3.0e-3)
+
+
 def test_bar_sections_between_sparse_vias(drawing, tmp_path):
     layout, top = drawing
     device = npn(top, 11e-3)
@@ -351,8 +367,9 @@ def test_every_shape_of_ldd_out_is_mapped(real):
 
 
 @pytest.mark.xfail(strict=False, reason="ldd_out fails: the 1 um rppd heads of vbtop, vbbottom and drvload carry "
-                                        "2.3 to 3.6 mA across 0.96 um of Metal1 (and the 0.3 um tap beside vbtop's), "
-                                        "and the substrate ring's 0.64 um Metal1 frame carries the caps' 1 mA")
+                                        "2.3 to 3.6 mA across 0.96 um of Metal1 (and the 0.3 um tap beside vbtop's, "
+                                        "and vbbottom's upper tap sized for 1 mA), and the substrate ring's 0.64 um "
+                                        "Metal1 frame carries the caps' 1 mA")
 def test_ldd_out_within_current_density(real):
     *_, report = real
     assert not report.failures, "\n".join(str(finding) for finding in report.failures)
@@ -365,8 +382,8 @@ def test_ldd_out_ground_return_within_budget(real):
 
 
 @pytest.mark.xfail(strict=False, reason="each tail resistor's via stack to the TopMetal1 riser (Via1 to TopVia1) adds "
-                                        "about 12.5 ohm in series with its 149 ohm, which the sizing leaves out: "
-                                        "about -6.8 % of gain")
+                                        "12.6 ohm in series with its 149 ohm, which the sizing leaves out: "
+                                        "-6.8 % of gain")
 def test_ldd_out_own_connections_within_budget(real):
     *_, report = real
     assert abs(report.ir.own_gain_error) <= report.ir.budget
