@@ -169,14 +169,95 @@ emitter dips by about 95 mV at each crossing, and the base line moves by 13.5 mV
 base line moves the tail by about 5 % for the length of the kick. The ``eye`` row will judge whether the
 5 pF and the 1.8 mA driver are enough. The figures were made at commit 2790549.
 
+Current density and ground return
+---------------------------------
+
+While ``tats layout`` draws ``ldd_out``, every wire, bus, pad, strap and via array that our code draws is
+recorded with its net and the design current it was sized from, and every terminal bar of a PCell
+(npn13G2 C, B and E, rppd heads, nmosHV strips, cmim plates) with the device current through it. The
+map is written beside the GDS as ``build/gds/ldd_out.currents.json``. The check in
+``tats.layout.density`` then reads the GDS and the map, finds every mapped shape in the GDS, and holds
+it to the process specification's limits for 11 years at 105 °C (Metal1 1 mA/um, Metal2 to Metal5
+2 mA/um, TopMetal1 15 mA/um, 0.4 mA a cut):
+
+* a wire or bus carries its current across its width as measured on the GDS shape, each leg of a bent
+  wire on its own;
+* a via array holds at least one cut for every 0.4 mA, counted in the GDS. A via pad passes its current
+  up or down through its cut arrays, so it is held by them and not by its width;
+* a bar that carries more than its own width's rating either hands the current across its whole length to
+  our own metal that covers it, or carries it in sections to the cuts of its strap and to our metal
+  on it. A section between two taps carries at most half of the current that enters it (the current
+  enters evenly along the bar), a section at an end of the bar all of it, and each must be within the
+  bar's rating. The strap and its cuts are held as a bus and a via array of their own;
+* every metal and cut shape in our own cells belongs to a map entry, and every cell of our own is named in
+  the map.
+
+A missing, empty or garbled map, or one that names a shape or cell that the GDS does not hold, fails
+the check, and so does a ground return that cannot be solved.
+
+The ground return of the tail mirror is solved from the drawn metal. Each resistor's ground head
+(``tail0`` to ``tail39``, ``ref0`` to ``ref3``) is followed up through its cuts. Metal that carries
+the current of more than one resistor (the TopMetal1 risers, bus and pads on the tail side, the Metal4
+Kelvin wire and the joint in the pad on the reference side) is solved on a 0.5 um grid, and each pad that
+carries one resistor's current alone is one node. The bond pad (the TopMetal1 pad under the GND label)
+is held at 0 V. Sheet and cut resistances are the typical figures of the kit's Magic extraction rules,
+which the kit's interconnect technology file repeats: 110 mOhm/sq on Metal1, 88 mOhm/sq on Metal2 to
+Metal5, 18 mOhm/sq on TopMetal1, 9 Ohm a cut of Via1 to Via4 and 2.2 Ohm a cut of TopVia1. The mean
+potential of the tail grounds over that of the reference grounds moves the tail current by
+−1/(Vdeg + VT), 0.686 % per mV at the 0.12 V of degeneration and 27 °C.
+
+The budget is a third of the sizing's 1 % model margin, 0.33 % of gain. The margin has to cover the
+sizing model's own error against the bench (31.33 against 31.25 mA, 0.26 %), this drop, and the terms
+that the check does not judge (the metals' rise in resistance at 125 °C, which the kit's files do not
+give, and the resistors' own connections below), so the drop may take no more than a third of it.
+
+``tats layout`` at commit 8219bdc gave the figures below. The check took 3 to 6 s of the 8 s run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - shapes held to a limit (wires, buses, straps, via arrays, bar sections)
+     - 3043, and 1306 via pads held by their cuts
+   * - worst wire, strap, via array, strap cuts of a bar
+     - 1.00 of the limit each (sized to it)
+   * - worst bus and bar
+     - 11.9 and 6.0 times the limit, see the weaknesses below
+   * - tail grounds over the bond pad
+     - 0.526 to 2.232 mV, 1.462 mV on average
+   * - reference grounds over the bond pad
+     - 1.563 mV on average
+   * - shared return, tail over reference
+     - −0.101 mV, gain +0.069 % against a budget of 0.33 %
+   * - own connections, tail (12.6 Ohm) over reference (6.8 Ohm)
+     - 9.85 mV, gain −6.75 %, not judged
+
+The Kelvin wire's own drop (0.3 mA along 2 um of Metal4) lifts the reference grounds by about as much
+as the tail's shared metal lifts the tail grounds, so the shared error nearly cancels. A hand check in
+``test_kelvin_section_of_ldd_out_by_hand``: the Kelvin section between ``ref2`` and ``ref3`` is
+36.915 um long and 2.0 um wide and carries ``ref3``'s 75 uA, so it drops 0.088 × 36.915 / 2.0 × 75 uA
+= 0.122 mV, and the check gives 0.121 mV.
+
 Known weaknesses
 ----------------
 
-* The extraction is capacitance only, so the drop on the tail's 33 mA ground return is not simulated.
-  A hand estimate on the first 5 um bus (TopMetal1 at 18 mOhm/sq, from the kit's Magic extraction
-  rules), made while the block was drawn at commit 728d8dc, put the tail grounds 0 to 2.9 mV above the
-  Kelvin point, about 1 % of tail current. The bus is 12 um now, and it has not been estimated again.
-  The IR-drop check of the next part will measure it.
+* The extraction is capacitance only, so no wire or via resistance is simulated. The check above
+  computes the shared ground return (−0.101 mV, +0.069 % of gain), but each tail resistor's own
+  connection from its ground head up to the TopMetal1 riser (3 cuts each of Via1 to Via4 and 4 of
+  TopVia1) adds 12.6 Ohm to its 149 Ohm, and the emitter side another 3 Via1. The sizing
+  leaves these out, so the tail current in silicon would be about 6.8 % below the figures above, under
+  30 mA at typical. The check reports this figure but does not judge it; the sizing has to take the
+  connections into the tail resistor, or the stacks have to be sized for resistance.
+* ``ldd_out`` fails the current-density check, so ``tats layout`` refuses it and ``make`` stops. The
+  rppd heads of ``vbtop``, ``vbbottom`` and ``drvload`` are 0.96 um long and carry 3.58, 3.25 and
+  2.34 mA (2.4 to 3.7 times Metal1's rating), and the 0.3 um Metal1 tap beside ``vbtop``'s lower head
+  carries 3.58 mA (11.9 times). These resistors are 1 um wide, so the sizing has to widen them. The
+  Metal1 frame of the substrate ring round the groups is 0.64 um wide and carries the caps' 1 mA design
+  current from their ground stacks to the group ground line (1.56 times). ``vbbottom``'s upper tap
+  and its Via1 are sized for 1 mA, the default current of the net VD, not for the 3.25 mA it carries.
+* The ground return is solved at 27 °C with the kit's typical sheet resistances, the bond pad held at one
+  potential, and the sheet resistance of the pads of each resistor's own connection left out.
 * ngspice warns once per run that a resistor on the common-base bias (VCC to CB) passed the r3_cmc
   model's vmax, which is 9.9e9 V by default, so the warning comes from an iteration on the way to the
   operating point at ISET = 0, not from the solution. The VBIC model also reports a NaN in its
