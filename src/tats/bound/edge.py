@@ -43,6 +43,11 @@ class Edge:
     pair: float
     bond_wire: float
     window: float
+    snubber_square: float = 0.0
+
+    def snubber_rms(self, edges_per_second: float) -> float:
+        """RMS current in the snubber when it switches this often, each edge as this one."""
+        return math.sqrt(self.snubber_square * edges_per_second)
 
 
 def switching_window(current: float, emitter_resistance: float, vt: float) -> float:
@@ -132,6 +137,7 @@ def bond_wire_edge(current: float, emitter_resistance: float, vt: float, drive_t
     steps = int(math.ceil(16 * slowest / STEP))
     state = [0.0] * size
     times, pair, wire = [], [], []
+    square = 0.0
     for k in range(steps):
         t = k * STEP
         vd = drive_swing * (1 - 2 * math.exp(-t / drive_time_constant))
@@ -139,6 +145,8 @@ def bond_wire_edge(current: float, emitter_resistance: float, vt: float, drive_t
         times.append(t)
         pair.append(collector)
         wire.append(state[1])
+        if network.snubber_resistance > 0:
+            square += ((state[0] - state[2]) / network.snubber_resistance) ** 2 * STEP
         state = [sum(ad[i][j] * state[j] for j in range(size)) + bd[i] * collector for i in range(size)]
     if abs(wire[-1] - current) > 0.01 * current:
         raise EdgeError("the bond-wire current did not settle within the simulated time")
@@ -146,7 +154,7 @@ def bond_wire_edge(current: float, emitter_resistance: float, vt: float, drive_t
     def rise(values: list[float]) -> float:
         return _crossing(times, values, WINDOW_HIGH * current) - _crossing(times, values, WINDOW_LOW * current)
 
-    return Edge(pair=rise(pair), bond_wire=rise(wire), window=window)
+    return Edge(pair=rise(pair), bond_wire=rise(wire), window=window, snubber_square=square)
 
 
 def breakdown_limit(bvceo: float, vsat: float, load_resistance: float, lpkg: float, edge: float) -> float:

@@ -128,6 +128,7 @@ class OutputStage:
     cascode_cap: Capacitor
     snubber_resistor: Resistor
     snubber_cap: Capacitor
+    snubber_current: float
     amplitude: dict[str, float] = field(default_factory=dict)
 
     @property
@@ -215,6 +216,7 @@ class BoundFigure:
     window: float
     load_resistance: float
     limit: float
+    snubber_rms: float
 
     @property
     def margin(self) -> float:
@@ -239,8 +241,9 @@ def bound_figure(spec: DriverSpec, choices: Choices, switch_devices: int, cascod
                                 choices.swing, network)
     limit = edge.breakdown_limit(spec.breakdown.bvceo, vsat, spec.load.high_frequency_resistance, spec.load.lpkg,
                                  found.bond_wire)
+    # one edge a bit, the densest pattern, for the snubber's RMS current
     return BoundFigure(corner, current, per_emitter, vsat, found.bond_wire, found.pair, found.window,
-                       spec.load.high_frequency_resistance, limit)
+                       spec.load.high_frequency_resistance, limit, found.snubber_rms(spec.bitrate))
 
 
 def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
@@ -313,6 +316,9 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     snubber_cap = Capacitor.square(high)
     if not bound_holds(snubber_cap.value):
         snubber_cap = Capacitor.square(high + 0.01e-12)
+    snubber_current = max(bound_figure(spec, c, group_devices, group_devices * c.group_nx, snubber_resistor,
+                                       snubber_cap.value, amplitudes[corner], sigma, corner).snubber_rms
+                          for corner in kit.CORNERS)
 
     vcc = spec.supply.vcc_nom
     nominal = Condition("typ", "typ", vcc, 27.0, iset_max)
@@ -372,7 +378,8 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
         base_line_cap=Capacitor.square(c.base_line_decoupling),
         iset_cap=Capacitor.square(c.iset_compensation),
         cascode_cap=Capacitor.square(c.cascode_decoupling),
-        snubber_resistor=snubber_resistor, snubber_cap=snubber_cap, amplitude=amplitudes,
+        snubber_resistor=snubber_resistor, snubber_cap=snubber_cap, snubber_current=snubber_current,
+        amplitude=amplitudes,
     )
 
 
@@ -534,7 +541,9 @@ def net_currents(stage: OutputStage) -> dict[str, float]:
         "BL": c.driver_current * CURRENT_MARGIN + tail / 100,
         "KEP": keep_alive * CURRENT_MARGIN, "KEN": keep_alive * CURRENT_MARGIN,
         "VCCL": c.vccl_load_current * CURRENT_MARGIN,
-        "SNP": output, "SNN": output,
+        # A capacitor's current averages zero, so the snubber's wires are sized for its RMS current, which
+        # is the stricter figure against limits set for direct current.
+        "SNP": stage.snubber_current * CURRENT_MARGIN, "SNN": stage.snubber_current * CURRENT_MARGIN,
     }
     for index in range(stage.tail_devices):
         currents[f"TE{index}"] = tail / stage.tail_devices
