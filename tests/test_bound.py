@@ -138,8 +138,8 @@ def threshold_capacitance(stage, corner):
 
 def test_just_past_the_bound_is_refused_and_just_inside_passes(stage):
     capacitance = threshold_capacitance(stage, "fast_cold")
-    inside = dataclasses.replace(stage, snubber_cap=Capacitor(capacitance * 1.01, 1e-6, 1e-6))
-    past = dataclasses.replace(stage, snubber_cap=Capacitor(capacitance * 0.99, 1e-6, 1e-6))
+    inside = dataclasses.replace(stage, snubber_cap=Capacitor.square(capacitance * 1.01))
+    past = dataclasses.replace(stage, snubber_cap=Capacitor.square(capacitance * 0.99))
     assert figure_at(inside, "fast_cold").margin > 0 > figure_at(past, "fast_cold").margin
     with pytest.raises(BoundError) as refused:
         cascode.check(past)
@@ -190,3 +190,19 @@ def test_edge_matches_a_simulated_bond_wire_current(stage, tmp_path):
     assert 29 < figures["swing_ma"] < 34
     tool = figure_at(stage, "tt").edge
     assert 0.75 < tool / simulated < 1.25
+
+
+def test_snubber_is_read_from_the_netlist(stage):
+    cell = output_stage.circuit(stage)
+    for output in cascode.OUTPUTS:
+        found = cascode.snubber(cell, output)
+        assert found.resistor.value == pytest.approx(stage.snubber_resistor.value, rel=1e-9)
+        assert found.capacitance == pytest.approx(stage.snubber_cap.value, rel=1e-9)
+
+
+def test_netlist_without_snubbers_is_refused(stage, monkeypatch):
+    cell = output_stage.circuit(stage)
+    cell.devices = [d for d in cell.devices if d.group != "snubber"]
+    monkeypatch.setattr(output_stage, "circuit", lambda stage, name="ldd_out": cell)
+    with pytest.raises(BoundError, match="OUTP has 0 snubbers"):
+        cascode.check(stage)
