@@ -52,8 +52,13 @@ Findings of the first review
    * - 5
      - The overshoot budget used the pre-driver's edge, not the edge of the current in the bond wire.
      - critical
-     - Collector snubbers and the bound with the current's edge.
-     - Next part: the bound, its test against a simulated edge, and the ``vce`` row.
+     - A snubber of RL (25 Ω) in series with a cap_cmim from each collector to VCC, the cap sized as the
+       least that keeps the bound with 5 % of margin at every corner (2.18 pF). The bound uses tI, the edge
+       of the bond-wire current, computed from the pair's window, the 130 ps drive and the snubber.
+     - ``test_edge_matches_a_simulated_bond_wire_current`` (the tool's tI within 25 % of a simulated pin
+       current edge at tt) and the other tests of ``tests/test_bound.py``; rows ``vce`` and ``breakdown``
+       of the ``breakdown`` bench; the fault ``no_snubber``, which the ``vce`` row does not catch (see
+       the design note Output stage, section Breakdown bench).
    * - 6
      - A fast disable edge overshoots past BVCEO.
      - major
@@ -68,7 +73,9 @@ Findings of the first review
      - The shrunk cascode trips only on current density, and a clamped Vsat lookup would accept it.
      - major
      - The bound checks J against ICMAX on its own and refuses a lookup outside its table.
-     - Next part: the bound's tests and the faults ``shrunk_cascode`` and ``no_snubber``.
+     - ``test_shrunk_cascode_is_refused_through_icmax``, ``test_lookup_below_the_table_is_refused``,
+       the table tests of ``tests/test_npn_table.py``, ``test_shrunk_cascode_is_refused_by_the_bound``
+       (the fault's own patch on a copy); the fault ``shrunk_cascode`` against row ``breakdown``.
    * - 9
      - The laser lases while the driver is disabled.
      - major
@@ -99,7 +106,8 @@ Findings of the first review
      - major
      - Every bar of the 30 mA groups is strapped along its whole length with via columns sized for its
        current.
-     - The layout of ``ldd_out``. The check of every bar and via array comes in the next part.
+     - The current-density check that ``tats layout`` runs on the GDS and its current map (every drawn
+       wire, PCell bar and via array), and the tests of ``tests/test_layout_density.py``.
    * - 14
      - The laser model settles on a negative photon density.
      - major
@@ -119,7 +127,8 @@ Findings of the first review
      - IR drop in the ground shared by the mirror's reference and tail moves the gain unseen.
      - major
      - The reference's emitter resistors return to the tail's ground through a Kelvin connection.
-     - The layout of ``ldd_out``; the IR-drop check comes in the next part.
+     - The ground-return check that ``tats layout`` runs on the drawn metal, with a hand calculation of
+       one bus section in ``tests/test_layout_density.py``.
 
 Cases of the second review
 --------------------------
