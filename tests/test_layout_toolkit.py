@@ -5,8 +5,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
+from tats import kit  # noqa: E402
 from tats.layout import (cap_cmim, layer, new_layout, npn13g2, ptap1, rppd, sg13_hv_nmos, strap, via_count,  # noqa: E402
                          via_stack, wire_width)
+from tats.layout.rules import STACK, VIA_CURRENT, metal  # noqa: E402
 
 NPN = {"nets": {"C": "C", "B": "B", "E": "E"}, "currents": {"C": 1e-3, "B": 1e-5, "E": 1e-3}}
 TWO = {"nets": {"PLUS": "P", "MINUS": "M"}, "current": 1e-4}
@@ -80,3 +82,15 @@ def test_via_stack_and_strap_counts(top):
     emitter = strap(top, device["E"].box, "Metal2", 10e-3, net="E")
     assert emitter.layer == "Metal3" and emitter.vias >= 25
     assert emitter.box.height() == pytest.approx(5.0)
+
+
+def test_ratings_are_the_kits():
+    assert {name: metal(name).current_per_um for name in STACK} == kit.METAL_CURRENT_PER_UM
+    assert VIA_CURRENT == kit.VIA_CURRENT
+
+
+@pytest.mark.parametrize("width", [1.0, 3.62])
+def test_rppd_head_is_as_narrow_as_the_kit_says(top, width):
+    device = rppd(top, width, 4.0, name="r", **TWO)
+    for terminal in ("PLUS", "MINUS"):
+        assert device[terminal].box.width() == pytest.approx(width - kit.RPPD_HEAD_METAL_INSET * 1e6, abs=1e-6)

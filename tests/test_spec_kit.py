@@ -92,3 +92,9 @@ def test_rppd_length_inverts_resistance():
     assert kit.rppd_resistance(1e-6, length) == pytest.approx(1000.0, rel=0.002)
     with pytest.raises(kit.KitError):
         kit.rppd_length(50.0, 1e-6)
+
+
+@pytest.mark.parametrize("current, width", [(3.58e-3, 3.62e-6), (3.581e-3, 3.63e-6), (-3.58e-3, 3.62e-6)])
+def test_rppd_width_for_a_current_past_a_step(current, width):
+    # 1 mA/um of Metal1 head, the head 0.04 um narrower than the resistor, on a 10 nm step
+    assert kit.rppd_width_for(current) == pytest.approx(width, abs=1e-12)

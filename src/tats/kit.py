@@ -38,6 +38,13 @@ EMITTER_AREA = 0.07e-6 * 0.9e-6
 EARLY_VOLTAGE = 189.0
 MISMATCH_IS_SIGMA = 0.10
 MISMATCH_RPPD_SIGMA = 0.015
+# The rppd PCell's Metal1 heads are this much narrower than the resistor.
+RPPD_HEAD_METAL_INSET = 0.04e-6
+
+# current ratings of the process specification for 11 years at 105 °C: a metal's per um of width, a cut's each
+METAL_CURRENT_PER_UM = {"Metal1": 1.0e-3, "Metal2": 2.0e-3, "Metal3": 2.0e-3, "Metal4": 2.0e-3, "Metal5": 2.0e-3,
+                        "TopMetal1": 15.0e-3}
+VIA_CURRENT = 0.4e-3
 
 
 @dataclass(frozen=True)
@@ -153,6 +160,12 @@ def rppd_length(resistance: float, width: float, passive: str = "typ") -> float:
     if body <= 0:
         raise KitError(f"rppd of {resistance} ohm is too small for w={width}")
     return round(body / 5e-9) * 5e-9
+
+
+def rppd_width_for(current: float) -> float:
+    """Least rppd width whose Metal1 heads carry current across them, on a 10 nm step."""
+    head = abs(current) / METAL_CURRENT_PER_UM["Metal1"] * 1e-6
+    return math.ceil(round((head + RPPD_HEAD_METAL_INSET) / 10e-9, 6)) * 10e-9
 
 
 def cmim_capacitance(width: float, length: float) -> float:

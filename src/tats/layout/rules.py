@@ -5,10 +5,12 @@ import math
 from dataclasses import dataclass
 from functools import cache
 
+from tats import kit
+
 from .layers import KLAYOUT_TECH
 
 GRID = 0.005
-VIA_CURRENT = 0.4e-3
+VIA_CURRENT = kit.VIA_CURRENT
 
 
 @dataclass(frozen=True)
@@ -47,10 +49,13 @@ def deck() -> dict[str, float]:
 @cache
 def metals() -> dict[str, Metal]:
     rule = deck()
-    stack = {"Metal1": Metal("Metal1", rule["M1_a"], rule["M1_b"], rule["M1_e"], rule["M1_e_w"], rule["M1_d"], 1.0e-3)}
+    rating = kit.METAL_CURRENT_PER_UM
+    stack = {"Metal1": Metal("Metal1", rule["M1_a"], rule["M1_b"], rule["M1_e"], rule["M1_e_w"], rule["M1_d"],
+                             rating["Metal1"])}
     for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        stack[name] = Metal(name, rule["Mn_a"], rule["Mn_b"], rule["Mn_e"], rule["Mn_e_w"], rule["Mn_d"], 2.0e-3)
-    stack["TopMetal1"] = Metal("TopMetal1", rule["TM1_a"], rule["TM1_b"], rule["TM1_b"], rule["TM1_a"], 0.0, 15.0e-3)
+        stack[name] = Metal(name, rule["Mn_a"], rule["Mn_b"], rule["Mn_e"], rule["Mn_e_w"], rule["Mn_d"], rating[name])
+    stack["TopMetal1"] = Metal("TopMetal1", rule["TM1_a"], rule["TM1_b"], rule["TM1_b"], rule["TM1_a"], 0.0,
+                               rating["TopMetal1"])
     return stack
 
 
