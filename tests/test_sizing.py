@@ -148,3 +148,99 @@ def test_capacitors_by_hand(stage):
     assert stage.iset_cap.value == pytest.approx((1.5 * side ** 2 + 0.04 * 4 * side) * 1e-15, rel=1e-3)
     assert stage.iset_cap.value == pytest.approx(2e-12, rel=0.01)
     assert stage.cascode_cap.value == pytest.approx(2e-12, rel=0.01)
+
+
+# resistor widths and design currents
+
+# values of the sizing at commit ce1edf6, where every bias resistor was 1 um wide
+ONE_MICRON_VALUES = {
+    "cascode_upper": 590.7753,
+    "cascode_lower": 371.0934,
+    "replica_upper": 3770.9940,
+    "replica_lower": 1129.6421,
+    "keep_alive_feed": 7563.7376,
+    "keep_alive_diode_resistor": 667.0179,
+    "keep_alive_sink_resistor": 333.6183,
+    "vccl_upper": 845.3479,
+    "vccl_lower": 11572.2863,
+    "vccl_load": 7667.1173,
+    "driver_pulldown": 500.3181,
+    "common_base_feed": 8954.1948,
+    "common_base_offset": 1667.2167,
+}
+DEVICES = {
+    "cascode_upper": "vbtop", "cascode_lower": "vbbottom", "replica_upper": "reptop", "replica_lower": "repbottom",
+    "keep_alive_feed": "kafeed", "keep_alive_diode_resistor": "kadiode", "keep_alive_sink_resistor": "ka_p",
+    "vccl_upper": "vccltop", "vccl_lower": "vcclbottom", "vccl_load": "vcclload", "driver_pulldown": "drvload",
+    "common_base_feed": "cbfeed", "common_base_offset": "cboffset",
+}
+
+
+def length_rounding(width: float) -> float:
+    """Largest change of an rppd's value from rounding its body length to the 5 nm grid."""
+    return kit.RPPD_SHEET["typ"] * 2.5e-9 / (width + kit.RPPD_WIDTH_BIAS)
+
+
+@pytest.mark.parametrize("name", ONE_MICRON_VALUES)
+def test_bias_resistor_values_unchanged_by_their_widths(stage, name):
+    resistor = getattr(stage, name)
+    tolerance = length_rounding(resistor.width) + length_rounding(1e-6)
+    assert resistor.value == pytest.approx(ONE_MICRON_VALUES[name], abs=tolerance)
+
+
+@pytest.mark.parametrize("name", ONE_MICRON_VALUES)
+def test_bias_resistor_width_is_the_choice_or_what_its_heads_need(stage, name):
+    current = stage_module.device_currents(stage)[DEVICES[name]]
+    assert getattr(stage, name).width == pytest.approx(max(1e-6, kit.rppd_width_for(current)), abs=1e-12)
+
+
+def test_widened_resistors_by_hand(stage):
+    # 2.5 mA x 1.3 plus the cascodes' base current at a gain of 100, 2.5 mA x 1.3, 1.8 mA x 1.3 on 1 mA/um,
+    # and the heads 0.04 um narrower than the resistor
+    assert stage.cascode_upper.width == pytest.approx(3.62e-6, abs=1e-12)
+    assert stage.cascode_lower.width == pytest.approx(3.29e-6, abs=1e-12)
+    assert stage.driver_pulldown.width == pytest.approx(2.38e-6, abs=1e-12)
+    widened = {"cascode_upper", "cascode_lower", "driver_pulldown"}
+    assert all(getattr(stage, name).width == 1e-6 for name in ONE_MICRON_VALUES if name not in widened)
+
+
+def test_every_rppd_head_carries_its_design_current(stage):
+    currents = stage_module.device_currents(stage)
+    resistors = [device for device in stage_module.circuit(stage).devices if device.model == kit.RPPD]
+    assert len(resistors) == 60
+    for device in resistors:
+        head = (device.params["w"] - kit.RPPD_HEAD_METAL_INSET) * 1e6
+        assert head * kit.METAL_CURRENT_PER_UM["Metal1"] >= currents[device.name] * (1 - 1e-9), device.name
+
+
+def test_net_currents_by_hand(stage):
+    nets = stage_module.net_currents(stage)
+    assert nets["VD"] == pytest.approx(2.5e-3 * 1.3)
+    assert nets["VRD"] == nets["VREP"] == pytest.approx(0.5e-3 * 1.3)
+    assert nets["KB"] == nets["KE"] == pytest.approx(0.6e-3 / 2 * 1.3)
+    assert nets["VX"] == nets["VXE"] == pytest.approx(0.2e-3 * 1.3)
+    assert nets["CB"] == nets["CBD"] == pytest.approx(0.15e-3 * 1.3)
+    assert nets["RC"] == nets["ISET"] == pytest.approx(300e-6 * 1.3)
+    assert nets["INN"] == nets["INP"] == stage_module.SWITCH_BASE_CURRENT
+    assert all(nets[f"RE{index}"] == stage_module.KELVIN_CURRENT for index in range(4))
+
+
+def test_net_without_a_design_current_fails(stage, monkeypatch):
+    plain = stage_module.circuit
+
+    def with_a_new_net(sized, name="ldd_out"):
+        cell = plain(sized, name)
+        cell.add("extra", kit.RPPD, {"1": "VCC", "2": "NEW", "bn": "GND"}, "extra", w=1e-6, l=1e-6, b=0)
+        return cell
+
+    monkeypatch.setattr(stage_module, "circuit", with_a_new_net)
+    with pytest.raises(SizingError, match="NEW"):
+        stage_module.net_currents(stage)
+
+
+@pytest.mark.parametrize("width, sized", [(7.23e-6, 7.23e-6), (7.22e-6, 7.23e-6), (10e-6, 10e-6)])
+def test_snubber_resistor_widened_to_what_its_heads_need(width, sized):
+    # about 5.53 mA RMS x 1.3 (7.185 mA at 7.22 um, 7.187 mA at 7.23 um) needs 7.23 um of resistor
+    stage = size(DriverSpec(), Choices(snubber_resistor_width=width))
+    assert stage.snubber_resistor.width == pytest.approx(sized, abs=1e-12)
+    assert stage.snubber_resistor.value == pytest.approx(25.06, abs=0.2)

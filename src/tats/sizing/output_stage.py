@@ -246,6 +246,43 @@ def bound_figure(spec: DriverSpec, choices: Choices, switch_devices: int, cascod
                        spec.load.high_frequency_resistance, limit, found.snubber_rms(spec.bitrate))
 
 
+def snubber(spec: DriverSpec, choices: Choices, group_devices: int, amplitudes: dict[str, float], sigma: float,
+            width: float) -> tuple[Resistor, Capacitor, float]:
+    """A collector snubber of the given resistor width and its largest RMS current over the corners. The resistor
+    is the load's high-frequency resistance, so that the collector never sees more than RL, and the capacitor is
+    the least that keeps the bound with its margin at every corner."""
+    c = choices
+    resistor = Resistor.of(spec.load.high_frequency_resistance, width)
+    zobel = spec.load.lpkg / spec.load.high_frequency_resistance ** 2
+
+    def bound_holds(capacitance: float) -> bool:
+        for corner in kit.CORNERS:
+            found = bound_figure(spec, c, group_devices, group_devices * c.group_nx, resistor, capacitance,
+                                 amplitudes[corner], sigma, corner)
+            if found.limit < found.current * (1 + c.bound_margin):
+                return False
+        return True
+
+    if not bound_holds(c.snubber_capacitance_max):
+        raise SizingError(f"no snubber up to {1e12 * c.snubber_capacitance_max:.1f} pF keeps the breakdown bound")
+    low, high = zobel, c.snubber_capacitance_max
+    if bound_holds(low):
+        high = low
+    while high - low > 0.01e-12:
+        middle = (low + high) / 2
+        low, high = (low, middle) if bound_holds(middle) else (middle, high)
+    capacitor = Capacitor.square(high)
+    if not bound_holds(capacitor.value):
+        capacitor = Capacitor.square(high + 0.01e-12)
+    current = max(bound_figure(spec, c, group_devices, group_devices * c.group_nx, resistor, capacitor.value,
+                               amplitudes[corner], sigma, corner).snubber_rms for corner in kit.CORNERS)
+    return resistor, capacitor, current
+
+
+# The snubber resistor is sized again at most this many times while its width follows its current.
+SNUBBER_PASSES = 4
+
+
 def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     kit.check_kit(spec.kit)
     c = choices
@@ -292,36 +329,23 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     amplitudes = {"tt": amplitude(tail, typical), "slow_hot": amplitude(tail, slow),
                   "fast_cold": amplitude(tail, Condition.at_corner("fast_cold", iset_max))}
 
-    # collector snubbers: the resistor is the load's high-frequency resistance, so that the collector never
-    # sees more than RL, and the capacitor is the least that keeps the bound with its margin at every corner
-    snubber_resistor = Resistor.of(spec.load.high_frequency_resistance, c.snubber_resistor_width)
-    zobel = spec.load.lpkg / spec.load.high_frequency_resistance ** 2
-
-    def bound_holds(capacitance: float) -> bool:
-        for corner in kit.CORNERS:
-            found = bound_figure(spec, c, group_devices, group_devices * c.group_nx, snubber_resistor, capacitance,
-                                 amplitudes[corner], sigma, corner)
-            if found.limit < found.current * (1 + c.bound_margin):
-                return False
-        return True
-
-    if not bound_holds(c.snubber_capacitance_max):
-        raise SizingError(f"no snubber up to {1e12 * c.snubber_capacitance_max:.1f} pF keeps the breakdown bound")
-    low, high = zobel, c.snubber_capacitance_max
-    if bound_holds(low):
-        high = low
-    while high - low > 0.01e-12:
-        middle = (low + high) / 2
-        low, high = (low, middle) if bound_holds(middle) else (middle, high)
-    snubber_cap = Capacitor.square(high)
-    if not bound_holds(snubber_cap.value):
-        snubber_cap = Capacitor.square(high + 0.01e-12)
-    snubber_current = max(bound_figure(spec, c, group_devices, group_devices * c.group_nx, snubber_resistor,
-                                       snubber_cap.value, amplitudes[corner], sigma, corner).snubber_rms
-                          for corner in kit.CORNERS)
+    # collector snubbers, the resistor widened where its RMS current needs more head than the choice gives
+    snubber_width = c.snubber_resistor_width
+    for _ in range(SNUBBER_PASSES):
+        snubber_resistor, snubber_cap, snubber_current = snubber(spec, c, group_devices, amplitudes, sigma, snubber_width)
+        needed = kit.rppd_width_for(snubber_current * CURRENT_MARGIN)
+        if needed <= snubber_width + 1e-12:
+            break
+        snubber_width = needed
+    else:
+        raise SizingError(f"the snubber resistor's width does not settle on its current in {SNUBBER_PASSES} passes")
 
     vcc = spec.supply.vcc_nom
     nominal = Condition("typ", "typ", vcc, 27.0, iset_max)
+    branches = bias_currents(spec, c, design_tail(amplitudes))
+
+    def width(device: str) -> float:
+        return max(c.resistor_width, kit.rppd_width_for(branches[device]))
 
     # cascode reference: divider on VCC with a diode, so that the cascode emitter sits at its level
     cascode_device_current = imod / group_devices
@@ -329,41 +353,41 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     diode_vbe = _vbe(c.cascode_reference_current, c.cascode_reference_nx, nominal)
     lower_node = c.cascode_emitter + cascode_vbe - diode_vbe
     cascode_base_current = imod / kit.beta(c.switch_current_per_emitter)
-    cascode_lower = Resistor.of(lower_node / c.cascode_reference_current, c.resistor_width)
+    cascode_lower = Resistor.of(lower_node / c.cascode_reference_current, width("vbbottom"))
     vb = lower_node + diode_vbe
-    cascode_upper = Resistor.of((vcc - vb) / (c.cascode_reference_current + cascode_base_current), c.resistor_width)
+    cascode_upper = Resistor.of((vcc - vb) / (c.cascode_reference_current + cascode_base_current), width("vbtop"))
 
     # replica of the switch base level
     switch_emitter = c.cascode_emitter - c.switch_vce
     switch_vbe = _vbe(cascode_device_current, c.group_nx, nominal)
     replica_vbe = _vbe(c.replica_current, 1, nominal)
     replica_node = switch_emitter + switch_vbe - replica_vbe
-    replica_lower = Resistor.of(replica_node / c.replica_current, c.resistor_width)
-    replica_upper = Resistor.of((vcc - replica_node - replica_vbe) / c.replica_current, c.resistor_width)
+    replica_lower = Resistor.of(replica_node / c.replica_current, width("repbottom"))
+    replica_upper = Resistor.of((vcc - replica_node - replica_vbe) / c.replica_current, width("reptop"))
 
     # keep-alive sinks, a mirror of a resistor-fed diode
     keep_alive = spec.modulation.keep_alive_fraction * imod
     diode_current = keep_alive / c.keep_alive_nx
-    keep_alive_sink = Resistor.of(c.keep_alive_degeneration / keep_alive, c.resistor_width)
-    keep_alive_diode = Resistor.of(c.keep_alive_degeneration / diode_current, c.resistor_width)
+    keep_alive_sink = Resistor.of(c.keep_alive_degeneration / keep_alive, width("ka_p"))
+    keep_alive_diode = Resistor.of(c.keep_alive_degeneration / diode_current, width("kadiode"))
     keep_alive_feed = Resistor.of(
-        (vcc - _vbe(diode_current, 1, nominal) - c.keep_alive_degeneration) / diode_current, c.resistor_width)
+        (vcc - _vbe(diode_current, 1, nominal) - c.keep_alive_degeneration) / diode_current, width("kafeed"))
 
     # VCCL follower from a diode-and-resistor reference
     follower_vbe = _vbe(c.vccl_load_current, 1, nominal)
     reference_drop = c.vccl_drop - follower_vbe
-    vccl_upper = Resistor.of(reference_drop / c.vccl_reference_current, c.resistor_width)
+    vccl_upper = Resistor.of(reference_drop / c.vccl_reference_current, width("vccltop"))
     vccl_node = vcc - reference_drop
     vccl_lower = Resistor.of((vccl_node - _vbe(c.vccl_reference_current, 1, nominal)) / c.vccl_reference_current,
-                             c.resistor_width)
-    vccl_load = Resistor.of((vcc - c.vccl_drop) / c.vccl_load_current, c.resistor_width)
+                             width("vcclbottom"))
+    vccl_load = Resistor.of((vcc - c.vccl_drop) / c.vccl_load_current, width("vcclload"))
 
     # base-line driver and common-base device that holds the reference's collector
     base_line = _vbe(reference_current, c.reference_nx, nominal) + reference_current * reference.value
-    driver_pulldown = Resistor.of(base_line / c.driver_current, c.resistor_width)
-    offset = Resistor.of(c.common_base_offset / c.common_base_bias_current, c.resistor_width)
+    driver_pulldown = Resistor.of(base_line / c.driver_current, width("drvload"))
+    offset = Resistor.of(c.common_base_offset / c.common_base_bias_current, width("cboffset"))
     bias_top = base_line + _vbe(c.common_base_bias_current, 1, nominal) + c.common_base_offset
-    common_base_feed = Resistor.of((vcc - bias_top) / c.common_base_bias_current, c.resistor_width)
+    common_base_feed = Resistor.of((vcc - bias_top) / c.common_base_bias_current, width("cbfeed"))
 
     return OutputStage(
         spec=spec, choices=c, group_devices=group_devices, cascode_devices=group_devices, cascode_nx=c.group_nx,
@@ -521,34 +545,75 @@ def circuit(stage: OutputStage, name: str = "ldd_out") -> Subcircuit:
     return cell
 
 
-# margin of the bias currents over their sized values, for wires and via arrays
+# margin of the bias currents over their sized values, for wires, via arrays and resistor heads
 CURRENT_MARGIN = 1.3
+
+# The switch bases keep 1 mA, far above their DC base current (0.17 mA at slow_hot), for the pre-driver's
+# charging current at each edge, which the sizing does not model.
+SWITCH_BASE_CURRENT = 1e-3
+
+# The reference emitters keep this current, far above their 0.1 mA, so that the Kelvin wire (sized from their
+# sum) stays wide and its own drop does not lift the reference grounds past the gain budget.
+KELVIN_CURRENT = 1e-3
+
+
+def design_tail(amplitude: dict[str, float]) -> float:
+    """Tail current that the wires are sized for: the largest amplitude over the corners, 5 % up."""
+    return max(amplitude.values()) * 1.05
+
+
+def bias_currents(spec: DriverSpec, choices: Choices, tail: float) -> dict[str, float]:
+    """Largest DC current of every bias device with its margin, keyed by the netlist's name; tail is the
+    design tail current, whose base currents the cascode reference and the base-line driver supply."""
+    c = choices
+    margin = CURRENT_MARGIN
+    modulation = spec.modulation
+    keep_alive = modulation.keep_alive_fraction * modulation.imod_min
+    cascode_reference = c.cascode_reference_current * margin
+    return {
+        "vbtop": cascode_reference + tail / 100, "vbdiode": cascode_reference, "vbbottom": cascode_reference,
+        "reptop": c.replica_current * margin, "repdiode": c.replica_current * margin, "repbottom": c.replica_current * margin,
+        "kafeed": keep_alive / c.keep_alive_nx * margin, "kadiode": keep_alive / c.keep_alive_nx * margin,
+        "ka_p": keep_alive * margin, "ka_n": keep_alive * margin,
+        "vccltop": c.vccl_reference_current * margin, "vccldiode": c.vccl_reference_current * margin,
+        "vcclbottom": c.vccl_reference_current * margin, "vccl": c.vccl_load_current * margin,
+        "vcclload": c.vccl_load_current * margin,
+        "cbfeed": c.common_base_bias_current * margin, "cboffset": c.common_base_bias_current * margin,
+        "cbdiode": c.common_base_bias_current * margin, "cb": modulation.iset_max * margin,
+        "drv": c.driver_current * margin, "drvload": c.driver_current * margin,
+    }
 
 
 def net_currents(stage: OutputStage) -> dict[str, float]:
-    """Largest current that any wire of each net carries, over the corners, for sizing the wires."""
+    """Largest current that any wire of each net carries, over the corners, for sizing the wires. Every net of
+    the circuit has its own figure."""
     c = stage.choices
-    tail = max(stage.amplitude.values()) * 1.05
+    tail = design_tail(stage.amplitude)
     keep_alive = stage.spec.modulation.keep_alive_fraction * stage.spec.modulation.imod_min
     output = tail + keep_alive
-    bias = (c.cascode_reference_current + c.replica_current + c.vccl_reference_current + c.vccl_load_current
-            + keep_alive / c.keep_alive_nx + c.common_base_bias_current + c.driver_current) * CURRENT_MARGIN
+    branch = bias_currents(stage.spec, c, tail)
+    bias = sum(branch[name] for name in ("vbbottom", "reptop", "kafeed", "vccltop", "vccl", "cbfeed", "drv"))
     currents = {
         "OUTP": output, "OUTN": output, "CEP": output, "CEN": output, "TAIL": tail,
-        "GND": tail + 2 * keep_alive + bias,
-        "VCC": bias,
-        "VB": c.cascode_reference_current * CURRENT_MARGIN + tail / 100,
-        "BL": c.driver_current * CURRENT_MARGIN + tail / 100,
-        "KEP": keep_alive * CURRENT_MARGIN, "KEN": keep_alive * CURRENT_MARGIN,
-        "VCCL": c.vccl_load_current * CURRENT_MARGIN,
+        "GND": tail + 2 * keep_alive + bias, "VCC": bias,
+        "INN": SWITCH_BASE_CURRENT, "INP": SWITCH_BASE_CURRENT,
+        "VB": branch["vbtop"], "VD": branch["vbbottom"],
+        "VREP": branch["reptop"], "VRD": branch["repbottom"],
+        "KB": branch["kafeed"], "KE": branch["kadiode"], "KEP": branch["ka_p"], "KEN": branch["ka_n"],
+        "VX": branch["vccltop"], "VXE": branch["vcclbottom"], "VCCL": branch["vccl"],
+        "BL": branch["drv"] + tail / 100, "RC": branch["cb"], "ISET": branch["cb"],
+        "CB": branch["cbfeed"], "CBD": branch["cboffset"],
         # A capacitor's current averages zero, so the snubber's wires are sized for its RMS current, which
         # is the stricter figure against limits set for direct current.
         "SNP": stage.snubber_current * CURRENT_MARGIN, "SNN": stage.snubber_current * CURRENT_MARGIN,
     }
     for index in range(stage.tail_devices):
         currents[f"TE{index}"] = tail / stage.tail_devices
-    for net in circuit(stage).nets():
-        currents.setdefault(net, 1e-3)
+    for index in range(c.reference_devices):
+        currents[f"RE{index}"] = KELVIN_CURRENT
+    missing = [net for net in circuit(stage).nets() if net not in currents]
+    if missing:
+        raise SizingError(f"no design current for the nets {', '.join(sorted(missing))}")
     return currents
 
 
@@ -558,19 +623,8 @@ def device_currents(stage: OutputStage) -> dict[str, float]:
     c = stage.choices
     nets = net_currents(stage)
     modulation = stage.spec.modulation
-    keep_alive = modulation.keep_alive_fraction * modulation.imod_min
-    margin = CURRENT_MARGIN
     mirror = {f"tail{index}": nets[f"TE{index}"] for index in range(stage.tail_devices)}
     mirror |= {f"ref{index}": modulation.iset_max / c.reference_devices for index in range(c.reference_devices)}
-    return mirror | {
-        "vbtop": nets["VB"], "vbdiode": c.cascode_reference_current * margin, "vbbottom": c.cascode_reference_current * margin,
-        "reptop": c.replica_current * margin, "repdiode": c.replica_current * margin, "repbottom": c.replica_current * margin,
-        "kafeed": keep_alive / c.keep_alive_nx * margin, "kadiode": keep_alive / c.keep_alive_nx * margin,
-        "ka_p": nets["KEP"], "ka_n": nets["KEN"],
-        "vccltop": c.vccl_reference_current * margin, "vccldiode": c.vccl_reference_current * margin,
-        "vcclbottom": c.vccl_reference_current * margin, "vccl": nets["VCCL"], "vcclload": nets["VCCL"],
-        "cbfeed": c.common_base_bias_current * margin, "cboffset": c.common_base_bias_current * margin,
-        "cbdiode": c.common_base_bias_current * margin, "cb": modulation.iset_max * margin,
-        "drv": c.driver_current * margin, "drvload": c.driver_current * margin,
+    return mirror | bias_currents(stage.spec, c, design_tail(stage.amplitude)) | {
         "snub_p": nets["SNP"], "snub_n": nets["SNN"],
     }
