@@ -8,11 +8,12 @@ import pytest
 from tats import cli
 from tats.layout import density, floorplan, index, label, new_layout, npn13g2, rectangle, route, rppd, strap, via_array
 from tats.layout import via_stack
+from tats.layout.blocks import Row
 from tats.layout.currents import current_map
 from tats.layout.layers import KIT
 from tats.layout.rules import STACK, cut_rule
 from tats.sizing import output_stage
-from tats.sizing.output_stage import Choices
+from tats.sizing.output_stage import Choices, Resistor
 from tats.spec import DriverSpec
 
 BUDGET = density.gain_budget(Choices())
@@ -144,6 +145,27 @@ def test_bar_sections_between_sparse_vias(drawing, tmp_path):
     report = density.density(*written(layout, top, tmp_path))
     assert [finding.kind for finding in report.failures] == ["bar"]
     assert "section" in str(report.failures[0])
+
+
+# bias rows
+
+@pytest.mark.parametrize("width, passed", [(3.24, True), (3.2, False)])
+def test_row_resistor_heads_and_links_for_their_current(drawing, tmp_path, width, passed):
+    # 3.2 mA through a resistor between two taps: the link beside the lower head grows with the current, while
+    # each head is 0.04 um narrower than the resistor
+    layout, top = drawing
+    row = Row(top, 0.0, 0.0, {"A": 3.2e-3, "B": 3.2e-3, "GND": 3.2e-3})
+    row.resistor("r", Resistor(500.0, width * 1e-6, 4e-6), "A", "B", 3.2e-3)
+    row.finish()
+    report = density.density(*written(layout, top, tmp_path))
+    links = [entry for entry in current_map(layout).entries if entry.net == "A" and entry.layer == "Metal1"
+             and entry.kind == "bus" and entry.along == "x"]
+    assert len(links) == 1 and links[0].box[3] - links[0].box[1] >= 3.2 - 1e-9
+    if passed:
+        assert not report.failures, "\n".join(str(finding) for finding in report.failures)
+    else:
+        assert sorted(finding.kind for finding in report.failures) == ["bar", "bus"]
+        assert all("against a limit of 3.160 mA" in str(finding) for finding in report.failures)
 
 
 # map and coverage
@@ -366,13 +388,32 @@ def test_every_shape_of_ldd_out_is_mapped(real):
     assert report.checked > 2000
 
 
-@pytest.mark.xfail(strict=False, reason="ldd_out fails: the 1 um rppd heads of vbtop, vbbottom and drvload carry "
-                                        "2.3 to 3.6 mA across 0.96 um of Metal1 (and the 0.3 um tap beside vbtop's, "
-                                        "and vbbottom's upper tap sized for 1 mA), and the substrate ring's 0.64 um "
-                                        "Metal1 frame carries the caps' 1 mA")
 def test_ldd_out_within_current_density(real):
     *_, report = real
     assert not report.failures, "\n".join(str(finding) for finding in report.failures)
+
+
+def test_no_branch_returns_through_the_substrate_ring(real):
+    # The ring's frame is the only 0.64 um Metal1 on GND in the top cell.
+    _, _, currents, _ = real
+    frame = [entry for entry in density.read_map(currents).entries if entry.cell == "ldd_out" and entry.net == "GND"
+             and entry.layer == "Metal1" and entry.kind == "bus"
+             and min(entry.box[2] - entry.box[0], entry.box[3] - entry.box[1]) == pytest.approx(0.64)]
+    assert len(frame) == 4
+    assert all(entry.current == 0.0 for entry in frame)
+
+
+def test_kelvin_wire_at_the_references_own_current_breaks_the_budget(monkeypatch, tmp_path):
+    # Sized from the references' 0.1 mA, the Kelvin wire narrows to Metal4's minimum and its own drop lifts
+    # the reference grounds far past the budget, so the reference emitters keep 1 mA.
+    monkeypatch.setattr(output_stage, "KELVIN_CURRENT", 300e-6 / 4 * output_stage.CURRENT_MARGIN)
+    stage = output_stage.size(DriverSpec())
+    gds = tmp_path / "ldd_out.gds"
+    floorplan.write(stage, gds)
+    report = density.check(gds, floorplan.currents_beside(gds), stage.choices.degeneration,
+                           density.gain_budget(stage.choices))
+    assert not report.ir.passed
+    assert report.ir.gain_error > 3 * report.ir.budget
 
 
 def test_ldd_out_ground_return_within_budget(real):

@@ -178,9 +178,10 @@ def test_snubber_stack_width_is_the_least_that_holds_its_vias():
     layout = new_layout()
     cell = layout.create_cell("stack")
     width = floorplan.stack_width("Metal1", "TopMetal1", 10.0, 33.6e-3)
-    stack = via_stack(cell, "Metal1", "TopMetal1", box=db.DBox(0.0, 0.0, width, 10.0), current=33.6e-3)
+    stack = via_stack(cell, "Metal1", "TopMetal1", box=db.DBox(0.0, 0.0, width, 10.0), net="SNP", current=33.6e-3)
     assert min(stack.vias.values()) >= via_count(33.6e-3)
     with pytest.raises(ValueError):
-        via_stack(cell, "Metal1", "TopMetal1", box=db.DBox(20.0, 0.0, 20.0 + width - 0.01, 10.0), current=33.6e-3)
+        via_stack(cell, "Metal1", "TopMetal1", box=db.DBox(20.0, 0.0, 20.0 + width - 0.01, 10.0), net="SNP",
+                  current=33.6e-3)
     with pytest.raises(ValueError):
         floorplan.stack_width("Metal1", "TopMetal1", 0.5, 1e-3)

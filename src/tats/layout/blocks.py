@@ -61,7 +61,7 @@ class Row:
         return max(0.5, wire_width("Metal2", current))
 
     def current(self, net: str, branch: float) -> float:
-        return min(self.currents.get(net, 1e-3), branch)
+        return min(self.currents[net], branch)
 
     def place(self, make, name: str, probe=None) -> Device:
         with paused(self.cell.layout()):
@@ -173,18 +173,21 @@ class Row:
         self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
 
     def lower_head_tap(self, head: db.DBox, net: str, current: float) -> None:
+        # The link takes the head's current out along x, so it covers the whole head and grows up over the body
+        # as far as its current needs.
         width = self.stub_width(current)
+        link_top = max(head.top, snap_up(head.bottom + wire_width("Metal1", current)))
         right = head.left - STUB_OFFSET
-        seed = db.DBox(snap(right - max(width, 0.5)), head.bottom - 0.3, right, head.top)
+        seed = db.DBox(snap(right - max(width, 0.5)), head.bottom - 0.3, right, link_top)
         area = self.pad(seed, via_count(current), "left")
-        rectangle(self.cell, "Metal1", db.DBox(area.left, head.bottom, head.center().x, head.top), net=net, current=current,
+        rectangle(self.cell, "Metal1", db.DBox(area.left, head.bottom, head.right, link_top), net=net, current=current,
                   along="x")
         rectangle(self.cell, "Metal1", area, net=net, current=current, kind="pad")
         via_stack(self.cell, "Metal1", "Metal2", box=area, net=net, current=current)
         self.taps.append(Tap(net, snap(area.center().x), snap(area.center().y), current))
 
     def flat_head_tap(self, head: db.DBox, net: str, current: float, outward: int) -> None:
-        span = max(1.0, self.stub_width(current))
+        span = max(1.0, self.stub_width(current), wire_width("Metal1", current))
         if outward > 0:
             seed = db.DBox(snap(head.right - span), head.top, head.right, head.top + 0.3)
         else:
@@ -271,7 +274,7 @@ class Row:
         nets = list(dict.fromkeys(tap.net for tap in self.taps))
         for net in nets:
             taps = [tap for tap in self.taps if tap.net == net]
-            total = min(self.currents.get(net, 1e-3), sum(tap.current for tap in taps))
+            total = min(self.currents[net], sum(tap.current for tap in taps))
             width = max(0.5, wire_width("Metal3", total))
             side = max(stack_side(cut_between("Metal2", "Metal3"), via_count(tap.current)) for tap in taps)
             centre = snap(y + max(width, side) / 2)

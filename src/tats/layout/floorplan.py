@@ -19,7 +19,7 @@ from .currents import current_map, paused
 from .mirror import mirror
 from .pcells import Device, base_current as device_base, cap_cmim, micron, new_layout, npn13g2, rppd, variant
 from .ptap import TIE_GAP, TIE_WIDTH, tie_ring, tie_row
-from .route import grid, label, rectangle, route, via_stack
+from .route import grid, label, rectangle, route, via_stack, wire
 from .rules import GRID, Cut, cut_between, deck, metal, snap, snap_up, via_count, wire_width
 from .strap import strap
 
@@ -46,6 +46,8 @@ LANE_SPACE = 1.0
 COLUMN_GAP = 3.0
 ROW_GAP = 2.0
 CORNER_GAP = 2.5
+# The corner caps' ground wires pass this far under the lanes' Metal5 jogs.
+JOG_CLEARANCE = 2.0
 CAP_CURRENT = 1e-3
 
 
@@ -162,9 +164,9 @@ def build(stage: OutputStage) -> db.Layout:
     rectangle(top, "Metal2", keep_alive["p"].base + keep_alive["n"].base, net="KB", current=currents["KB"], along="x")
     route(top, "Metal2", (0.0, keep_alive["p"].base.center().y), (0.0, kb_y), width=kb_width, net="KB", current=currents["KB"])
 
-    # substrate ring round the groups, with a tie row between switches and cascodes
+    # substrate ring round the groups, with a tie row between switches and cascodes; no branch returns through it
     ring = tie_ring(top, db.DBox(p.bbox.left, ys - RING_INSIDE, n.bbox.right, p.bbox.top), clearance=1.0,
-                    current=CAP_CURRENT).box
+                    current=0.0).box
     middle_y = snap(p.bbox.top - ROW_PITCH + 1.1)
     inner_left, inner_right = ring.left + TIE_WIDTH + TIE_GAP, ring.right - TIE_WIDTH - TIE_GAP
     tie_row(top, (inner_left, middle_y), inner_right - inner_left)
@@ -209,14 +211,9 @@ def build(stage: OutputStage) -> db.Layout:
     corner_y = snap(max(ring.bottom, right.top, left.top) + 0.6)
     vb_cap = corner_cap(top, stage.cascode_cap, (vb_lane.at(corner_y) + CORNER_GAP + 0.6, corner_y), "left", "vb", "VB")
     iset_cap = corner_cap(top, stage.iset_cap, (iset_lane.at(corner_y) - CORNER_GAP - 0.6, corner_y), "right", "iset", "ISET")
-    for capacitor, lanes, net, edge in ((vb_cap, right_lanes, "VB", ring_right), (iset_cap, left_lanes, "ISET", ring_left)):
+    for capacitor, lanes, net in ((vb_cap, right_lanes, "VB"), (iset_cap, left_lanes, "ISET")):
         cap_to_lane(top, capacitor, lanes, net)
-        ground_y = snap(yc + 2.0)
-        plate = capacitor["MINUS"].box
-        start = plate.left + 1.0 if edge > plate.right else plate.right - 1.0
-        route(top, "Metal5", (start, ground_y), (edge, ground_y), width=max(1.0, wire_width("Metal5", CAP_CURRENT)), net="GND",
-              current=CAP_CURRENT)
-        via_stack(top, "Metal1", "Metal5", centre=(edge, ground_y), net="GND", current=CAP_CURRENT)
+        cap_to_ground(top, capacitor, lanes, snap(jog_y - JOG_CLEARANCE))
 
     # lanes to the groups and the mirror
     vb_y = snap(vb_line.center().y)
@@ -227,10 +224,11 @@ def build(stage: OutputStage) -> db.Layout:
     right_lanes.tap("KB", "Metal2", kb_y, currents["KB"])
     ground_y = snap(ys - GROUND_LINE)
     ground_current = columns["groups"]["GND"]
-    route(top, "Metal2", (left_lanes.lanes["GND"].x, ground_y), (right_lanes.lanes["GND"].x, ground_y),
-          width=max(1.0, wire_width("Metal2", ground_current)), net="GND", current=ground_current)
+    route(top, "Metal2", (min(left_lanes.lanes["GND"].x, ring_left), ground_y),
+          (max(right_lanes.lanes["GND"].x, ring_right), ground_y), width=max(1.0, wire_width("Metal2", ground_current)),
+          net="GND", current=ground_current)
     for edge in (ring_left, ring_right):
-        via_stack(top, "Metal1", "Metal2", centre=(edge, ground_y), count=2, net="GND", current=CAP_CURRENT)
+        via_stack(top, "Metal1", "Metal2", centre=(edge, ground_y), count=2, net="GND", current=0.0)
     for lanes in (left_lanes, right_lanes):
         lanes.tap("GND", "Metal2", ground_y, ground_current)
     mirror_pins(top, block, pins, left_lanes, currents)
@@ -288,14 +286,15 @@ def build(stage: OutputStage) -> db.Layout:
 
 
 def column_currents(branch: dict[str, float]) -> dict[str, dict[str, float]]:
-    """Supply and ground currents of each bias column and of the keep-alive sinks under the groups."""
+    """Supply and ground currents of each bias column and of the keep-alive sinks under the groups. The ground
+    lanes also take the caps beside them: VB's on the right, ISET's and the base line's on the left."""
     right_supply = ("vbtop", "reptop", "kafeed", "vccltop", "vccl")
     right_ground = ("vbbottom", "repbottom", "kadiode", "vcclbottom", "vcclload")
     groups = branch["ka_p"] + branch["ka_n"]
     return {
         "right": {"VCC": sum(branch[name] for name in right_supply),
-                  "GND": sum(branch[name] for name in right_ground) + groups},
-        "left": {"VCC": branch["cbfeed"] + branch["drv"], "GND": branch["drvload"] + groups},
+                  "GND": sum(branch[name] for name in right_ground) + groups + CAP_CURRENT},
+        "left": {"VCC": branch["cbfeed"] + branch["drv"], "GND": branch["drvload"] + groups + 2 * CAP_CURRENT},
         "groups": {"GND": groups},
     }
 
@@ -590,7 +589,7 @@ def row_to_lanes(cell: db.Cell, row: Row, shift: db.DTrans, lanes: Lanes, nets: 
 
 
 def track_current(row: Row, net: str) -> float:
-    return min(row.currents.get(net, 1e-3), sum(tap.current for tap in row.taps if tap.net == net))
+    return min(row.currents[net], sum(tap.current for tap in row.taps if tap.net == net))
 
 
 def cap_to_lane(cell: db.Cell, capacitor, lanes: Lanes, net: str) -> None:
@@ -601,6 +600,16 @@ def cap_to_lane(cell: db.Cell, capacitor, lanes: Lanes, net: str) -> None:
     edge = plate.right - 1.0 if x > plate.right else plate.left + 1.0
     route(cell, "TopMetal1", (edge, y), (x, y), width=wire_width("TopMetal1", CAP_CURRENT), net=net, current=CAP_CURRENT)
     lanes.tap(net, "TopMetal1", y, CAP_CURRENT)
+
+
+def cap_to_ground(cell: db.Cell, capacitor, lanes: Lanes, y: float) -> None:
+    """The Metal5 plate down its lane-side edge to y and across to the GND lane, clear of the substrate ring."""
+    plate = capacitor["MINUS"].box
+    lane = lanes.lanes["GND"].x
+    width = max(1.0, wire_width("Metal5", CAP_CURRENT))
+    x = snap(plate.left + width / 2) if lane < plate.left else snap(plate.right - width / 2)
+    wire(cell, "Metal5", [(x, snap(plate.bottom + width)), (x, y), (lane, y)], width, net="GND", current=CAP_CURRENT)
+    lanes.tap("GND", "Metal5", y, CAP_CURRENT)
 
 
 def corner_cap(cell: db.Cell, value, at: tuple[float, float], toward: str, name: str, net: str):
