@@ -95,7 +95,8 @@ def test_breakdown_vce_agrees_with_a_second_simulation(cell, bench_run, tmp_path
     cascode = max(second["cascode_p_v"], second["cascode_n_v"])
     assert 0.9 < cascode < 1.4
     assert figures["vce_max_v"] == pytest.approx(cascode, rel=0.005)
-    assert figures["stress"] >= figures["vce_max_v"] / LIMIT["bvceo"] - 1e-6
+    # Both figures come printed to six digits, so they may differ by half a unit of the last one.
+    assert figures["stress"] >= figures["vce_max_v"] / LIMIT["bvceo"] - 5e-6
 
 
 # measurement on hand-made waveforms
