@@ -538,6 +538,60 @@ it to the process specification's limits for 11 years at 105 °C (Metal1 1 mA/um
 A missing, empty or garbled map, or one that names a shape or cell that the GDS does not hold, fails
 the check, and so does a ground return that cannot be solved.
 
+Every net has its own design current from the sizing (``net_currents``), the largest DC current of its
+branches with the 1.3 margin of the bias currents, and a net without one stops the layout. Two kinds of
+net keep 1 mA, above their DC current. The switch bases (INN, INP) carry the pre-driver's charging current
+at each edge, which the sizing does not model, on top of their 0.17 mA of base current. The reference
+emitters (RE0 to RE3) carry 0.1 mA each, but the Kelvin wire is sized from their sum, and it has to stay
+2 um wide. Sized from the references' own current it would narrow to Metal4's 0.2 um minimum, and its own
+drop would move the gain by +1.58 %, past the budget below, as
+``test_kelvin_wire_at_the_references_own_current_breaks_the_budget`` shows.
+
+An rppd takes its current through its Metal1 heads, which the PCell draws 0.04 um narrower than the
+resistor, so every resistor is at least as wide as its design current needs there. Three resistors of the
+bias rows are widened for this, and the others keep the 1 um of the design choices. Their values keep
+their equations, and their lengths follow from the values. The table gives the sizes that
+``tats.sizing.output_stage.size`` returns at commit ce1edf6 (before) and at commit c7ad100 (now).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Design current
+     - Width and length before
+     - Width and length now
+     - Value before and now
+   * - ``vbtop`` (VCC to VB)
+     - 3.58 mA
+     - 1 um x 2.015 um
+     - 3.62 um x 7.97 um
+     - 590.78 and 590.82 Ohm
+   * - ``vbbottom`` (VD to GND)
+     - 3.25 mA
+     - 1 um x 1.165 um
+     - 3.29 um x 4.43 um
+     - 371.09 and 370.73 Ohm
+   * - ``drvload`` (BL to GND)
+     - 2.34 mA
+     - 1 um x 1.665 um
+     - 2.38 um x 4.32 um
+     - 500.32 and 500.16 Ohm
+
+The values move only by the rounding of the body length to the 5 nm grid, which is at most 0.65 Ohm at
+1 um and 0.2 Ohm at 3.3 um, and ``test_bias_resistor_values_unchanged_by_their_widths`` holds every bias
+resistor to its value at commit ce1edf6 within that rounding. ``vbbottom`` moves most, by 0.1 %, which
+moves VB by under 1 mV. The snubber resistors are 10 um wide for their 7.18 mA RMS, and the sizing
+would widen them too if their current needed more.
+
+In a bias row, the Metal1 link from a resistor's lower head to its via pad covers the whole head and is as
+tall as its current needs, so beside ``vbtop`` it is 3.58 um tall and runs over the lower part of the body.
+The decoupling caps of VB and ISET in the top corners return on Metal5 from their bottom plates to the GND
+lanes beside the mirror, passing under the lanes' jogs, and the lanes' design currents include the caps'
+1 mA. A cap's current averages zero, and the base line, for example, moves by 13.5 mV at each crossing
+(see Base line during switching), which is 68 fC into its 5 pF, so the figure is generous.
+The substrate ring round the groups only ties the substrate, and no branch returns through its 0.64 um
+Metal1 frame.
+
 The ground return of the tail mirror is solved from the drawn metal. Each resistor's ground head
 (``tail0`` to ``tail39``, ``ref0`` to ``ref3``) is followed up through its cuts. Metal that carries
 the current of more than one resistor (the TopMetal1 risers, bus and pads on the tail side, the Metal4
@@ -554,7 +608,8 @@ sizing model's own error against the bench (31.33 against 31.25 mA, 0.26 %), thi
 that the check does not judge (the metals' rise in resistance at 125 °C, which the kit's files do not
 give, and the resistors' own connections below), so the drop may take no more than a third of it.
 
-``tats layout`` at commit 8219bdc gave the figures below. The check took 3 to 6 s of the 8 s run.
+``PYTHONPATH=src python3 -m tats.cli layout`` at commit b56c160 gave the figures below, with no shape
+failing. The check took 5 to 7 s of the 12 s run.
 
 .. list-table::
    :header-rows: 1
@@ -562,17 +617,15 @@ give, and the resistors' own connections below), so the drop may take no more th
    * - Figure
      - Value
    * - shapes held to a limit (wires, buses, straps, via arrays, bar sections)
-     - 3043, and 1306 via pads held by their cuts
-   * - worst wire, strap, via array, strap cuts of a bar
+     - 3073, none failing, and 1330 via pads held by their cuts
+   * - worst wire, bus, strap, via array, bar, strap cuts of a bar
      - 1.00 of the limit each (sized to it)
-   * - worst bus and bar
-     - 11.9 and 6.0 times the limit, see the weaknesses below
    * - tail grounds over the bond pad
-     - 0.526 to 2.232 mV, 1.462 mV on average
+     - 0.526 to 2.230 mV, 1.461 mV on average
    * - reference grounds over the bond pad
-     - 1.563 mV on average
+     - 1.564 mV on average
    * - shared return, tail over reference
-     - −0.101 mV, gain +0.069 % against a budget of 0.33 %
+     - −0.103 mV, gain +0.070 % against a budget of 0.33 %
    * - own connections, tail (12.6 Ohm) over reference (6.8 Ohm)
      - 9.85 mV, gain −6.75 %, not judged
 
@@ -592,13 +645,12 @@ Known weaknesses
   leaves these out, so the tail current in silicon would be about 6.8 % below the figures above, under
   30 mA at typical. The check reports this figure but does not judge it; the sizing has to take the
   connections into the tail resistor, or the stacks have to be sized for resistance.
-* ``ldd_out`` fails the current-density check, so ``tats layout`` refuses it and ``make`` stops. The
-  rppd heads of ``vbtop``, ``vbbottom`` and ``drvload`` are 0.96 um long and carry 3.58, 3.25 and
-  2.34 mA (2.4 to 3.7 times Metal1's rating), and the 0.3 um Metal1 tap beside ``vbtop``'s lower head
-  carries 3.58 mA (11.9 times). These resistors are 1 um wide, so the sizing has to widen them. The
-  Metal1 frame of the substrate ring round the groups is 0.64 um wide and carries the caps' 1 mA design
-  current from their ground stacks to the group ground line (1.56 times). ``vbbottom``'s upper tap
-  and its Via1 are sized for 1 mA, the default current of the net VD, not for the 3.25 mA it carries.
+* The switch bases' 1 mA is not computed, because the sizing has no figure for the switches' input
+  capacitance, which sets the charging current at each edge.
+* The p side's VCC lane takes both snubbers' current from the strap along the top of their caps down to
+  the supply route, but its design current is the left column's supply current (2.5 mA), so the check
+  judges it for that alone. The two snubbers switch in antiphase, so most of their current cancels in the
+  joined plates, but the edge model gives no figure for what is left.
 * The ground return is solved at 27 °C with the kit's typical sheet resistances, the bond pad held at one
   potential, and the sheet resistance of the pads of each resistor's own connection left out.
 * ngspice warns once per run that a resistor on the common-base bias (VCC to CB) passed the r3_cmc
