@@ -1,7 +1,7 @@
 # Builds every view of the driver from the sizing code; `make views` refreshes the committed copies.
 PYTHON ?= python3
 TATS = PYTHONPATH=src $(PYTHON) -m tats.cli
-SOURCES = $(shell find src -name '*.py') signoff/ldd.limits.toml
+SOURCES = $(shell find src -name '*.py') src/tats/npn13g2.csv signoff/ldd.limits.toml
 
 CELLS = ldd_out
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
@@ -26,10 +26,11 @@ $(STAMP):
 build/netlists/%.spice: $(SOURCES) | $(STAMP)
 	$(TATS) netlist
 
-$(BENCHES) &: $(SOURCES) | $(STAMP)
+# Benches and layout follow the netlist, whose step refuses a design that breaks the cascode bound or the static check.
+$(BENCHES) &: $(NETLISTS) $(SOURCES) | $(STAMP)
 	$(TATS) benches
 
-build/gds/%.gds: $(SOURCES) | $(STAMP)
+build/gds/%.gds: build/netlists/%.spice $(SOURCES) | $(STAMP)
 	$(TATS) layout
 
 build/lef/%.lef: build/gds/%.gds

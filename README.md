@@ -12,7 +12,7 @@ The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Ma
     make test     # the tests
     PYTHONPATH=src python3 -m tats.cli check   # the static check's report
 
-The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails it.
+The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. The cascode bound holds the modulation current under (BVCEO − Vsat)/(RL + 2·Lpkg/tI) at every corner, where tI is the edge of the current in the bond wire, which the tool computes from the pair's switching window, the drive and the collector snubber. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails either, and `tats size` prints the bound's figures. The npn13G2 table behind Vsat is written by `PYTHONPATH=src python3 -m tats.characterise`.
 
 `make views` copies the built netlists, benches and LEF over the committed ones in `netlists/`, `benches/` and `lef/`. `.ci/run` does all of the above from nothing, then runs the sign-off and prints `signoff/pending`.
 
@@ -46,5 +46,5 @@ Wires and vias are sized against the process specification's current-density lim
 | `lef/` | LEF of each laid-out cell, written by `tats lef` |
 | `signoff/` | `ldd.toml`, the locked `ldd.limits.toml`, and `pending` |
 | `doc/` | design notes and the design-review table |
-| `tests/` | pytest; `cases/` holds our own inputs |
+| `tests/` | pytest; `cases/` holds our own inputs, `faults/` the planted faults that `signoff` applies |
 | `build/` | GDS, extraction and sign-off output, never committed |
