@@ -56,6 +56,7 @@ def bound_verdict(target: Path) -> str:
 
 def test_every_fault_is_listed_and_says_what_it_is():
     config = tomllib.loads((ROOT / "signoff" / "ldd.toml").read_text())
+    # shrunk_cascode is planted twice, against the breakdown row and against the headroom row
     listed = {Path(fault["patch"]).name for fault in config.get("fault", [])}
     assert listed == {patch.name for patch in PATCHES}
     for fault in config["fault"]:
