@@ -31,6 +31,10 @@ RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 RPPD_WIDTH_BIAS = 0.006e-6
 RPPD_HEAD = 35e-6
 RPPD_MIN_WIDTH = 0.5e-6
+# temperature coefficients of the rppd body and of its heads (tc1, tc2 and tc1rc of the model card)
+RPPD_TC1 = 170e-6
+RPPD_TC2 = 0.4e-6
+RPPD_HEAD_TC1 = -950e-6
 CMIM_AREA = 1.5e-15 / 1e-12
 CMIM_EDGE = 40e-18 / 1e-6
 
@@ -136,14 +140,16 @@ def beta(current_per_emitter: float, hbt: str = "typ", temp: float = 27.0) -> fl
     return b1 + fraction * (b2 - b1)
 
 
-def rppd_resistance(width: float, length: float, passive: str = "typ") -> float:
+def rppd_resistance(width: float, length: float, passive: str = "typ", temp: float = 27.0) -> float:
     if width < RPPD_MIN_WIDTH or length <= 0:
         raise KitError(f"rppd of w={width} l={length} cannot be drawn")
     try:
         sheet = RPPD_SHEET[passive]
     except KeyError:
         raise KitError(f"no rppd corner {passive!r}") from None
-    return sheet * length / (width + RPPD_WIDTH_BIAS) + 2 * RPPD_HEAD / width
+    rise = temp - MODEL_TNOM
+    body = sheet * length / (width + RPPD_WIDTH_BIAS) * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2)
+    return body + 2 * RPPD_HEAD / width * (1 + RPPD_HEAD_TC1 * rise)
 
 
 def rppd_length(resistance: float, width: float, passive: str = "typ") -> float:
@@ -164,6 +170,46 @@ EMITTER_RESISTANCE_NX4 = 7.13
 EMITTER_RESISTANCE_CORNER = {"typ": 1.0, "bcs": 0.73, "wcs": 1.27}
 EMITTER_RESISTANCE_EXPONENT = -0.42
 MODEL_TNOM = 27.0
+
+# npn13G2 as its PCell draws it: emitters on a 1.85 um pitch, joined by a Metal2 plate 1.555 um wide that
+# runs 1.85 um a emitter
+NPN_PITCH = 1.85e-6
+NPN_EMITTER_PLATE_WIDTH = 1.555e-6
+
+# Interconnect: the sheet resistance of each metal (ohm/sq) and the resistance of one cut (ohm) at the
+# typical corner and at the high and low ends of the spread. They are the kit's Magic extraction rules
+# (variants (), (hrhc) and (lrhc)), which the SG13G2 Process Specification gives as target, maximum and
+# minimum in its sections 2.13 and 2.14.
+METAL_SHEET = {
+    "typ": {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018},
+    "high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021},
+    "low": {"Metal1": 0.085, "Metal2": 0.073, "Metal3": 0.073, "Metal4": 0.073, "Metal5": 0.073, "TopMetal1": 0.015},
+}
+CUT_RESISTANCE = {
+    "typ": {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2},
+    "high": {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0},
+    "low": {"Via1": 5.0, "Via2": 5.0, "Via3": 5.0, "Via4": 5.0, "TopVia1": 1.0},
+}
+# First-order temperature coefficients of the metals' sheet resistance (section 2.13 of the process
+# specification). The kit gives none for the cuts, neither there nor in its extraction rules.
+METAL_TC1 = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6, "Metal5": 3500e-6,
+             "TopMetal1": 3700e-6}
+
+
+def sheet_resistance(metal: str, interconnect: str = "typ", temp: float = 27.0) -> float:
+    try:
+        return METAL_SHEET[interconnect][metal] * (1 + METAL_TC1[metal] * (temp - MODEL_TNOM))
+    except KeyError:
+        raise KitError(f"no sheet resistance of {metal!r} at the {interconnect!r} interconnect corner") from None
+
+
+def cut_resistance(cut: str, interconnect: str = "typ", temp: float = 27.0, tc1: float = 0.0) -> float:
+    """Resistance of one cut. The kit gives no temperature coefficient for cuts, so tc1 is the caller's."""
+    try:
+        return CUT_RESISTANCE[interconnect][cut] * (1 + tc1 * (temp - MODEL_TNOM))
+    except KeyError:
+        raise KitError(f"no resistance of a {cut!r} at the {interconnect!r} interconnect corner") from None
+
 
 # cap_cmim area capacitance factor of each corner (cap_carea)
 CMIM_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
