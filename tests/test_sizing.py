@@ -41,31 +41,69 @@ def test_mismatch_sigma_by_hand(stage):
 
 
 def test_tail_resistor_by_hand(stage):
-    # typical needs 30 mA (1 + 3 sigma)(1 + 1 % model margin) = 31.33 mA, alpha^2 = 0.9967
+    # typical needs 30 mA (1 + 3 sigma)(1 + 1 % model margin) = 31.33 mA, alpha^2 = 0.9967, and each emitter
+    # resistance is the rppd with its own connection
+    reference, tail = stage.connections
     device_current = 30e-3 * (1 + 3 * 0.01133) * 1.01 / 0.9967 / 40
-    base_line = 0.7813 + 75e-6 * stage.reference_resistor.value
+    base_line = 0.7813 + 75e-6 * (stage.reference_resistor.value + reference)
     vbe = 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(device_current / 10 / 75e-6)
-    assert stage.tail_resistor.value == pytest.approx((base_line - vbe) / device_current, rel=0.01)
+    assert stage.tail_resistor.value + tail == pytest.approx((base_line - vbe) / device_current, rel=0.01)
 
 
 def test_amplitude_meets_both_needs(stage):
-    assert stage.amplitude["slow_hot"] >= 30e-3 * 1.01
-    assert stage.amplitude["tt"] >= 30e-3 * (1 + 3 * stage.mismatch_sigma) * 1.01
+    for amplitude in (stage.amplitude, stage.connected_amplitude):
+        assert amplitude["slow_hot"] >= 30e-3 * 1.01
+        assert amplitude["tt"] >= 30e-3 * (1 + 3 * stage.mismatch_sigma) * 1.01
 
 
-def test_cascode_reference_by_hand(stage):
-    # diode at 2.5 mA in three emitters, cascode at 1 mA per emitter, emitter at 0.92 V
-    diode = 0.7813 + (0.8742 - 0.7813) / math.log(1e-3 / 75e-6) * math.log(2.5e-3 / 3 / 75e-6)
-    lower = 0.92 + 0.8742 - diode
-    assert stage.cascode_lower.value == pytest.approx(lower / 2.5e-3, rel=0.01)
-    upper = (3.3 - lower - diode) / (2.5e-3 + 30e-3 / 607)
-    assert stage.cascode_upper.value == pytest.approx(upper, rel=0.01)
+def test_netlist_without_connections_carries_more(stage):
+    # the connections add more to the tail's 149 ohm than to the reference's 1592 ohm
+    for corner, amplitude in stage.amplitude.items():
+        assert amplitude > stage.connected_amplitude[corner]
+    assert stage.connected_amplitude["tt"] == pytest.approx(30e-3 * (1 + 3 * stage.mismatch_sigma) * 1.01, rel=1e-3)
 
 
-def test_keep_alive_by_hand(stage):
-    # 2 % of 30 mA with 0.2 V of degeneration
-    assert stage.keep_alive_sink_resistor.value == pytest.approx(0.2 / 0.6e-3, rel=0.01)
-    assert stage.keep_alive_diode_resistor.value == pytest.approx(0.2 / 0.3e-3, rel=0.01)
+def test_connection_cuts_from_the_resistance_target(stage):
+    # 0.6 % of each rppd shared evenly over its levels: the tail's 149.06 ohm over six levels gives 0.149 ohm a
+    # level, so ceil(9 / 0.149) = 61 cuts of Via1 to Via4 and ceil(2.2 / 0.149) = 15 of TopVia1; the
+    # reference's 1591.7 ohm over four levels gives 2.39 ohm a level, so ceil(9 / 2.39) = 4 cuts
+    tail, reference = stage.tail_connection, stage.reference_connection
+    assert stage.tail_resistor.value == pytest.approx(149.06, abs=0.01)
+    assert tail.emitter == {"Via1": 61}
+    assert tail.ground == {"Via1": 61, "Via2": 61, "Via3": 61, "Via4": 61, "TopVia1": 15}
+    assert reference.emitter == {"Via1": 4}
+    assert reference.ground == {"Via1": 4, "Via2": 4, "Via3": 4}
+    # the cuts come to the same fraction of each rppd within a tenth
+    fractions = [connection.cut_resistance() / resistor.value for connection, resistor in
+                 ((tail, stage.tail_resistor), (reference, stage.reference_resistor))]
+    assert fractions[0] == pytest.approx(fractions[1], rel=0.1)
+
+
+def test_connection_resistance_by_hand(stage):
+    # tail: five levels of 61 cuts at 9 ohm, 15 TopVia1 at 2.2 ohm, and the Nx = 10 plate (18.5 / 3 / 1.555
+    # squares) with the 4 squares of link and pad on Metal2 and Metal3 at 0.088 ohm each
+    tail = 5 * 9 / 61 + 2.2 / 15 + (18.5 / 3 / 1.555 + 4.0) * 0.088 / 2
+    # reference: four levels of 4 cuts, and the Nx = 1 plate with its 11 squares of link on Metal2
+    reference = 4 * 9 / 4 + (1.85 / 3 / 1.555 + 11.0) * 0.088
+    assert stage.connections == pytest.approx((reference, tail), rel=1e-3)
+    assert stage.gain == pytest.approx(40 * (stage.reference_resistor.value + reference)
+                                       / (4 * (stage.tail_resistor.value + tail)), rel=1e-9)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+@pytest.mark.parametrize("cut_tc", [0.0, 3500e-6])
+def test_connection_drift_over_temperature_within_budget(stage, temp, cut_tc):
+    # The kit gives no temperature coefficient for cuts; taken from none to the metals' own, the connections
+    # move the gain by less than a third of the model margin.
+    drift = stage_module.connection_drift(stage, temp, cut_tc)
+    assert abs(drift) < stage.choices.model_margin / 3
+    assert drift != 0.0
+
+
+@pytest.mark.parametrize("interconnect", ["high", "low"])
+def test_connection_drift_over_the_interconnect_spread_within_budget(stage, interconnect):
+    assert abs(stage_module.connection_drift(stage, interconnect=interconnect)) < stage.choices.model_margin / 3
+
 
 
 def test_base_line_decoupling_and_driver(stage):

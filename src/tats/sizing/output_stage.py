@@ -42,8 +42,67 @@ class Resistor:
             raise SizingError(f"a {value:.0f} ohm rppd of length {length} would be narrower than allowed")
         return cls(kit.rppd_resistance(width, length), width, length)
 
-    def at(self, passive: str) -> float:
-        return kit.rppd_resistance(self.width, self.length, passive)
+    def at(self, passive: str, temp: float = 27.0) -> float:
+        return kit.rppd_resistance(self.width, self.length, passive, temp)
+
+
+# Own connection of each mirror resistor, as the layout draws it: a link from the emitter plate to a pad
+# over the rppd's upper head and Via1 down to it, and a stack from its ground head to the shared ground.
+# The tail's stack climbs to the TopMetal1 ground riser, the reference's to the Metal4 Kelvin wire. The
+# tail's plate and link are doubled on Metal3; the reference's link passes under the Metal3 base line.
+TAIL_EMITTER_CUTS = ("Via1",)
+TAIL_GROUND_CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+TAIL_LINK = ("Metal2", "Metal3")
+REFERENCE_EMITTER_CUTS = ("Via1",)
+REFERENCE_GROUND_CUTS = ("Via1", "Via2", "Via3")
+REFERENCE_LINK = ("Metal2",)
+
+
+@dataclass(frozen=True)
+class Connection:
+    """Own connection of one mirror resistor, in series with it: the cuts of each via level on the
+    emitter side and on the ground side, and the squares of metal on the way, each on one metal or on
+    metals laid over one another."""
+
+    emitter_cuts: tuple[tuple[str, int], ...]
+    ground_cuts: tuple[tuple[str, int], ...]
+    squares: tuple[tuple[tuple[str, ...], float], ...]
+
+    def resistance(self, interconnect: str = "typ", temp: float = 27.0, cut_tc: float = 0.0) -> float:
+        cuts = sum(kit.cut_resistance(level, interconnect, temp, cut_tc) / count
+                   for level, count in self.emitter_cuts + self.ground_cuts)
+        metal = sum(squares / sum(1 / kit.sheet_resistance(layer, interconnect, temp) for layer in layers)
+                    for layers, squares in self.squares)
+        return cuts + metal
+
+    def cut_resistance(self, interconnect: str = "typ") -> float:
+        return sum(kit.cut_resistance(level, interconnect) / count for level, count in self.emitter_cuts + self.ground_cuts)
+
+    @property
+    def emitter(self) -> dict[str, int]:
+        return dict(self.emitter_cuts)
+
+    @property
+    def ground(self) -> dict[str, int]:
+        return dict(self.ground_cuts)
+
+
+def plate_squares(nx: int) -> float:
+    """Squares of the npn13G2's Metal2 emitter plate for its emitters' current, which enters evenly along the
+    plate and leaves at its end."""
+    return nx * kit.NPN_PITCH / (3 * kit.NPN_EMITTER_PLATE_WIDTH)
+
+
+def plan_connection(resistor: float, emitter: tuple[str, ...], ground: tuple[str, ...], nx: int,
+                    link: tuple[str, ...], link_squares: float, fraction: float) -> Connection:
+    """Cuts for a connection whose cuts come to fraction of its resistor, that target shared evenly over its
+    via levels, with the emitter plate and link_squares of link and pad on the way, both on the metals of link."""
+    share = fraction * resistor / (len(emitter) + len(ground))
+
+    def cuts(levels: tuple[str, ...]) -> tuple[tuple[str, int], ...]:
+        return tuple((level, math.ceil(kit.cut_resistance(level) / share - 1e-9)) for level in levels)
+
+    return Connection(cuts(emitter), cuts(ground), ((link, plate_squares(nx) + link_squares),))
 
 
 @dataclass(frozen=True)
@@ -92,6 +151,16 @@ class Choices:
     iset_compensation: float = 2e-12
     cascode_decoupling: float = 2e-12
     model_margin: float = 0.01
+    # The cuts of each mirror resistor's own connection come to this fraction of its rppd, the same on tail
+    # and reference, so that the cuts' spread (5 to 20 ohm for the typical 9) moves both sides alike. The
+    # tail's 9 um heads hold three rows of 22 Via1, which sets how low the fraction can go.
+    connection_cut_fraction: float = 0.006
+    # Squares of each emitter link as drawn, past the plate: for the tail the rise beside the resistor with
+    # its bends (2) and the spread along the 1.4 um pad over its 9.2 um head (9.2 / 3 / 1.4), on Metal2
+    # and Metal3; for the reference the run along the plate's height to the rise (9), the rise and its bends
+    # (1.5) and the entry into the narrow pad (0.5).
+    tail_link_squares: float = 4.0
+    reference_link_squares: float = 11.0
     resistor_width: float = 1e-6
     snubber_resistor_width: float = 10e-6
     snubber_capacitance_max: float = 4e-12
@@ -109,6 +178,8 @@ class OutputStage:
     tail_devices: int
     reference_resistor: Resistor
     tail_resistor: Resistor
+    reference_connection: Connection
+    tail_connection: Connection
     mismatch_sigma: float
     cascode_upper: Resistor
     cascode_lower: Resistor
@@ -130,11 +201,19 @@ class OutputStage:
     snubber_cap: Capacitor
     snubber_current: float
     amplitude: dict[str, float] = field(default_factory=dict)
+    connected_amplitude: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def connections(self) -> tuple[float, float]:
+        """Typical resistance of the reference's and the tail's own connection at 27 C."""
+        return self.reference_connection.resistance(), self.tail_connection.resistance()
 
     @property
     def gain(self) -> float:
-        return self.tail_devices * self.reference_resistor.value / (
-            self.choices.reference_devices * self.tail_resistor.value)
+        """Ratio of the emitter resistances, each rppd with its own connection."""
+        reference, tail = self.connections
+        return self.tail_devices * (self.reference_resistor.value + reference) / (
+            self.choices.reference_devices * (self.tail_resistor.value + tail))
 
 
 @dataclass(frozen=True)
@@ -164,13 +243,15 @@ def _alpha(current: float, nx: int, condition: Condition) -> float:
 
 
 def mirror_tail(reference: Resistor, tail: Resistor, tail_devices: int, choices: Choices,
-                condition: Condition) -> float:
-    """Tail current for an ISET, from the base line that the reference sets."""
+                condition: Condition, connections: tuple[float, float] = (0.0, 0.0)) -> float:
+    """Tail current for an ISET, from the base line that the reference sets. connections are the
+    resistances in series with each reference and each tail rppd."""
     if condition.iset <= 0:
         return 0.0
     nr, nt = choices.reference_devices, tail_devices
     reference_current = condition.iset / _alpha(condition.iset, choices.reference_nx, condition) / nr
-    rr, rt = reference.at(condition.passive), tail.at(condition.passive)
+    rr = reference.at(condition.passive) + connections[0]
+    rt = tail.at(condition.passive) + connections[1]
     base_line = _vbe(reference_current, choices.reference_nx, condition) + reference_current * rr
     vce_reference = base_line - reference_current * rr + choices.common_base_offset
     vce_tail = choices.switch_vce
@@ -185,8 +266,8 @@ def mirror_tail(reference: Resistor, tail: Resistor, tail_devices: int, choices:
 
 
 def modulation_amplitude(reference: Resistor, tail: Resistor, tail_devices: int, group_devices: int,
-                         choices: Choices, condition: Condition) -> float:
-    tail_current = mirror_tail(reference, tail, tail_devices, choices, condition)
+                         choices: Choices, condition: Condition, connections: tuple[float, float] = (0.0, 0.0)) -> float:
+    tail_current = mirror_tail(reference, tail, tail_devices, choices, condition, connections)
     if tail_current == 0:
         return 0.0
     group_nx = group_devices * choices.group_nx
@@ -272,25 +353,40 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     needed = {"slow_hot": imod * (1 + c.model_margin),
               "tt": imod * (1 + spec.modulation.mismatch_sigmas * sigma) * (1 + c.model_margin)}
 
-    def amplitude(resistor: Resistor, condition: Condition) -> float:
-        return modulation_amplitude(reference, resistor, tail_devices, group_devices, c, condition)
+    def amplitude(resistor: Resistor, condition: Condition, joined: tuple[float, float]) -> float:
+        return modulation_amplitude(reference, resistor, tail_devices, group_devices, c, condition, joined)
 
-    # Solve the tail resistor for the stricter of the two needs by bisection.
+    def trim(joined: tuple[float, float]) -> Resistor:
+        """The tail resistor, in series with its connection, for the stricter of the two needs, by bisection."""
+        low, high = 0.8 * nominal_tail, 1.2 * nominal_tail
+        for _ in range(60):
+            middle = (low + high) / 2
+            trial = Resistor.at_length(middle, c.mirror_resistor_length)
+            if amplitude(trial, slow, joined) >= needed["slow_hot"] and amplitude(trial, typical, joined) >= needed["tt"]:
+                low = middle
+            else:
+                high = middle
+        found = Resistor.at_length(low, c.mirror_resistor_length)
+        if amplitude(found, slow, joined) < needed["slow_hot"] or amplitude(found, typical, joined) < needed["tt"]:
+            found = Resistor.at_length(low - 5e-3 * low, c.mirror_resistor_length)
+        return found
+
+    # own connections, the tail's planned again from its trimmed resistor
     nominal_tail = reference.value * tail_devices / (c.gain_nominal * c.reference_devices)
-    low, high = 0.8 * nominal_tail, 1.2 * nominal_tail
-    for _ in range(60):
-        middle = (low + high) / 2
-        trial = Resistor.at_length(middle, c.mirror_resistor_length)
-        if amplitude(trial, slow) >= needed["slow_hot"] and amplitude(trial, typical) >= needed["tt"]:
-            low = middle
-        else:
-            high = middle
-    tail = Resistor.at_length(low, c.mirror_resistor_length)
-    if amplitude(tail, slow) < needed["slow_hot"] or amplitude(tail, typical) < needed["tt"]:
-        tail = Resistor.at_length(low - 5e-3 * low, c.mirror_resistor_length)
+    reference_connection = plan_connection(reference.value, REFERENCE_EMITTER_CUTS, REFERENCE_GROUND_CUTS,
+                                           c.reference_nx, REFERENCE_LINK, c.reference_link_squares,
+                                           c.connection_cut_fraction)
+    tail = Resistor.at_length(nominal_tail, c.mirror_resistor_length)
+    for _ in range(2):
+        tail_connection = plan_connection(tail.value, TAIL_EMITTER_CUTS, TAIL_GROUND_CUTS, c.tail_nx,
+                                          TAIL_LINK, c.tail_link_squares, c.connection_cut_fraction)
+        connections = (reference_connection.resistance(), tail_connection.resistance())
+        tail = trim(connections)
 
-    amplitudes = {"tt": amplitude(tail, typical), "slow_hot": amplitude(tail, slow),
-                  "fast_cold": amplitude(tail, Condition.at_corner("fast_cold", iset_max))}
+    # The netlist has no wire resistance, so its amplitude is that of the rppd alone, a little higher.
+    corners = {"tt": typical, "slow_hot": slow, "fast_cold": Condition.at_corner("fast_cold", iset_max)}
+    connected = {corner: amplitude(tail, condition, connections) for corner, condition in corners.items()}
+    amplitudes = {corner: amplitude(tail, condition, (0.0, 0.0)) for corner, condition in corners.items()}
 
     # collector snubbers: the resistor is the load's high-frequency resistance, so that the collector never
     # sees more than RL, and the capacitor is the least that keeps the bound with its margin at every corner
@@ -368,7 +464,8 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
     return OutputStage(
         spec=spec, choices=c, group_devices=group_devices, cascode_devices=group_devices, cascode_nx=c.group_nx,
         tail_devices=tail_devices,
-        reference_resistor=reference, tail_resistor=tail, mismatch_sigma=sigma,
+        reference_resistor=reference, tail_resistor=tail, reference_connection=reference_connection,
+        tail_connection=tail_connection, mismatch_sigma=sigma,
         cascode_upper=cascode_upper, cascode_lower=cascode_lower,
         replica_upper=replica_upper, replica_lower=replica_lower,
         keep_alive_feed=keep_alive_feed, keep_alive_diode_resistor=keep_alive_diode,
@@ -379,8 +476,27 @@ def size(spec: DriverSpec, choices: Choices = Choices()) -> OutputStage:
         iset_cap=Capacitor.square(c.iset_compensation),
         cascode_cap=Capacitor.square(c.cascode_decoupling),
         snubber_resistor=snubber_resistor, snubber_cap=snubber_cap, snubber_current=snubber_current,
-        amplitude=amplitudes,
+        amplitude=amplitudes, connected_amplitude=connected,
     )
+
+
+def connection_drift(stage: OutputStage, temp: float = 27.0, cut_tc: float = 0.0, interconnect: str = "typ") -> float:
+    """Relative change of the tail current at ISET's maximum and typical, that the own connections bring
+    when their resistance moves otherwise than the rppd's: at another temperature, with cut_tc as the
+    cuts' own temperature coefficient, or at the high or low end of the interconnect's spread."""
+    condition = Condition("typ", "typ", stage.spec.supply.vcc_nom, temp, stage.spec.modulation.iset_max)
+    resistors = (stage.reference_resistor, stage.tail_resistor)
+    planned = stage.connections
+    connections = (stage.reference_connection, stage.tail_connection)
+    # Both currents are taken at the rppd's 27 C value, the connections scaled by the rppd's own change.
+    moved = tuple(connection.resistance(interconnect, temp, cut_tc) * resistor.at("typ") / resistor.at("typ", temp)
+                  for connection, resistor in zip(connections, resistors))
+
+    def current(joined: tuple[float, float]) -> float:
+        return mirror_tail(stage.reference_resistor, stage.tail_resistor, stage.tail_devices, stage.choices,
+                           condition, joined)
+
+    return current(moved) / current(planned) - 1
 
 
 def levels(stage: OutputStage, condition: Condition) -> dict[str, float]:
