@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from tats.layout import index, new_layout
+from tats.layout.currents import current_map
 from tats.layout.mirror import NAME, mirror
 from tats.layout.rules import CUT_ORDER, STACK
 from tats.sizing import output_stage
@@ -102,3 +103,23 @@ def test_kelvin_meets_ground_only_in_pad(built):
     pad = db.Region(block.pins["GND"].box.to_itype(dbu))
     assert reached(block.cell, reference, db.Region()).interacting(tail).count() == stage.tail_devices
     assert reached(block.cell, reference, pad).interacting(tail).count() == 0
+
+
+def test_stacks_hold_the_planned_cuts(built):
+    stage, block = built
+    entries = [entry for entry in current_map(block.cell.layout()).entries if entry.cell == NAME]
+    heads = {(entry.device, entry.terminal): db.DBox(*entry.box) for entry in entries if entry.kind == "bar"}
+    for name, count, connection in (("tail", stage.tail_devices, stage.tail_connection),
+                                    ("ref", stage.choices.reference_devices, stage.reference_connection)):
+        for index in range(count):
+            node = f"{name[0].upper()}E{index}"
+            emitter = sum(entry.count for entry in entries if entry.net == node and entry.layer == "Via1")
+            assert emitter >= connection.emitter["Via1"]
+            foot = heads[f"{name}{index}", "PLUS"]
+            near = foot.enlarged(0.0, 3.0)
+            ground = {}
+            for entry in entries:
+                if entry.kind == "via" and entry.net == "GND" and near.contains(db.DBox(*entry.box).center()):
+                    ground[entry.layer] = ground.get(entry.layer, 0) + entry.count
+            for level, planned in connection.ground.items():
+                assert ground.get(level, 0) >= planned, (name, index, level)

@@ -2,7 +2,8 @@
 beside its device, and the middle row holds one reference device a column, so that both groups share
 one centroid. Collectors rise to a TopMetal1 bus along the top edge and the tail resistors return to a
 TopMetal1 bus along the bottom; the reference resistors return through their own Kelvin wire, which
-meets that bus only inside the GND pad."""
+meets that bus only inside the GND pad. Each resistor's own connection, the emitter plate's Metal2 link
+and Via1 to its upper head and the stack from its ground head, has the cuts that the sizing planned."""
 
 import math
 from dataclasses import dataclass
@@ -13,10 +14,10 @@ from tats import kit
 from tats.sizing import output_stage
 
 from .currents import current_map
-from .pcells import Terminal, base_current, micron, npn13g2, rppd, variant
+from .pcells import Terminal, base_current, boxes, micron, npn13g2, rppd, variant
 from .ptap import TIE_WIDTH, tie_row
-from .route import fit, rectangle, route, stack_side, via_stack, wire
-from .rules import cut_between, metal, snap, snap_up, via_count, wire_width
+from .route import fit, pad_stack, rectangle, route, stack_side, via_array, via_stack
+from .rules import GRID, STACK, cut_between, cut_rule, metal, snap, snap_up, via_count, wire_width
 from .strap import strap
 
 NAME = "tail_mirror"
@@ -33,6 +34,8 @@ PAD_SIDE = 12.0
 PIN_LENGTH = 2.0
 # pSD of a ptap1 past its Activ
 PSD_OVERHANG = 0.03
+# width of the Metal2 link that rises beside a reference resistor to its upper head
+LINK_WIDTH = 3.0
 
 
 @dataclass(frozen=True)
@@ -63,13 +66,15 @@ class Currents:
 
 @dataclass(frozen=True)
 class Shape:
-    """Outlines of the PCells about their origins, and the offsets of a column from its tail npn's origin."""
+    """Outlines of the PCells about their origins, the offsets of a column from its tail npn's origin, and
+    the half height of a substrate tie row's Metal1."""
 
     npn: db.DBox
     reference: db.DBox
     resistor: db.DBox
     reference_resistor: db.DBox
     base_line_width: float
+    tie_metal: float
 
     @property
     def centre_x(self) -> float:
@@ -98,6 +103,16 @@ class Shape:
     @property
     def pitch_y(self) -> float:
         return snap(self.npn.height() + 2 * TIE_CLEARANCE + TIE_WIDTH)
+
+    @property
+    def tie_half(self) -> float:
+        """Distance of a tie row's centre from the npn outline beside it."""
+        return TIE_WIDTH / 2 + TIE_CLEARANCE
+
+
+def tie_metal(layout: db.Layout) -> float:
+    found = boxes(variant(layout, "ptap1", {"w": micron(2.0), "l": micron(TIE_WIDTH)}), "Metal1")
+    return max(box.height() for box in found) / 2
 
 
 def lowest_gain(current_per_emitter: float) -> float:
@@ -181,26 +196,85 @@ def tail_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index: int
                     nets={"PLUS": "GND", "MINUS": node}, current=emitter)
 
     # collector strap and riser stack
-    strap(cell, device["C"].box, "Metal1", currents.collector, grow="high", net="TAIL")
+    collector = strap(cell, device["C"].box, "Metal1", currents.collector, grow="high", net="TAIL").box
     plate = device["E"].box
     side = stack_side(cut_between("Metal2", "TopMetal1"), via_count(currents.collector))
     riser = db.DPoint(snap(plate.center().x), snap(plate.top + CLEARANCE + side / 2))
     via_stack(cell, "Metal2", "TopMetal1", centre=riser, net="TAIL", current=currents.collector)
 
-    # emitter to its resistor
-    head = strap(cell, resistor["MINUS"].box, "Metal1", emitter, net=node).box
-    width = wire_width("Metal2", emitter)
-    x = snap(head.left + width / 2)
-    y = snap(plate.center().y)
-    wire(cell, "Metal2", [(plate.right - width / 2, y), (x, y), grid((x, head.center().y))], net=node, current=emitter)
+    # The own connection's pads reach from each head to the tie row beyond it, the ground stack's upper pads
+    # to the tie row's centre, so that each level holds the planned cuts.
+    connection = stage.tail_connection
+    tie_below = origin.y + shape.npn.bottom - shape.tie_half
+    tie_above = origin.y + shape.npn.top + shape.tie_half
+    first, second = metal("Metal1").wide_space, metal("Metal2").wide_space
 
-    # resistor foot to ground
-    foot = strap(cell, resistor["PLUS"].box, "Metal1", emitter, net="GND").box
-    via_stack(cell, "Metal2", "TopMetal1", centre=foot.center(), net="GND", current=emitter)
+    # emitter plate to the upper head
+    head = resistor["MINUS"].box
+    pad = db.DBox(head.left, head.bottom, head.right, snap(tie_above - shape.tie_metal - first))
+    pad_stack(cell, {"Metal1": pad, "Metal2": pad}, net=node, current=emitter, counts=connection.emitter)
+    link(cell, plate, pad, snap(collector.right + second), connection.squares[0][0], node, emitter)
+
+    # ground head to the TopMetal1 riser
+    foot = resistor["PLUS"].box
+    lowest = {"Metal1": snap(tie_below + shape.tie_metal + first)}
+    pads = {}
+    for name in STACK[:STACK.index(top_of(connection.ground_cuts)) + 1]:
+        pads[name] = db.DBox(foot.left, lowest.get(name, snap(tie_below)), foot.right, foot.top)
+    # TopMetal1 encloses TopVia1 by more than Metal5 does, so its pad runs on past the others along the riser.
+    reach = cut_rule("TopVia1").above_endcap - cut_rule("TopVia1").below_endcap
+    pads["TopMetal1"] = pads["TopMetal1"].enlarged(0.0, reach)
+    pad_stack(cell, pads, net="GND", current=emitter, counts=connection.ground)
 
     bar = device["B"].box
     base_tap(cell, bar, origin.x + shape.base_x, currents.tail_base)
     return TailUnit(column, riser, snap(bar.center().y), emitter)
+
+
+def top_of(cuts: tuple[tuple[str, int], ...]) -> str:
+    """The metal above the last cut of a planned stack."""
+    return cut_rule(cuts[-1][0]).above
+
+
+def link(cell: db.Cell, plate: db.DBox, pad: db.DBox, left: float, layers: tuple[str, ...], net: str,
+         current: float) -> None:
+    """Metal2 from an npn13G2's emitter plate to the pad over its resistor's upper head: along the plate's
+    height to the resistor, and up beside the resistor from left to the pad's edge, clear of its body.
+    Each further metal of layers is laid over the plate, the link and the pad, joined to the one below by
+    cuts all over them."""
+    along = db.DBox(min(plate.right, left) - metal("Metal2").width, plate.bottom, pad.left, plate.top)
+    rise = db.DBox(left, plate.bottom, pad.left, pad.top)
+    rectangle(cell, "Metal2", along, net=net, current=current, along="x")
+    rectangle(cell, "Metal2", rise, net=net, current=current, along="y")
+    for lower, upper in zip(layers, layers[1:]):
+        (cut,) = cut_between(lower, upper)
+        for box, direction in ((plate, "x"), (along, "x"), (rise, "y"), (pad, "x")):
+            rectangle(cell, upper, box, net=net, current=current, along=direction)
+        # The arrays keep the wide array space from one another.
+        inset = max(cut.below_endcap, cut.above_endcap) + cut.array_space / 2
+        for box in (plate, rise, pad):
+            via_array(cell, cut, box.enlarged(-inset, -inset), net=net, current=current)
+
+
+def tie_stack(cell: db.Cell, edge: float, y: float, tie_metal: float) -> None:
+    """Metal1 to TopMetal1 on a tie row, a resistor's gap left of the resistor whose left edge is edge, each pad
+    as small as its cut allows, and the TopMetal1 pad carried on over the ground riser above the resistor."""
+    top_cut = cut_rule("TopVia1")
+    small = snap_up(math.sqrt(metal("Metal2").area))
+    fifth = snap_up(top_cut.size + 2 * top_cut.below_endcap)
+    large = snap_up(max(top_cut.size + 2 * top_cut.above_endcap, metal("TopMetal1").width))
+    middle = snap(edge - RESISTOR_GAP, 2 * GRID)
+
+    def square(side: float, height: float | None = None) -> db.DBox:
+        half = (height or side) / 2
+        return db.DBox(middle - side / 2, y - half, middle + side / 2, y + half)
+
+    pads = {name: square(small) for name in STACK[1:4]}
+    pads["Metal1"] = square(small, 2 * tie_metal)
+    pads["Metal5"] = square(fifth)
+    riser = square(large)
+    pads["TopMetal1"] = db.DBox(riser.left, riser.bottom, snap(edge + large / 2), riser.top)
+    pad_stack(cell, pads, net="GND", current=0.0)
 
 
 def reference_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index: int,
@@ -218,23 +292,31 @@ def reference_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index
                     at=(snap(origin.x + shape.resistor_centre_x - width / 2), snap(origin.y + resistor_y)), name=name,
                     nets={"PLUS": "GND", "MINUS": node}, current=branch)
 
-    # A narrow rppd's head holds too few Via1 for the current, so each pad runs on past its head.
+    # A narrow rppd's head holds too few cuts, so each pad runs on past its head.
+    connection = stage.reference_connection
     top, bottom = resistor["MINUS"].box, resistor["PLUS"].box
     cut = cut_between("Metal1", "Metal2")[0]
     across = max(1, fit(top.width() - 2 * cut.below_endcap, cut.size, cut.space))
-    rows = math.ceil(via_count(current) / across)
-    reach = snap_up(rows * cut.size + (rows - 1) * cut.space + 2 * cut.below_endcap)
-    minus = db.DBox(top.left, top.bottom, top.right, max(top.top, top.bottom + reach))
-    plus = db.DBox(bottom.left, min(bottom.bottom, bottom.top - reach), bottom.right, bottom.top)
 
-    # emitter to its resistor
+    def reach(count: int) -> float:
+        rows = math.ceil(max(count, via_count(current)) / across)
+        return snap_up(rows * cut.size + (rows - 1) * cut.space + 2 * cut.below_endcap)
+
+    minus = db.DBox(top.left, top.bottom, top.right, max(top.top, top.bottom + reach(connection.emitter["Via1"])))
+    lowest = min(bottom.bottom, bottom.top - reach(max(connection.ground.values())))
+    plus = db.DBox(bottom.left, lowest, bottom.right, bottom.top)
+
+    # emitter plate to the upper head
     plate = device["E"].box
-    head = via_stack(cell, "Metal1", "Metal2", box=minus, net=node, current=current).pad("Metal2")
-    route(cell, "Metal2", grid(plate.center()), grid(head.center()), net=node, current=current)
-
-    # collector and Kelvin foot
     collector = strap(cell, device["C"].box, "Metal1", current, grow="high", net="RC").box
-    kelvin = via_stack(cell, "Metal1", "Metal4", box=plus, net="GND", current=current).pad("Metal4")
+    head = pad_stack(cell, {"Metal1": minus, "Metal2": minus}, net=node, current=current,
+                     counts=connection.emitter).pad("Metal2")
+    link(cell, plate, head, snap(head.left - LINK_WIDTH), connection.squares[0][0], node, current)
+
+    # Kelvin foot, its stack climbing to the metal above its last planned cut
+    kelvin_layer = top_of(connection.ground_cuts)
+    pads = {name: plus for name in STACK[:STACK.index(kelvin_layer) + 1]}
+    kelvin = pad_stack(cell, pads, net="GND", current=current, counts=connection.ground).pad(kelvin_layer)
 
     bar = device["B"].box
     base_tap(cell, bar, origin.x + shape.base_x, currents.reference_base)
@@ -267,6 +349,7 @@ def mirror(layout: db.Layout, stage) -> Block:
         reference_resistor=outline(layout, "rppd", {"w": micron(stage.reference_resistor.width * 1e6),
                                                     "l": micron(stage.reference_resistor.length * 1e6), "b": 0}),
         base_line_width=wire_width("Metal3", currents.base_line),
+        tie_metal=tie_metal(layout),
     )
     origins = [snap(column * shape.pitch_x) for column in range(columns)]
     left = shape.npn.left
@@ -287,7 +370,8 @@ def mirror(layout: db.Layout, stage) -> Block:
     band = collectors.dup()
     for unit in references:
         band += unit.outline
-    band_bottom = min(band.bottom, kelvin_y - wire_width("Metal4", currents.kelvin) / 2)
+    kelvin = top_of(stage.reference_connection.ground_cuts)
+    band_bottom = min(band.bottom, kelvin_y - wire_width(kelvin, currents.kelvin) / 2)
 
     # tail rows, as far from the reference row above as below
     tie_side = stack_side(cut_between("Metal1", "TopMetal1"), via_count(0.0))
@@ -303,16 +387,14 @@ def mirror(layout: db.Layout, stage) -> Block:
         rows.add(y)
         units.append(tail_unit(cell, stage, shape, currents, index, column, db.DPoint(origins[column], y)))
 
-    # substrate ties
+    # Substrate ties, each joined to the ground riser in every column by a stack beside the resistor, clear
+    # of the own connections' pads, its TopMetal1 pad running on into the riser.
     ties = sorted({snap(y + shape.npn.bottom - tie_half) for y in rows}
                   | {snap(y + shape.npn.top + tie_half) for y in rows})
-    stack_half = stack_side(cut_between("Metal2", "TopMetal1"), via_count(max(currents.emitters))) / 2
-    tie_offset = snap(stack_half + 2 * CLEARANCE + tie_side / 2)
     for y in ties:
         tie_row(cell, (left + PSD_OVERHANG, y - TIE_WIDTH / 2), right - left - 2 * PSD_OVERHANG, "x")
         for x in origins:
-            via_stack(cell, "Metal1", "TopMetal1", centre=(x + shape.resistor_centre_x + tie_offset, y),
-                      count=via_count(0.0), net="GND", current=0.0)
+            tie_stack(cell, x + shape.resistor_x + shape.resistor.left, y, shape.tie_metal)
 
     # buses and pad
     top_tie = ties[-1] + tie_pad / 2
@@ -336,8 +418,7 @@ def mirror(layout: db.Layout, stage) -> Block:
         # Ground risers are as wide as the resistors under them, to keep the tail's ground drop small.
         ground_x = x + shape.resistor_centre_x
         half = max(stage.tail_resistor.width * 1e6, wire_width("TopMetal1", sum(unit.current for unit in placed))) / 2
-        ground_right = max(ground_x + half, ground_x + tie_offset + tie_pad / 2)
-        rectangle(cell, "TopMetal1", db.DBox(snap(ground_x - half), ground_bus.bottom, snap(ground_right), snap(top_tie)),
+        rectangle(cell, "TopMetal1", db.DBox(snap(ground_x - half), ground_bus.bottom, snap(ground_x + half), snap(top_tie)),
                   net="GND", current=sum(unit.current for unit in placed), along="y")
 
         bases = [unit.base_y for unit in placed] + [base_y]
@@ -348,12 +429,12 @@ def mirror(layout: db.Layout, stage) -> Block:
     channels = [x + shape.width + shape.npn.left + COLUMN_GAP / 2 for x in origins]
     drop = snap(min(channels, key=lambda x: abs(x - centre)))
     reach = [unit.kelvin.center().x for unit in references] + [drop]
-    horizontal(cell, "Metal4", min(reach), max(reach), kelvin_y, "GND", currents.kelvin)
+    horizontal(cell, kelvin, min(reach), max(reach), kelvin_y, "GND", currents.kelvin)
     joint = snap(pad.center().y)
-    vertical(cell, "Metal4", drop, joint, kelvin_y, "GND", currents.kelvin)
+    vertical(cell, kelvin, drop, joint, kelvin_y, "GND", currents.kelvin)
     if abs(drop - centre) > 1e-6:
-        horizontal(cell, "Metal4", min(drop, centre), max(drop, centre), joint, "GND", currents.kelvin)
-    via_stack(cell, "Metal4", "TopMetal1", centre=(centre, joint), net="GND", current=currents.kelvin)
+        horizontal(cell, kelvin, min(drop, centre), max(drop, centre), joint, "GND", currents.kelvin)
+    via_stack(cell, kelvin, "TopMetal1", centre=(centre, joint), net="GND", current=currents.kelvin)
 
     pins = {
         "TAIL": Terminal("TopMetal1", (tail_bus,)),

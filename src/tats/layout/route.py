@@ -165,6 +165,28 @@ def via_stack(cell: db.Cell, lower: str, upper: str, centre=None, box: db.DBox |
     return ViaStack(pads, vias)
 
 
+def pad_stack(cell: db.Cell, pads: dict[str, db.DBox], *, net: str, current: float,
+              counts: dict[str, int] | None = None) -> ViaStack:
+    """A via stack with a pad of its own on each metal of pads, which must follow one another in the stack,
+    and on each cut between them an array of at least counts[cut] and ceil(current / 0.4 mA) cuts where
+    the two pads overlap."""
+    layers = sorted(pads, key=STACK.index)
+    low = STACK.index(layers[0])
+    if layers != list(STACK[low:low + len(layers)]) or len(layers) < 2:
+        raise ValueError(f"pad_stack needs pads on two or more metals in a row, not {', '.join(layers)}")
+    drawn = {layer: grown(pads[layer], layer) for layer in layers}
+    for layer, pad in drawn.items():
+        rectangle(cell, layer, pad, net=net, current=current, kind="pad")
+    vias = {}
+    for lower, upper in zip(layers, layers[1:]):
+        (cut,) = cut_between(lower, upper)
+        area = drawn[lower].enlarged(-cut.below_endcap, -cut.below_endcap) & drawn[upper].enlarged(-cut.above_endcap,
+                                                                                                    -cut.above_endcap)
+        needed = max((counts or {}).get(cut.name, 0), via_count(current))
+        vias[cut.name] = via_array(cell, cut, area, needed, net=net, current=current)
+    return ViaStack(drawn, vias)
+
+
 def label(cell: db.Cell, layer: str, at, text: str, size: float = 0.5) -> db.DText:
     """A port label: a text on the metal's text purpose (8/25 for Metal1), which Magic and the kit's LVS deck read."""
     metal(layer)
