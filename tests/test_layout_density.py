@@ -1,16 +1,15 @@
 import dataclasses
 import json
-import re
 
 import klayout.db as db
 import pytest
 
-from tats import cli
+from tats import cli, kit
 from tats.layout import density, floorplan, index, label, new_layout, npn13g2, rectangle, route, rppd, strap, via_array
 from tats.layout import via_stack
 from tats.layout.currents import current_map
-from tats.layout.layers import KIT
-from tats.layout.rules import STACK, cut_rule
+from tats.layout.route import pad_stack
+from tats.layout.rules import cut_rule
 from tats.sizing import output_stage
 from tats.sizing.output_stage import Choices
 from tats.spec import DriverSpec
@@ -226,18 +225,37 @@ PAD_X = -12.0
 BUS_WIDTH = 3.0
 
 
+def emitter(top: db.Cell, resistor, name: str, node: str, current: float) -> None:
+    """An npn13G2 left of the resistor, its emitter plate joined to the upper head by a Metal2 wire and Via1."""
+    head = resistor["MINUS"].box
+    device = npn13g2(top, 1, at=(head.left - 7.0, head.bottom - 1.25), name=name, nets={"C": "C", "B": "B", "E": node},
+                     currents={"C": 1e-6, "B": 1e-6, "E": current})
+    pad = via_stack(top, "Metal1", "Metal2", box=head, net=node, current=current).pad("Metal2")
+    route(top, "Metal2", device["E"].box.center(), pad.center(), width=1.0, net=node, current=current, bend="yx")
+
+
 def mirror_cell(layout: db.Layout, name: str, tail_current: float, reference_current: float = 10e-6,
-                tail_x=TAIL_X) -> db.Cell:
-    """Two tail and two reference resistors: the tails return along a TopMetal1 bus to the bond pad, the
-    references along a Metal4 Kelvin wire that joins the bus only inside the pad."""
+                tail_x=TAIL_X, ground_cuts: dict[str, int] | None = None) -> db.Cell:
+    """Two tail and two reference resistors, each with its npn13G2's emitter joined to its upper head: the
+    tails return along a TopMetal1 bus to the bond pad, the references along a Metal4 Kelvin wire that joins
+    the bus only inside the pad. With ground_cuts each tail's ground stack is a pad 1.4 um deep below its
+    head on every metal, with those cuts."""
     top = layout.create_cell(name)
     feet = []
     for number, x in enumerate(tail_x):
         resistor = rppd(top, 4.0, 2.0, at=(x, 0.0), name=f"tail{number}", nets={"PLUS": "GND", "MINUS": f"TE{number}"},
                         current=tail_current)
-        via_stack(top, "Metal1", "Metal2", box=resistor["MINUS"].box, net=f"TE{number}", current=tail_current)
+        emitter(top, resistor, f"tail{number}", f"TE{number}", tail_current)
         head = resistor["PLUS"].box.center()
-        via_stack(top, "Metal1", "TopMetal1", centre=(head.x, head.y), net="GND", current=tail_current)
+        if ground_cuts is None:
+            via_stack(top, "Metal1", "TopMetal1", centre=(head.x, head.y), net="GND", current=tail_current)
+        else:
+            foot = resistor["PLUS"].box
+            pad = db.DBox(foot.left, foot.bottom - 1.4, foot.right, foot.top)
+            pads = {layer: pad for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
+            pads["TopMetal1"] = pad.enlarged(0.0, 0.32)
+            stack = pad_stack(top, pads, net="GND", current=tail_current, counts=ground_cuts)
+            assert stack.vias == ground_cuts
         feet.append(head)
     y = feet[0].y
     pad = rectangle(top, "TopMetal1", db.DBox(PAD_X - 6.0, y - 6.0, PAD_X + 6.0, y + 6.0), net="GND",
@@ -250,6 +268,7 @@ def mirror_cell(layout: db.Layout, name: str, tail_current: float, reference_cur
     for number, x in enumerate(TAIL_X):
         resistor = rppd(top, 2.0, 2.0, at=(x, REFERENCE_Y), name=f"ref{number}",
                         nets={"PLUS": "GND", "MINUS": f"RE{number}"}, current=reference_current)
+        emitter(top, resistor, f"ref{number}", f"RE{number}", reference_current)
         head = resistor["PLUS"].box.center()
         via_stack(top, "Metal1", "Metal4", centre=(head.x, head.y), net="GND", current=reference_current)
         heads.append(head)
@@ -260,8 +279,8 @@ def mirror_cell(layout: db.Layout, name: str, tail_current: float, reference_cur
     return top
 
 
-def ir(layout, top, folder):
-    return density.ir_drop(*written(layout, top, folder), DEGENERATION, BUDGET)
+def ir(layout, top, folder, plan=density.Plan(tail=0.0, reference=0.0)):
+    return density.ir_drop(*written(layout, top, folder), DEGENERATION, BUDGET, plan)
 
 
 def test_ground_return_gain_just_past_and_just_inside_budget(tmp_path):
@@ -277,7 +296,7 @@ def test_ground_return_gain_just_past_and_just_inside_budget(tmp_path):
         layout = new_layout()
         result = ir(layout, mirror_cell(layout, "probe", current), tmp_path)
         assert -result.gain_error == pytest.approx(factor * BUDGET, rel=0.005)
-        assert result.passed == passed
+        assert result.shared_passed == passed
 
 
 @pytest.mark.parametrize("tail_x", [TAIL_X, tuple(reversed(TAIL_X))])
@@ -299,6 +318,61 @@ def test_bus_section_by_hand(tmp_path):
     assert far.shared - near.shared == pytest.approx(hand, rel=0.03)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_own_connections_just_past_and_just_inside_budget(tmp_path, sign):
+    # With the references planned as drawn, a tail plan short of (or past) the drawing by a resistance r moves
+    # the gain by -current * r / (Vdeg + VT); the plan that puts this at the budget follows.
+    current = 1e-3
+    layout = new_layout()
+    gds, currents = written(layout, mirror_cell(layout, "probe", current), tmp_path)
+    drawn = density.ir_drop(gds, currents, DEGENERATION, BUDGET, density.Plan(tail=0.0, reference=0.0))
+    scale = (DEGENERATION + drawn.thermal_voltage) / current
+    for factor, passed in ((1.03, False), (0.97, True)):
+        plan = density.Plan(tail=drawn.tail_connection + sign * factor * BUDGET * scale,
+                            reference=drawn.reference_connection)
+        result = density.ir_drop(gds, currents, DEGENERATION, BUDGET, plan)
+        assert result.connection_gain_error == pytest.approx(sign * factor * BUDGET, rel=1e-3)
+        assert result.connection_passed == passed
+        assert result.passed == (passed and result.shared_passed)
+
+
+def test_ground_stack_by_hand(tmp_path):
+    # 6 cuts on each of Via1 to Via4 at 9 ohm and 3 of TopVia1 at 2.2 ohm, on pads large enough that their own
+    # metal adds under 2 %: 4 x 9 / 6 + 2.2 / 3 = 6.733 ohm.
+    current = 1e-3
+    layout = new_layout()
+    top = mirror_cell(layout, "probe", current, ground_cuts={"Via1": 6, "Via2": 6, "Via3": 6, "Via4": 6, "TopVia1": 3})
+    result = ir(layout, top, tmp_path)
+    drop = next(drop for drop in result.tails if drop.device == "tail0")
+    assert drop.own / current == pytest.approx(4 * 9 / 6 + 2.2 / 3, rel=0.02)
+
+
+def test_emitter_side_by_hand(tmp_path):
+    # The npn13G2 Nx=1's plate to the upper head: a 1 um Metal2 wire up 1.41 um and across 8.98 um, less
+    # its bend and the part over the plate near 9.4 squares of 0.088 ohm, and the Via1 array of the head's
+    # stack. The current spreads through the plate and round the bend, so the hand figure holds to 10 %.
+    current = 1e-3
+    layout = new_layout()
+    top = mirror_cell(layout, "probe", current)
+    result = ir(layout, top, tmp_path)
+    entries = current_map(layout).entries
+    cuts = next(entry.count for entry in entries if entry.net == "TE0" and entry.layer == "Via1")
+    drop = next(drop for drop in result.tails if drop.device == "tail0")
+    assert drop.emitter / current == pytest.approx(9 / cuts + 0.088 * 9.4, rel=0.1)
+
+
+def test_missing_emitter_plate_fails(tmp_path):
+    layout = new_layout()
+    top = mirror_cell(layout, "probe", 1e-3)
+    gds, currents = written(layout, top, tmp_path)
+    document = json.loads(currents.read_text())
+    document["entries"] = [entry for entry in document["entries"]
+                           if not (entry["kind"] == "bar" and entry.get("device") == "ref1" and entry["terminal"] == "E")]
+    currents.write_text(json.dumps(document))
+    with pytest.raises(density.CheckError, match="no emitter plate of ref1"):
+        density.ir_drop(gds, currents, DEGENERATION, BUDGET, density.Plan(tail=0.0, reference=0.0))
+
+
 def test_ground_return_without_reference_fails(tmp_path):
     layout = new_layout()
     top = layout.create_cell("probe")
@@ -307,13 +381,8 @@ def test_ground_return_without_reference_fails(tmp_path):
         ir(layout, top, tmp_path)
 
 
-def test_sheet_figures_are_the_kits():
-    figures = density.sheet_resistances()
-    text = (KIT / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf").read_text()
-    for name in STACK:
-        assert figures[name] == pytest.approx(float(re.search(rf"CONDUCTOR {name}\s.*RPSQ=([\d.]+)", text).group(1)))
-    for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1"):
-        assert figures[name] == pytest.approx(float(re.search(rf"VIA {name}\s.*RPV=([\d.]+)", text).group(1)))
+def test_sheet_figures_are_the_kits_typical():
+    assert density.sheet_resistances() == kit.METAL_SHEET["typ"] | kit.CUT_RESISTANCE["typ"]
 
 
 def test_budget_is_a_third_of_the_model_margin():
@@ -331,6 +400,11 @@ def refused_layout(stage, current: float):
 
 @pytest.mark.parametrize("current, code", [(1.0e-3, 0), (1.2e-3, 1)])
 def test_layout_command_refuses_a_failing_layout(monkeypatch, tmp_path, capsys, current, code):
+    # The sizing plans the probe's own connections as drawn.
+    layout = refused_layout(None, current)
+    drawn = ir(layout, layout.cell(floorplan.NAME), tmp_path)
+    monkeypatch.setattr(output_stage.OutputStage, "connections",
+                        property(lambda stage: (drawn.reference_connection, drawn.tail_connection)))
     monkeypatch.setattr(floorplan, "build", lambda stage: refused_layout(stage, current))
     assert cli.main(["--out", str(tmp_path), "layout"]) == code
     out, err = capsys.readouterr()
@@ -349,9 +423,11 @@ def real(tmp_path_factory):
     stage = output_stage.size(DriverSpec())
     gds = folder / "ldd_out.gds"
     floorplan.write(stage, gds)
+    reference, tail = stage.connections
     return stage, gds, floorplan.currents_beside(gds), density.check(gds, floorplan.currents_beside(gds),
                                                                      stage.choices.degeneration,
-                                                                     density.gain_budget(stage.choices))
+                                                                     density.gain_budget(stage.choices),
+                                                                     density.Plan(tail=tail, reference=reference))
 
 
 def test_map_beside_the_gds_names_its_generator(real):
@@ -377,16 +453,20 @@ def test_ldd_out_within_current_density(real):
 
 def test_ldd_out_ground_return_within_budget(real):
     *_, report = real
-    assert report.ir is not None and report.ir.passed
+    assert report.ir is not None and report.ir.shared_passed
     assert len(report.ir.tails) == 40 and len(report.ir.references) == 4
 
 
-@pytest.mark.xfail(strict=False, reason="each tail resistor's via stack to the TopMetal1 riser (Via1 to TopVia1) adds "
-                                        "12.6 ohm in series with its 149 ohm, which the sizing leaves out: "
-                                        "-6.8 % of gain")
 def test_ldd_out_own_connections_within_budget(real):
-    *_, report = real
-    assert abs(report.ir.own_gain_error) <= report.ir.budget
+    stage, *_, report = real
+    assert report.ir.connection_passed
+    # every tail and every reference has the same connection, to a thousandth
+    for drops in (report.ir.tails, report.ir.references):
+        found = [drop.connection for drop in drops]
+        assert max(found) - min(found) < 1e-3 * max(found)
+    reference, tail = stage.connections
+    assert report.ir.tail_connection == pytest.approx(tail, rel=0.1)
+    assert report.ir.reference_connection == pytest.approx(reference, rel=0.05)
 
 
 def test_kelvin_section_of_ldd_out_by_hand(real):
@@ -401,6 +481,6 @@ def test_kelvin_section_of_ldd_out_by_hand(real):
     width = wire.box[3] - wire.box[1]
     outer, inner = feet["ref3"], feet["ref2"]
     length = (outer.box[0] + outer.box[2]) / 2 - (inner.box[0] + inner.box[2]) / 2
-    hand = density.sheet_resistances()["Metal4"] * length / width * outer.current
+    hand = kit.METAL_SHEET["typ"]["Metal4"] * length / width * outer.current
     drops = {drop.device: drop.shared for drop in report.ir.references}
     assert drops["ref3"] - drops["ref2"] == pytest.approx(hand, rel=0.03)

@@ -34,9 +34,14 @@ def size(args: argparse.Namespace) -> None:
     print(f"tail: {stage.tail_devices} x Nx={stage.choices.tail_nx}, reference {stage.choices.reference_devices} x "
           f"Nx={stage.choices.reference_nx}, gain {stage.gain:.2f}")
     print(f"mirror resistors: reference {stage.reference_resistor.value:.1f} ohm, tail {stage.tail_resistor.value:.2f} ohm")
+    for name, connection in (("reference", stage.reference_connection), ("tail", stage.tail_connection)):
+        cuts = ", ".join(f"{count} {level}" for level, count in connection.ground_cuts)
+        print(f"{name} connection: {connection.resistance():.3f} ohm, emitter side {connection.emitter['Via1']} Via1, "
+              f"ground side {cuts}")
     print(f"mismatch sigma {100 * stage.mismatch_sigma:.2f} %")
     for corner, amplitude in stage.amplitude.items():
-        print(f"amplitude at {corner}: {1e3 * amplitude:.3f} mA")
+        print(f"amplitude at {corner}: {1e3 * amplitude:.3f} mA in the netlist, "
+              f"{1e3 * stage.connected_amplitude[corner]:.3f} mA with the own connections")
     print(f"snubbers: {stage.snubber_resistor.value:.2f} ohm and {1e12 * stage.snubber_cap.value:.3f} pF")
     for figure in cascode.check(stage)[:len(stage.amplitude)]:
         print(_bound_line(figure))
@@ -93,7 +98,9 @@ def layout(args: argparse.Namespace) -> None:
     currents = floorplan.currents_beside(path)
     floorplan.write(stage, path, currents)
     print(f"wrote {path} and {currents}")
-    report = density.check(path, currents, stage.choices.degeneration, density.gain_budget(stage.choices))
+    reference, tail = stage.connections
+    report = density.check(path, currents, stage.choices.degeneration, density.gain_budget(stage.choices),
+                           density.Plan(tail=tail, reference=reference))
     for line in report.summary():
         print(line)
     if not report.passed:
@@ -101,9 +108,13 @@ def layout(args: argparse.Namespace) -> None:
             print(f"tats: {finding}", file=sys.stderr)
         if report.ir_error:
             print(f"tats: the mirror's ground return was not solved: {report.ir_error}", file=sys.stderr)
-        if report.ir is not None and not report.ir.passed:
+        if report.ir is not None and not report.ir.shared_passed:
             print(f"tats: the mirror's ground return moves its gain by {100 * report.ir.gain_error:+.3f} %, past the "
                   f"budget of {100 * report.ir.budget:.2f} %", file=sys.stderr)
+        if report.ir is not None and not report.ir.connection_passed:
+            print(f"tats: the mirror resistors' own connections, as drawn against the sizing's plan, move its gain by "
+                  f"{100 * report.ir.connection_gain_error:+.3f} %, past the budget of {100 * report.ir.budget:.2f} %",
+                  file=sys.stderr)
         raise LayoutRefused(f"{path} fails its current-density or IR-drop check")
 
 

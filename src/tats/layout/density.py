@@ -3,36 +3,40 @@
 Every mapped wire, bus, pad, strap and via array is found in the GDS and held to the process
 specification's limits for 11 years at 105 °C, every PCell terminal bar to its own width or to its strap
 and via columns, and every metal and cut shape of our own cells must belong to the map. The ground
-return of the tail mirror is then solved from the drawn metal and its drop turned into a gain error.
+return of the tail mirror and each mirror resistor's own connection are then solved from the drawn metal,
+and the drop on the shared return and the connections' departure from the sizing's plan are each turned
+into a gain error.
 """
 
 from __future__ import annotations
 
+import hashlib
 import json
 import math
-import re
 import time
 from dataclasses import dataclass, field
-from functools import cache
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-from .currents import GENERATOR, KINDS, Entry
-from .layers import KIT, layer
-from .rules import CUT_ORDER, STACK, VIA_CURRENT, cut_between, metal, via_count
+from tats import kit
 
-MAGIC_EXTRACTION = KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
-# Magic's names for the routing layers and cuts of the stack
-MAGIC_NAMES = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4", "metal5": "Metal5",
-               "metal6": "TopMetal1", "via1": "Via1", "via2": "Via2", "via3": "Via3", "via4": "Via4", "via5": "TopVia1"}
+from .currents import GENERATOR, KINDS, Entry
+from .layers import layer
+from .rules import CUT_ORDER, STACK, VIA_CURRENT, cut_between, metal, via_count
 
 # Cuts and metals meet within this, in um.
 TOLERANCE = 0.0005
 # cell size of the grid on which a shared ground sheet is solved, in um
 GRID = 0.5
+# cell sizes for the metal of one resistor's own connection, the largest that puts three cells across it
+OWN_GRIDS = (0.5, 0.25, 0.1, 0.05)
 SOLVER_STEPS = 200_000
+# a network of at most this many free nodes is solved directly
+DENSE_LIMIT = 1500
+# solved networks by the digest of their nodes, links and currents
+SOLVED: dict[str, np.ndarray] = {}
 SOLVER_TOLERANCE = 1e-10
 TAIL = "tail"
 REFERENCE = "ref"
@@ -67,14 +71,30 @@ class Finding:
 
 
 @dataclass(frozen=True)
+class Plan:
+    """Resistance (ohm) of the own connection of each tail and each reference resistor that the sizing
+    takes into the mirror's gain."""
+
+    tail: float
+    reference: float
+
+
+@dataclass(frozen=True)
 class Drop:
     """Ground potential of one resistor's ground terminal over the bond pad, split into the part on its
-    own connection (the vias and pads that carry only its current) and the part on the shared return."""
+    own connection (the vias and pads that carry only its current) and the part on the shared return,
+    and the drop on its emitter side, from its npn13G2's emitter plate to its upper head."""
 
     device: str
     current: float
     own: float
     shared: float
+    emitter: float = 0.0
+
+    @property
+    def connection(self) -> float:
+        """Resistance of the whole own connection, both sides."""
+        return (self.own + self.emitter) / self.current
 
 
 @dataclass
@@ -85,6 +105,7 @@ class IrDrop:
     thermal_voltage: float
     budget: float
     sheets: dict[str, float]
+    plan: Plan
 
     @property
     def shared_drop(self) -> float:
@@ -92,8 +113,20 @@ class IrDrop:
         return float(np.mean([d.shared for d in self.tails]) - np.mean([d.shared for d in self.references]))
 
     @property
-    def own_drop(self) -> float:
-        return float(np.mean([d.own for d in self.tails]) - np.mean([d.own for d in self.references]))
+    def tail_connection(self) -> float:
+        return float(np.mean([d.connection for d in self.tails]))
+
+    @property
+    def reference_connection(self) -> float:
+        return float(np.mean([d.connection for d in self.references]))
+
+    @property
+    def connection_drop(self) -> float:
+        """Mean drop of the tails' own connections past the plan over that of the references'."""
+        def unplanned(drops: list[Drop], planned: float) -> float:
+            return float(np.mean([d.own + d.emitter - d.current * planned for d in drops]))
+
+        return unplanned(self.tails, self.plan.tail) - unplanned(self.references, self.plan.reference)
 
     @property
     def worst_tail(self) -> Drop:
@@ -105,12 +138,21 @@ class IrDrop:
         return -self.shared_drop / (self.degeneration + self.thermal_voltage)
 
     @property
-    def own_gain_error(self) -> float:
-        return -self.own_drop / (self.degeneration + self.thermal_voltage)
+    def connection_gain_error(self) -> float:
+        """Relative change of the tail current from the own connections as drawn against the plan."""
+        return -self.connection_drop / (self.degeneration + self.thermal_voltage)
+
+    @property
+    def shared_passed(self) -> bool:
+        return abs(self.gain_error) <= self.budget
+
+    @property
+    def connection_passed(self) -> bool:
+        return abs(self.connection_gain_error) <= self.budget
 
     @property
     def passed(self) -> bool:
-        return abs(self.gain_error) <= self.budget
+        return self.shared_passed and self.connection_passed
 
 
 @dataclass
@@ -153,8 +195,10 @@ class Report:
             lines.append(f"ground return: tail grounds over the reference's {1e3 * ir.shared_drop:+.3f} mV on average "
                          f"(highest {worst.device}, {1e3 * worst.shared:.3f} mV over the bond pad), gain error "
                          f"{100 * ir.gain_error:+.3f} % against a budget of {100 * ir.budget:.2f} %")
-            lines.append(f"  own connections of the resistors, not judged: {1e3 * ir.own_drop:+.3f} mV on average, "
-                         f"{100 * ir.own_gain_error:+.2f} % of gain")
+            lines.append(f"own connections: tail {ir.tail_connection:.3f} ohm against {ir.plan.tail:.3f} ohm planned, "
+                         f"reference {ir.reference_connection:.3f} ohm against {ir.plan.reference:.3f} ohm; "
+                         f"{1e3 * ir.connection_drop:+.4f} mV past the plan, gain error "
+                         f"{100 * ir.connection_gain_error:+.3f} % against a budget of {100 * ir.budget:.2f} %")
         lines.append(f"check took {self.seconds:.1f} s")
         return lines
 
@@ -252,30 +296,9 @@ def parse_entry(item, index: int, path: Path) -> Entry:
 
 # kit figures
 
-@cache
 def sheet_resistances() -> dict[str, float]:
-    """Sheet resistance (ohm/sq) of each metal and resistance (ohm) of one cut, from the typical corner of the
-    kit's Magic extraction rules, where they are given in milliohms."""
-    if not MAGIC_EXTRACTION.is_file():
-        raise CheckError(f"the kit's Magic extraction rules are missing at {MAGIC_EXTRACTION}")
-    found = {}
-    typical = False
-    for line in MAGIC_EXTRACTION.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["variants"]:
-            typical = len(words) > 1 and words[1].split(",")[0] == "()"
-            continue
-        if not typical:
-            continue
-        matched = re.fullmatch(r"resist\s+\(allm\d\)/(metal\d)\s+(\d+)", line.strip())
-        if matched is None:
-            matched = re.fullmatch(r"contact\s+(via\d)\s+(\d+)", line.strip())
-        if matched and matched.group(1) in MAGIC_NAMES:
-            found.setdefault(MAGIC_NAMES[matched.group(1)], int(matched.group(2)) / 1000)
-    missing = [name for name in STACK + CUT_ORDER if name not in found]
-    if missing:
-        raise CheckError(f"the kit's Magic extraction rules give no figure for {', '.join(missing)}")
-    return found
+    """Sheet resistance (ohm/sq) of each metal and resistance (ohm) of one cut, at the kit's typical corner."""
+    return kit.METAL_SHEET["typ"] | kit.CUT_RESISTANCE["typ"]
 
 
 def rating(name: str) -> float:
@@ -558,8 +581,8 @@ def check_bar(gds: Gds, entry: Entry, report: Report) -> None:
 # IR drop
 
 class Network:
-    """Nodes of a resistive network (grid cells of the shared sheets and one node for each piece of an own
-    connection), conductances between them, and the nodes held at the bond pad's potential."""
+    """Nodes of a resistive network (grid cells of metal sheets, or one node for a piece of metal),
+    conductances between them, and the nodes held at 0 V."""
 
     def __init__(self) -> None:
         self.count = 0
@@ -580,8 +603,8 @@ class Network:
         self.conductance.extend(np.broadcast_to(conductance, first.shape).tolist())
 
     def solve(self, injected: np.ndarray) -> np.ndarray:
-        """Potentials for the currents injected at each node, by conjugate gradients with a diagonal
-        preconditioner. A node with no path to a fixed node fails the solve."""
+        """Potentials for the currents injected at each node: directly for a small network, else by conjugate
+        gradients with a diagonal preconditioner. A node with no path to a fixed node fails the solve."""
         count = self.count
         first, second = np.array(self.first, dtype=np.int64), np.array(self.second, dtype=np.int64)
         conductance = np.array(self.conductance)
@@ -589,7 +612,22 @@ class Network:
         free[self.fixed] = False
         diagonal = np.bincount(first, conductance, count) + np.bincount(second, conductance, count)
         if np.any(diagonal[free] <= 0):
-            raise CheckError("a node of the ground return is joined to nothing")
+            raise CheckError("a node of the network is joined to nothing")
+        # The mirror's resistors repeat one drawing, so their networks repeat too, whatever the order of the links.
+        low, high = np.minimum(first, second), np.maximum(first, second)
+        order = np.lexsort((conductance, high, low))
+        digest = hashlib.sha1(b"".join(np.ascontiguousarray(part).tobytes() for part in
+                                       (low[order], high[order], conductance[order], free, injected))).hexdigest()
+        if digest not in SOLVED:
+            if int(free.sum()) <= DENSE_LIMIT:
+                SOLVED[digest] = self.solve_directly(injected, first, second, conductance, free)
+            else:
+                SOLVED[digest] = self.solve_iteratively(injected, first, second, conductance, free, diagonal)
+        return SOLVED[digest].copy()
+
+    def solve_iteratively(self, injected: np.ndarray, first: np.ndarray, second: np.ndarray, conductance: np.ndarray,
+                          free: np.ndarray, diagonal: np.ndarray) -> np.ndarray:
+        count = self.count
         diagonal[~free] = 1.0
 
         def apply(values: np.ndarray) -> np.ndarray:
@@ -623,10 +661,34 @@ class Network:
             product = new
         raise CheckError("the ground return could not be solved: some ground has no path to the bond pad")
 
+    def solve_directly(self, injected: np.ndarray, first: np.ndarray, second: np.ndarray, conductance: np.ndarray,
+                       free: np.ndarray) -> np.ndarray:
+        reached = ~free
+        while True:
+            grown = reached.copy()
+            grown[second[reached[first]]] = True
+            grown[first[reached[second]]] = True
+            if np.array_equal(grown, reached):
+                break
+            reached = grown
+        if not reached.all():
+            raise CheckError("the network could not be solved: some metal has no path to a node held at 0 V")
+        numbers = -np.ones(self.count, dtype=np.int64)
+        numbers[free] = np.arange(int(free.sum()))
+        matrix = np.zeros((int(free.sum()),) * 2)
+        for this, other in ((first, second), (second, first)):
+            keep = free[this]
+            np.add.at(matrix, (numbers[this[keep]], numbers[this[keep]]), conductance[keep])
+            both = keep & free[other]
+            np.add.at(matrix, (numbers[this[both]], numbers[other[both]]), -conductance[both])
+        potentials = np.zeros(self.count)
+        potentials[free] = np.linalg.solve(matrix, injected[free])
+        return potentials
+
 
 @dataclass
 class Sheet:
-    """A piece of shared metal on a grid: cells whose centres lie in it, numbered from base."""
+    """A piece of metal on a grid: cells whose centres lie in it, numbered from base."""
 
     name: str
     region: db.Region
@@ -647,11 +709,24 @@ class Sheet:
         nearest = int(np.argmin((found_rows - row) ** 2 + (found_columns - column) ** 2))
         return self.base + int(self.numbers[found_rows[nearest], found_columns[nearest]])
 
+    def nodes_in(self, box: db.Box) -> np.ndarray:
+        """Nodes of the cells that overlap box, or the node nearest its centre."""
+        rows, columns = np.nonzero(self.mask)
+        x = self.origin[0] + (columns + 0.5) * self.step
+        y = self.origin[1] + (rows + 0.5) * self.step
+        half = self.step / 2
+        inside = (x > box.left - half) & (x < box.right + half) & (y > box.bottom - half) & (y < box.top + half)
+        if not inside.any():
+            return np.array([self.node(box.center())])
+        return self.base + self.numbers[rows[inside], columns[inside]]
 
-def grid_sheet(network: Network, name: str, region: db.Region, dbu: float, sheet_resistance: float) -> Sheet:
+
+def grid_sheet(network: Network, name: str, region: db.Region, dbu: float, sheet_resistance: float,
+               step: int | None = None) -> Sheet:
     box = region.bbox()
-    # a finer grid on a sheet too small for four cells across
-    step = max(round(TOLERANCE / dbu) * 10, min(round(GRID / dbu), min(box.width(), box.height()) // 4))
+    if step is None:
+        # a finer grid on a sheet too small for four cells across
+        step = max(round(TOLERANCE / dbu) * 10, min(round(GRID / dbu), min(box.width(), box.height()) // 4))
     columns = max(1, -(-box.width() // step))
     rows = max(1, -(-box.height() // step))
     mask = np.zeros((rows, columns), dtype=bool)
@@ -675,6 +750,14 @@ def grid_sheet(network: Network, name: str, region: db.Region, dbu: float, sheet
     return Sheet(name, region, (box.left, box.bottom), step, mask, numbers, base)
 
 
+def own_grid(region: db.Region, dbu: float) -> int:
+    """Grid step in dbu for the metal of one resistor's own connection: three cells across its narrowest part."""
+    for step in OWN_GRIDS:
+        if region.width_check(round(3 * step / dbu)).is_empty():
+            return round(step / dbu)
+    return round(OWN_GRIDS[-1] / dbu)
+
+
 @dataclass
 class Piece:
     layer: str
@@ -687,7 +770,7 @@ class Piece:
 
 
 class Metal:
-    """Merged ground metal of one layer, its polygons numbered."""
+    """Merged metal of one layer, its polygons numbered."""
 
     def __init__(self, region: db.Region):
         self.region = region.merged()
@@ -702,48 +785,56 @@ def device_kind(device: str) -> str:
     return device.rstrip("0123456789")
 
 
-def check_ir(gds: Gds, current_map: CurrentMapFile, degeneration: float, budget: float) -> IrDrop:
-    """Potential of each tail and reference resistor's ground terminal over the bond pad, with the kit's
-    typical sheet and cut resistances. Each foot is followed up through its cuts; metal that more than one
-    foot reaches is shared and solved on a grid, and each other piece is one node."""
-    dbu = gds.dbu
-    resist = sheet_resistances()
-
-    # ground metal and cuts of our own cells, in top coordinates
+def mapped_metal(gds: Gds, entries, dbu: float) -> tuple[dict[str, db.Region], dict[str, db.Region]]:
+    """Metal and cuts of entries, in top coordinates."""
     regions = {name: db.Region() for name in STACK}
     cuts = {name: db.Region() for name in CUT_ORDER}
     for name in CUT_ORDER:
         cuts[name].merged_semantics = False
-    feet: list[tuple[Entry, db.Region]] = []
-    for entry in current_map.entries:
-        if entry.net != GROUND:
-            continue
+    for entry in entries:
         for trans in gds.placements.get(entry.cell, []):
             if entry.kind == "via":
-                area = gds.to_dbu(entry.box).enlarged(2, 2)
-                for polygon in gds.shapes(entry.cell, entry.layer):
-                    if area.contains(polygon.bbox().center()):
-                        cuts[entry.layer].insert(polygon.transformed(trans))
+                area = db.Region(gds.to_dbu(entry.box).enlarged(2, 2))
+                cuts[entry.layer].insert(gds.region(entry.cell, entry.layer).inside(area).transformed(trans))
             elif entry.kind == "bar":
-                region = db.Region(gds.to_dbu(entry.box)).transformed(trans)
-                regions[entry.layer].insert(region)
-                if device_kind(entry.device) in (TAIL, REFERENCE):
-                    feet.append((entry, region))
+                regions[entry.layer].insert(db.Region(gds.to_dbu(entry.box)).transformed(trans))
             else:
                 regions[entry.layer].insert(expected_polygon(entry, dbu).transformed(trans))
-    tails = [foot for foot in feet if device_kind(foot[0].device) == TAIL]
-    references = [foot for foot in feet if device_kind(foot[0].device) == REFERENCE]
-    if not tails or not references:
-        raise CheckError(f"the current map names {len(tails)} tail and {len(references)} reference resistors on {GROUND}")
     for name in CUT_ORDER:
         cuts[name] = cuts[name].merged()
+    return regions, cuts
+
+
+def bar_box(gds: Gds, entry: Entry) -> db.Box:
+    placements = gds.placements.get(entry.cell)
+    if not placements:
+        raise CheckError(f"the bar {entry.terminal} of {entry.device} lies in {entry.cell}, which is placed nowhere")
+    return gds.to_dbu(entry.box).transformed(placements[0])
+
+
+def check_ir(gds: Gds, current_map: CurrentMapFile, degeneration: float, budget: float, plan: Plan) -> IrDrop:
+    """Potential of each tail and reference resistor's ground terminal over the bond pad, and the drop from
+    its npn13G2's emitter plate to its upper head, with the kit's typical sheet and cut resistances. Each
+    foot is followed up through its cuts; metal that more than one foot reaches is shared. Every piece is
+    solved on a grid, and each resistor's current enters evenly along its foot and its emitter plate."""
+    dbu = gds.dbu
+    resist = sheet_resistances()
+
+    feet = [entry for entry in current_map.entries if entry.net == GROUND and entry.kind == "bar"
+            and device_kind(entry.device) in (TAIL, REFERENCE)]
+    tails = [entry for entry in feet if device_kind(entry.device) == TAIL]
+    references = [entry for entry in feet if device_kind(entry.device) == REFERENCE]
+    if not tails or not references:
+        raise CheckError(f"the current map names {len(tails)} tail and {len(references)} reference resistors on {GROUND}")
+    regions, cuts = mapped_metal(gds, [entry for entry in current_map.entries if entry.net == GROUND], dbu)
     metals = {name: Metal(regions[name]) for name in STACK}
     pad = bond_pad(gds, current_map)
 
     # follow every foot up through its cuts
     pieces: dict[tuple[str, int], Piece] = {}
     climbs: dict[str, list[tuple[str, int]]] = {}
-    for entry, region in feet:
+    for entry in feet:
+        region = db.Region(bar_box(gds, entry))
         reached: list[tuple[str, int]] = []
         frontier = [(entry.layer, number) for number in metals[entry.layer].touching(region)]
         while frontier:
@@ -767,7 +858,8 @@ def check_ir(gds: Gds, current_map: CurrentMapFile, degeneration: float, budget:
     if not pad_pieces:
         raise CheckError(f"no ground return of the mirror reaches the bond pad at {describe(pad.to_dtype(dbu))}")
 
-    # network: shared pieces on a grid, own pieces one node each
+    # Shared pieces are solved on a grid, with each own piece as one node; the own connections are solved
+    # apart below, with their landings on the shared metal held at 0 V.
     network = Network()
     sheets: dict[tuple[str, int], Sheet] = {}
     lumps: dict[tuple[str, int], int] = {}
@@ -789,6 +881,7 @@ def check_ir(gds: Gds, current_map: CurrentMapFile, degeneration: float, budget:
 
     # cuts between pieces, and where each foot's own connection meets shared metal
     meets: dict[str, list[int]] = {}
+    landings: dict[str, list[tuple[tuple[str, int], db.Point, str]]] = {}
     for lower_key, lower in pieces.items():
         level = STACK.index(lower.layer)
         if level + 1 >= len(STACK):
@@ -805,26 +898,115 @@ def check_ir(gds: Gds, current_map: CurrentMapFile, degeneration: float, budget:
                 if lower_key in lumps and upper_key in sheets:
                     (device,) = lower.feet
                     meets.setdefault(device, []).append(node(upper_key, centre))
+                    landings.setdefault(device, []).append((lower_key, centre, cut))
 
     # currents, and the solve
     injected = np.zeros(network.count)
-    heads = {}
-    for entry, region in feet:
+    for entry in feet:
         start = next(piece_key for piece_key in climbs[entry.device] if piece_key[0] == entry.layer)
-        heads[entry.device] = node(start, region.bbox().center())
-        injected[heads[entry.device]] += entry.current
+        injected[node(start, bar_box(gds, entry).center())] += entry.current
     potentials = network.solve(injected)
+    emitters = emitter_drops(gds, current_map, feet, dbu, resist)
 
     def drops(found) -> list[Drop]:
         result = []
-        for entry, _ in found:
-            total = float(potentials[heads[entry.device]])
-            shared = float(np.mean(potentials[meets[entry.device]])) if entry.device in meets else total
-            result.append(Drop(entry.device, entry.current, total - shared, shared))
+        for entry in found:
+            own_pieces = [piece_key for piece_key in climbs[entry.device] if piece_key in lumps]
+            if entry.device in meets:
+                shared_drop = float(np.mean(potentials[meets[entry.device]]))
+                own = own_drop(gds, entry, {key: pieces[key] for key in own_pieces}, metals, cuts,
+                               landings[entry.device], dbu, resist)
+            else:
+                start = next(piece_key for piece_key in climbs[entry.device] if piece_key[0] == entry.layer)
+                shared_drop, own = float(potentials[node(start, bar_box(gds, entry).center())]), 0.0
+            result.append(Drop(entry.device, entry.current, own, shared_drop, emitters[entry.device]))
         return result
 
     return IrDrop(drops(tails), drops(references), degeneration, thermal_voltage(TEMPERATURE), budget,
-                  {name: resist[name] for name in STACK + CUT_ORDER})
+                  {name: resist[name] for name in STACK + CUT_ORDER}, plan)
+
+
+def own_drop(gds: Gds, foot: Entry, pieces: dict[tuple[str, int], Piece], metals: dict[str, Metal],
+             cuts: dict[str, db.Region], landings: list, dbu: float, resist: dict[str, float]) -> float:
+    """Drop of one resistor's current on its own ground connection, from its foot, where it enters evenly,
+    to the cuts that land on shared metal, held at 0 V: every own piece on its own grid."""
+    network = Network()
+    sheets = {piece_key: grid_sheet(network, f"{piece.layer} piece of {foot.device}", piece.region, dbu,
+                                    resist[piece.layer], own_grid(piece.region, dbu))
+              for piece_key, piece in pieces.items()}
+    for lower_key in pieces:
+        level = STACK.index(lower_key[0])
+        if level + 1 >= len(STACK):
+            continue
+        above = STACK[level + 1]
+        cut = cut_between(lower_key[0], above)[0].name
+        for polygon in cuts[cut].interacting(pieces[lower_key].region).each():
+            centre = polygon.bbox().center()
+            for number in metals[above].touching(db.Region(polygon)):
+                if (above, number) in sheets:
+                    network.link(sheets[lower_key].node(centre), sheets[above, number].node(centre), 1.0 / resist[cut])
+    ground = network.nodes(1)
+    network.fixed.append(ground)
+    for piece_key, centre, cut in landings:
+        network.link(sheets[piece_key].node(centre), ground, 1.0 / resist[cut])
+    box = bar_box(gds, foot)
+    (start,) = [piece_key for piece_key in pieces if piece_key[0] == foot.layer
+                and not pieces[piece_key].region.interacting(db.Region(box)).is_empty()]
+    heads = sheets[start].nodes_in(box)
+    injected = np.zeros(network.count)
+    injected[heads] = foot.current / len(heads)
+    return float(np.mean(network.solve(injected)[heads]))
+
+
+def emitter_drops(gds: Gds, current_map: CurrentMapFile, feet: list[Entry], dbu: float,
+                  resist: dict[str, float]) -> dict[str, float]:
+    """Drop of each mirror resistor's current from its npn13G2's emitter plate, where it enters evenly, to
+    the rppd's upper head, held at 0 V: every piece of the net on its own grid, joined by the cuts."""
+    bars = {(entry.device, entry.terminal): entry for entry in current_map.entries if entry.kind == "bar"}
+    by_net: dict[tuple[str, str], list[Entry]] = {}
+    for entry in current_map.entries:
+        by_net.setdefault((entry.cell, entry.net), []).append(entry)
+    found_drops = {}
+    for foot in feet:
+        network = Network()
+        head = bars.get((foot.device, "MINUS"))
+        if head is None:
+            raise CheckError(f"the current map names no upper head of {foot.device}")
+        plate = bars.get((foot.device, "E"))
+        if plate is None or plate.net != head.net or plate.cell != head.cell:
+            raise CheckError(f"the current map names no emitter plate of {foot.device} on {head.net}")
+        regions, cuts = mapped_metal(gds, by_net[head.cell, head.net], dbu)
+        metals = {name: Metal(regions[name]) for name in STACK}
+        sheets: dict[tuple[str, int], Sheet] = {}
+        for name, found in metals.items():
+            for number, polygon in enumerate(found.polygons):
+                region = db.Region(polygon)
+                sheets[name, number] = grid_sheet(network, f"{name} piece of {head.net}", region, dbu, resist[name],
+                                                  own_grid(region, dbu))
+        for level, name in enumerate(STACK[:-1]):
+            above = STACK[level + 1]
+            cut = cut_between(name, above)[0].name
+            for polygon in cuts[cut].each():
+                centre = polygon.bbox().center()
+                for first in metals[name].touching(db.Region(polygon)):
+                    for second in metals[above].touching(db.Region(polygon)):
+                        network.link(sheets[name, first].node(centre), sheets[above, second].node(centre),
+                                     1.0 / resist[cut])
+
+        def nodes(entry: Entry) -> np.ndarray:
+            box = bar_box(gds, entry)
+            (number,) = metals[entry.layer].touching(db.Region(box))
+            return sheets[entry.layer, number].nodes_in(box)
+
+        network.fixed.extend(nodes(head).tolist())
+        plates = nodes(plate)
+        injected = np.zeros(network.count)
+        injected[plates] = foot.current / len(plates)
+        try:
+            found_drops[foot.device] = float(np.mean(network.solve(injected)[plates]))
+        except CheckError:
+            raise CheckError(f"the emitter plate of {foot.device} has no path to its resistor") from None
+    return found_drops
 
 
 def bond_pad(gds: Gds, current_map: CurrentMapFile) -> db.Box:
@@ -857,18 +1039,18 @@ def density(gds_path: Path, map_path: Path) -> Report:
     return report
 
 
-def ir_drop(gds_path: Path, map_path: Path, degeneration: float, budget: float) -> IrDrop:
+def ir_drop(gds_path: Path, map_path: Path, degeneration: float, budget: float, plan: Plan) -> IrDrop:
     gds, current_map = load(gds_path, map_path)
-    return check_ir(gds, current_map, degeneration, budget)
+    return check_ir(gds, current_map, degeneration, budget, plan)
 
 
-def check(gds_path: Path, map_path: Path, degeneration: float, budget: float) -> Report:
+def check(gds_path: Path, map_path: Path, degeneration: float, budget: float, plan: Plan) -> Report:
     started = time.monotonic()
     gds, current_map = load(gds_path, map_path)
     report = Report()
     check_density(gds, current_map, report)
     try:
-        report.ir = check_ir(gds, current_map, degeneration, budget)
+        report.ir = check_ir(gds, current_map, degeneration, budget, plan)
     except CheckError as error:
         report.ir_error = str(error)
     report.seconds = time.monotonic() - started
