@@ -373,6 +373,17 @@ def test_missing_emitter_plate_fails(tmp_path):
         density.ir_drop(gds, currents, DEGENERATION, BUDGET, density.Plan(tail=0.0, reference=0.0))
 
 
+def test_emitter_plate_cut_off_from_its_resistor_fails(tmp_path):
+    layout = new_layout()
+    top = mirror_cell(layout, "probe", 1e-3)
+    gds, currents = written(layout, top, tmp_path)
+    document = json.loads(currents.read_text())
+    document["entries"] = [entry for entry in document["entries"] if not (entry["kind"] == "wire" and entry["net"] == "TE1")]
+    currents.write_text(json.dumps(document))
+    with pytest.raises(density.CheckError, match="emitter plate of tail1 has no path"):
+        density.ir_drop(gds, currents, DEGENERATION, BUDGET, density.Plan(tail=0.0, reference=0.0))
+
+
 def test_ground_return_without_reference_fails(tmp_path):
     layout = new_layout()
     top = layout.create_cell("probe")

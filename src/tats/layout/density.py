@@ -33,11 +33,11 @@ GRID = 0.5
 # cell sizes for the metal of one resistor's own connection, the largest that puts three cells across it
 OWN_GRIDS = (0.5, 0.25, 0.1, 0.05)
 SOLVER_STEPS = 200_000
+SOLVER_TOLERANCE = 1e-10
 # a network of at most this many free nodes is solved directly
 DENSE_LIMIT = 1500
 # solved networks by the digest of their nodes, links and currents
 SOLVED: dict[str, np.ndarray] = {}
-SOLVER_TOLERANCE = 1e-10
 TAIL = "tail"
 REFERENCE = "ref"
 GROUND = "GND"
@@ -813,10 +813,10 @@ def bar_box(gds: Gds, entry: Entry) -> db.Box:
 
 
 def check_ir(gds: Gds, current_map: CurrentMapFile, degeneration: float, budget: float, plan: Plan) -> IrDrop:
-    """Potential of each tail and reference resistor's ground terminal over the bond pad, and the drop from
-    its npn13G2's emitter plate to its upper head, with the kit's typical sheet and cut resistances. Each
-    foot is followed up through its cuts; metal that more than one foot reaches is shared. Every piece is
-    solved on a grid, and each resistor's current enters evenly along its foot and its emitter plate."""
+    """Potential of each tail and reference resistor's ground terminal over the bond pad, split at its own
+    connection, and the drop from its npn13G2's emitter plate to its upper head, with the kit's typical
+    sheet and cut resistances. Each foot is followed up through its cuts; metal that more than one foot
+    reaches is shared."""
     dbu = gds.dbu
     resist = sheet_resistances()
 
