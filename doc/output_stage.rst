@@ -22,6 +22,42 @@ at ISET = 300 uA. The tail resistor is then trimmed so that the amplitude reache
 sigma is 1.13 % (``tats size`` at commit 9243a10), from the kit's 10 % IS sigma on every instance and a
 1.5 % rppd sigma.
 
+Each tail and reference resistor has an own connection in series with it. On the emitter side a Metal2
+link runs from its npn13G2's emitter plate to a pad over the rppd's upper head, with Via1 down to the
+head. On the ground side a stack climbs from its lower head to the shared ground, the TopMetal1 riser for
+a tail and the Metal4 Kelvin wire for a reference. The sizing plans each connection and trims the tail
+resistor for the total emitter resistance of tail and reference (rppd plus connection), with the typical
+sheet and cut resistances that ``tats.kit`` keeps from the kit's extraction rules.
+
+The cut counts come from a resistance target. The cuts of each connection come to 0.6 % of its rppd,
+shared evenly over its via levels. The tail's 149.06 Ω over its six levels (Via1 on the emitter side,
+Via1 to Via4 and TopVia1 on the ground side) gives 0.149 Ω a level, so each of Via1 to Via4 gets 61 cuts
+of 9 Ω and TopVia1 gets 15 cuts of 2.2 Ω. The reference's 1591.7 Ω over its four levels (Via1, and Via1
+to Via3) gives 4 cuts a level. The fraction is the same on both sides because the resistance of a cut
+spreads from 5 to 20 Ω over the process (9 Ω typical), and only equal fractions keep that spread out of
+the ratio. The tail's 9.2 um heads hold three rows of 22 Via1 on each side, which is what sets 0.6 %.
+The metal of each connection is planned in squares: the emitter plate, whose current enters evenly along
+it and leaves at its end (Nx × 1.85 / (3 × 1.555) squares), and the link with its pad (4 squares for the
+tail, 11 for the reference). The tail's plate, link and pad are doubled on Metal3 with Via2 all over
+them, while the reference's link passes under the Metal3 base line and stays on Metal2.
+
+``tats size`` at commit a8f2a7f gives 1.235 Ω for each tail connection (0.83 % of its rppd) and
+10.003 Ω for each reference connection (0.63 %), a tail resistor of 149.06 Ω (149.39 Ω without the
+connections) and a gain of 106.57. The netlist has no wire resistance, so the simulated amplitude is
+that of the rppd alone, 31.384 mA at tt against 31.339 mA with the connections, 31.205 against
+31.166 mA at slow_hot, and 31.481 against 31.428 mA at fast_cold. The cascode bound is judged at the
+netlist's, higher, figure.
+
+The connections do not follow the rppd over temperature. The metals' sheet resistance rises by 3400 to
+3700 ppm/K (the SG13G2 Process Specification, section 2.13), the rppd body's by 170 ppm/K and its heads'
+by −950 ppm/K, and the kit gives no coefficient for the cuts, neither in the process specification nor
+in its extraction rules. ``connection_drift`` in ``tats.sizing.output_stage`` evaluates the mirror at
+typical with the connections moved that way. The gain moves by +0.031 % at −40 °C and by −0.040 % at
+125 °C with the cuts held at 9 Ω, and by +0.035 % and −0.044 % if the cuts rise as fast as the metals
+(3500 ppm/K). At the high and low ends of the interconnect's spread (cuts at 20 and 5 Ω) it moves by
+−0.009 % and +0.036 %. Because both sides hold the same fraction of cuts, the unknown coefficient of the
+cuts nearly cancels, and most of what remains comes from the tail's larger fraction of metal.
+
 A stacked beta helper would put two VBE across the reference, so the reference's collector is held by
 a common-base npn13G2 instead. Its base sits one VBE plus 0.25 V above the base line, set by a diode and
 a resistor fed from VCC, so the reference's VCE is about one VBE plus 0.25 V and the common-base device's
@@ -57,7 +93,8 @@ the current edge so that the bond wire sees a slower one. Both come from the siz
 high-frequency resistance, Rterm in parallel with Z0 (25 Ω, w = 10 um, l = 0.695 um), so that the
 collector never sees more than RL at any frequency and its swing does not peak. The capacitor is the
 least that keeps the cascode bound (next section) with 5 % of margin at every corner, found by
-bisection from L/RL² = 0.8 pF upward. It is 2.18 pF (38.2 um square), and fast_cold sets it.
+bisection from L/RL² = 0.8 pF upward. It is 2.19 pF (38.19 um square, ``tats size`` at commit a8f2a7f),
+and fast_cold sets it.
 
 The snubbers are drawn over the collector buses, above the cascodes. Each cap runs from the axis
 outward, its top plate (SNP or SNN) 1.64 um above the bus, and the Metal5 bottom plates of the two caps
@@ -198,7 +235,7 @@ Levels
 ------
 
 ``tats.sizing.output_stage.levels`` gives the DC levels from the sizing's own equations. At ISET =
-300 uA with data high they are as follows (evaluated at commit 9243a10, whose sizing is unchanged since):
+300 uA with data high they are as follows (evaluated at commit a8f2a7f):
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +265,9 @@ Levels
      - 0.129 V
      - 0.106 V
    * - pin, conducting / off
-     - 1.331 / 2.075 V
-     - 1.252 / 1.997 V
-     - 1.408 / 2.153 V
+     - 1.330 / 2.075 V
+     - 1.251 / 1.997 V
+     - 1.407 / 2.153 V
 
 Measured figures
 ----------------
@@ -279,6 +316,56 @@ only over its ten samples.
 The ten samples have a mean of 31.34 mA and a sigma of 0.37 mA (1.18 %). The sizing's estimate of the
 sigma is 1.13 %, and its amplitude at typical is 31.33 mA against the 31.25 mA that the bench measured.
 ``test_imod_matches_the_sizing_model`` holds the two within 2 %.
+
+With the own connections in the sizing and the layout, ``signoff run signoff/ldd.toml --only
+drc,lvs,pex,lef`` and ``--only rebuilt`` at commit a8f2a7f passed for ``ldd_out`` of 307.3 x 206.4 um
+(63,429 um², 1,975 fF of wiring), and ``--only spec`` met every row that has a bench, in 87 s, with the
+figures below. ``make`` stops at that commit because the density check refuses shapes outside the
+mirror (see the weaknesses below), so the GDS was written by ``tats.layout.floorplan.write`` from the
+same sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``imod_full``
+     - at least 30 mA
+     - 31.30 mA; ten mismatch samples 30.93 to 31.78 mA
+     - 31.09 mA
+     - 31.38 mA
+   * - ``imod_zero``
+     - at most 0.3 mA
+     - 7.1e-7 mA
+     - 5.4e-5 mA
+     - 8.5e-8 mA
+   * - ``vce``
+     - at most 1.4 V
+     - 1.085 V
+     - 1.014 V
+     - 1.142 V
+   * - ``breakdown``
+     - at most 1.0
+     - 0.775
+     - 0.725
+     - 0.816
+   * - ``headroom_low``, −40 / 125 °C
+     - at least 0.3 V
+     - 0.380 / 0.379 V
+     - 0.339 / 0.342 V
+     - 0.410 / 0.367 V
+   * - ``headroom_high``, −40 / 125 °C
+     - at most 1.4 V
+     - 1.096 / 1.002 V
+     - 1.091 / 0.992 V
+     - 1.103 / 1.004 V
+
+The ten samples have a mean of 31.26 mA and a sigma of 0.27 mA (0.86 %). The bench has no wire
+resistance, so in silicon each figure of ``imod_full`` would be lower by the connections' 0.14 % and by
+the check's −0.03 % below, which leaves the lowest sample at about 30.88 mA.
 
 Every bench run took between 0.23 and 0.35 s of ngspice time on this machine, at every corner and
 sample (timed by running each run folder's ``run.sp`` again with ``ngspice -b``). The ``spec`` check of
@@ -543,18 +630,30 @@ The ground return of the tail mirror is solved from the drawn metal. Each resist
 the current of more than one resistor (the TopMetal1 risers, bus and pads on the tail side, the Metal4
 Kelvin wire and the joint in the pad on the reference side) is solved on a 0.5 um grid, and each pad that
 carries one resistor's current alone is one node. The bond pad (the TopMetal1 pad under the GND label)
-is held at 0 V. Sheet and cut resistances are the typical figures of the kit's Magic extraction rules,
-which the kit's interconnect technology file repeats: 110 mOhm/sq on Metal1, 88 mOhm/sq on Metal2 to
-Metal5, 18 mOhm/sq on TopMetal1, 9 Ohm a cut of Via1 to Via4 and 2.2 Ohm a cut of TopVia1. The mean
-potential of the tail grounds over that of the reference grounds moves the tail current by
-−1/(Vdeg + VT), 0.686 % per mV at the 0.12 V of degeneration and 27 °C.
+is held at 0 V. Sheet and cut resistances are the typical figures that ``tats.kit`` keeps from the kit's
+Magic extraction rules, which the kit's interconnect technology file repeats: 110 mOhm/sq on Metal1,
+88 mOhm/sq on Metal2 to Metal5, 18 mOhm/sq on TopMetal1, 9 Ohm a cut of Via1 to Via4 and 2.2 Ohm a cut
+of TopVia1. The mean potential of the tail grounds over that of the reference grounds moves the tail
+current by −1/(Vdeg + VT), 0.686 % per mV at the 0.12 V of degeneration and 27 °C.
 
-The budget is a third of the sizing's 1 % model margin, 0.33 % of gain. The margin has to cover the
-sizing model's own error against the bench (31.33 against 31.25 mA, 0.26 %), this drop, and the terms
-that the check does not judge (the metals' rise in resistance at 125 °C, which the kit's files do not
-give, and the resistors' own connections below), so the drop may take no more than a third of it.
+Each resistor's own connection (see the tail mirror above) is then solved apart, on both sides. On the
+ground side its own pieces lie on a grid three cells across their narrowest part, the current enters
+evenly along the foot, and the cuts that land on shared metal lead to a node held at 0 V. On the emitter
+side every piece of the emitter net (the npn13G2's Metal2 plate, the link and the pads, with their
+cuts) lies on such a grid, the current enters evenly along the plate, and the rppd's upper head is held
+at 0 V. The mean potential over the foot and over the plate, divided by the current, is the resistance
+of the connection. The drop of the tails' connections past the sizing's plan, less that of the
+references', moves the tail current by −1/(Vdeg + VT) as above. A missing emitter plate or upper head,
+or metal with no path to a node held at 0 V, fails the check. A network that repeats, as every tail's
+own connection does, is solved once.
 
-``tats layout`` at commit 8219bdc gave the figures below. The check took 3 to 6 s of the 8 s run.
+Both figures are judged against the same budget, a third of the sizing's 1 % model margin, 0.33 % of
+gain. The margin has to cover three terms: the sizing model's own error against the bench (31.384
+against 31.303 mA at typical, 0.26 %), the drop on the shared return, and the connections as drawn
+against the plan, together with their drift over temperature and the interconnect's spread (at most
+0.044 %, see the tail mirror). A third each keeps the three within the margin together.
+
+``tats layout`` (from ``make``) at commit a8f2a7f gave the figures below. The check took 11.2 s.
 
 .. list-table::
    :header-rows: 1
@@ -562,36 +661,53 @@ give, and the resistors' own connections below), so the drop may take no more th
    * - Figure
      - Value
    * - shapes held to a limit (wires, buses, straps, via arrays, bar sections)
-     - 3043, and 1306 via pads held by their cuts
+     - 2970, and 1456 via pads held by their cuts
    * - worst wire, strap, via array, strap cuts of a bar
      - 1.00 of the limit each (sized to it)
    * - worst bus and bar
      - 11.9 and 6.0 times the limit, see the weaknesses below
    * - tail grounds over the bond pad
-     - 0.526 to 2.232 mV, 1.462 mV on average
+     - 0.511 to 2.223 mV, 1.457 mV on average
    * - reference grounds over the bond pad
-     - 1.563 mV on average
+     - 1.565 mV on average
    * - shared return, tail over reference
-     - −0.101 mV, gain +0.069 % against a budget of 0.33 %
-   * - own connections, tail (12.6 Ohm) over reference (6.8 Ohm)
-     - 9.85 mV, gain −6.75 %, not judged
+     - −0.108 mV, gain +0.074 % against a budget of 0.33 %
+   * - own connection of each tail, drawn against planned
+     - 1.292 Ohm (0.718 ground side, 0.574 emitter side) against 1.235 Ohm
+   * - own connection of each reference, drawn against planned
+     - 10.022 Ohm (6.768 ground side, 3.253 emitter side) against 10.003 Ohm
+   * - own connections past the plan, tail over reference
+     - +0.046 mV, gain −0.031 % against a budget of 0.33 %
+
+Before the connections were planned (commit ce1edf6), each tail had 3 cuts on each of Via1 to Via4 and
+4 of TopVia1 to its riser and 3 Via1 on its emitter side, behind a 0.42 um Metal2 wire, and each
+reference had 4 cuts a level behind a 0.5 um wire 21 um long. Solved on both sides as above, those
+connections came to 18.03 Ohm for each tail (12.70 on the ground side) and 12.49 Ohm for each reference,
+and with none of it in the sizing they moved the gain by −9.55 %. The check of that commit, which
+followed the ground side alone with each pad as one node, reported 12.6 and 6.8 Ohm and −6.75 %.
 
 The Kelvin wire's own drop (0.3 mA along 2 um of Metal4) lifts the reference grounds by about as much
 as the tail's shared metal lifts the tail grounds, so the shared error nearly cancels. A hand check in
 ``test_kelvin_section_of_ldd_out_by_hand``: the Kelvin section between ``ref2`` and ``ref3`` is
-36.915 um long and 2.0 um wide and carries ``ref3``'s 75 uA, so it drops 0.088 × 36.915 / 2.0 × 75 uA
-= 0.122 mV, and the check gives 0.121 mV.
+36.935 um long and 2.0 um wide and carries ``ref3``'s 75 uA, so it drops 0.088 × 36.935 / 2.0 × 75 uA
+= 0.122 mV, and the check gives 0.122 mV.
 
 Known weaknesses
 ----------------
 
-* The extraction is capacitance only, so no wire or via resistance is simulated. The check above
-  computes the shared ground return (−0.101 mV, +0.069 % of gain), but each tail resistor's own
-  connection from its ground head up to the TopMetal1 riser (3 cuts each of Via1 to Via4 and 4 of
-  TopVia1) adds 12.6 Ohm to its 149 Ohm, and the emitter side another 3 Via1. The sizing
-  leaves these out, so the tail current in silicon would be about 6.8 % below the figures above, under
-  30 mA at typical. The check reports this figure but does not judge it; the sizing has to take the
-  connections into the tail resistor, or the stacks have to be sized for resistance.
+* The extraction is capacitance only, so no wire or via resistance is simulated, and the benches run
+  the mirror without its own connections, 0.14 % above the amplitude that the sizing expects in
+  silicon. The check above holds the drawn connections to the plan (−0.031 %) and the shared return
+  (+0.074 %), at 27 °C with the typical figures. Their drift over temperature and over the
+  interconnect's spread is the sizing's estimate, and the kit gives no temperature coefficient for the
+  cuts, so that estimate takes none up to the metals' 3500 ppm/K. The cuts' own mismatch is not
+  modelled either.
+* The planned squares of each link and pad (4 for the tail, 11 for the reference) are estimates by hand
+  of the drawn form. The check finds the tail's emitter side 0.08 Ohm above the plan, where the current
+  crowds into the cuts near the link's end of the pad, and its ground side 0.02 Ohm below it, because the
+  arrays round up to whole rows (63 cuts for the planned 61, 16 TopVia1 for 15).
+* The own connections add capacitance to the emitter nodes, and the extracted wiring grew from 1,755 to
+  1,975 fF.
 * ``ldd_out`` fails the current-density check, so ``tats layout`` refuses it and ``make`` stops. The
   rppd heads of ``vbtop``, ``vbbottom`` and ``drvload`` are 0.96 um long and carry 3.58, 3.25 and
   2.34 mA (2.4 to 3.7 times Metal1's rating), and the 0.3 um Metal1 tap beside ``vbtop``'s lower head
@@ -599,8 +715,9 @@ Known weaknesses
   Metal1 frame of the substrate ring round the groups is 0.64 um wide and carries the caps' 1 mA design
   current from their ground stacks to the group ground line (1.56 times). ``vbbottom``'s upper tap
   and its Via1 are sized for 1 mA, the default current of the net VD, not for the 3.25 mA it carries.
-* The ground return is solved at 27 °C with the kit's typical sheet resistances, the bond pad held at one
-  potential, and the sheet resistance of the pads of each resistor's own connection left out.
+* The ground return is solved at 27 °C with the kit's typical sheet resistances and the bond pad held at
+  one potential. The shared return is solved with each resistor's own pieces as one node, and the own
+  connections apart, with their landings on the shared metal as one node at 0 V.
 * ngspice warns once per run that a resistor on the common-base bias (VCC to CB) passed the r3_cmc
   model's vmax, which is 9.9e9 V by default, so the warning comes from an iteration on the way to the
   operating point at ISET = 0, not from the solution. The VBIC model also reports a NaN in its
