@@ -233,9 +233,14 @@ def test_bias_resistor_width_is_the_choice_or_what_its_heads_need(stage, name):
 
 
 def test_widened_resistors_by_hand(stage):
-    # 2.5 mA x 1.3 plus the cascodes' base current at a gain of 100, 2.5 mA x 1.3, 1.8 mA x 1.3 on 1 mA/um,
-    # and the heads 0.04 um narrower than the resistor
-    assert stage.cascode_upper.width == pytest.approx(3.62e-6, abs=1e-12)
+    # 2.5 mA x 1.3 plus the tail's hundredth (the cascodes' base current at a gain of 100), 2.5 mA x 1.3 and
+    # 1.8 mA x 1.3 on 1 mA/um, the heads 0.04 um narrower than the resistor, on a 10 nm step
+    def width(current):
+        return math.ceil(round((current / 1e-3 + 0.04) / 0.01, 6)) * 0.01e-6
+
+    tail = max(stage.amplitude.values()) * 1.05
+    assert 3.58e-3 < 2.5e-3 * 1.3 + tail / 100 < 3.59e-3
+    assert stage.cascode_upper.width == pytest.approx(width(2.5e-3 * 1.3 + tail / 100), abs=1e-12)
     assert stage.cascode_lower.width == pytest.approx(3.29e-6, abs=1e-12)
     assert stage.driver_pulldown.width == pytest.approx(2.38e-6, abs=1e-12)
     widened = {"cascode_upper", "cascode_lower", "driver_pulldown"}
@@ -276,9 +281,11 @@ def test_net_without_a_design_current_fails(stage, monkeypatch):
         stage_module.net_currents(stage)
 
 
-@pytest.mark.parametrize("width, sized", [(7.23e-6, 7.23e-6), (7.22e-6, 7.23e-6), (10e-6, 10e-6)])
-def test_snubber_resistor_widened_to_what_its_heads_need(width, sized):
-    # about 5.53 mA RMS x 1.3 (7.185 mA at 7.22 um, 7.187 mA at 7.23 um) needs 7.23 um of resistor
-    stage = size(DriverSpec(), Choices(snubber_resistor_width=width))
-    assert stage.snubber_resistor.width == pytest.approx(sized, abs=1e-12)
+@pytest.mark.parametrize("offset, widened", [(0.0, False), (-0.01e-6, True), (3e-6, False)])
+def test_snubber_resistor_widened_to_what_its_heads_need(stage, offset, widened):
+    # about 5.6 mA RMS x 1.3 on 1 mA/um of head, the head 0.04 um narrower than the resistor, on a 10 nm step
+    needed = math.ceil(round((stage.snubber_current * 1.3 / 1e-3 + 0.04) / 0.01, 6)) * 0.01e-6
+    assert 7.2e-6 < needed < 7.4e-6
+    trial = size(DriverSpec(), Choices(snubber_resistor_width=needed + offset))
+    assert trial.snubber_resistor.width == pytest.approx(needed if widened else needed + offset, abs=1e-12)
     assert stage.snubber_resistor.value == pytest.approx(25.06, abs=0.2)
