@@ -75,7 +75,10 @@ Findings of the first review
      - The bound checks J against ICMAX on its own and refuses a lookup outside its table.
      - ``test_shrunk_cascode_is_refused_through_icmax``, ``test_lookup_below_the_table_is_refused``,
        the table tests of ``tests/test_npn_table.py``, ``test_shrunk_cascode_is_refused_by_the_bound``
-       (the fault's own patch on a copy); the fault ``shrunk_cascode`` against row ``breakdown``.
+       (the fault's own patch on a copy). The planted fault ``shrunk_cascode`` is not caught by the
+       ``breakdown`` row, whose transient stops at tt and fast_cold as the lone cascode runs away
+       thermally; it stands in ``signoff/pending`` (see the design note Output stage, section Planted
+       faults).
    * - 9
      - The laser lases while the driver is disabled.
      - major

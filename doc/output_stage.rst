@@ -167,7 +167,7 @@ the message. ``tats netlist`` and ``tats build`` run the bound and the static ch
 anything. A cascode group cut to one Nx = 1 device (the fault ``shrunk_cascode``) carries 33 mA in one
 emitter and is refused through ICMAX, not through VCE.
 
-``tats size`` at commit {SIZE_COMMIT} gives these figures.
+``tats size`` at commit 714a348 gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -180,33 +180,42 @@ emitter and is refused through ICMAX, not through VCE.
      - tI
      - bound
    * - tt
-     - 32.40 mA
-     - 1.100 mA
+     - 32.45 mA
+     - 1.102 mA
      - 0.191 V
      - 47.6 ps
-     - 104.6 ps
-     - 34.98 mA
+     - 105.1 ps
+     - 35.02 mA
    * - slow_hot
-     - 32.21 mA
-     - 1.094 mA
+     - 32.27 mA
+     - 1.096 mA
      - 0.235 V
-     - 60.2 ps
-     - 124.9 ps
-     - 35.31 mA
+     - 60.3 ps
+     - 125.5 ps
+     - 35.34 mA
    * - fast_cold
-     - 32.49 mA
-     - 1.103 mA
+     - 32.55 mA
+     - 1.105 mA
      - 0.158 V
-     - 37.4 ps
-     - 88.0 ps
-     - 34.16 mA
+     - 37.5 ps
+     - 88.4 ps
+     - 34.21 mA
 
-Without the snubbers tI would be about 42 ps at tt, and the bound 24.7 mA, under the 32.4 mA that the
-stage carries, so the tool refuses the stage without them.
+Without the snubbers ``tats.bound.edge`` gives tI of about 42 ps at tt, and the bound 24.7 mA, under the
+32.45 mA that the stage carries (evaluated at commit 714a348), so the bound refuses the stage without
+them. The check reads each snubber from the netlist (an rppd from the output in series with a cap_cmim
+to VCC) and refuses an output that has none.
+
+``test_edge_matches_a_simulated_bond_wire_current`` compares the tool's tI with a second simulation of
+the schematic at tt, with the same 130 ps drive and load and one rising data edge. At commit 307d38a
+(``python3 -m pytest -k simulated``) the simulated 20 to 80 % time of the pin current was 115.2 ps
+against the tool's 104.6 ps. The tool leaves out the devices' own capacitance on the collector node and
+reads about 10 % short, which is the safe side for the bound, and the test holds the two within 25 %.
 
 The Vsat table is the DC characteristic with the model's self-heating, as every bench simulates it. On a
-fast swing the device stays at the temperature it reached at VCE = 1 V, and the isothermal Vsat there is
-17 to 18 mV higher at 1 mA per emitter, which lowers the bound by about 0.5 mA. The 5 % margin covers it.
+fast swing the device stays at the temperature it reached at VCE = 1 V. A probe with the self-heating
+held at that temperature, made while the table was written and not committed, put Vsat 17 to 18 mV
+higher at 1 mA per emitter, which would lower the bound by about 0.5 mA. The 5 % margin covers it.
 
 Benches
 -------
@@ -472,10 +481,13 @@ whose output cannot step, and the bench is there to judge the driver's own edges
 same figures at fast_cold on the schematic (within 0.1 mV), so the edge hides no stress.
 
 The deck sets its own time-step control: trapezoidal integration, which adds no numerical damping that
-could hide an overshoot, reltol = 1e-3, abstol = 1e-12, vntol = 1e-6 and a maximum step of 5 ps. At
+could hide an overshoot, reltol = 1e-4, abstol = 1e-12, vntol = 1e-6 and a maximum step of 5 ps. At
 fast_cold on the schematic, maximum steps of 1 ps and 2 ps, gear integration and reltol = 1e-4 each
-moved ``vce_max_v`` by less than 0.1 mV. The run completed at every corner, on the schematic and on the
-extracted netlist.
+moved ``vce_max_v`` by less than 0.1 mV from reltol = 1e-3 (commit 8511bf5). With reltol = 1e-3 the
+extracted stage with its snubbers stopped at slow_hot with a time step too small at 9.02 ns, in an OUTN
+cascode, at commit fa07102. Re-running that deck with reltol = 1e-4, with gear integration, or
+with a 2 ps maximum step completed, and reltol = 1e-4 moved the figures at tt and fast_cold by under
+0.05 mV, so the deck takes it.
 
 The deck saves every node voltage and device current (``.options savecurrents``) in the binary raw file
 ``breakdown.raw``. ``python3 -m tats.measure breakdown`` then reads the netlist that the run simulated
@@ -529,65 +541,71 @@ the worst device and time from unequal values in both orders, and meet every ref
 pass BVCBO unless VCE or the reverse VBE has passed its own limit first (VCB = VCE + VEB, and 1.4 V +
 1.0 V is less than 3.8 V), so for VCB the test checks the ratio alone.
 
-The layout does not hold the collector snubbers yet, so lvs fails and the extracted netlist lacks them.
-The schematic figures judge the design as it stands, and the extracted ones are those of the stage
-without snubbers. Both sets were made at commit 8511bf5, on the schematic with ``signoff sim
-signoff/ldd.toml breakdown --corner CORNER --schematic`` and on the extracted netlist with ``signoff run
-signoff/ldd.toml --only spec``.
+The figures below come from ``.ci/run`` on a clean clone at commit 714a348 (``signoff run
+signoff/ldd.toml``), on the extracted netlist with the collector snubbers. The last column repeats the
+stage without snubbers, from the fault ``no_snubber`` of the same run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - slow_hot
-     - fast_cold
-   * - ``vce_max_v``, schematic
-     - 1.084 V
-     - 1.013 V
-     - 1.143 V
-   * - ``stress``, schematic
-     - 0.774
-     - 0.724
-     - 0.816
-   * - ``vce_max_v``, extracted without snubbers
-     - 1.129 V
-     - 1.037 V
-     - 1.261 V
-   * - ``stress``, extracted without snubbers
-     - 0.807
-     - 0.741
-     - 0.901
+   * - Corner
+     - ``vce_max_v``
+     - ``stress``
+     - ``vce_max_v`` without snubbers
+   * - tt
+     - 1.086 V
+     - 0.775
+     - 1.130 V
+   * - slow_hot
+     - 1.012 V
+     - 0.723
+     - 1.035 V
+   * - fast_cold
+     - 1.147 V
+     - 0.820
+     - 1.266 V
 
-In every run both figures were set by the VCE of an OUTN cascode (``xqcas_n0`` on the schematic, the
-extracted device ``x91`` whose collector is OUTN), 0.1 to 0.45 ns after a falling data edge, when the
-OUTN side turns off. The next largest ratios were the driver NMOS's \|VDS\| (0.44 to 0.48) and the
-cascodes' collector current per emitter (0.31 to 0.32, about 1.1 mA). The reverse VBE ratio stayed
-negative, so no npn13G2 saw a reverse base-emitter voltage.
+At every corner both figures were set by the VCE of one OUTN cascode (the extracted device ``x87``),
+0.1 to 0.45 ns after a falling data edge, when the OUTN side turns off. Runs on the schematic at commit
+8511bf5 found the next largest ratios in the driver NMOS's \|VDS\| (0.44 to
+0.48) and the cascodes' collector current per emitter (0.31 to 0.32, about 1.1 mA), and no npn13G2 with
+a reverse base-emitter voltage.
 
-The run times below are those of ngspice alone, one thread, from each run folder's ``run.sp`` run again
-with ``ngspice -b``, two at a time. The binary raw file is about a third of the size of an ASCII one
-(45.0 MB against 130.6 MB at fast_cold on the schematic).
+The run times are those of ngspice alone, one thread, with each run folder's ``run.sp`` of that CI run
+run again with ``ngspice -b``, tt and slow_hot together and fast_cold after them: 37.7 s at tt
+(87 MB of binary raw file), 62.1 s at slow_hot (110 MB) and 34.4 s at fast_cold (75 MB). ngspice on this
+machine takes its thread count from its own ``num_threads`` variable and runs two threads whatever
+``OMP_NUM_THREADS`` says, so ``tats.sim`` sets ``num_threads`` to 1 for the tool's own runs.
 
-.. list-table::
-   :header-rows: 1
+Planted faults
+--------------
 
-   * - Netlist
-     - tt
-     - slow_hot
-     - fast_cold
-   * - schematic
-     - 19.7 s, 55.2 MB
-     - 37.5 s, 78.6 MB
-     - 16.4 s, 45.0 MB
-   * - extracted without snubbers
-     - 54.9 s, 115.9 MB
-     - 116.3 s, 122.7 MB
-     - 51.3 s, 113.2 MB
+Two faults are planted by ``signoff`` in a copy of the project, each a patch in ``tests/faults`` whose
+first lines say that it is a deliberate test bug, rebuilt with ``make views``. Both patches also take
+the cascode bound and the static check out of ``tats netlist``, because the tool refuses both designs
+before it writes them (``tests/test_faults.py`` applies each patch to a copy and shows the bound refusing
+it), and only then can the design reach the benches.
 
-The whole ``spec`` check of that run took 157 s. ngspice on this machine takes its thread count from
-its own ``num_threads`` variable and runs two threads whatever ``OMP_NUM_THREADS`` says, so
-``tats.sim`` sets ``num_threads`` to 1 for the tool's own runs. The runs under ``signoff`` used one core.
+``shrunk_cascode`` cuts each cascode group to one npn13G2 with Nx = 1, which then carries the whole
+output current in one emitter. The tool's bound refuses it through ICMAX, on current density, and not
+through VCE. To be drawn at all its lone cascode is strapped for 0.4 mA, and its collector bus is drawn
+as wide as the switch group's, so that the pad and the snubber land on it. ``signoff`` plants it twice.
+Against ``breakdown`` it is not caught: at commit 714a348 the transient stopped with a time step too
+small at tt (0.79 ns) and fast_cold (1.12 ns), where the lone device runs away thermally in the model,
+and a run that stops gives no value. slow_hot completed, with a stress of 3.30 from 11.6 mA in one
+emitter and a VCE of 1.49 V. Against ``headroom_low`` five of the six DC runs gave 0.055 to 0.072 V, but
+the operating point at tt and 125 °C did not converge, so that plant is not caught either. The first run
+of the plants, at commit d6c6120, stopped at all three corners of ``breakdown`` and completed all six
+``headroom`` runs. Probes of the shrunk schematic at tt, not committed, with four time-step settings
+(trapezoidal and gear integration, reltol 1e-3 and 1e-4, a looser gear at reltol 3e-3) all stopped at the
+same 9.45 ns, which points at the model, not the step control.
+
+``no_snubber`` removes the collector snubbers. The ``vce`` row does not catch it, because with the
+bench's 130 ps RC drive the cascode reaches only 1.266 V at fast_cold without them, against 1.147 V with
+them. The edge that the pre-driver will give, and its least time constant at fast_cold, decide how much
+the snubbers are needed for VCE. The bound needs them at the 130 ps drive.
+
+All three plants stand in ``signoff/pending`` with what their runs measured.
 
 Base line during switching
 --------------------------
