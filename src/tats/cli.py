@@ -53,30 +53,30 @@ def _bound_line(figure: output_stage.BoundFigure) -> str:
             f"pair {1e12 * figure.pair_edge:.1f} ps, RL {figure.load_resistance:.1f} ohm)")
 
 
-def _checked(args: argparse.Namespace, folder: Path | None = None) -> tuple[Subcircuit, static.Report]:
+def _checked(args: argparse.Namespace,
+             folder: Path | None = None) -> tuple[Subcircuit, list[output_stage.BoundFigure], static.Report]:
     """The sized cell, once the cascode bound and the static check have passed."""
     driver = spec.from_limits(args.limits)
     stage = output_stage.size(driver)
-    cascode.check(stage)
+    figures = cascode.check(stage)
     cell = output_stage.circuit(stage)
-    return cell, static.check(cell, static.ldd_out(cell, driver), driver, folder)
+    return cell, figures, static.check(cell, static.ldd_out(cell, driver), driver, folder)
 
 
 def check(args: argparse.Namespace) -> None:
-    stage = _stage(args.limits)
-    for figure in cascode.check(stage):
-        print(_bound_line(figure))
     try:
-        _, report = _checked(args, args.runs)
+        _, figures, report = _checked(args, args.runs)
     except static.StaticError as error:
         if error.report is not None:
             print(error.report.text())
         raise
+    for figure in figures:
+        print(_bound_line(figure))
     print(report.text())
 
 
 def netlist(args: argparse.Namespace) -> None:
-    cell, report = _checked(args)
+    cell, _, report = _checked(args)
     print(f"cascode bound and static check of {cell.name} passed ({report.points} operating points, "
           f"{report.seconds:.1f} s)")
     _write(args.out / "netlists" / f"{cell.name}.spice", cell.spice("tats netlist"))
