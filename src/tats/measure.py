@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tats import benches
+from tats import benches, stress
 
 CELL = "ldd_out"
 DUT = "xdut"
@@ -27,7 +27,7 @@ LEAVES = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_
 NPN = "npn13g2"
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
-LIMITS = ("bvceo", "bvcbo", "bvebo", "icmax_emitter", "bvdss_hv", "vgate_hv")
+LIMITS = stress.LIMITS
 
 
 class MeasureError(RuntimeError):
@@ -295,22 +295,14 @@ def _node_voltage(vectors: dict[str, np.ndarray], net: str, nodes: dict[str, str
 def stress_ratios(device: Transistor, vectors: dict[str, np.ndarray], nodes: dict[str, str],
                   limits: dict[str, float]) -> dict[str, np.ndarray]:
     """Every stress ratio of one device over time, keyed by quantity and limit."""
-    first, second, third = (_node_voltage(vectors, net, nodes) for net in device.nets)
+    values = dict(zip(stress.terminals(device.model), (_node_voltage(vectors, net, nodes) for net in device.nets)))
     if device.model == NPN:
         key = f"i(@q.{DUT}.{device.name}.qnpn13g2[ic])"
         if key not in vectors:
             raise MeasureError(f"the run saved no collector current of {device.name}")
-        return {
-            "vce/bvceo": (first - third) / limits["bvceo"],
-            "vcb/bvcbo": (first - second) / limits["bvcbo"],
-            "veb/bvebo": (third - second) / limits["bvebo"],
-            "ic/icmax_emitter": np.abs(vectors[key]) / device.nx / limits["icmax_emitter"],
-        }
-    return {
-        "vds/bvdss_hv": np.abs(first - third) / limits["bvdss_hv"],
-        "vgs/vgate_hv": np.abs(second - third) / limits["vgate_hv"],
-        "vgd/vgate_hv": np.abs(second - first) / limits["vgate_hv"],
-    }
+        values["current"] = vectors[key]
+    return {quantity.key: quantity.rule(values, device.nx) / limits[quantity.limit]
+            for quantity in stress.QUANTITIES if quantity.applies(device.model)}
 
 
 def breakdown(devices: list[Transistor], vectors: dict[str, np.ndarray], nodes: dict[str, str],

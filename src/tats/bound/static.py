@@ -19,9 +19,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
-from typing import Callable, Sequence
+from typing import Sequence
 
 from tats import benches, kit, measure
+from tats.stress import QUANTITIES, Quantity
 from tats.circuit import Subcircuit
 from tats.spec import Breakdown, DriverSpec
 
@@ -47,28 +48,6 @@ class StaticError(ValueError):
     def __init__(self, message: str, report: "Report | None" = None) -> None:
         super().__init__(message)
         self.report = report
-
-
-@dataclass(frozen=True)
-class Quantity:
-    name: str
-    models: tuple[str, ...]
-    limit: str
-    unit: str
-    scale: float
-    rule: Callable[[dict[str, float], int], float]
-
-
-MOS = (kit.NMOS_HV, kit.PMOS_HV)
-QUANTITIES = (
-    Quantity("VCE", (kit.NPN,), "bvceo", "V", 1.0, lambda t, nx: t["c"] - t["e"]),
-    Quantity("VCB", (kit.NPN,), "bvcbo", "V", 1.0, lambda t, nx: t["c"] - t["b"]),
-    Quantity("VEB", (kit.NPN,), "bvebo", "V", 1.0, lambda t, nx: t["e"] - t["b"]),
-    Quantity("IC/Nx", (kit.NPN,), "icmax_emitter", "mA", 1e3, lambda t, nx: abs(t["current"]) / nx),
-    Quantity("|VDS|", MOS, "bvdss_hv", "V", 1.0, lambda t, nx: abs(t["d"] - t["s"])),
-    Quantity("|VGS|", MOS, "vgate_hv", "V", 1.0, lambda t, nx: abs(t["g"] - t["s"])),
-    Quantity("|VGD|", MOS, "vgate_hv", "V", 1.0, lambda t, nx: abs(t["g"] - t["d"])),
-)
 
 
 @dataclass(frozen=True)
@@ -248,7 +227,7 @@ def judge(cell: Subcircuit, fixture: Fixture, points: Sequence[Point], limits: B
             current = template.format(dut=DUT, instance=device.instance.lower())
             voltages["current"] = _vector(point.values, f"i({current})", point, device.instance)
             for quantity in QUANTITIES:
-                if device.model not in quantity.models:
+                if not quantity.applies(device.model):
                     continue
                 limit = getattr(limits, quantity.limit)
                 figure = Figure(quantity, device.instance, quantity.rule(voltages, device.params.get("Nx", 1)),
