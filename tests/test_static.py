@@ -358,20 +358,19 @@ def test_ldd_out_as_sized_passes(ldd_out, driver):
     assert 0.9 < vce.value < 1.4
 
 
-@pytest.mark.parametrize("command", ["netlist", "build"])
-def test_cli_refuses_a_design_that_fails(command, tmp_path, capsys):
-    tight = tmp_path / "ldd.limits.toml"
-    # 1.0 V of gate limit is under the driver's 1.09 V of VGS, which only the static check sees
-    tight.write_text(LIMITS.read_text().replace("vgate_hv = 3.63}", "vgate_hv = 1.0}"))
-    assert cli.main(["--limits", str(tight), "--out", str(tmp_path / "out"), command]) == 1
-    assert "VGS" in capsys.readouterr().err
-    assert not (tmp_path / "out").exists()
+# 1.0 V of gate limit is under the driver's 1.09 V of VGS, which only the static check sees, and 1.0 V of BVCEO
+# leaves the cascode bound no snubber that can keep it
+REFUSALS = {"static check": ("vgate_hv = 3.63}", "vgate_hv = 1.0}", "VGS"),
+            "cascode bound": ("bvceo = 1.4,", "bvceo = 1.0,", "bound")}
 
 
 @pytest.mark.parametrize("command", ["netlist", "build"])
-def test_cli_refuses_a_design_that_breaks_the_cascode_bound(command, tmp_path, capsys):
+@pytest.mark.parametrize("guard", REFUSALS)
+def test_cli_refuses_a_design_that_fails(guard, command, tmp_path, capsys):
+    old, new, word = REFUSALS[guard]
+    assert old in LIMITS.read_text()
     tight = tmp_path / "ldd.limits.toml"
-    tight.write_text(LIMITS.read_text().replace("bvceo = 1.4,", "bvceo = 1.0,"))
+    tight.write_text(LIMITS.read_text().replace(old, new))
     assert cli.main(["--limits", str(tight), "--out", str(tmp_path / "out"), command]) == 1
-    assert "bound" in capsys.readouterr().err
+    assert word in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
