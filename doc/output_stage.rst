@@ -575,7 +575,7 @@ The run times are those of ngspice alone, one thread, with each run folder's ``r
 run again with ``ngspice -b``, tt and slow_hot together and fast_cold after them: 37.7 s at tt
 (87 MB of binary raw file), 62.1 s at slow_hot (110 MB) and 34.4 s at fast_cold (75 MB). ngspice on this
 machine takes its thread count from its own ``num_threads`` variable and runs two threads whatever
-``OMP_NUM_THREADS`` says, so ``tats.sim`` sets ``num_threads`` to 1 for the tool's own runs.
+``OMP_NUM_THREADS`` says, so every bench deck and ``tats.sim`` set ``num_threads`` to 1.
 
 Planted faults
 --------------
@@ -793,8 +793,6 @@ Known weaknesses
   temperature limiting function once per run.
 * The static check judges npn13G2 and hv MOS only. The breakdown table has no limit for rppd or
   cap_cmim, so their voltages are not checked.
-* The benches that ``tats.sim`` and ``signoff`` run do not set ``num_threads``, so each of their ngspice
-  runs uses two threads.
 * At ISET = 0 the loop that holds the reference is idle, and a step of ISET from 0 to 300 uA takes about
   12 ns to charge the ISET node before the tail current rises. ISET is a static setting, and the tail
   never switches, so no row depends on it.

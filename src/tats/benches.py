@@ -113,6 +113,8 @@ def _frame(cell: Subcircuit, data: list[str] | None = None, iset: str = "0", bia
         *reference_load("n", bias),
         LASER_DIODE,
         ".csparam imax = {iset_max}",
+        "* one thread a run: ngspice starts two whatever OMP_NUM_THREADS says",
+        ".options num_threads=1",
     ]
 
 
