@@ -13,6 +13,8 @@ from typing import Callable
 from tats import kit
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGURATION = ROOT / "signoff" / "ldd.toml"
 
 
 class SimulationError(RuntimeError):
@@ -35,6 +37,15 @@ def corner_header(limits: Path, corner: str, temp: float | None = None) -> str:
     ])
 
 
+def spice_includes(configuration: Path = CONFIGURATION) -> list[Path]:
+    """The files that the project's sign-off configuration includes in every simulation, which must exist."""
+    paths = [ROOT / name for name in tomllib.loads(configuration.read_text()).get("spice", {}).get("include", [])]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"{configuration.name} includes files that do not exist: {', '.join(missing)}")
+    return paths
+
+
 def run(deck: str, netlist: str, limits: Path, corner: str, folder: Path, temp: float | None = None,
         timeout: int = 300, post: Callable[[Path], str] | None = None) -> dict[str, float]:
     """Figures printed as name = number, by the deck or by a post step that reads the run's folder.
@@ -48,8 +59,11 @@ def run(deck: str, netlist: str, limits: Path, corner: str, folder: Path, temp: 
     # ngspice takes its thread count from num_threads and runs two threads without it, whatever OMP_NUM_THREADS says
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
     (folder / "dut.spice").write_text(netlist)
-    title, body = deck.split("\n", 1)
-    (folder / "run.sp").write_text("\n".join([title, corner_header(limits, corner, temp), ".include dut.spice", body]))
+    # as signoff does: every file of the configuration's [spice] include, and $ROOT as the project's root
+    title, body = deck.replace("$ROOT", str(ROOT)).split("\n", 1)
+    includes = [f".include {path}" for path in spice_includes()]
+    (folder / "run.sp").write_text("\n".join([title, corner_header(limits, corner, temp), *includes, ".include dut.spice",
+                                             body]))
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
                             timeout=timeout)
