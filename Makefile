@@ -9,7 +9,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp
 
-DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7"
+DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7" "matplotlib>=3.6"
 STAMP = build/dependencies.stamp
 
 # A layout that fails its current-density or IR-drop check leaves no GDS behind.
@@ -20,7 +20,7 @@ STAMP = build/dependencies.stamp
 all: $(NETLISTS) $(BENCHES) $(GDS) $(LEFS)
 
 $(STAMP):
-	$(PYTHON) -c "import klayout.db, numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet $(DEPENDENCIES)
+	$(PYTHON) -c "import klayout.db, numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet $(DEPENDENCIES)
 	mkdir -p build && touch $@
 
 build/netlists/%.spice: $(SOURCES) | $(STAMP)

@@ -3,7 +3,8 @@ Design review
 
 The plan of the driver was reviewed before any design work. Each finding below names the failing case,
 its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
-A severity is critical where a requirement could not be met as planned, and major where it would be met
+Finding 22 comes from a later review of the laser, eye and swing-reference work, and stands in the first
+table. A severity is critical where a requirement could not be met as planned, and major where it would be met
 only with luck. The voltages and currents quoted in the failing cases are the review's own. The second table holds the cases of a second review of the plan, which was done by
 reading the plan and the specification.
 
@@ -132,6 +133,20 @@ Findings of the first review
      - The reference's emitter resistors return to the tail's ground through a Kelvin connection.
      - The ground-return check that ``tats layout`` runs on the drawn metal, with a hand calculation of
        one bus section in ``tests/test_layout_density.py``.
+   * - 22
+     - The eye centre was taken at the phase of the largest opening. The pattern holds both 11 and 00, so
+       with inverted data the least one minus the greatest zero is −30 mA at every phase, the search settles
+       on a tie near a crossing, and an inverted pattern counts 6 to 9 errors, not 14. The same search puts
+       a flat-topped eye's centre near 0.28 UI.
+     - major
+     - The eye centre is half a UI after the circular mean phase of the pin current's mid-level crossings
+       in the pattern, and the whole bits of latency come from matching those crossings to the transmitted
+       transitions, so neither depends on the data's polarity. ``bit_errors`` and ``eye_ma`` are taken
+       there, with data high meaning current high at OUTP and no automatic inversion.
+     - ``test_inverted_pattern_counts_every_bit`` (14 errors at the upright pattern's centres),
+       ``test_trapezoid_by_hand``, ``test_latency_either_side_of_half_a_ui_gives_the_same_figures`` and the
+       other tests of ``tests/test_eye.py``; rows ``nrz_errors`` and ``eye`` once the eye bench runs in
+       sign-off.
 
 Cases of the second review
 --------------------------

@@ -360,10 +360,13 @@ def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "r
 
 
 def main(argv: list[str]) -> int:
+    from tats import eye
+
     steps = {"headroom": lambda folder: headroom_run(folder),
-             "breakdown": lambda folder: breakdown_run(folder, dict(os.environ))}
+             "breakdown": lambda folder: breakdown_run(folder, dict(os.environ)),
+             "eye": lambda folder: eye.run(folder, dict(os.environ))}
     if len(argv) != 2 or argv[1] not in steps:
-        print("usage: python3 -m tats.measure headroom|breakdown", file=sys.stderr)
+        print("usage: python3 -m tats.measure headroom|breakdown|eye", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -375,4 +378,7 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # Run the package's own copy of this module, so that tats.eye raises the MeasureError that main catches.
+    from tats import measure
+
+    sys.exit(measure.main(sys.argv))

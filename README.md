@@ -6,7 +6,7 @@ The first cell is `ldd_out`, the cascode output stage with its tail mirror, casc
 
 ## Setting up and running
 
-The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic and Netgen, and the sign-off command `signoff`. Its Python packages (`klayout`, `numpy` and `pytest`) are installed from PyPI by the first `make` where they are missing. On a fresh machine:
+The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic and Netgen, and the sign-off command `signoff`. Its Python packages (`klayout`, `numpy`, `matplotlib` and `pytest`) are installed from PyPI by the first `make` where they are missing. On a fresh machine:
 
     make          # sizes the driver and builds every netlist, bench, GDS and LEF under build/
     make test     # the tests
