@@ -16,8 +16,6 @@ from pathlib import Path
 
 import numpy as np
 
-from tats import measure
-
 # stimulus
 SETTLING = 1e-9
 LEVEL_WINDOW = 100e-12
@@ -34,6 +32,13 @@ COMMON_PHASE = 0.5
 RAW = "eye.raw"
 DETAIL = "eye_bits.txt"
 PIN, LIGHT, SUPPLY = "i(vpin_p)", "v(light_p)", "i(vcc)"
+
+
+def _error(message: str) -> Exception:
+    # Import late: tats.measure imports the benches, which take this stimulus from here.
+    from tats.measure import MeasureError
+
+    return MeasureError(message)
 
 
 def unit_interval(bitrate: float) -> float:
@@ -87,14 +92,14 @@ class Levels:
 
 def _check_waveform(time: np.ndarray, values: dict[str, np.ndarray]) -> None:
     if time.ndim != 1 or len(time) < 2:
-        raise measure.MeasureError("the time axis has fewer than two points")
+        raise _error("the time axis has fewer than two points")
     for name, vector in values.items():
         if vector.shape != time.shape:
-            raise measure.MeasureError(f"{name} has {vector.size} points against {time.size} of time")
+            raise _error(f"{name} has {vector.size} points against {time.size} of time")
         if not np.isfinite(vector).all():
-            raise measure.MeasureError(f"{name} holds values that are not finite")
+            raise _error(f"{name} holds values that are not finite")
     if not np.isfinite(time).all() or (np.diff(time) < 0).any():
-        raise measure.MeasureError("the time axis is not finite and rising")
+        raise _error("the time axis is not finite and rising")
 
 
 def _window_mean(time: np.ndarray, values: np.ndarray, start: float, end: float) -> float:
@@ -108,27 +113,27 @@ def _window_mean(time: np.ndarray, values: np.ndarray, start: float, end: float)
 def check_span(time: np.ndarray, bitrate: float) -> None:
     """Refuse a time axis that misses t = 0 or the settled-one window, or does not end with the lead-out."""
     if time[0] > 0:
-        raise measure.MeasureError(f"the run starts at {1e9 * time[0]:.4g} ns, not at 0, so the settled zero "
-                                   f"level is unknown")
+        raise _error(f"the run starts at {1e9 * time[0]:.4g} ns, not at 0, so the settled zero "
+                     f"level is unknown")
     window = (time >= SETTLING - LEVEL_WINDOW) & (time <= SETTLING)
     if time[-1] >= SETTLING and window.sum() < 2:
-        raise measure.MeasureError(f"the time axis has {int(window.sum())} points in the last "
-                                   f"{1e12 * LEVEL_WINDOW:g} ps of the settling")
+        raise _error(f"the time axis has {int(window.sum())} points in the last "
+                     f"{1e12 * LEVEL_WINDOW:g} ps of the settling")
     end = stop(bitrate)
     if time[-1] < end * (1 - 1e-6):
-        raise measure.MeasureError(f"the run is cut short: it ends at {1e9 * time[-1]:.4g} ns, before the lead-out "
-                                   f"ends at {1e9 * end:.4g} ns")
+        raise _error(f"the run is cut short: it ends at {1e9 * time[-1]:.4g} ns, before the lead-out "
+                     f"ends at {1e9 * end:.4g} ns")
     if time[-1] > end * (1 + 1e-6):
-        raise measure.MeasureError(f"the run ends at {1e9 * time[-1]:.4g} ns, not with the lead-out at "
-                                   f"{1e9 * end:.4g} ns")
+        raise _error(f"the run ends at {1e9 * time[-1]:.4g} ns, not with the lead-out at "
+                     f"{1e9 * end:.4g} ns")
 
 
 def levels(time: np.ndarray, values: np.ndarray, separation: float = SEPARATION) -> Levels:
     """Settled zero level at t = 0 and settled one level, the mean over the settling's last LEVEL_WINDOW."""
     found = Levels(one=_window_mean(time, values, SETTLING - LEVEL_WINDOW, SETTLING), zero=float(values[0]))
     if not abs(found.one - found.zero) > separation:
-        raise measure.MeasureError(f"the settled levels do not separate: {found.one:.6g} with data high and "
-                                   f"{found.zero:.6g} with data low")
+        raise _error(f"the settled levels do not separate: {found.one:.6g} with data high and "
+                     f"{found.zero:.6g} with data low")
     return found
 
 
@@ -184,14 +189,14 @@ def align(times: np.ndarray, directions: np.ndarray, bitrate: float) -> Alignmen
     ui, origin = unit_interval(bitrate), pattern_start(bitrate)
     transitions = set(stream_transitions())
     if len(times) == 0:
-        raise measure.MeasureError("no transition: the waveform does not cross its mid level after the settling")
+        raise _error("no transition: the waveform does not cross its mid level after the settling")
     needed = len(transitions) // 2 + 1
     if len(times) < needed:
-        raise measure.MeasureError(f"too few crossings: {len(times)} after the settling, against {len(transitions)} "
-                                   f"transmitted transitions")
+        raise _error(f"too few crossings: {len(times)} after the settling, against {len(transitions)} "
+                     f"transmitted transitions")
     phase, resultant = _mean_phase(times - origin, ui)
     if resultant < COMMON_PHASE:
-        raise measure.MeasureError(f"the crossings share no phase (mean resultant {resultant:.3f})")
+        raise _error(f"the crossings share no phase (mean resultant {resultant:.3f})")
     index = np.rint((times - origin - phase) / ui).astype(int)
 
     # whole bits of latency, never less than half a UI early
@@ -201,19 +206,19 @@ def align(times: np.ndarray, directions: np.ndarray, bitrate: float) -> Alignmen
             scores[shift] = len(transitions & {int(i) - shift for i in index})
     best = max(scores.values(), default=0)
     if best < needed:
-        raise measure.MeasureError(f"too few crossings: at best {best} of {len(transitions)} transmitted transitions "
-                                   f"have one")
+        raise _error(f"too few crossings: at best {best} of {len(transitions)} transmitted transitions "
+                     f"have one")
     shifts = [shift for shift, score in scores.items() if score == best]
     if len(shifts) > 1:
-        raise measure.MeasureError(f"the crossings match the transmitted transitions equally well at "
-                                   f"{len(shifts)} alignments")
+        raise _error(f"the crossings match the transmitted transitions equally well at "
+                     f"{len(shifts)} alignments")
     shift = shifts[0]
     boundaries = index - shift
 
     # mean phase of the pattern's own crossings, kept next to the first estimate
     mask = (boundaries >= 0) & (boundaries <= len(PATTERN))
     if not mask.any():
-        raise measure.MeasureError("no crossing falls within the pattern")
+        raise _error("no crossing falls within the pattern")
     pattern_phase, _ = _mean_phase(times[mask] - origin, ui)
     step = (pattern_phase - phase + ui / 2) % ui - ui / 2
     return Alignment(bitrate, shift * ui + phase + step, shift, times, directions, boundaries)
@@ -224,7 +229,7 @@ def _edge(time: np.ndarray, current: np.ndarray, found: Levels, alignment: Align
     """Direction and 20 to 80 % time of the pin current's edge at one boundary of the pattern."""
     group = alignment.times[alignment.boundaries == boundary]
     if len(group) == 0:
-        raise measure.MeasureError(f"the edge at the start of pattern bit {boundary} does not cross the mid level")
+        raise _error(f"the edge at the start of pattern bit {boundary} does not cross the mid level")
     first, last = group[0], group[-1]
     before = alignment.times[alignment.times < first]
     after = alignment.times[alignment.times > last]
@@ -236,9 +241,9 @@ def _edge(time: np.ndarray, current: np.ndarray, found: Levels, alignment: Align
     ends, _ = crossings(time, current, found.fraction(end_part), last, following)
     name = "rising" if direction > 0 else "falling"
     if len(starts) == 0 or len(ends) == 0:
-        raise measure.MeasureError(f"the {name} edge at the start of pattern bit {boundary} does not run from "
-                                   f"{100 * start_part:.0f} to {100 * end_part:.0f} % between its neighbouring "
-                                   f"crossings")
+        raise _error(f"the {name} edge at the start of pattern bit {boundary} does not run from "
+                     f"{100 * start_part:.0f} to {100 * end_part:.0f} % between its neighbouring "
+                     f"crossings")
     return direction, float(ends[0] - starts[-1])
 
 
@@ -292,8 +297,8 @@ def sample_bits(time: np.ndarray, current: np.ndarray, centres: np.ndarray, bitr
     """The pin current at each eye centre and its extremes within EYE_WINDOW of a UI around it."""
     ui = unit_interval(bitrate)
     if centres[0] - EYE_WINDOW * ui < time[0] or centres[-1] + EYE_WINDOW * ui > time[-1]:
-        raise measure.MeasureError(f"the eye windows run from {1e9 * (centres[0] - EYE_WINDOW * ui):.4g} to "
-                                   f"{1e9 * (centres[-1] + EYE_WINDOW * ui):.4g} ns, past the run")
+        raise _error(f"the eye windows run from {1e9 * (centres[0] - EYE_WINDOW * ui):.4g} to "
+                     f"{1e9 * (centres[-1] + EYE_WINDOW * ui):.4g} ns, past the run")
     bits = []
     for value, centre in zip(PATTERN, centres):
         start, end = centre - EYE_WINDOW * ui, centre + EYE_WINDOW * ui
@@ -316,8 +321,8 @@ def light_levels(time: np.ndarray, photons: np.ndarray) -> Levels:
     high), which must both be positive."""
     found = Levels(one=_window_mean(time, photons, SETTLING - LEVEL_WINDOW, SETTLING), zero=float(photons[0]))
     if not (found.one > 0 and found.zero > 0):
-        raise measure.MeasureError(f"the light levels are not both positive ({found.one:.6g} with data high, "
-                                   f"{found.zero:.6g} with data low), so the extinction ratio has no value")
+        raise _error(f"the light levels are not both positive ({found.one:.6g} with data high, "
+                     f"{found.zero:.6g} with data low), so the extinction ratio has no value")
     return found
 
 
@@ -325,7 +330,7 @@ def measure_eye(time: np.ndarray, current: np.ndarray, photons: np.ndarray, vcc:
                 bitrate: float) -> Eye:
     """Every figure of the eye bench from its waveforms."""
     if not (math.isfinite(bitrate) and bitrate > 0):
-        raise measure.MeasureError(f"the bitrate {bitrate} is not a positive number")
+        raise _error(f"the bitrate {bitrate} is not a positive number")
     _check_waveform(time, {PIN: current, LIGHT: photons, SUPPLY: vcc})
     check_span(time, bitrate)
     found = levels(time, current)
@@ -342,7 +347,7 @@ def measure_eye(time: np.ndarray, current: np.ndarray, photons: np.ndarray, vcc:
         else:
             fall = max(fall, duration)
     if rise == 0 or fall == 0:
-        raise measure.MeasureError("the pattern's edges are not both rising and falling")
+        raise _error("the pattern's edges are not both rising and falling")
 
     return Eye(found, alignment, bits, rise, fall, supply_current(time, vcc, bitrate), light_levels(time, photons))
 
@@ -351,11 +356,11 @@ def bitrate_from(environment: dict[str, str]) -> float:
     try:
         value = float(environment["SIGNOFF_BITRATE"])
     except KeyError:
-        raise measure.MeasureError("SIGNOFF_BITRATE is not set") from None
+        raise _error("SIGNOFF_BITRATE is not set") from None
     except ValueError:
-        raise measure.MeasureError(f"SIGNOFF_BITRATE = {environment['SIGNOFF_BITRATE']} is not a number") from None
+        raise _error(f"SIGNOFF_BITRATE = {environment['SIGNOFF_BITRATE']} is not a number") from None
     if not (math.isfinite(value) and value > 0):
-        raise measure.MeasureError(f"SIGNOFF_BITRATE = {environment['SIGNOFF_BITRATE']} is not positive")
+        raise _error(f"SIGNOFF_BITRATE = {environment['SIGNOFF_BITRATE']} is not positive")
     return value
 
 
@@ -363,11 +368,13 @@ def read_run(folder: Path) -> dict[str, np.ndarray]:
     """The eye bench's vectors from the run's binary raw file."""
     path = folder / RAW
     if not path.is_file():
-        raise measure.MeasureError(f"no {RAW} in {folder}")
-    vectors = measure.read_binary_raw(path)
+        raise _error(f"no {RAW} in {folder}")
+    from tats.measure import read_binary_raw
+
+    vectors = read_binary_raw(path)
     for name in (PIN, LIGHT, SUPPLY):
         if name not in vectors:
-            raise measure.MeasureError(f"{RAW} holds no vector {name}")
+            raise _error(f"{RAW} holds no vector {name}")
     return vectors
 
 
