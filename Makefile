@@ -7,7 +7,8 @@ CELLS = ldd_out
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
-BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp
+BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp build/benches/eye.sp \
+	build/benches/reference_load.inc
 
 DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7" "matplotlib>=3.6"
 STAMP = build/dependencies.stamp

@@ -55,18 +55,19 @@ def waveform(levels: list[float] | None = None, delay: float = 120e-12, edge: fl
             eye.SUPPLY: -12e-3 - 2e-3 * share}
 
 
-def measured(vectors: dict[str, np.ndarray]) -> eye.Eye:
-    return eye.measure_eye(vectors["time"], vectors[eye.PIN], vectors[eye.LIGHT], vectors[eye.SUPPLY], BITRATE)
+def measured(vectors: dict[str, np.ndarray], light_delay: float = 0.0) -> eye.Eye:
+    return eye.measure_eye(vectors["time"], vectors[eye.PIN], vectors[eye.LIGHT], vectors[eye.SUPPLY], BITRATE,
+                           light_delay)
 
 
 # stimulus
 
 def test_stimulus_times():
-    assert eye.STREAM == "00" + "01100101110100" + "0"
+    assert eye.STREAM == "00" + "01100101110100" + "01"
     assert eye.pattern_start(BITRATE) == pytest.approx(1.8e-9)
-    assert eye.stop(BITRATE) == pytest.approx(7.8e-9)
+    assert eye.stop(BITRATE) == pytest.approx(8.2e-9)
     assert eye.data_edges() == [(0, "0"), (3, "1"), (5, "0"), (7, "1"), (8, "0"), (9, "1"), (12, "0"), (13, "1"),
-                                (14, "0")]
+                                (14, "0"), (17, "1")]
     assert eye.pattern_transitions() == [1, 3, 5, 6, 7, 10, 11, 12]
 
 
@@ -79,10 +80,10 @@ def test_trapezoid_by_hand():
     # levels, crossings and eye centre
     assert found.levels.one == pytest.approx(ONE) and found.levels.zero == pytest.approx(ZERO)
     assert found.levels.mid == pytest.approx(-16e-3)
-    transitions = [-2, 1, 3, 5, 6, 7, 10, 11, 12]
+    transitions = [-2, 1, 3, 5, 6, 7, 10, 11, 12, 15]
     assert found.alignment.times == pytest.approx([ORIGIN + k * UI + 120e-12 for k in transitions], abs=1e-15)
     assert list(found.alignment.boundaries) == transitions
-    assert list(found.alignment.directions) == [-1, 1, -1, 1, -1, 1, -1, 1, -1]
+    assert list(found.alignment.directions) == [-1, 1, -1, 1, -1, 1, -1, 1, -1, 1]
     assert found.alignment.latency == pytest.approx(120e-12, abs=1e-16)
     assert found.bits[0].centre == pytest.approx(1.8e-9 + 200e-12 + 120e-12, abs=1e-16)
 
@@ -211,7 +212,7 @@ def test_run_past_the_lead_out_fails():
 
 def test_latency_that_puts_the_last_bit_past_the_run_fails():
     with pytest.raises(MeasureError, match="past the run"):
-        measured(waveform(delay=600e-12))
+        measured(waveform(delay=1000e-12))
 
 
 def test_time_axis_that_misses_the_settling_fails():
@@ -266,6 +267,42 @@ def test_values_that_are_not_finite_fail(vector):
         measured(vectors)
 
 
+def test_light_levels_come_from_the_final_bits_of_the_longest_runs():
+    assert eye.longest_runs("1") == [9] and eye.longest_runs("0") == [4, 13]
+
+
+def delayed_light(vectors: dict[str, np.ndarray], delay: float) -> dict[str, np.ndarray]:
+    vectors = dict(vectors)
+    vectors[eye.LIGHT] = np.interp(vectors["time"] - delay, vectors["time"], vectors[eye.LIGHT])
+    return vectors
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.01), (0.01, 0.05)])
+def test_light_lagging_by_the_line_gives_the_runs_levels(first, second):
+    # the light lags the pin current by the line's 150 ps, and the two longest zero runs end at unequal levels
+    vectors = delayed_light(waveform(), 150e-12)
+    light = vectors[eye.LIGHT].copy()
+    for final, level in ((4, first), (13, second)):
+        centre = ORIGIN + (final + 0.5) * UI + 120e-12 + 150e-12
+        light[np.abs(vectors["time"] - centre) <= UI / 4 + STEP] = level
+    vectors[eye.LIGHT] = light
+    found = measured(vectors, light_delay=150e-12)
+    assert found.light.one == pytest.approx(LIGHT_ONE)
+    assert found.light.zero == pytest.approx(0.03, rel=0.05)
+    assert found.figures()["extinction_db"] == pytest.approx(10 * math.log10(LIGHT_ONE / found.light.zero))
+
+
+def test_light_of_the_last_zero_past_the_run_fails():
+    with pytest.raises(MeasureError, match="past the run"):
+        measured(waveform(), light_delay=2 * UI)
+
+
+def test_post_step_without_the_line_delay_fails(tmp_path):
+    folder = run_folder(tmp_path / "tt")
+    with pytest.raises(MeasureError, match="SIGNOFF_TLINE is not set"):
+        eye.run(folder, {"SIGNOFF_BITRATE": "2.5e9"})
+
+
 def test_light_that_is_not_positive_fails():
     vectors = waveform()
     vectors[eye.LIGHT] = vectors[eye.LIGHT] - LIGHT_ZERO
@@ -287,7 +324,7 @@ def write_raw(path: Path, vectors: dict[str, np.ndarray]) -> None:
 def run_folder(folder: Path, vectors: dict[str, np.ndarray] | None = None) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     write_raw(folder / "eye.raw", waveform() if vectors is None else vectors)
-    (folder / "run.sp").write_text("* run at tt\n.param vdd=3.3\n.param bitrate=2500000000.0\n")
+    (folder / "run.sp").write_text("* run at tt\n.param vdd=3.3\n.param bitrate=2500000000.0\n.param tline=1.5e-10\n")
     return folder
 
 
@@ -295,6 +332,7 @@ def test_post_step_prints_the_figures_and_each_bit(tmp_path, monkeypatch, capsys
     folder = run_folder(tmp_path / "tt")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_BITRATE", "2500000000.0")
+    monkeypatch.setenv("SIGNOFF_TLINE", "1.5e-10")
     assert measure.main(["tats.measure", "eye"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["bit_errors", "eye_ma", "rise_ps", "fall_ps", "jitter_ps", "supply_ma", "light_one",
@@ -309,7 +347,7 @@ def test_post_step_prints_the_figures_and_each_bit(tmp_path, monkeypatch, capsys
 
 def test_post_step_without_its_raw_file_or_bitrate_fails(tmp_path):
     with pytest.raises(MeasureError, match="no eye.raw"):
-        eye.run(tmp_path, {"SIGNOFF_BITRATE": "2.5e9"})
+        eye.run(tmp_path, {"SIGNOFF_BITRATE": "2.5e9", "SIGNOFF_TLINE": "1.5e-10"})
     folder = run_folder(tmp_path / "tt")
     with pytest.raises(MeasureError, match="SIGNOFF_BITRATE is not set"):
         eye.run(folder, {})
@@ -322,7 +360,7 @@ def test_raw_file_without_a_vector_fails(tmp_path):
     del vectors[eye.SUPPLY]
     folder = run_folder(tmp_path, vectors)
     with pytest.raises(MeasureError, match=r"no vector i\(vcc\)"):
-        eye.run(folder, {"SIGNOFF_BITRATE": "2.5e9"})
+        eye.run(folder, {"SIGNOFF_BITRATE": "2.5e9", "SIGNOFF_TLINE": "1.5e-10"})
 
 
 def test_garbled_raw_file_fails_from_the_command_line(tmp_path):
@@ -331,7 +369,7 @@ def test_garbled_raw_file_fails_from_the_command_line(tmp_path):
     (folder / "eye.raw").write_bytes(data[:-16])
     result = subprocess.run([sys.executable, "-m", "tats.measure", "eye"], cwd=ROOT, capture_output=True, text=True,
                             env={"PYTHONPATH": str(ROOT / "src"), "SIGNOFF_DIR": str(folder),
-                                 "SIGNOFF_BITRATE": "2.5e9", "PATH": "/usr/bin:/bin"})
+                                 "SIGNOFF_BITRATE": "2.5e9", "SIGNOFF_TLINE": "1.5e-10", "PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert result.stderr.startswith("tats.measure: eye.raw holds")
     assert result.stdout == ""

@@ -341,7 +341,7 @@ def ldd_out(driver):
 
 def test_ldd_out_fixture_reuses_the_bench_frame(ldd_out):
     cell, fixture = ldd_out
-    assert list(fixture.lines) == benches._frame(cell)
+    assert list(fixture.lines) == benches._frame(cell, inline=True)
     assert len(fixture.states()) == len(set(fixture.states())) == 8
     assert all("dc Iset $&imax 0 " in sweep.commands[-1] for sweep in fixture.sweeps)
 

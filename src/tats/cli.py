@@ -87,6 +87,8 @@ def write_benches(args: argparse.Namespace) -> None:
     _write(args.out / "benches" / "imod.sp", benches.imod(cell))
     _write(args.out / "benches" / "headroom.sp", benches.headroom(cell))
     _write(args.out / "benches" / "breakdown.sp", benches.breakdown(cell))
+    _write(args.out / "benches" / "eye.sp", benches.eye(cell))
+    _write(args.out / "benches" / benches.LOAD_FRAGMENT, benches.reference_load())
 
 
 def layout(args: argparse.Namespace) -> None:

@@ -21,7 +21,7 @@ SETTLING = 1e-9
 LEVEL_WINDOW = 100e-12
 LEAD_IN = "00"
 PATTERN = "01100101110100"
-LEAD_OUT = "0"
+LEAD_OUT = "01"
 STREAM = LEAD_IN + PATTERN + LEAD_OUT
 
 # measurement
@@ -316,10 +316,34 @@ def supply_current(time: np.ndarray, vcc: np.ndarray, bitrate: float) -> float:
     return -_window_mean(time, vcc, start, start + len(PATTERN) / bitrate)
 
 
-def light_levels(time: np.ndarray, photons: np.ndarray) -> Levels:
-    """Photon density at t = 0 (data low, settled) and its mean over the settling's last LEVEL_WINDOW (data
-    high), which must both be positive."""
-    found = Levels(one=_window_mean(time, photons, SETTLING - LEVEL_WINDOW, SETTLING), zero=float(photons[0]))
+def longest_runs(value: str) -> list[int]:
+    """The final bit of each longest run of `value` in the pattern."""
+    runs, start = [], None
+    for index, bit in enumerate(PATTERN + " "):
+        if bit == value and start is None:
+            start = index
+        elif bit != value and start is not None:
+            runs.append((index - start, index - 1))
+            start = None
+    longest = max(length for length, _ in runs)
+    return [final for length, final in runs if length == longest]
+
+
+def light_levels(time: np.ndarray, photons: np.ndarray, alignment: Alignment, light_delay: float) -> Levels:
+    """Mean photon density over the middle half of the final bit of the pattern's longest run of ones, and of its
+    longest runs of zeros, each bit taken the pin current's latency plus `light_delay` (the line) late. Below
+    threshold the laser turns on some way into a run, so only the final bits come near the settled levels."""
+    ui = unit_interval(alignment.bitrate)
+    means = {}
+    for value in "10":
+        samples = []
+        for final in longest_runs(value):
+            centre = pattern_start(alignment.bitrate) + (final + 0.5) * ui + alignment.latency + light_delay
+            if centre + ui / 4 > time[-1]:
+                raise _error(f"the light of bit {final} ends {1e12 * (centre + ui / 4 - time[-1]):.1f} ps past the run")
+            samples.append(_window_mean(time, photons, centre - ui / 4, centre + ui / 4))
+        means[value] = float(np.mean(samples))
+    found = Levels(one=means["1"], zero=means["0"])
     if not (found.one > 0 and found.zero > 0):
         raise _error(f"the light levels are not both positive ({found.one:.6g} with data high, "
                      f"{found.zero:.6g} with data low), so the extinction ratio has no value")
@@ -327,7 +351,7 @@ def light_levels(time: np.ndarray, photons: np.ndarray) -> Levels:
 
 
 def measure_eye(time: np.ndarray, current: np.ndarray, photons: np.ndarray, vcc: np.ndarray,
-                bitrate: float) -> Eye:
+                bitrate: float, light_delay: float) -> Eye:
     """Every figure of the eye bench from its waveforms."""
     if not (math.isfinite(bitrate) and bitrate > 0):
         raise _error(f"the bitrate {bitrate} is not a positive number")
@@ -349,19 +373,29 @@ def measure_eye(time: np.ndarray, current: np.ndarray, photons: np.ndarray, vcc:
     if rise == 0 or fall == 0:
         raise _error("the pattern's edges are not both rising and falling")
 
-    return Eye(found, alignment, bits, rise, fall, supply_current(time, vcc, bitrate), light_levels(time, photons))
+    return Eye(found, alignment, bits, rise, fall, supply_current(time, vcc, bitrate),
+               light_levels(time, photons, alignment, light_delay))
+
+
+def _parameter(environment: dict[str, str], name: str) -> float:
+    try:
+        value = float(environment[name])
+    except KeyError:
+        raise _error(f"{name} is not set") from None
+    except ValueError:
+        raise _error(f"{name} = {environment[name]} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise _error(f"{name} = {environment[name]} is not positive")
+    return value
 
 
 def bitrate_from(environment: dict[str, str]) -> float:
-    try:
-        value = float(environment["SIGNOFF_BITRATE"])
-    except KeyError:
-        raise _error("SIGNOFF_BITRATE is not set") from None
-    except ValueError:
-        raise _error(f"SIGNOFF_BITRATE = {environment['SIGNOFF_BITRATE']} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise _error(f"SIGNOFF_BITRATE = {environment['SIGNOFF_BITRATE']} is not positive")
-    return value
+    return _parameter(environment, "SIGNOFF_BITRATE")
+
+
+def line_delay_from(environment: dict[str, str]) -> float:
+    """The line's delay from the package pin to the laser module, by which the light lags the pin current."""
+    return _parameter(environment, "SIGNOFF_TLINE")
 
 
 def read_run(folder: Path) -> dict[str, np.ndarray]:
@@ -397,9 +431,10 @@ def detail(found: Eye) -> str:
 
 def run(folder: Path, environment: dict[str, str] | None = None) -> str:
     """The eye figures of a finished run in a folder, as the bench prints them, with each bit in eye_bits.txt."""
-    bitrate = bitrate_from(dict(os.environ) if environment is None else environment)
+    environment = dict(os.environ) if environment is None else environment
+    bitrate, light_delay = bitrate_from(environment), line_delay_from(environment)
     vectors = read_run(folder)
-    found = measure_eye(vectors["time"], vectors[PIN], vectors[LIGHT], vectors[SUPPLY], bitrate)
+    found = measure_eye(vectors["time"], vectors[PIN], vectors[LIGHT], vectors[SUPPLY], bitrate, light_delay)
     (folder / DETAIL).write_text(detail(found))
     figures = found.figures()
     lines = [f"bit_errors = {figures.pop('bit_errors')}"]

@@ -15,18 +15,24 @@ import numpy as np  # noqa: E402
 
 from tats import eye, measure  # noqa: E402
 
-BITRATE = re.compile(r"^\.param\b.*?\bbitrate\s*=\s*([^\s{}]+)", re.IGNORECASE | re.MULTILINE)
-
-
-def folder_bitrate(folder: Path, deck_name: str = "run.sp") -> float:
-    """The bitrate that the run's deck sets as a parameter."""
+def _folder_parameter(folder: Path, name: str, deck_name: str = "run.sp") -> str:
     path = folder / deck_name
     if not path.is_file():
-        raise measure.MeasureError(f"no {deck_name} in {folder} to take the bitrate from")
-    found = BITRATE.search(path.read_text())
+        raise measure.MeasureError(f"no {deck_name} in {folder} to take the {name} from")
+    found = re.search(rf"^\.param\b.*?\b{name}\s*=\s*([^\s{{}}]+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
     if not found:
-        raise measure.MeasureError(f"{path} sets no bitrate parameter")
-    return eye.bitrate_from({"SIGNOFF_BITRATE": found.group(1)})
+        raise measure.MeasureError(f"{path} sets no {name} parameter")
+    return found.group(1)
+
+
+def folder_bitrate(folder: Path) -> float:
+    """The bitrate that the run's deck sets as a parameter."""
+    return eye.bitrate_from({"SIGNOFF_BITRATE": _folder_parameter(folder, "bitrate")})
+
+
+def folder_line_delay(folder: Path) -> float:
+    """The line delay that the run's deck sets as a parameter."""
+    return eye.line_delay_from({"SIGNOFF_TLINE": _folder_parameter(folder, "tline")})
 
 
 def traces(time: np.ndarray, values: np.ndarray, alignment: eye.Alignment) -> list[tuple[np.ndarray, np.ndarray]]:
@@ -40,9 +46,8 @@ def traces(time: np.ndarray, values: np.ndarray, alignment: eye.Alignment) -> li
     return spans
 
 
-def light_alignment(time: np.ndarray, photons: np.ndarray, bitrate: float) -> eye.Alignment:
+def light_alignment(time: np.ndarray, photons: np.ndarray, levels: eye.Levels, bitrate: float) -> eye.Alignment:
     """The light's own eye centre, by the pin current's rule on the photon density."""
-    levels = eye.light_levels(time, photons)
     times, directions = eye.crossings(time, photons, levels.mid, start=eye.SETTLING)
     return eye.align(times, directions, bitrate)
 
@@ -53,7 +58,8 @@ def draw(folders: list[Path], out: Path, caption: str, bitrate: float | None = N
         rate = folder_bitrate(folder) if bitrate is None else bitrate
         vectors = eye.read_run(folder)
         time = vectors["time"]
-        found = eye.measure_eye(time, vectors[eye.PIN], vectors[eye.LIGHT], vectors[eye.SUPPLY], rate)
+        found = eye.measure_eye(time, vectors[eye.PIN], vectors[eye.LIGHT], vectors[eye.SUPPLY], rate,
+                                folder_line_delay(folder))
         figures = found.figures()
 
         # pin current
@@ -67,7 +73,7 @@ def draw(folders: list[Path], out: Path, caption: str, bitrate: float | None = N
         row[0].set_ylabel("pin current (mA)")
 
         # light
-        for x, y in traces(time, vectors[eye.LIGHT], light_alignment(time, vectors[eye.LIGHT], rate)):
+        for x, y in traces(time, vectors[eye.LIGHT], light_alignment(time, vectors[eye.LIGHT], found.light, rate)):
             row[1].plot(x, y, color="tab:red", linewidth=0.8)
         row[1].set_title(f"{folder.name}: light, extinction {figures['extinction_db']:.1f} dB", fontsize=9)
         row[1].set_ylabel("photon density S'")

@@ -17,7 +17,7 @@ frame = frame.replace("{ilaser}", "0")
 for corner in ("tt", "fast_cold"):
     for iset in (0.0, 30e-6, 300e-6):
         deck = "\n".join([title, frame.replace("Iset vset iset 0", f"Iset vset iset {iset}"), ".control", "op",
-                          "let laser = @dlaser_p[id]*1000", 'echo "laser_ma = $&laser"', ".endc", ".end", ""])
+                          "let laser = i(vlaser_p)*1000", 'echo "laser_ma = $&laser"', ".endc", ".end", ""])
         folder = ROOT / "build" / "dark_low_iset" / f"{corner}_{iset:g}"
         figures = sim.run(deck, cell.spice("tats netlist"), ROOT / "signoff" / "ldd.limits.toml", corner, folder)
         print(f"{corner} ISET = {1e6 * iset:.0f} uA: laser {figures['laser_ma']:.2f} mA")
