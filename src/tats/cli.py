@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tats import benches, spec
+from tats import benches, laser, spec
 from tats.bound import cascode, static
 from tats.circuit import Subcircuit
 from tats.sizing import output_stage
@@ -87,6 +87,8 @@ def write_benches(args: argparse.Namespace) -> None:
     _write(args.out / "benches" / "imod.sp", benches.imod(cell))
     _write(args.out / "benches" / "headroom.sp", benches.headroom(cell))
     _write(args.out / "benches" / "breakdown.sp", benches.breakdown(cell))
+    _write(args.out / "benches" / "laser.lib", laser.library())
+    _write(args.out / "benches" / "laser.sp", laser.check_deck(cell))
 
 
 def layout(args: argparse.Namespace) -> None:
