@@ -8,7 +8,7 @@ NETLISTS = $(CELLS:%=build/netlists/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp
-BENCHES += build/benches/laser.lib build/benches/laser.sp
+BENCHES += build/benches/laser.inc build/benches/laser.sp
 
 DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7"
 STAMP = build/dependencies.stamp

@@ -97,6 +97,9 @@ def test_deck_leaves_the_model_to_the_includes():
 
 def test_post_step_on_a_committed_run():
     figures = dict(laser.figures(CASES / "run"))
+    # at zero current S'/Rph = -G Iom S'c, so S' = -d k/(2 sqrt(1 + k)) with k = Rph G Iom
+    k = TAU_P / (SN * QV) * GAMMA * G0 * SN * TAU_N * QV * N_OM / TAU_N
+    assert figures["light_min"] == pytest.approx(-laser.CLAMP_SMOOTHING * k / (2 * math.sqrt(1 + k)), rel=1e-3)
     assert figures["threshold_up_ma"] == pytest.approx(20.76, abs=0.01)
     assert figures["threshold_down_ma"] == pytest.approx(20.76, abs=0.01)
     assert figures["fn_125_ghz"] == pytest.approx(2.42, abs=0.01)

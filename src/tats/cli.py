@@ -87,7 +87,7 @@ def write_benches(args: argparse.Namespace) -> None:
     _write(args.out / "benches" / "imod.sp", benches.imod(cell))
     _write(args.out / "benches" / "headroom.sp", benches.headroom(cell))
     _write(args.out / "benches" / "breakdown.sp", benches.breakdown(cell))
-    _write(args.out / "benches" / "laser.lib", laser.library())
+    _write(args.out / "benches" / "laser.inc", laser.library())
     _write(args.out / "benches" / "laser.sp", laser.check_deck(cell))
 
 

@@ -36,7 +36,7 @@ JUNCTION_LIMIT = 1.3
 JUNCTION_RUN = 10.0
 LIGHT_LIMIT = 1e4
 
-# Smoothing of the clamp on S', which puts the lowest photon density at about -1.2 * CLAMP_SMOOTHING at zero current.
+# Smoothing of the clamp on S', which puts the lowest photon density at about -1.13 * CLAMP_SMOOTHING at zero current.
 CLAMP_SMOOTHING = 1e-6
 # Smoothing of the clamp at zero on the compression factor 1 - eps' S'
 COMPRESSION_SMOOTHING = 1e-3
