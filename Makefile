@@ -9,6 +9,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp build/benches/eye.sp \
 	build/benches/reference_load.inc
+BENCHES += build/benches/laser.inc build/benches/laser.sp
 
 DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7" "matplotlib>=3.6"
 STAMP = build/dependencies.stamp
