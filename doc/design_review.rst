@@ -114,13 +114,24 @@ Findings of the first review
    * - 14
      - The laser model settles on a negative photon density.
      - major
-     - The photon density is clamped smoothly at zero.
-     - Later part: the laser model and its test from DC up and down.
+     - The photon density is clamped smoothly at zero in the stimulated term of both equations, and so is
+       the compression factor 1 − ε'S', whose sign change gave a second false solution (see the design
+       note Laser model, section Clamps).
+     - Row ``laser_light_min`` of the ``laser`` bench (DC sweeps up and down, and both lasers of the
+       reference load with the driver's data high and low, at every corner);
+       ``test_light_min_is_the_least_of_both_sweeps``, ``test_deck_in_ngspice_meets_every_laser_row``.
+       Later part: the eye transients at every corner.
    * - 15
      - The relaxation-frequency check cannot pass as written.
      - major
-     - The check compares the natural frequency from the two poles within 25 %.
-     - Later part: the laser model's test.
+     - The check compares the natural frequency from a two-pole fit of the small-signal response with
+       Table II within 25 %, and the threshold from straight-line fits of the DC sweeps with equation 11
+       within 2 %, each by a rule stated in ``tats.laser``.
+     - Rows ``laser_fn_125``, ``laser_fn_175``, ``laser_fn_225``, ``laser_threshold_up`` and
+       ``laser_threshold_down``; ``test_hand_natural_frequency_against_the_simulated_one``,
+       ``test_a_third_pole_past_the_limit_is_refused``, ``test_threshold_needs_a_kink``,
+       ``test_threshold_needs_a_straight_line_above_it``,
+       ``test_a_sweep_that_never_reaches_threshold_fails_without_a_figure``.
    * - 16
      - The tail mirror's base line is kicked at each crossing.
      - major

@@ -41,7 +41,7 @@ Wires and vias are sized against the process specification's current-density lim
 | Path | Content |
 |---|---|
 | `src/tats/` | the package: kit facts, specification, sizing, SPICE writer, benches, layout, LEF |
-| `benches/` | ngspice decks, written by `tats benches` |
+| `benches/` | ngspice decks and the laser model (`laser.inc`), written by `tats benches` |
 | `netlists/` | SPICE of each cell, written by `tats netlist` |
 | `lef/` | LEF of each laid-out cell, written by `tats lef` |
 | `signoff/` | `ldd.toml`, the locked `ldd.limits.toml`, and `pending` |
