@@ -121,7 +121,8 @@ Findings of the first review
      - Row ``laser_light_min`` of the ``laser`` bench (DC sweeps up and down, and both lasers of the
        reference load with the driver's data high and low, at every corner);
        ``test_light_min_is_the_least_of_both_sweeps``, ``test_deck_in_ngspice_meets_every_laser_row``.
-       Later part: the eye transients at every corner.
+       The ``eye`` bench's transients, with both lasers in the reference load, completed at every corner
+       and sample.
    * - 15
      - The relaxation-frequency check cannot pass as written.
      - major
@@ -137,7 +138,7 @@ Findings of the first review
      - The tail mirror's base line is kicked at each crossing.
      - major
      - 5 pF on the base line and an hv NMOS follower biased at 1.8 mA, as sized in ``ldd_out``.
-     - ``test_base_line_decoupling_and_driver``; the ``eye`` row when the eye bench exists.
+     - ``test_base_line_decoupling_and_driver``; rows ``eye`` and ``eye_corners`` of the ``eye`` bench.
    * - 17
      - IR drop in the ground shared by the mirror's reference and tail moves the gain unseen.
      - major
@@ -156,8 +157,8 @@ Findings of the first review
        there, with data high meaning current high at OUTP and no automatic inversion.
      - ``test_inverted_pattern_counts_every_bit`` (14 errors at the upright pattern's centres),
        ``test_trapezoid_by_hand``, ``test_latency_either_side_of_half_a_ui_gives_the_same_figures`` and the
-       other tests of ``tests/test_eye.py``; rows ``nrz_errors`` and ``eye`` once the eye bench runs in
-       sign-off.
+       other tests of ``tests/test_eye.py``; rows ``nrz_errors``, ``eye`` and ``eye_corners`` of the ``eye``
+       bench.
 
 Cases of the second review
 --------------------------

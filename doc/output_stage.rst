@@ -222,10 +222,24 @@ Benches
 
 Every bench drives ``ldd_out`` with the reference load on each output: 0.15 pF of pad on the chip
 side, 0.5 nH of bond wire, 50 Ω of back termination to its own source at VCC, a lossless 50 Ω line of
-150 ps, and the laser module (45 Ω, 0.5 nH, 0.3 pF) with a diode of IS = 65.52 pA and N = 2 standing in
-for the laser, biased with 10 mA. The switch bases are driven by ideal sources at VREP and 0.3 V below
-it, until the pre-driver drives them, and the ``breakdown`` bench drives them through an R-C (see
-below). A 0 V source in each bond wire gives the pin current, positive out of the chip.
+150 ps, and the laser module (45 Ω, 0.5 nH, 0.3 pF) with Tucker's laser model (design note Laser model)
+at the far end. ``tats benches`` writes the load of both outputs as one fragment,
+``benches/reference_load.inc`` from ``tats.benches.reference_load``, and every bench includes it with
+``.include $ROOT/benches/reference_load.inc``. The decks add the laser bias, 10 mA from a bench current
+source into each anode. A 0 V source in each bond wire gives the pin current, positive out of the chip,
+and one in series with each laser (``Vlaser_p``, ``Vlaser_n``) gives the laser current. The node
+``light_p`` carries the photon density S' of the laser at OUTP. The switch bases are driven by ideal
+sources at VREP and 0.3 V below it, until the pre-driver drives them, and the ``breakdown`` and ``eye``
+benches drive them through an R-C (see below).
+
+The Tucker laser serves the DC benches as well, so the diode that stood in for the laser is gone from
+every bench. ``imod`` and ``headroom`` converged with it at every corner, and the worst
+``imod_full`` sample was 30.748 mA (tt sample 9) both with the diode (CI at commit 5f0ab57) and with the
+laser (``signoff sim signoff/ldd.toml imod`` on the working tree before commit 3c7c3ac). The static check runs before the benches are written, so
+``tats.bound.static`` puts the same load lines and the laser's library inline in its decks, and a test
+holds them to the fragment. The static check's first run with the laser, at fast_cold, 3.465 V and
+125 °C with the bias off, did not converge until the laser's B sources were bounded (design note Laser
+model, section Clamps).
 
 ``imod`` sweeps ISET from 0 to ``iset_max`` in 20 steps with data low and high. ``full_ma`` is the
 amplitude at ``iset_max`` and ``zero_ma`` the absolute amplitude at ISET = 0, both at OUTP, and
