@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
-from tats import benches, eye, measure, sim  # noqa: E402
+from tats import benches, eye, kit, measure, sim  # noqa: E402
+from tats.bound import cascode  # noqa: E402
 from tats.sizing import output_stage  # noqa: E402
 from tats.spec import DriverSpec  # noqa: E402
 
@@ -46,8 +47,21 @@ def run(case: tuple[str, float, float, str]) -> str:
 
 # drive time constants with the sized snubber, then snubber caps down to Lpkg/RL^2 with the 130 ps drive
 cases = [("eye", tau, 38.19, "slow_hot") for tau in (130e-12, 100e-12, 80e-12, 60e-12)]
+cases += [("breakdown", 130e-12, 38.19, "fast_cold")]
 cases += [(bench, 130e-12, side, corner) for side in (28.28, 23.08)
           for bench, corner in (("eye", "slow_hot"), ("breakdown", "fast_cold"))]
 with ThreadPoolExecutor(3) as pool:
     for line in pool.map(run, cases):
         print(line, flush=True)
+
+# the tool's cascode bound with each snubber cap
+group = cascode.cascodes(stage)[0]
+damper = cascode.snubber(cell, group.output)
+for side in (38.19, 28.28, 23.08):
+    limits = []
+    for corner in kit.CORNERS:
+        figure = output_stage.bound_figure(stage.spec, stage.choices, stage.group_devices, group.emitters,
+                                           damper.resistor, 1.5016e-15 * side * side, stage.amplitude[corner],
+                                           stage.mismatch_sigma, corner)
+        limits.append(f"{corner} {1e3 * figure.current:.2f} mA against {1e3 * figure.limit:.2f} mA")
+    print(f"bound, snubber {1.5016e-3 * side * side:.2f} pF: " + ", ".join(limits))
