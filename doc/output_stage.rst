@@ -591,6 +591,179 @@ run again with ``ngspice -b``, tt and slow_hot together and fast_cold after them
 machine takes its thread count from its own ``num_threads`` variable and runs two threads whatever
 ``OMP_NUM_THREADS`` says, so every bench deck and ``tats.sim`` set ``num_threads`` to 1.
 
+Eye bench
+---------
+
+``eye`` sends the pattern 01100101110100 at ``bitrate`` through ``ldd_out`` at ISET = ``iset_max``, with
+the reference load and the Tucker laser on both outputs and the laser bias on throughout. The switch
+bases take the ``breakdown`` bench's drive, sharp data steps through the ideal 130 ps R-C, until the
+pre-driver replaces it. The transient starts from the operating point with data low, so the pin current
+at t = 0 is the settled zero. Data then goes high for 1 ns of settling, whose last 100 ps give the settled
+one. The lead-in 00 (the pattern's last two bits, which precede it in a repeated stream) follows, then
+the pattern, and the lead-out 01 (its first two bits), 8.2 ns in all at 2.5 Gb/s. The stimulus is
+defined once in ``tats.eye``, and ``tats.benches.eye`` writes the deck from it. The deck takes the
+``breakdown`` bench's time-step control (trapezoidal integration, reltol = 1e-4, a maximum step of
+5 ps), saves the pin currents, the light of both lasers and the current of the VCC source, and writes
+them to ``eye.raw``.
+
+``python3 -m tats.measure eye`` reads that file and prints the figures below. Each rule is in
+``tats.eye``, and ``tests/test_eye.py`` holds each against synthetic waveforms, one of them a trapezoid
+whose figures are computed by hand in the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Figure
+     - Definition
+   * - eye centre
+     - The mid level lies halfway between the settled one and zero. The pin current's crossings of it
+       after the settling give the mean phase (a circular mean over the UI), and each bit's centre lies
+       half a UI after it. The whole bits of latency come from matching the crossings to the transmitted
+       transitions. Neither depends on the data's polarity.
+   * - ``bit_errors``
+     - Bits of the pattern whose pin current at the eye centre lies on the wrong side of the mid level,
+       data high meaning a high current at OUTP, with no automatic inversion.
+   * - ``eye_ma``
+     - The least current of any one minus the greatest current of any zero within ±0.1 UI of the bits'
+       eye centres.
+   * - ``rise_ps``, ``fall_ps``
+     - The slowest 20 to 80 % time of the pin current between the settled levels, over the pattern's
+       rising and falling edges.
+   * - ``jitter_ps``
+     - The peak-to-peak spread of the pattern's mid-level crossings about their mean phase.
+   * - ``supply_ma``
+     - The current into the chip's VCC pin, averaged over the pattern. The termination and the ISET
+       source have their own sources.
+   * - ``light_one``, ``light_zero``, ``extinction_db``
+     - The mean S' over the middle half of the final bit of the pattern's longest run of ones (bit 9),
+       and of its longest runs of zeros (bits 4 and 13), each bit taken the pin current's latency plus
+       the line's 150 ps late, and 10·log10 of their ratio. These are figures for the datasheet, and no
+       row judges them.
+
+The light is taken from the final bits of the longest runs because the laser's zero level lies well
+below threshold. From the settled zero the laser turns on about 1.2 ns after the data at tt, so the
+light is still rising at the end of the 1 ns settling, and at slow_hot the isolated one after 00 peaks
+at about a quarter of the settled light.
+
+The figures below come from ``signoff run signoff/ldd.toml`` in ``.ci/run`` at commit ea7db1f, on the
+extracted ``ldd_out``. The mismatch samples run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - tt, 5 samples
+   * - ``bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye_ma`` (at least 25)
+     - 25.95
+     - 24.35
+     - 27.36
+     - 25.67 to 26.20
+   * - ``rise_ps`` / ``fall_ps``
+     - 119.9 / 114.0
+     - 146.5 / 135.0
+     - 99.7 / 97.8
+     - 118.8 to 120.3 / 112.5 to 117.7
+   * - ``jitter_ps`` (stretch, at most 20)
+     - 11.4
+     - 13.1
+     - 10.7
+     - 8.5 to 19.1
+   * - ``supply_ma`` (stretch, at most 25)
+     - 5.71
+     - 4.99
+     - 6.62
+     - 5.69 to 5.71
+   * - ``light_one`` / ``light_zero``
+     - 17.84 / 0.154
+     - 15.50 / 0.118
+     - 20.16 / 0.227
+     - 17.84 to 17.86 / 0.148 to 0.159
+   * - ``extinction_db``
+     - 20.6
+     - 21.2
+     - 19.5
+     - 20.5 to 20.8
+
+``signoff`` judges the ``eye`` row, which has mismatch samples, over its five samples at tt alone, and
+its ``values.csv`` lists no corner for it, as it lists none for ``imod_full``. The specification asks every
+row to hold at the three corners, so ``signoff/ldd.toml`` adds the rows ``eye_corners`` and
+``imod_full_corners``, which judge the same figures at tt, slow_hot and fast_cold. ``eye_corners`` is not
+met at slow_hot and stands in ``signoff/pending``.
+
+Two figures were compared with a second calculation. The current into the VCC pin from DC operating
+points of the schematic, ``python3 tests/cases/supply_dc.py`` at commit f071f15, is 5.710, 4.991 and
+6.617 mA at tt, slow_hot and fast_cold with data low and high alike, against the eye's 5.711, 4.992 and
+6.617 mA. The tool's edge model gives the bond-wire current a 20 to 80 % time tI of 105, 126 and 88 ps
+(``tats size`` at commit 1d1769d), against the measured rise of 120, 146 and 100 ps and fall of 114, 135 and 98 ps. The
+model leaves out the cascode's own delay and the snubber's slow tail, so it is 10 to 20 % short.
+
+In that CI run ngspice took 23.0 s at tt, 51.2 s at slow_hot and 41.4 s at fast_cold, and 21.8 to 29.4 s
+for the samples, with ``signoff`` running several benches at a time on this 8-core machine (the times
+from each run folder's deck to its log). The post step took under 1 s.
+
+.. image:: eye_tt.png
+   :width: 100%
+
+The picture shows the OUTP current eye at tt, folded over two UI about the measured eye centre with the
+±0.1 UI window dashed, and the light 150 ps later. It was drawn by ``PYTHONPATH=src python3 -m
+tats.eyeplot`` from the run folder of the CI run at commit ea7db1f.
+
+Eye at slow_hot
+~~~~~~~~~~~~~~~
+
+At slow_hot the eye is 24.35 mA, 0.65 mA short. Every bit is right, and the opening is lost to a slow
+tail on both edges of the pin current (rise 146 ps, fall 135 ps). The tail comes from the collector
+snubber. The network from the collector current to the bond-wire current has the snubber's zero at
+Rs·Cs = 55 ps and a pole near (Rs + RL)·Cs = 110 ps, so about 0.44 of each step arrives with a time
+constant of about 100 ps, and 200 ps after a crossing 2 to 4 mA are still missing. ``python3
+tests/cases/eye_slow_hot.py`` at commit 5b44c32 tried the two ways out on the schematic, where the eye
+at slow_hot is 24.39 mA. The same script prints the bound for each snubber cap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ``eye_ma`` at slow_hot
+     - ``vce_max_v`` at fast_cold
+   * - none (130 ps drive, 2.19 pF snubber)
+     - 24.39 mA
+     - 1.127 V
+   * - drive time constant 100 ps
+     - 24.71 mA
+     -
+   * - drive time constant 80 ps
+     - 24.85 mA
+     -
+   * - drive time constant 60 ps
+     - 24.92 mA
+     -
+   * - snubber 1.20 pF
+     - 28.75 mA
+     - 1.140 V
+   * - snubber 0.80 pF (Lpkg/RL²)
+     - 30.19 mA
+     - 1.146 V
+
+A faster drive does not close the eye, so the pre-driver alone will not. A snubber of Lpkg/RL² with
+Rs = RL makes the collector's load a constant 25 Ω, which passes the current to the bond wire with one
+time constant of Rs·Cs = 20 ps, and on the schematic it opens the eye to 30.19 mA while the peak VCE at
+fast_cold rises only from 1.127 to 1.146 V. The tool's cascode
+bound refuses it, with limits of 28.55, 30.00 and 26.64 mA at tt, slow_hot and fast_cold, because it
+adds 2·Lpkg/tI to RL as if the whole L·dI/dt of the bond wire appeared at the collector, while the
+snubber carries that part of the edge. The bound is a gate of the design and is not eased here, so the
+snubber stays at 2.19 pF, and the row stands in ``signoff/pending`` with both findings. Bounding the
+collector's excursion from the edge model's own network, which it already integrates, is the change that
+would let the snubber shrink.
+
 Planted faults
 --------------
 
@@ -604,22 +777,23 @@ it), and only then can the design reach the benches.
 output current in one emitter. The tool's bound refuses it through ICMAX, on current density, and not
 through VCE. To be drawn at all its lone cascode is strapped for 0.4 mA, and its collector bus is drawn
 as wide as the switch group's, so that the pad and the snubber land on it. ``signoff`` plants it twice.
-Against ``breakdown`` it is not caught: at commit 714a348 the transient stopped with a time step too
-small at tt (0.79 ns) and fast_cold (1.12 ns), where the lone device runs away thermally in the model,
-and a run that stops gives no value. slow_hot completed, with a stress of 3.30 from 11.6 mA in one
-emitter and a VCE of 1.49 V. Against ``headroom_low`` five of the six DC runs gave 0.055 to 0.072 V, but
-the operating point at tt and 125 °C did not converge, so that plant is not caught either. The first run
-of the plants, at commit d6c6120, stopped at all three corners of ``breakdown`` and completed all six
-``headroom`` runs. Probes of the shrunk schematic at tt, not committed, with four time-step settings
-(trapezoidal and gear integration, reltol 1e-3 and 1e-4, a looser gear at reltol 3e-3) all stopped at the
-same 9.45 ns, which points at the model, not the step control.
+Against ``headroom_low`` it is caught: in CI at commit ea7db1f all six DC runs converged, with the
+lowest VCE of a conducting npn13G2 at 0.055 to 0.072 V against 0.3 V. With the diode that stood in for
+the laser, at commit 714a348, the operating point at tt and 125 °C did not converge, and that plant was
+not caught. Against ``breakdown`` it is not caught: at commit ea7db1f all three transients stopped with
+a time step too small in a lone cascode (tt at 1.58 ns, slow_hot at 12.69 ns, fast_cold at 1.32 ns),
+where the device runs away thermally in the model, and a run that stops gives no value. At commit
+714a348 slow_hot had completed, with a stress of 3.30 from 11.6 mA in one emitter and a VCE of 1.49 V.
+Probes of the shrunk schematic at tt, not committed, with four time-step settings (trapezoidal and gear
+integration, reltol 1e-3 and 1e-4, a looser gear at reltol 3e-3) all stopped at the same 9.45 ns, which
+points at the model, not the step control.
 
 ``no_snubber`` removes the collector snubbers. The ``vce`` row does not catch it, because with the
-bench's 130 ps RC drive the cascode reaches only 1.266 V at fast_cold without them, against 1.147 V with
-them. The edge that the pre-driver will give, and its least time constant at fast_cold, decide how much
-the snubbers are needed for VCE. The bound needs them at the 130 ps drive.
+bench's 130 ps RC drive the cascode reaches only 1.249 V at fast_cold without them, against 1.126 V with
+them (CI at commit ea7db1f). The edge that the pre-driver will give, and its least time constant at
+fast_cold, decide how much the snubbers are needed for VCE. The bound needs them at the 130 ps drive.
 
-All three plants stand in ``signoff/pending`` with what their runs measured.
+The two plants that are not caught stand in ``signoff/pending`` with what their runs measured.
 
 Base line during switching
 --------------------------
@@ -628,8 +802,10 @@ Base line during switching
 for the pre-driver, with ISET = 300 uA and the reference load, on the schematic. The switches' common
 emitter dips by about 95 mV at each crossing, and the base line moves by 13.5 mV peak to peak at tt
 (893 to 907 mV), 13.9 mV at slow_hot and 13.7 mV at fast_cold. With 0.12 V of degeneration, 7 mV on the
-base line moves the tail by about 5 % for the length of the kick. The ``eye`` row will judge whether the
-5 pF and the 1.8 mA driver are enough. The figures were made at commit 2790549.
+base line moves the tail by about 5 % for the length of the kick. The figures were made at commit
+2790549. On the extracted stage at tt, the four ones that follow a zero in the ``eye`` bench's pattern
+sit within 0.06 mA of each other at their eye centres (−2.54 to −2.60 mA, CI at commit ea7db1f), so the
+kick moves no bit against another of the same history.
 
 Current density and ground return
 ---------------------------------
@@ -814,3 +990,14 @@ Known weaknesses
   the collector snubbers among them, have no limit in the locked limits file.
 * When several devices share the worst value, as the three devices of a cascode group do on the
   schematic, ``breakdown_devices.txt`` names the first of them in the netlist.
+* ``signoff`` judges a row with mismatch samples over its samples at tt alone, so the ``eye`` and
+  ``imod_full`` rows hold nothing at slow_hot and fast_cold. The project's ``eye_corners`` and
+  ``imod_full_corners`` rows judge the same figures at the three corners.
+* The ``eye`` bench's light figures are pattern figures, not settled ones. The laser's zero level lies
+  far below threshold, its turn-on delay from a settled zero is about 1 ns at tt, and an isolated one
+  after 00 lights only part way, so the optical eye depends strongly on the data's history.
+* The cascode bound adds the bond wire's whole L·dI/dt to the collector swing, although the snubber
+  carries the fast part of the edge. It holds the snubber at 2.19 pF, whose slow tail closes the eye at
+  slow_hot, where a constant-resistance snubber of 0.80 pF opened it to 30.19 mA on the schematic.
+* The ``laser`` bench's figures do not change with the corner, since the laser runs at 27 °C, but it runs
+  at all three corners, and each run spends most of its time on the driver's operating point.

@@ -134,6 +134,9 @@ def _frame(cell: Subcircuit, data: list[str] | None = None, iset: str = "0", bia
         ".csparam imax = {iset_max}",
         "* one thread a run: ngspice starts two whatever OMP_NUM_THREADS says",
         ".options num_threads=1",
+        "* With the laser model a step of the imod sweep at slow_hot took more than 200 iterations, past the",
+        "* default of 50, and the run stopped in gmin stepping; itl2 only bounds DC sweeps.",
+        ".options itl2=500",
     ]
 
 

@@ -35,21 +35,17 @@ def folder_line_delay(folder: Path) -> float:
     return eye.line_delay_from({"SIGNOFF_TLINE": _folder_parameter(folder, "tline")})
 
 
-def traces(time: np.ndarray, values: np.ndarray, alignment: eye.Alignment) -> list[tuple[np.ndarray, np.ndarray]]:
-    """The waveform cut into 2 UI spans centred on each pattern bit's eye centre, in UI from the centre."""
+def traces(time: np.ndarray, values: np.ndarray, alignment: eye.Alignment,
+           delay: float = 0.0) -> list[tuple[np.ndarray, np.ndarray]]:
+    """The waveform cut into 2 UI spans centred on each pattern bit's eye centre moved `delay` later, in UI from
+    the centre."""
     ui = eye.unit_interval(alignment.bitrate)
     spans = []
-    for centre in alignment.centres():
+    for centre in alignment.centres() + delay:
         inside = (time >= centre - ui) & (time <= centre + ui)
         if inside.sum() >= 2:
             spans.append(((time[inside] - centre) / ui, values[inside]))
     return spans
-
-
-def light_alignment(time: np.ndarray, photons: np.ndarray, levels: eye.Levels, bitrate: float) -> eye.Alignment:
-    """The light's own eye centre, by the pin current's rule on the photon density."""
-    times, directions = eye.crossings(time, photons, levels.mid, start=eye.SETTLING)
-    return eye.align(times, directions, bitrate)
 
 
 def draw(folders: list[Path], out: Path, caption: str, bitrate: float | None = None) -> None:
@@ -58,8 +54,8 @@ def draw(folders: list[Path], out: Path, caption: str, bitrate: float | None = N
         rate = folder_bitrate(folder) if bitrate is None else bitrate
         vectors = eye.read_run(folder)
         time = vectors["time"]
-        found = eye.measure_eye(time, vectors[eye.PIN], vectors[eye.LIGHT], vectors[eye.SUPPLY], rate,
-                                folder_line_delay(folder))
+        delay = folder_line_delay(folder)
+        found = eye.measure_eye(time, vectors[eye.PIN], vectors[eye.LIGHT], vectors[eye.SUPPLY], rate, delay)
         figures = found.figures()
 
         # pin current
@@ -72,10 +68,11 @@ def draw(folders: list[Path], out: Path, caption: str, bitrate: float | None = N
                          f"jitter {figures['jitter_ps']:.1f} ps, {figures['bit_errors']} errors", fontsize=9)
         row[0].set_ylabel("pin current (mA)")
 
-        # light
-        for x, y in traces(time, vectors[eye.LIGHT], light_alignment(time, vectors[eye.LIGHT], found.light, rate)):
+        # light, at the pin current's eye centres moved by the line, where the light levels are taken
+        for x, y in traces(time, vectors[eye.LIGHT], found.alignment, delay):
             row[1].plot(x, y, color="tab:red", linewidth=0.8)
-        row[1].set_title(f"{folder.name}: light, extinction {figures['extinction_db']:.1f} dB", fontsize=9)
+        row[1].set_title(f"{folder.name}: light, {1e12 * delay:.0f} ps after the current, extinction "
+                         f"{figures['extinction_db']:.1f} dB", fontsize=9)
         row[1].set_ylabel("photon density S'")
         for axis in row:
             axis.set_xlim(-1, 1)
