@@ -239,7 +239,11 @@ laser (``signoff sim signoff/ldd.toml imod`` on the working tree before commit 3
 ``tats.bound.static`` puts the same load lines and the laser's library inline in its decks, and a test
 holds them to the fragment. The static check's first run with the laser, at fast_cold, 3.465 V and
 125 °C with the bias off, did not converge until the laser's B sources were bounded (design note Laser
-model, section Clamps).
+model, section Clamps). With the laser, one step of the ``imod`` sweep at slow_hot needed more than 200
+Newton iterations, past ngspice's default of 50 for a DC sweep step, and the run then stopped in gmin
+stepping (CI at commit ea7db1f). The ``imod`` deck therefore sets ``itl2`` to 500. The other decks and
+the static check keep the default, because with 500 the static check's sweeps took 82 s instead of 26 s
+(``tats check`` at commit 28097a3).
 
 ``imod`` sweeps ISET from 0 to ``iset_max`` in 20 steps with data low and high. ``full_ma`` is the
 amplitude at ``iset_max`` and ``zero_ma`` the absolute amplitude at ISET = 0, both at OUTP, and
@@ -706,9 +710,10 @@ points of the schematic, ``python3 tests/cases/supply_dc.py`` at commit f071f15,
 (``tats size`` at commit 1d1769d), against the measured rise of 120, 146 and 100 ps and fall of 114, 135 and 98 ps. The
 model leaves out the cascode's own delay and the snubber's slow tail, so it is 10 to 20 % short.
 
-In that CI run ngspice took 23.0 s at tt, 51.2 s at slow_hot and 41.4 s at fast_cold, and 21.8 to 29.4 s
-for the samples, with ``signoff`` running several benches at a time on this 8-core machine (the times
-from each run folder's deck to its log). The post step took under 1 s.
+``.ci/run`` at commit 28097a3 gave the same figures to the printed digits. In that run ngspice took
+20.2 s at tt, 22.2 s at slow_hot and 17.7 s at fast_cold, and 17.4 to 33.0 s for the samples, with
+``signoff`` running several benches at a time on this 8-core machine (the times from each run folder's
+deck to its log). The post step took under 1 s.
 
 .. image:: eye_tt.png
    :width: 100%

@@ -165,3 +165,10 @@ def test_eye_deck_sends_the_lead_in_pattern_and_lead_out_after_the_settling(cell
         assert previous[-1] == bit, f"bit {index}"
     assert f".csparam stop = {{{eye.SETTLING:g}+{len(bits)}/bitrate}}" in deck
     assert "write eye.raw" in deck and "iset vset iset {iset_max}" in deck.lower()
+
+
+def test_only_the_imod_sweep_takes_the_higher_iteration_limit(cell):
+    assert ".options itl2=500" in benches.imod(cell).splitlines()
+    for deck in (benches.headroom(cell), benches.breakdown(cell), benches.eye(cell),
+                 "\n".join(benches._frame(cell, inline=True))):
+        assert "itl2" not in deck
