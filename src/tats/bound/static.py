@@ -391,4 +391,5 @@ def ldd_out(cell: Subcircuit, driver: DriverSpec) -> Fixture:
         alters = () if bias == "on" else ("alter Ibias_p dc = 0", "alter Ibias_n dc = 0")
         # Sweep ISET downward: with the snubbers the step from 0 up to the maximum fails to converge.
         sweeps.append(Sweep((*alters, "dc Iset $&imax 0 -$&imax Vdata 0 1 1"), tuple(states)))
-    return Fixture(tuple(benches._frame(cell, inline=True)), parameters, tuple(sweeps), ("@ibias_p[current]", "@ibias_n[current]"))
+    return Fixture(tuple(benches._frame(cell, inline=True)), parameters, tuple(sweeps),
+                   ("@ibias_p[current]", "@ibias_n[current]"))
