@@ -140,6 +140,21 @@ def vbe(current_per_emitter: float, hbt: str = "typ", temp: float = 27.0) -> flo
     return low[1] + slope * math.log(current_per_emitter / low[0])
 
 
+TABLE_TEMPS = (-40.0, 27.0, 125.0)
+
+
+def vbe_between(current_per_emitter: float, hbt: str, temp: float) -> float:
+    """VBE at any temperature from -40 to 125 C: the parabola through the table's three temperatures at
+    the same current."""
+    if not TABLE_TEMPS[0] <= temp <= TABLE_TEMPS[-1]:
+        raise KitError(f"no npn13G2 VBE at {temp} C; the table runs from {TABLE_TEMPS[0]} to {TABLE_TEMPS[-1]} C")
+    (t0, t1, t2) = TABLE_TEMPS
+    v0, v1, v2 = (vbe(current_per_emitter, hbt, t) for t in TABLE_TEMPS)
+    return (v0 * (temp - t1) * (temp - t2) / ((t0 - t1) * (t0 - t2))
+            + v1 * (temp - t0) * (temp - t2) / ((t1 - t0) * (t1 - t2))
+            + v2 * (temp - t0) * (temp - t1) / ((t2 - t0) * (t2 - t1)))
+
+
 def beta(current_per_emitter: float, hbt: str = "typ", temp: float = 27.0) -> float:
     points = sorted(_table(BETA_TABLE, hbt, temp).items())
     (i1, b1), (i2, b2) = points
