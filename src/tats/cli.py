@@ -9,7 +9,9 @@ from pathlib import Path
 from tats import benches, laser, spec
 from tats.bound import cascode, static
 from tats.circuit import Subcircuit
-from tats.sizing import output_stage
+import tempfile
+
+from tats.sizing import cml, output_stage, swing_ref
 
 LIMITS = Path("signoff/ldd.limits.toml")
 
@@ -75,11 +77,34 @@ def check(args: argparse.Namespace) -> None:
     print(report.text())
 
 
+def _family(args: argparse.Namespace) -> cml.CmlFamily:
+    return cml.size(spec.from_limits(args.limits))
+
+
+def check_chains(family: cml.CmlFamily, folder: Path | None = None) -> tuple[list[static.Report], str]:
+    """The static check of every CML chain, and their level table; a chain that breaks a limit raises."""
+    reports, lines = [], [static.LEVELS_HEADER]
+    with tempfile.TemporaryDirectory(prefix="tats_chains_") as scratch:
+        for chain in cml.chains(family):
+            fixture = static.cml_chain(chain, family.spec, family.choices.swing)
+            points = static.simulate(chain.cell, fixture, family.spec, Path(folder or scratch) / chain.name)
+            reports.append(static.judge(chain.cell, fixture, points, family.spec.breakdown).require())
+            lines += [static.level_columns(chain), *static.level_table(chain, fixture, points)]
+    return reports, "\n".join(lines) + "\n"
+
+
 def netlist(args: argparse.Namespace) -> None:
     cell, _, report = _checked(args)
     print(f"cascode bound and static check of {cell.name} passed ({report.points} operating points, "
           f"{report.seconds:.1f} s)")
+    family = _family(args)
+    reports, levels = check_chains(family)
+    for chain_report in reports:
+        print(f"static check of {chain_report.cell} passed ({chain_report.points} operating points)")
     _write(args.out / "netlists" / f"{cell.name}.spice", cell.spice("tats netlist"))
+    _write(args.out / "netlists" / "swing_ref.spice", swing_ref.circuit(family.reference).spice("tats netlist"))
+    _write(args.out / "netlists" / "cml_buf.spice", cml.buffer_circuit(family).spice("tats netlist"))
+    _write(args.out / "netlists" / "cml_levels.csv", levels)
 
 
 def write_benches(args: argparse.Namespace) -> None:

@@ -287,3 +287,57 @@ def selector_circuit(family: CmlFamily, name: str = "cml_sel") -> Subcircuit:
     rppd("lp", "VCC", "QP", s.rl, "load")
     rppd("ln", "VCC", "QN", s.rl, "load")
     return cell
+
+
+@dataclass(frozen=True)
+class Chain:
+    """A chain of gates with the swing reference, flattened into one cell for the static check. Its inputs
+    are ports that a fixture holds at a gate's levels: high at VCC and low a swing below, in every
+    combination of the listed data inputs."""
+
+    name: str
+    cell: Subcircuit
+    data: tuple[tuple[str, str], ...]
+    nodes: dict[str, str]
+
+
+def _place(chain: Subcircuit, part: Subcircuit, prefix: str, connections: dict[str, str]) -> None:
+    """Copies part into chain: its ports onto the chain's nets in connections, other nets and devices
+    under prefix."""
+    for device in part.devices:
+        nets = {terminal: connections.get(net, net if net == "GND" else f"{prefix.upper()}_{net}")
+                for terminal, net in device.nets.items()}
+        chain.add(f"{prefix}_{device.name}", device.model, nets, f"{prefix}_{device.group}", **device.params)
+
+
+def chains(family: CmlFamily) -> list[Chain]:
+    """gate_gate: IPRE's buffer A drives ISB's buffer B, which drives ISEL's buffer C. gate_follower_gate:
+    ISB's buffer S drives the selector's lower pair through its followers, while IPRE's buffer A drives the
+    upper pair D1 and D2 sits at a gate's levels; it also holds the lower level of the series-gated pair."""
+    reference = swing_ref.circuit(family.reference)
+    buffer = buffer_circuit(family)
+    selector = selector_circuit(family)
+    power = {"VCC": "VCC", "GND": "GND"}
+    lines = {line.port: line.port for line in family.reference.lines}
+
+    gate_gate = Subcircuit("chain_gate_gate", ["VCC", "GND", "INP", "INN"])
+    _place(gate_gate, reference, "ref", {**power, **lines})
+    for name, line, inputs in (("a", "IPRE", ("INP", "INN")), ("b", "ISB", ("A_QP", "A_QN")),
+                               ("c", "ISEL", ("B_QP", "B_QN"))):
+        _place(gate_gate, buffer, name, {**power, "IREF": line, "INP": inputs[0], "INN": inputs[1]})
+
+    follower = Subcircuit("chain_gate_follower_gate", ["VCC", "GND", "INP", "INN", "SELP", "SELN", "D2P", "D2N"])
+    _place(follower, reference, "ref", {**power, **lines})
+    _place(follower, buffer, "a", {**power, "IREF": "IPRE", "INP": "INP", "INN": "INN"})
+    _place(follower, buffer, "s", {**power, "IREF": "ISB", "INP": "SELP", "INN": "SELN"})
+    _place(follower, selector, "sel", {**power, "IREF": "ISEL", "D1P": "A_QP", "D1N": "A_QN", "D2P": "D2P",
+                                       "D2N": "D2N", "SP": "S_OUTP", "SN": "S_OUTN"})
+    return [
+        Chain("gate_gate", gate_gate, (("INP", "INN"),),
+              {"A QP": "A_QP", "A QN": "A_QN", "A tail": "A_TAIL", "A OUTP": "A_OUTP", "B QP": "B_QP", "B QN": "B_QN",
+               "B tail": "B_TAIL", "B degeneration": "B_TE0"}),
+        Chain("gate_follower_gate", follower, (("INP", "INN"), ("SELP", "SELN"), ("D2P", "D2N")),
+              {"S OUTP": "S_OUTP", "S OUTN": "S_OUTN", "selector E1": "SEL_E1", "selector E2": "SEL_E2",
+               "selector tail": "SEL_TAIL", "selector degeneration": "SEL_TE0", "selector QP": "SEL_QP",
+               "selector QN": "SEL_QN"}),
+    ]
