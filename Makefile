@@ -3,13 +3,13 @@ PYTHON ?= python3
 TATS = PYTHONPATH=src $(PYTHON) -m tats.cli
 SOURCES = $(shell find src -name '*.py') src/tats/npn13g2.csv signoff/ldd.limits.toml
 
-CELLS = ldd_out
+CELLS = ldd_out swing_ref cml_buf
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp build/benches/eye.sp \
 	build/benches/reference_load.inc
-BENCHES += build/benches/laser.inc build/benches/laser.sp
+BENCHES += build/benches/laser.inc build/benches/laser.sp build/benches/swing.sp build/benches/startup.sp
 
 DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7" "matplotlib>=3.6"
 STAMP = build/dependencies.stamp

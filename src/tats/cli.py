@@ -116,6 +116,10 @@ def write_benches(args: argparse.Namespace) -> None:
     _write(args.out / "benches" / benches.LOAD_FRAGMENT, benches.reference_load())
     _write(args.out / "benches" / "laser.inc", laser.library())
     _write(args.out / "benches" / "laser.sp", laser.check_deck(cell))
+    family = _family(args)
+    reference, buffer = swing_ref.circuit(family.reference), cml.buffer_circuit(family)
+    _write(args.out / "benches" / "swing.sp", benches.swing(reference, buffer, family.choices.swing))
+    _write(args.out / "benches" / "startup.sp", benches.startup(reference, buffer, family.choices.swing))
 
 
 def layout(args: argparse.Namespace) -> None:

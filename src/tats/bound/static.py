@@ -417,8 +417,9 @@ def cml_chain(chain, driver: DriverSpec, swing: float, steps: int = 150) -> Fixt
     lines += [f"{DUT} {' '.join('0' if port == 'GND' else port.lower() for port in chain.cell.ports)} {chain.cell.name}",
               ".csparam vramp = {vdd}",
               f".csparam vstep = {{(vdd-0.3)/{steps}}}",
-              "* 1 Tohm from every node to ground: the ramp's first points at -40 C did not converge without it",
-              ".options rshunt=1e12"]
+              "* 1 Gohm from every node to ground, at most 3.5 nA and under 0.02 % of the least branch current:",
+              "* without it the ramp's first points did not converge at -40 C",
+              ".options rshunt=1e9"]
 
     sweeps = []
     for number in range(2 ** len(chain.data)):

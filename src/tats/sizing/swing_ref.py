@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 from tats import kit
 from tats.circuit import Subcircuit
-from tats.sizing.output_stage import Resistor, SizingError
+from tats.sizing.output_stage import Capacitor, Resistor, SizingError
 from tats.spec import DriverSpec
 
 
@@ -34,6 +34,9 @@ class Choices:
     startup_length: float = 2e-6
     kill_width: float = 2e-6
     kill_ratio: int = 4
+    # Z's own pole compensates the CTAT loop. Without it a VCC ramp stopped on a time-step error near
+    # 1.4 V at slow_hot and at typical 27 C, and a cap to ground did no better, since the PMOS drives Z from VCC.
+    ctat_compensation: float = 150e-15
 
 
 @dataclass(frozen=True)
@@ -70,6 +73,7 @@ class SwingRef:
     ptat_nmos: Mos
     ctat_nmos: Mos
     startup: Resistor
+    compensation: Capacitor
     lines: tuple[Line, ...]
     vbe_slope: float
 
@@ -135,7 +139,8 @@ def size(spec: DriverSpec, line_currents: dict[str, tuple[str, float]] | None = 
 
     lines = tuple(Line(port, gate, ptat + ctat) for port, (gate, _) in (line_currents or {}).items())
     startup = Resistor.of(c.startup_resistor, 0.5e-6)
-    return SwingRef(spec, c, r1, r2, ptat_mos, ctat_mos, ptat_nmos, ctat_nmos, startup, lines, slope)
+    return SwingRef(spec, c, r1, r2, ptat_mos, ctat_mos, ptat_nmos, ctat_nmos, startup,
+                    Capacitor.square(c.ctat_compensation), lines, slope)
 
 
 def temperature_coefficient(ref: SwingRef, temp: float = 27.0, step: float = 1.0) -> float:
@@ -192,6 +197,7 @@ def circuit(ref: SwingRef, name: str = "swing_ref") -> Subcircuit:
     nmos("cc", "PC", "Z", "VC", ref.ctat_nmos, "ctat")
     rppd("r2", "VC", "GND", ref.r2, "ctat")
     pmos("pc", "PC", "PC", ref.ctat_mos, "ctat")
+    cell.add("z", kit.CMIM, {"plus": "Z", "minus": "VCC"}, "ctat", w=ref.compensation.width, l=ref.compensation.length)
 
     # start-up: ST pulls PG down into Q1 until a PTAT copy in the kill branch pulls ST low. The kill senses
     # the loop's current, not a voltage, because NA alone floats up to about 1 V with the loop off at -40 C.
