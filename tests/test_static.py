@@ -1,4 +1,5 @@
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ from tats import benches, cli, kit, spec
 from tats.bound import static
 from tats.bound.static import Condition, Fixture, Point, State, StaticError, Sweep
 from tats.circuit import Subcircuit
-from tats.sizing import output_stage
+from tats.sizing import cml, output_stage
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ldd.limits.toml"
@@ -374,3 +375,217 @@ def test_cli_refuses_a_design_that_fails(guard, command, tmp_path, capsys):
     assert cli.main(["--limits", str(tight), "--out", str(tmp_path / "out"), command]) == 1
     assert word in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# ramps of VCC
+
+RAMP = Sweep(("dc Vcc 0.3 $&vramp $&vstep",), (State("INP high"),), ramp=True)
+RAMP_FIXTURE = Fixture(("Vcc vcc 0 {vdd}", "xdut vcc 0 pair"), {}, (RAMP,))
+
+
+def ascii_raw(vectors: dict[str, list[float]]) -> str:
+    """An ngspice ASCII raw file of one DC sweep."""
+    names = list(vectors)
+    count = len(vectors[names[0]])
+    lines = ["Title: ramp", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(count):
+        lines.append(f" {point}\t{vectors[names[0]][point]!r}")
+        lines += [f"\t{vectors[name][point]!r}" for name in names[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def write_ramp(folder: Path, vectors: dict[str, list[float]], index: int = 0) -> None:
+    (folder / f"static{index}.raw").write_text(ascii_raw(vectors))
+
+
+def test_ramp_takes_its_last_point(tmp_path):
+    write_ramp(tmp_path, {"v(v-sweep)": [0.3, 1.8, 3.3], "v(vcc)": [0.3, 1.8, 3.3], "v(xdut.ca)": [0.1, 0.9, 2.5]})
+    points = static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)
+    assert [(point.state, point.condition) for point in points] == [("INP high", TYPICAL)]
+    assert points[0].values == {"v(v-sweep)": 3.3, "v(vcc)": 3.3, "v(xdut.ca)": 2.5}
+
+
+def test_ramp_marks_are_read_at_its_last_point(tmp_path):
+    write_ramp(tmp_path, {"v(vcc)": [0.3, 3.3], "v(xdut.ca)": [0.1, 2.5]})
+    last = dataclasses.replace(RAMP_FIXTURE, sweeps=(Sweep(RAMP.commands, (State("on", {"v(xdut.ca)": 2.5}),), True),))
+    assert static.read_points(tmp_path, last, TYPICAL)[0].state == "on"
+    first = dataclasses.replace(RAMP_FIXTURE, sweeps=(Sweep(RAMP.commands, (State("on", {"v(xdut.ca)": 0.1}),), True),))
+    with pytest.raises(StaticError, match="marks"):
+        static.read_points(tmp_path, first, TYPICAL)
+
+
+@pytest.mark.parametrize("end, passes", [(3.3 - 0.5e-6, True), (3.3 + 0.5e-6, True), (3.3 - 2e-6, False),
+                                         (3.3 + 2e-6, False), (3.135, False)])
+def test_ramp_must_end_at_the_condition_vcc(tmp_path, end, passes):
+    write_ramp(tmp_path, {"v(vcc)": [0.3, 1.8, end], "v(xdut.ca)": [0.1, 0.9, 2.5]})
+    if passes:
+        assert len(static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)) == 1
+    else:
+        with pytest.raises(StaticError, match="ramp ends at VCC"):
+            static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)
+
+
+def test_ramp_ending_at_another_condition_vcc_fails(tmp_path):
+    write_ramp(tmp_path, {"v(vcc)": [0.3, 3.3], "v(xdut.ca)": [0.1, 2.5]})
+    with pytest.raises(StaticError, match="not 3.465 V"):
+        static.read_points(tmp_path, RAMP_FIXTURE, HOT)
+
+
+def test_ramp_without_the_supply_vector_fails(tmp_path):
+    write_ramp(tmp_path, {"v(v-sweep)": [0.3, 3.3], "v(xdut.ca)": [0.1, 2.5]})
+    with pytest.raises(StaticError, match="ramp ends at VCC = None"):
+        static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)
+
+
+def test_ramp_holding_two_states_fails(tmp_path):
+    write_ramp(tmp_path, {"v(vcc)": [0.3, 3.3], "v(xdut.ca)": [0.1, 2.5]})
+    two = Sweep(RAMP.commands, (State("INP high"), State("INP low")), ramp=True)
+    with pytest.raises(StaticError, match="a ramp holds one state, not 2"):
+        static.read_points(tmp_path, dataclasses.replace(RAMP_FIXTURE, sweeps=(two,)), TYPICAL)
+
+
+def test_ramp_with_one_point_fails(tmp_path):
+    write_ramp(tmp_path, {"v(vcc)": [3.3], "v(xdut.ca)": [2.5]})
+    with pytest.raises(StaticError, match="not one ramp"):
+        static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)
+    write_ramp(tmp_path, {"v(vcc)": [0.3, 3.3], "v(xdut.ca)": [0.1, 2.5]})
+    assert len(static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)) == 1
+
+
+def test_garbled_ramp_fails(tmp_path):
+    text = ascii_raw({"v(vcc)": [0.3, 3.3], "v(xdut.ca)": [0.1, 2.5]})
+    (tmp_path / "static0.raw").write_text(text.replace("\t3.3", "\tgarbled"))
+    with pytest.raises(StaticError, match="static0.raw"):
+        static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)
+    (tmp_path / "static0.raw").unlink()
+    with pytest.raises(StaticError, match="no static0.raw"):
+        static.read_points(tmp_path, RAMP_FIXTURE, TYPICAL)
+
+
+# level table
+
+def npn_cell(order: str) -> Subcircuit:
+    cell = Subcircuit("npns", ["VCC", "GND"])
+    for name in order:
+        upper = name.upper()
+        cell.add(f"n{name}", kit.NPN, {"c": f"C{upper}", "b": f"B{upper}", "e": f"E{upper}", "bn": "GND"}, "npn", Nx=1)
+    return cell
+
+
+LEVEL_FIXTURE = Fixture(("Vcc vcc 0 {vdd}", "xdut vcc 0 npns"), {}, (Sweep(("op",), (State("on"),)),))
+
+
+def level_chain(order: str) -> cml.Chain:
+    return cml.Chain("pairs", npn_cell(order), (), {"A collector": "CA", "B emitter": "EB"})
+
+
+def npn_values(terminals: dict[str, tuple[float, float]]) -> dict[str, float]:
+    """Vectors of npn_cell by letter, from each device's VCE and collector current."""
+    values = {}
+    for name, (vce, current) in terminals.items():
+        values.update({f"v(xdut.c{name})": 0.5 + vce, f"v(xdut.b{name})": 1.3, f"v(xdut.e{name})": 0.5,
+                       f"i(@q.xdut.xqn{name}.qnpn13g2[ic])": current})
+    return values
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_level_table_picks_the_lowest_conducting_vce_in_both_orders(order):
+    values = npn_values({"a": (0.6, 100e-6), "b": (0.45, 100e-6)})
+    rows = static.level_table(level_chain(order), LEVEL_FIXTURE, [Point("on", TYPICAL, values)])
+    assert rows == ['pairs,"on",tt,3.3,27,1.1000,0.5000,0.4500,XQnb']
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+@pytest.mark.parametrize("current, device", [(0.99e-6, "XQna"), (1.01e-6, "XQnb")])
+def test_level_table_skips_a_device_under_1_ua(order, current, device):
+    values = npn_values({"a": (0.6, 100e-6), "b": (0.45, current)})
+    rows = static.level_table(level_chain(order), LEVEL_FIXTURE, [Point("on", TYPICAL, values)])
+    assert rows[0].split(",")[-1] == device
+
+
+def test_level_table_row_for_each_point():
+    points = [Point("on", condition, npn_values({"a": (vce, 100e-6), "b": (0.8, 100e-6)}))
+              for condition, vce in ((TYPICAL, 0.6), (HOT, 0.3))]
+    rows = static.level_table(level_chain("ab"), LEVEL_FIXTURE, points)
+    assert [row.split(",")[2:5] + row.split(",")[-2:] for row in rows] == [["tt", "3.3", "27", "0.6000", "XQna"],
+                                                                           ["slow_hot", "3.465", "125", "0.3000", "XQna"]]
+    assert static.level_columns(level_chain("ab")) == 'chain,state,corner,vcc,temp,"A collector","B emitter",' \
+                                                      'vce_min_v,vce_min_device'
+
+
+def test_level_table_fails_where_no_npn_conducts():
+    values = npn_values({"a": (0.6, 0.5e-6), "b": (0.45, 0.0)})
+    with pytest.raises(StaticError, match="no npn13G2 of pairs conducts in state 'on'"):
+        static.level_table(level_chain("ab"), LEVEL_FIXTURE, [Point("on", TYPICAL, values)])
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.ca)", "v(xdut.eb)", "i(@q.xdut.xqnb.qnpn13g2[ic])"])
+def test_level_table_fails_on_a_missing_vector(vector):
+    values = npn_values({"a": (0.6, 100e-6), "b": (0.45, 100e-6)})
+    del values[vector]
+    with pytest.raises(StaticError, match=re.escape(vector)):
+        static.level_table(level_chain("ab"), LEVEL_FIXTURE, [Point("on", TYPICAL, values)])
+
+
+def test_level_table_fails_on_a_value_that_is_not_a_number():
+    values = npn_values({"a": (0.6, 100e-6), "b": (0.45, 100e-6)})
+    values["v(xdut.cb)"] = float("nan")
+    with pytest.raises(StaticError, match="nan"):
+        static.level_table(level_chain("ab"), LEVEL_FIXTURE, [Point("on", TYPICAL, values)])
+
+
+# fixture of the CML chains
+
+@pytest.fixture(scope="module")
+def chains(driver):
+    return cml.chains(cml.size(driver))
+
+
+def input_levels(fixture: Fixture, sweep: Sweep, vcc: float) -> dict[str, float]:
+    """Voltage of each input node at the end of a ramp, from the fixture's sources and the sweep's alters."""
+    sources = {}
+    for line in fixture.lines:
+        words = line.split()
+        if words[0].upper().startswith("V") and words[0] != "Vcc":
+            assert words[1] == "vcc", line
+            sources[words[0]] = (words[2], float(words[3]))
+    for command in sweep.commands[:-1]:
+        name, value = re.fullmatch(r"alter (\S+) dc = (\S+)", command).groups()
+        sources[name] = (sources[name][0], float(value))
+    return {node: vcc - value for node, value in sources.values()}
+
+
+def test_cml_chain_ramps_every_input_combination(chains, driver):
+    for chain in chains:
+        fixture = static.cml_chain(chain, driver, 0.3)
+        assert len(fixture.sweeps) == 2 ** len(chain.data)
+        assert all(sweep.ramp and len(sweep.states) == 1 for sweep in fixture.sweeps)
+        assert all(sweep.commands[-1] == "dc Vcc 0.3 $&vramp $&vstep" for sweep in fixture.sweeps)
+        assert len(set(fixture.states())) == len(fixture.states())
+        fixture.nodes(chain.cell)
+
+        seen = set()
+        for sweep in fixture.sweeps:
+            levels = input_levels(fixture, sweep, 3.3)
+            words = dict(part.split() for part in sweep.states[0].name.split(", "))
+            assert list(words) == [positive for positive, _ in chain.data]
+            combination = []
+            for positive, negative in chain.data:
+                high = words[positive] == "high"
+                combination.append(high)
+                # INP high: V(INP) = VCC and V(INN) = VCC - swing
+                assert levels[positive.lower()] == pytest.approx(3.3 if high else 3.0)
+                assert levels[negative.lower()] == pytest.approx(3.0 if high else 3.3)
+            seen.add(tuple(combination))
+        assert len(seen) == 2 ** len(chain.data)
+
+
+def test_cml_chain_deck_ramps_to_the_condition_vcc(chains, driver):
+    chain = chains[0]
+    deck = static.deck(chain.cell, static.cml_chain(chain, driver, 0.3), HOT)
+    assert ".param vdd=3.465" in deck
+    assert ".csparam vramp = {vdd}" in deck and ".csparam vstep = {(vdd-0.3)/150}" in deck
+    assert deck.count("dc Vcc 0.3 $&vramp $&vstep") == 2 and "write static1.raw" in deck
