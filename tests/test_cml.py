@@ -72,7 +72,6 @@ def test_degeneration_at_its_headroom_floor(stacked, below, offset, passes):
             cml._degeneration(spec, Choices(), stacked, 350e-6, below)
 
 
-@pytest.mark.xfail(strict=False, reason="the refusal always says 3.135 V, not the least supply that the check used")
 def test_degeneration_refusal_names_the_supply_it_used():
     spec = DriverSpec(supply=Supply(vcc_min=3.0))
     with pytest.raises(SizingError, match=r"at 3(\.0*)? V and -40 C"):

@@ -54,7 +54,7 @@ class Mirror:
 
     @property
     def current(self) -> float:
-        """Output current at 27 C by the equations: the lines's Rr drop copied onto Re, the VBE of
+        """Output current at 27 C by the equations: the line's Rr drop copied onto Re, the VBE of
         reference and output at their own densities."""
         return mirror_current(self, "typ", "typ", 27.0)
 
@@ -140,8 +140,8 @@ def _degeneration(spec: DriverSpec, choices: Choices, stacked_vbe: int, density:
     drop = spec.supply.vcc_max - stacked_vbe * hot - (spec.breakdown.bvceo - choices.vce_margin)
     low = spec.supply.vcc_min - below - stacked_vbe * cold - drop
     if low < spec.headroom_min + choices.vce_margin:
-        raise SizingError(f"a tail {stacked_vbe} VBE below VCC keeps {low:.3f} V at 3.135 V and -40 C with "
-                          f"{drop:.3f} V of degeneration")
+        raise SizingError(f"a tail {stacked_vbe} VBE below VCC keeps {low:.3f} V at {spec.supply.vcc_min:g} V and "
+                          f"{spec.supply.temp_min:g} C with {drop:.3f} V of degeneration")
     return drop
 
 
