@@ -3,8 +3,8 @@ Design review
 
 The plan of the driver was reviewed before any design work. Each finding below names the failing case,
 its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
-Finding 22 comes from a later review of the laser, eye and swing-reference work, and stands in the first
-table. A severity is critical where a requirement could not be met as planned, and major where it would be met
+Findings 18 to 22 come from a later review of the laser, eye and swing-reference work, and stand in the
+first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
 only with luck. The voltages and currents quoted in the failing cases are the review's own. The second table holds the cases of a second review of the plan, which was done by
 reading the plan and the specification.
 
@@ -35,7 +35,11 @@ Findings of the first review
      - The only npn follower in ``ldd_out`` is the VCCL follower, whose VCE is about 1.0 V by design. The
        base-line driver is an hv NMOS. VCCL is brought out for the pre-driver's followers.
      - ``headroom_high``; the static check, which ``test_follower_on_vcc_fails`` shows refusing a follower
-       on VCC; the pre-driver's followers when it is built.
+       on VCC. The CML buffer's followers have their bases at the VCC-side levels, so their collectors are on
+       VCC and their VCE is one VBE plus at most the swing. The static check covers every follower of the CML
+       chains in every state at the four extremes (``tats netlist``, ``netlists/cml_levels.csv``,
+       ``test_chains_as_sized_pass``), and ``test_pair_driven_from_followers_with_its_loads_on_vcc_breaks_bvceo``
+       shows it refusing the follower-driven pair. The pre-driver's followers come with the pre-driver.
    * - 3
      - Switch and tail levels came from a follower chain and the cascode level from a divider, and drift
        apart with supply and temperature.
@@ -49,7 +53,11 @@ Findings of the first review
      - critical
      - The headroom rows run at 3.465 V and 125 °C. The CML tails come with the swing reference.
      - ``headroom_high`` at fast_cold and 125 °C; the static check at the four extremes of supply and
-       temperature under each of the three model sets.
+       temperature under each of the three model sets. Every CML tail and follower source is degenerated
+       by a drop sized at 3.465 V and 125 °C and checked at 3.135 V and −40 °C (``test_degeneration_by_hand``,
+       ``test_degeneration_at_its_headroom_floor``). The static check of the CML chains passes with a worst
+       VCE of 1.297 V, and ``test_tail_without_its_degeneration_breaks_bvceo`` shows it refusing tails
+       with 0.1 V of degeneration.
    * - 5
      - The overshoot budget used the pre-driver's edge, not the edge of the current in the bond wire.
      - critical
@@ -145,6 +153,45 @@ Findings of the first review
      - The reference's emitter resistors return to the tail's ground through a Kelvin connection.
      - The ground-return check that ``tats layout`` runs on the drawn metal, with a hand calculation of
        one bus section in ``tests/test_layout_density.py``.
+   * - 18
+     - A follower whose base sits at the VCC-side high level cannot take its collector from VCCL (it
+       saturates), and a pair driven from a follower on VCC, with its loads on VCC, sees about two VBE across
+       its off transistor.
+     - critical
+     - ``tats.sizing.cml`` writes a level table for each chain that the pre-driver and the selector will use
+       (gate to gate, gate to follower to gate, and the series-gated pair's lower level) at the four extremes
+       of supply and temperature under each model set, and the static check covers every device in every
+       state of it. Followers have their collectors on VCC, and only the selector's lower pair takes
+       follower levels.
+     - ``tats netlist`` (``netlists/cml_levels.csv``, lowest VCE of a conducting npn13G2 0.433 V, worst VCE
+       1.297 V); ``test_chains_as_sized_pass``;
+       ``test_pair_driven_from_followers_with_its_loads_on_vcc_breaks_bvceo``;
+       ``test_follower_chain_drives_the_lower_pair_from_the_followers``.
+   * - 19
+     - A CML high level is the load rail, so at slow_hot it sits 165 mV below nominal for any gate, and a
+       study that mixed the supply into process would show −55 % for every gate.
+     - major
+     - The swing study runs at 3.3 V over process (the three corners and the passive-against-transistor
+       crossings) and 27 to 80 °C, takes the levels from the load rail as VCC − V, and reports the supply as
+       a column of its own, with the columns ΔV_HIGH and ΔV_LOW as in the paper's Table I.
+     - ``python3 -m tats.swing_study`` and ``doc/swing_study.rst``; ``tests/test_swing.py``.
+   * - 20
+     - A control gate whose tail is set by one rppd from VCC has the swing (RL/R)·(VCC − VBE), in which the
+       sheet resistance cancels, so it cannot stand for the paper's resistor-load gate.
+     - major
+     - The control gate (``tats.sizing.cml.control_circuit``) has the buffer's pair, loads and followers and
+       takes its tail and follower currents from fixed bench sources at the nominal values, so its swing
+       carries the full spread and temperature coefficient of rppd.
+     - ``doc/swing_study.rst``; ``test_control_has_no_tail_device``.
+   * - 21
+     - A project row of a new cell, or a planted fault, that is not met yet could stand neither unlisted nor
+       in the pending list, which the lock refuses to extend.
+     - major
+     - The locked pending list holds ``ldd:spec:laser_*``, ``ldd:spec:swing_ref_*``, ``ldd:spec:cml_*`` and
+       ``ldd:faults:*``, and the rows of the swing reference and the CML buffer are named ``swing_ref_*`` and
+       ``cml_*`` to match.
+     - ``signoff/ldd.toml`` rows ``swing_ref_current``, ``swing_ref_current_27_80``, ``swing_ref_startup``,
+       ``cml_swing`` and ``cml_swing_27_80``; ``signoff lock``.
    * - 22
      - The eye centre was taken at the phase of the largest opening. The pattern holds both 11 and 00, so
        with inverted data the least one minus the greatest zero is −30 mA at every phase, the search settles
