@@ -508,7 +508,7 @@ def document(results: dict[Condition, dict[str, GateFigures]], gates: Sequence[G
         if with_equation:
             header.insert(4, "Swing by equation")
             widths.insert(4, 10)
-        lines += _table(f"{names[gate.tag]}: {gate.title}", header, rows, widths)
+        lines += _table(f"Levels of the {gate.title}", header, rows, widths)
 
     # supply
     lines += ["Supply", "------", ""]
@@ -545,7 +545,7 @@ def document(results: dict[Condition, dict[str, GateFigures]], gates: Sequence[G
                          _mv(m.nmh), _mv(m.nml), _mv(m.square)])
         least[gate.tag] = min(((results[c][gate.tag].margins.square, c.label) for c in (*process, *supply)),
                               key=lambda pair: pair[0])
-        lines += _table(f"{names[gate.tag]}: noise margins",
+        lines += _table(f"Noise margins of the {gate.title}",
                         ["Condition", "VOH", "VOL", "VIL", "VIH", "NMH", "NML", "Square"], rows,
                         [26, 10, 10, 10, 10, 10, 10, 10])
     lines += _paragraph(" ".join(f"The least square margin of the {names[tag].lower()} is {_mv(value)} mV, at "
