@@ -222,3 +222,45 @@ def test_sweep_cut_short_fails(study):
 def test_provenance_outside_git_fails(tmp_path):
     with pytest.raises(StudyError, match="git"):
         swing_study.provenance(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def family():
+    from tats.sizing import cml
+    from tats.spec import DriverSpec
+
+    return cml.size(DriverSpec())
+
+
+def test_ratio_set_gate_feeds_the_gate_and_its_replica_from_two_lines(family):
+    gate = swing_study.ratio_set_gate(family)
+    first, second, *others = family.reference.lines
+    assert [cell.name for cell in gate.cells] == ["swing_ref", "cml_buf"]
+    assert gate.lines[0].split()[-1] == "swing_ref" and "iref_ratio" in gate.lines[0] and "iref_ratior" in gate.lines[0]
+    assert gate.lines[1].split()[1:4] == ["vcc", "0", "iref_ratio"] and gate.lines[2].split()[3] == "iref_ratior"
+    assert len(gate.lines) == 3 + len(others)
+    for line, spare in zip(others, gate.lines[3:]):
+        assert spare.startswith(f"Vspare_{line.port.lower()} ")
+
+
+def test_control_gate_has_fixed_sources_at_the_nominal_currents(family):
+    gate = swing_study.control_gate(family)
+    currents = {line.split()[0]: float(line.split()[-1]) for line in gate.lines if line.startswith("I")}
+    assert currents["Itail_control"] == pytest.approx(family.buffer.mirror.current, rel=1e-5)
+    assert currents["Ioutp_control"] == pytest.approx(family.buffer.source.current, rel=1e-5)
+    assert currents["Itail_controlr"] == currents["Itail_control"]
+
+
+def test_hand_swing_is_the_sizing_equation(family):
+    from tats.sizing import cml
+
+    assert swing_study.hand(family).swing == pytest.approx(cml.swing(family), rel=1e-9)
+
+
+def test_nominal_swing_against_the_sizing_equation(family, tmp_path):
+    from tats.sizing import cml
+
+    results = swing_study.simulate([swing_study.ratio_set_gate(family), swing_study.control_gate(family)], [NOMINAL],
+                                   tmp_path)
+    assert results[NOMINAL]["ratio"].load.swing == pytest.approx(cml.swing(family), rel=0.02)
+    assert results[NOMINAL]["control"].load.swing == pytest.approx(family.choices.swing, rel=0.02)
