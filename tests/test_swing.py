@@ -199,6 +199,17 @@ def test_output_without_swing_fails_and_the_least_swing_passes():
     assert swing.levels(swing.transfer(vin, flat), 3.3).swing > 0
 
 
+def test_levels_of_a_switched_pair_in_either_order():
+    assert swing.levels_of((3.0, 2.7), 3.3) == swing.levels_of((2.7, 3.0), 3.3) == Levels(pytest.approx(0.3),
+                                                                                          pytest.approx(0.6))
+
+
+@pytest.mark.parametrize("outputs", [(3.0,), (3.0, 2.7, 2.8), (3.0, math.nan)])
+def test_levels_of_other_than_two_finite_outputs_fail(outputs):
+    with pytest.raises(SwingError, match="two finite outputs"):
+        swing.levels_of(outputs, 3.3)
+
+
 def test_load_rail_that_is_not_finite_fails():
     with pytest.raises(SwingError, match="load rail"):
         swing.levels(tanh_gate(), math.nan)

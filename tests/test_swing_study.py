@@ -5,6 +5,8 @@ import pytest
 
 from tats import kit, measure, swing_study
 from tats.circuit import Subcircuit
+from tats.sizing import cml
+from tats.spec import DriverSpec
 from tats.swing import SwingError
 from tats.swing_study import NOMINAL, Gate, StudyError
 
@@ -28,8 +30,8 @@ def stand_in(name: str = "cml_stand_in", rl: float = RL) -> Subcircuit:
 def stand_in_gate(tag: str, tail: float = TAIL, cell: Subcircuit | None = None) -> Gate:
     cell = stand_in() if cell is None else cell
     lines = []
-    for suffix in ("", "r"):
-        nodes = {**swing_study.gate_nodes(tag, suffix == "r"), "TAIL": f"tail_{tag}{suffix}"}
+    for suffix in swing_study.COPIES:
+        nodes = {**swing_study.gate_nodes(tag, suffix), "TAIL": f"tail_{tag}{suffix}"}
         lines += [swing_study.instance(f"x_{tag}{suffix}", cell, nodes),
                   f"It_{tag}{suffix} tail_{tag}{suffix} 0 {tail:g}",
                   f"Ip_{tag}{suffix} outp_{tag}{suffix} 0 {tail:g}",
@@ -67,7 +69,8 @@ def test_deck_opens_with_its_title_and_the_kit_corners():
     assert lines[1:6] == [".lib cornerHBT.lib hbt_wcs", ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_bcs",
                           ".lib cornerCAP.lib cap_bcs", ".temp 80"]
     assert ".options num_threads=1" in lines and "Bvcc vcc 0 V = 3.3*min(v(ramp)/600, 1)" in lines
-    assert "Binn_ratio inn_ratio 0 V = (v(outp_ratior) + v(outn_ratior))/2" in lines
+    assert "Binn_ratio inn_ratio 0 V = (v(outp_ratiob) + v(outn_ratiob))/2" in lines
+    assert "Binp_ratiob inp_ratiob 0 V = v(outp_ratioa)" in lines
     assert "Binp_ratio inp_ratio 0 V = v(inn_ratio) + 0.3*(2*max(v(ramp)/600 - 1, 0) - 1)" in lines
     assert "dc Vramp 0 1200 1" in lines and any(line.startswith("write ratio.raw v(ramp)") for line in lines)
     assert "_control" not in text
@@ -194,11 +197,12 @@ def test_both_followers_falling_fails(study):
         swing_study.gate_figures(rewritten(_raw(study), copy), GATES[0])
 
 
-def test_inn_that_moves_fails(study):
+@pytest.mark.parametrize("node", ["v(inn_ratio)", "v(qn_ratiob)"])
+def test_held_node_that_moves_fails(study, node):
     def move(vectors):
-        vectors["v(inn_ratio)"][-1] += 1.01e-6
+        vectors[node][-1] += 1.01e-6
 
-    with pytest.raises(SwingError, match="INN"):
+    with pytest.raises(SwingError, match=f"{node[2:-1]}.*moved"):
         swing_study.gate_figures(rewritten(_raw(study), move), GATES[0])
 
 
@@ -226,20 +230,19 @@ def test_provenance_outside_git_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def family():
-    from tats.sizing import cml
-    from tats.spec import DriverSpec
-
     return cml.size(DriverSpec())
 
 
-def test_ratio_set_gate_feeds_the_gate_and_its_replica_from_two_lines(family):
+def test_ratio_set_gate_feeds_the_gate_and_its_chain_from_three_lines(family):
     gate = swing_study.ratio_set_gate(family)
-    first, second, *others = family.reference.lines
+    lines = family.reference.lines
     assert [cell.name for cell in gate.cells] == ["swing_ref", "cml_buf"]
-    assert gate.lines[0].split()[-1] == "swing_ref" and "iref_ratio" in gate.lines[0] and "iref_ratior" in gate.lines[0]
-    assert gate.lines[1].split()[1:4] == ["vcc", "0", "iref_ratio"] and gate.lines[2].split()[3] == "iref_ratior"
-    assert len(gate.lines) == 3 + len(others)
-    for line, spare in zip(others, gate.lines[3:]):
+    assert gate.lines[0].split()[-1] == "swing_ref"
+    assert gate.lines[0].split()[3:3 + len(swing_study.COPIES)] == ["iref_ratio", "iref_ratioa", "iref_ratiob"]
+    for copy, line in zip(swing_study.COPIES, gate.lines[1:]):
+        assert line.split()[:4] == [f"xbuf_ratio{copy}", "vcc", "0", f"iref_ratio{copy}"]
+    assert len(gate.lines) == 1 + len(lines)
+    for line, spare in zip(lines[3:], gate.lines[4:]):
         assert spare.startswith(f"Vspare_{line.port.lower()} ")
 
 
@@ -248,18 +251,14 @@ def test_control_gate_has_fixed_sources_at_the_nominal_currents(family):
     currents = {line.split()[0]: float(line.split()[-1]) for line in gate.lines if line.startswith("I")}
     assert currents["Itail_control"] == pytest.approx(family.buffer.mirror.current, rel=1e-5)
     assert currents["Ioutp_control"] == pytest.approx(family.buffer.source.current, rel=1e-5)
-    assert currents["Itail_controlr"] == currents["Itail_control"]
+    assert currents["Itail_controla"] == currents["Itail_controlb"] == currents["Itail_control"]
 
 
 def test_hand_swing_is_the_sizing_equation(family):
-    from tats.sizing import cml
-
     assert swing_study.hand(family).swing == pytest.approx(cml.swing(family), rel=1e-9)
 
 
 def test_nominal_swing_against_the_sizing_equation(family, tmp_path):
-    from tats.sizing import cml
-
     results = swing_study.simulate([swing_study.ratio_set_gate(family), swing_study.control_gate(family)], [NOMINAL],
                                    tmp_path)
     assert results[NOMINAL]["ratio"].load.swing == pytest.approx(cml.swing(family), rel=0.02)

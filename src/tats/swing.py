@@ -68,15 +68,19 @@ class Levels:
         return self.low - self.high
 
 
+def levels_of(outputs: Sequence[float], vcc: float) -> Levels:
+    """Levels of the two states of an output, or of the two outputs of a fully switched gate."""
+    if len(outputs) != 2 or not all(math.isfinite(value) for value in (*outputs, vcc)):
+        raise SwingError(f"levels need two finite outputs and a finite load rail, not {list(outputs)} and {vcc}")
+    found = Levels(vcc - max(outputs), vcc - min(outputs))
+    if not found.swing > 0:
+        raise SwingError(f"the output is at {outputs[0]:.6g} V in both states, with no swing")
+    return found
+
+
 def levels(curve: Transfer, vcc: float) -> Levels:
     """Levels at full input, the output at the two ends of the sweep."""
-    if not math.isfinite(vcc):
-        raise SwingError(f"the load rail is at {vcc} V")
-    ends = (float(curve.vout[0]), float(curve.vout[-1]))
-    found = Levels(vcc - max(ends), vcc - min(ends))
-    if not found.swing > 0:
-        raise SwingError(f"the output is at {ends[0]:.6g} V at both ends of the sweep, with no swing")
-    return found
+    return levels_of((float(curve.vout[0]), float(curve.vout[-1])), vcc)
 
 
 @dataclass(frozen=True)
