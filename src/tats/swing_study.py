@@ -449,7 +449,8 @@ def document(results: dict[Condition, dict[str, GateFigures]], gates: Sequence[G
         "pair, loads and followers, whose tail and follower currents are ideal bench sources at their nominal "
         "values. The control stands for the resistor-load gate with an uncompensated source of \"2.5 Gb/s "
         "Laser-Driver GaAs IC\" (Section II, Table I), so its swing carries the full spread and temperature "
-        "coefficient of rppd.")
+        "coefficient of rppd. As findings 19 and 20 of the design review ask, the spread is taken at a fixed supply "
+        "with the levels below the load rail, the supply has a column of its own, and the control's tail is fixed.")
     lines += _paragraph(
         "Each gate is simulated at each condition in one ngspice run of one DC sweep on the schematic, with the "
         "kit's corner libraries. VCC first rises from zero, so that the reference starts as it does at power-up. "
