@@ -14,7 +14,7 @@ The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Ma
 
 The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. The cascode bound holds the modulation current under (BVCEO − Vsat)/(RL + 2·Lpkg/tI) at every corner, where tI is the edge of the current in the bond wire, which the tool computes from the pair's switching window, the drive and the collector snubber. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails either, and `tats size` prints the bound's figures. The npn13G2 table behind Vsat is written by `PYTHONPATH=src python3 -m tats.characterise`.
 
-The benches load each output with the reference load of the specification, whose laser is Tucker's large-signal model of the reference paper with the values of its Ortel SL-620 (`doc/laser_model.rst`). The `laser` bench checks the model against the paper's threshold and natural frequencies, and the `eye` bench measures bit errors, the current eye, edges, jitter, supply current and the light. After a sign-off run, `PYTHONPATH=src python3 -m tats.eyeplot build/signoff/ldd/spec/eye/tt --out eye.png --caption "..."` draws the current and light eyes of a run.
+The benches load each output with the reference load of the specification, whose laser is Tucker's large-signal model of the reference paper with the values of its Ortel SL-620 (`doc/laser_model.rst`). The `laser` bench checks the model against the paper's threshold and natural frequencies, and the `eye` bench measures bit errors, the current eye, edges, jitter, supply current and the light. `PYTHONPATH=src python3 -m tats.swing_study` simulates the ratio-set CML gate and a control gate with a fixed tail over process, temperature and supply, and writes `doc/swing_study.rst` in the form of the reference paper's Table I. After a sign-off run, `PYTHONPATH=src python3 -m tats.eyeplot build/signoff/ldd/spec/eye/tt --out eye.png --caption "..."` draws the current and light eyes of a run.
 
 `make views` copies the built netlists, benches and LEF over the committed ones in `netlists/`, `benches/` and `lef/`. `.ci/run` does all of the above from nothing, then runs the sign-off and prints `signoff/pending`.
 
