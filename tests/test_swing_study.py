@@ -36,7 +36,7 @@ def stand_in_gate(tag: str, tail: float = TAIL, cell: Subcircuit | None = None) 
                   f"It_{tag}{suffix} tail_{tag}{suffix} 0 {tail:g}",
                   f"Ip_{tag}{suffix} outp_{tag}{suffix} 0 {tail:g}",
                   f"In_{tag}{suffix} outn_{tag}{suffix} 0 {tail:g}"]
-    return Gate(tag, f"stand-in {tag} gate", (cell,), tuple(lines), 0.3, 1.0)
+    return Gate(tag, f"stand-in {tag} gate", (cell,), tuple(lines), 0.3)
 
 
 GATES = (stand_in_gate("ratio"), stand_in_gate("control", tail=0.55e-3))
@@ -68,11 +68,12 @@ def test_deck_opens_with_its_title_and_the_kit_corners():
     assert lines[0].startswith("swing study of the stand-in ratio gate at res, cap bcs, hbt wcs, 80 °C")
     assert lines[1:6] == [".lib cornerHBT.lib hbt_wcs", ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_bcs",
                           ".lib cornerCAP.lib cap_bcs", ".temp 80"]
-    assert ".options num_threads=1" in lines and "Bvcc vcc 0 V = 3.3*min(v(ramp)/600, 1)" in lines
-    assert "Binn_ratio inn_ratio 0 V = (v(outp_ratiob) + v(outn_ratiob))/2" in lines
-    assert "Binp_ratiob inp_ratiob 0 V = v(outp_ratioa)" in lines
-    assert "Binp_ratio inp_ratio 0 V = v(inn_ratio) + 0.3*(2*max(v(ramp)/600 - 1, 0) - 1)" in lines
-    assert "dc Vramp 0 1200 1" in lines and any(line.startswith("write ratio.raw v(ramp)") for line in lines)
+    assert ".options num_threads=1" in lines and "Bvcc vcc 0 V = 3.3*min(v(ramp)/450, 1)" in lines
+    assert "Binp_ratioa inp_ratioa 0 V = v(vcc)" in lines and "Binn_ratioa inn_ratioa 0 V = v(vcc) - 0.3" in lines
+    assert "Binp_ratiob inp_ratiob 0 V = v(qp_ratioa)" in lines
+    assert "Binn_ratio inn_ratio 0 V = (v(qp_ratiob) + v(qn_ratiob))/2" in lines
+    assert "Binp_ratio inp_ratio 0 V = v(inn_ratio) + 0.225*(2*max(v(ramp)/450 - 1, 0) - 1)" in lines
+    assert "dc Vramp 0 900 1" in lines and any(line.startswith("write ratio.raw v(ramp)") for line in lines)
     assert "_control" not in text
 
 
@@ -101,7 +102,9 @@ def test_stand_in_swing_by_hand(study):
     assert figures.load.swing == pytest.approx(TAIL * rl, rel=0.01)
     assert figures.follower.swing == pytest.approx(figures.load.swing, rel=0.02)
     assert figures.follower.high == pytest.approx(kit.vbe(TAIL, "typ", 27.0), abs=0.03)
-    assert figures.inverting == "outn"
+    assert figures.inverting == "qn"
+    # the chain's inputs are a gate's levels, so the mid level is half a swing below VCC
+    assert figures.mid == pytest.approx(3.3 - figures.load.low / 2, abs=1e-3)
     margins = figures.margins
     assert margins.vil < figures.mid < margins.vih
     assert 0 < margins.square < min(margins.nmh, margins.nml) + 1e-3
@@ -111,8 +114,9 @@ def test_stand_in_spread_follows_rppd(study):
     results, _ = study
     spread = swing_study.spreads(results, "control", swing_study.process_conditions())
     # with a fixed tail the swing goes with the sheet resistance, which the wcs and bcs corners move by +-10 %
-    assert spread.load.low_positive.value > 8 and "wcs" in spread.load.low_positive.condition
-    assert spread.load.low_negative.value < -8 and "bcs" in spread.load.low_negative.condition
+    passive = {c.label: c.passive for c in swing_study.process_conditions()}
+    assert spread.load.low_positive.value > 8 and passive[spread.load.low_positive.condition] == "wcs"
+    assert spread.load.low_negative.value < -8 and passive[spread.load.low_negative.condition] == "bcs"
 
 
 def test_document_of_the_stand_in_study(study):
@@ -182,18 +186,18 @@ def rewritten(text: str, change) -> str:
     return "\n".join(lines) + "\n"
 
 
-def test_followers_swapped_pick_the_other_side(study):
+def test_load_nodes_swapped_pick_the_other_side(study):
     def swap(vectors):
-        vectors["v(outp_ratio)"], vectors["v(outn_ratio)"] = vectors["v(outn_ratio)"], vectors["v(outp_ratio)"]
+        vectors["v(qp_ratio)"], vectors["v(qn_ratio)"] = vectors["v(qn_ratio)"], vectors["v(qp_ratio)"]
 
-    assert swing_study.gate_figures(rewritten(_raw(study), swap), GATES[0]).inverting == "outp"
+    assert swing_study.gate_figures(rewritten(_raw(study), swap), GATES[0]).inverting == "qp"
 
 
-def test_both_followers_falling_fails(study):
+def test_both_load_nodes_falling_fails(study):
     def copy(vectors):
-        vectors["v(outp_ratio)"] = vectors["v(outn_ratio)"].copy()
+        vectors["v(qp_ratio)"] = vectors["v(qn_ratio)"].copy()
 
-    with pytest.raises(SwingError, match="2 follower outputs"):
+    with pytest.raises(SwingError, match="2 load nodes"):
         swing_study.gate_figures(rewritten(_raw(study), copy), GATES[0])
 
 
