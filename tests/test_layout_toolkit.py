@@ -1,13 +1,14 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from tats import kit  # noqa: E402
-from tats.layout import (cap_cmim, layer, new_layout, npn13g2, ptap1, rppd, sg13_hv_nmos, strap, via_count,  # noqa: E402
-                         via_stack, wire_width)
+from tats.layout import (cap_cmim, layer, new_layout, npn13g2, ptap1, rppd, sg13_hv_nmos, sg13_hv_pmos, strap,  # noqa: E402
+                         via_count, via_stack, wire_width)
 from tats.layout.rules import STACK, VIA_CURRENT, metal  # noqa: E402
 
 NPN = {"nets": {"C": "C", "B": "B", "E": "E"}, "currents": {"C": 1e-3, "B": 1e-5, "E": 1e-3}}
@@ -94,3 +95,27 @@ def test_rppd_head_is_as_narrow_as_the_kit_says(top, width):
     device = rppd(top, width, 4.0, name="r", **TWO)
     for terminal in ("PLUS", "MINUS"):
         assert device[terminal].box.width() == pytest.approx(width - kit.RPPD_HEAD_METAL_INSET * 1e6, abs=1e-6)
+
+
+def test_pmos_has_its_own_well_tie(top):
+    mos = sg13_hv_pmos(top, 20.0, 2.0, 2, name="p", nets={"D": "D", "G": "G", "S": "VCC", "B": "VCC"},
+                       currents={"D": 1e-4, "G": 1e-6, "S": 1e-4})
+    assert set(mos.terminals) == {"D", "G", "S", "B"}
+    assert mos["G"].layer == "Metal1" and mos["B"].layer == "Metal1"
+    layout = top.layout()
+    well = db.Region(top.begin_shapes_rec(layout.find_layer(*layer("NWell")))).merged()
+    oxide = db.Region(top.begin_shapes_rec(layout.find_layer(*layer("ThickGateOx"))))
+    tie = [instance for instance in top.each_inst() if instance.cell.name.startswith("ntap1")]
+    assert len(tie) == 1 and len(well) == 1
+    active = db.Region(tie[0].cell.begin_shapes_rec(layout.find_layer(*layer("Activ")))).transformed(tie[0].cell_inst.trans)
+    assert active.bbox().width() * layout.dbu >= 1.0
+    assert (active - well).is_empty()
+    assert oxide.separation_check(active, round(0.27 / layout.dbu)).is_empty()
+    assert (oxide & active).is_empty()
+    assert mos.bbox.contains(tie[0].dbbox().center())
+
+
+def test_pmos_shorter_than_its_least_length_fails(top):
+    with pytest.raises(ValueError, match="l >= 0.4"):
+        sg13_hv_pmos(top, 2.0, 0.39, 1, name="p", nets={"D": "D", "G": "G", "S": "S", "B": "S"},
+                     currents={"D": 1e-4, "G": 1e-6, "S": 1e-4})

@@ -13,7 +13,7 @@ import klayout.db as db
 from tats.sizing.output_stage import OutputStage
 
 from .currents import paused
-from .pcells import Device, base_current, npn13g2, rppd, sg13_hv_nmos
+from .pcells import Device, base_current, npn13g2, rppd, sg13_hv_nmos, sg13_hv_pmos
 from .ptap import TIE_WIDTH, tie_row
 from .route import rectangle, route, stack_side, via_stack
 from .rules import cut_between, cut_rule, snap, snap_up, via_count, wire_width
@@ -25,6 +25,9 @@ TRACK_CLEARANCE = 1.2
 TRACK_SPACE = 0.6
 STUB_OFFSET = 0.35
 FLAT_LENGTH = 10.0
+# height of the Via1 pad at the top of a pmos well tie
+WELL_TIE_PAD = 0.6
+SHORT_STRIP = 2.0
 
 
 @dataclass
@@ -67,7 +70,7 @@ class Row:
         with paused(self.cell.layout()):
             trial = (probe or make)((0.0, 0.0))
             box = trial.bbox
-            trial.instance.delete()
+            trial.delete()
         device = make((snap(self.cursor - box.left), snap(self.base - box.bottom)))
         self.cursor = device.bbox.right + GAP
         self.top = max(self.top, device.bbox.top)
@@ -201,15 +204,25 @@ class Row:
     def nmos(self, name: str, width: float, length: float, fingers: int, drain: str, gate: str, source: str,
              branch: float) -> Device:
         """An hv nmos with its gate contacts below; drain strips comb up to a top bar, sources down to a bottom bar."""
+        return self.mos(sg13_hv_nmos, name, width, length, fingers, {"D": drain, "G": gate, "S": source}, branch)
+
+    def pmos(self, name: str, width: float, length: float, fingers: int, drain: str, gate: str, source: str, bulk: str,
+             branch: float) -> Device:
+        """An hv pmos drawn as nmos, with its well tie on the right joined to the bulk's track."""
+        return self.mos(sg13_hv_pmos, name, width, length, fingers, {"D": drain, "G": gate, "S": source, "B": bulk},
+                        branch)
+
+    def mos(self, draw, name: str, width: float, length: float, fingers: int, nets: dict[str, str],
+            branch: float) -> Device:
+        drain, gate, source = nets["D"], nets["G"], nets["S"]
         self.cursor += 2.0
         # The gate draws no DC current, and its wire keeps the contact row's height to stay clear of the strips.
         gate_current = 1e-6
-        nets = {"D": drain, "G": gate, "S": source}
         currents = {"D": branch, "G": gate_current, "S": branch}
-        device = self.place(lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact="bottom", name=name,
-                                                    nets=nets, currents=currents), name,
-                            lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact=None, name=name,
-                                                    nets=nets, currents=currents))
+        device = self.place(lambda at: draw(self.cell, width, length, fingers, at=at, gate_contact="bottom", name=name,
+                                            nets=nets, currents=currents), name,
+                            lambda at: draw(self.cell, width, length, fingers, at=at, gate_contact=None, name=name,
+                                            nets=nets, currents=currents))
         strip_current = branch / len(device["D"].boxes)
         source_strip_current = branch / len(device["S"].boxes)
         count = via_count(strip_current)
@@ -221,28 +234,41 @@ class Row:
                           high + 0.6 + max(0.5, wire_width("Metal2", self.current(drain, branch))))
         bottom_bar = db.DBox(min(b.left for b in sources) - 0.2, contact.bottom - 0.8 - max(0.5, wire_width("Metal2", branch)),
                              max(b.right for b in sources) + 0.2, contact.bottom - 0.8)
+        # Strips shorter than SHORT_STRIP take their vias in the middle.
+        if high - low >= SHORT_STRIP:
+            drain_span, source_span = (low + 1.0, high - 0.5), (low + 0.5, high - 1.0)
+        else:
+            middle = snap((low + high) / 2)
+            drain_span = source_span = (middle - 0.2, middle + 0.2)
         for strip in drains:
-            finger = db.DBox(strip.center().x - 0.15, low + 1.0, strip.center().x + 0.15, top_bar.top)
-            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), net=drain,
-                      current=strip_current)
+            finger = db.DBox(strip.center().x - 0.15, drain_span[0], strip.center().x + 0.15, top_bar.top)
+            pad = db.DBox(finger.left, drain_span[0], finger.right, drain_span[1])
+            rectangle(self.cell, "Metal1", pad, net=drain, current=strip_current)
             rectangle(self.cell, "Metal2", finger, net=drain, current=strip_current)
-            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), count=count,
-                      net=drain, current=strip_current)
+            via_stack(self.cell, "Metal1", "Metal2", box=pad, count=count, net=drain, current=strip_current)
         for strip in sources:
-            finger = db.DBox(strip.center().x - 0.15, bottom_bar.bottom, strip.center().x + 0.15, high - 1.0)
-            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), net=source,
-                      current=source_strip_current)
+            finger = db.DBox(strip.center().x - 0.15, bottom_bar.bottom, strip.center().x + 0.15, source_span[1])
+            pad = db.DBox(finger.left, source_span[0], finger.right, source_span[1])
+            rectangle(self.cell, "Metal1", pad, net=source, current=source_strip_current)
             rectangle(self.cell, "Metal2", finger, net=source, current=source_strip_current)
-            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), count=count,
-                      net=source, current=source_strip_current)
+            via_stack(self.cell, "Metal1", "Metal2", box=pad, count=count, net=source, current=source_strip_current)
         rectangle(self.cell, "Metal2", top_bar, net=drain, current=self.current(drain, branch))
         rectangle(self.cell, "Metal2", bottom_bar, net=source, current=branch)
         self.top = max(self.top, top_bar.top)
         self.taps.append(Tap(drain, snap(top_bar.center().x), snap(top_bar.center().y), self.current(drain, branch)))
 
+        # well tie up to the bulk's track; the source's stub rises clear of the drain's bar
+        edge = max(bottom_bar.right, top_bar.right)
+        if "B" in device.terminals:
+            tie = device["B"].box
+            area = db.DBox(tie.left, snap(tie.top - WELL_TIE_PAD), tie.right, tie.top)
+            via_stack(self.cell, "Metal1", "Metal2", box=area, net=nets["B"], current=gate_current)
+            self.taps.append(Tap(nets["B"], snap(area.center().x), snap(area.center().y), gate_current))
+            edge = max(edge, device.bbox.right)
+
         # source bar out to the right, gate out to the left
         current = self.current(source, branch)
-        x = snap(bottom_bar.right + 1.0 + self.stub_width(current) / 2)
+        x = snap(edge + 1.0 + self.stub_width(current) / 2)
         y = snap(bottom_bar.center().y)
         route(self.cell, "Metal2", (bottom_bar.center().x, y), (x, y), width=bottom_bar.height(), net=source, current=current)
         self.taps.append(Tap(source, x, y, current))
@@ -253,7 +279,7 @@ class Row:
         rectangle(self.cell, "Metal1", area, net=gate, current=gate_current, kind="pad")
         via_stack(self.cell, "Metal1", "Metal2", box=area, count=2, net=gate, current=gate_current)
         self.taps.append(Tap(gate, x, snap(area.center().y), gate_current))
-        self.cursor = max(self.cursor, bottom_bar.right + 3.0)
+        self.cursor = max(self.cursor, edge + 3.0)
         return device
 
     # wiring

@@ -15,7 +15,7 @@ from tats import kit
 
 from .currents import axis, box_of, record
 from .layers import KLAYOUT_TECH, index
-from .rules import deck, snap
+from .rules import deck, snap, snap_up
 
 LIBRARY = "SG13_dev"
 
@@ -28,6 +28,8 @@ NPN_EMITTER_PLATE_WIDTH = 1.555
 
 # sg13_hv_nmos source and drain strips are Cont-wide Metal1 (0.16 um), too narrow for a Via1 without a pad
 MOS_STRIP_WIDTH = 0.16
+# A pmos well's tie is an ntap1 this wide, since a narrower one's nBuLay breaks NBL.a.
+WELL_TIE_WIDTH = 1.0
 
 
 @dataclass(frozen=True)
@@ -49,13 +51,20 @@ class Device:
     instance: db.Instance
     trans: db.DTrans
     terminals: dict[str, Terminal] = field(default_factory=dict)
+    # what is drawn with the device outside its PCell, such as a pmos well's own tie
+    extra: db.DBox = field(default_factory=db.DBox)
+    parts: list = field(default_factory=list)
 
     def __getitem__(self, name: str) -> Terminal:
         return self.terminals[name]
 
     @property
     def bbox(self) -> db.DBox:
-        return self.instance.dbbox()
+        return self.instance.dbbox() + self.extra
+
+    def delete(self) -> None:
+        for part in [self.instance, *self.parts]:
+            part.delete()
 
 
 ORIENTATIONS = {
@@ -211,17 +220,48 @@ def sg13_hv_nmos(parent: db.Cell, width: float, length: float, gates: int = 1, a
     past the device end to a Cont and a Metal1 pad, and the pads are joined into the G terminal.
     Without it G is the GatPoly.
     """
+    return hv_mos(parent, "nmosHV", kit.NMOS_HV, width, length, gates, at, orientation, gate_contact, name=name,
+                  nets=nets, currents=currents)
+
+
+def sg13_hv_pmos(parent: db.Cell, width: float, length: float, gates: int = 1, at=(0.0, 0.0), orientation="R0",
+                 gate_contact: str | None = "top", *, name: str, nets: dict[str, str],
+                 currents: dict[str, float]) -> Device:
+    """An sg13_hv_pmos (PCell pmosHV) drawn as sg13_hv_nmos, with its well's own tie: an ntap1 along the
+    right side of the device, outside the ThickGateOx, in an NWell drawn over the PCell's. B is the ntap1's
+    Metal1, on the well's net nets["B"]."""
+    device = hv_mos(parent, "pmosHV", kit.PMOS_HV, width, length, gates, at, orientation, gate_contact, name=name,
+                    nets=nets, currents=currents)
+    rule = deck()
+    cell = device.instance.cell
+    oxide = boxes(cell, "ThickGateOx")[0]
+    well = boxes(cell, "NWell")[0]
+    active = max(boxes(cell, "Activ"), key=lambda box: box.area())
+    left = snap_up(oxide.right + rule["TGO_b"] + 0.03)
+    placed = device.trans * db.DBox(left, active.bottom, left + WELL_TIE_WIDTH, active.top)
+    tie = ntap1(parent, placed.width(), placed.height(), at=(placed.left, placed.bottom))
+    outline = device.trans * well + placed.enlarged(rule["NW_e"], rule["NW_e"])
+    shape = parent.shapes(index(parent.layout(), "NWell")).insert(outline)
+    device.extra = outline + tie.bbox
+    device.parts += [tie.instance, shape]
+    device.terminals["B"] = Terminal("Metal1", (tie["TIE"].box,))
+    return device
+
+
+def hv_mos(parent: db.Cell, pcell: str, model: str, width: float, length: float, gates: int, at, orientation: str,
+           gate_contact: str | None, *, name: str, nets: dict[str, str], currents: dict[str, float]) -> Device:
     finger = width / gates
-    if gates < 1 or length < 0.45 - 1e-9 or finger < 0.15 - 1e-9:
-        raise ValueError(f"sg13_hv_nmos needs l >= 0.45 um and w/ng >= 0.15 um, not w={width} l={length} ng={gates}")
+    least = 0.45 if model == kit.NMOS_HV else 0.4
+    if gates < 1 or length < least - 1e-9 or finger < 0.15 - 1e-9:
+        raise ValueError(f"{model} needs l >= {least} um and w/ng >= 0.15 um, not w={width} l={length} ng={gates}")
     if finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
         raise ValueError(f"a finger of {finger} um under 0.3 um must be a multiple of 10 nm, or the PCell draws no contacts")
-    cell, instance, trans = place(parent, "nmosHV", {"w": micron(width), "l": micron(length), "ng": gates}, at, orientation)
+    cell, instance, trans = place(parent, pcell, {"w": micron(width), "l": micron(length), "ng": gates}, at, orientation)
     strips = sorted(boxes(cell, "Metal1"), key=lambda box: box.left)
     polys = sorted(boxes(cell, "GatPoly"), key=lambda box: box.left)
     if len(strips) != gates + 1 or len(polys) != gates:
-        raise RuntimeError(f"nmosHV ng={gates} drew {len(strips)} strips and {len(polys)} gates")
-    device = Device("sg13_hv_nmos", instance, trans)
+        raise RuntimeError(f"{pcell} ng={gates} drew {len(strips)} strips and {len(polys)} gates")
+    device = Device(model, instance, trans)
     device.terminals = {
         "S": terminal("Metal1", trans, *strips[0::2]),
         "D": terminal("Metal1", trans, *strips[1::2]),
