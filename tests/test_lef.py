@@ -68,3 +68,10 @@ def test_wrong_cell_fails(tmp_path):
     gds = block(tmp_path / "blk.gds", [("A", 2, 2)])
     with pytest.raises(lef.LefError, match="no cell"):
         lef.abstract(gds, "other")
+
+
+def test_direction_of_a_cell_overrides_the_table(tmp_path):
+    gds = block(tmp_path / "blk.gds", [("IREF", 2, 2), ("ISEL", 11, 5)])
+    text = lef.abstract(gds, "blk", ["IREF", "ISEL"], {"ISEL": "OUTPUT"})
+    assert "DIRECTION INPUT" in text.split("PIN IREF", 1)[1].split("END IREF", 1)[0]
+    assert "DIRECTION OUTPUT" in text.split("PIN ISEL", 1)[1].split("END ISEL", 1)[0]

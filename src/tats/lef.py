@@ -17,7 +17,7 @@ METALS = [*STACK, "TopMetal2"]
 
 USE = {"VCC": ("INOUT", "POWER"), "GND": ("INOUT", "GROUND")}
 DIRECTION = {"ISET": "INPUT", "INP": "INPUT", "INN": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT",
-             "VREP": "OUTPUT", "VCCL": "OUTPUT"}
+             "VREP": "OUTPUT", "VCCL": "OUTPUT", "IREF": "INPUT", "QP": "OUTPUT", "QN": "OUTPUT"}
 
 
 class LefError(ValueError):
@@ -50,7 +50,8 @@ def _rect(box: db.Box, dbu: float) -> str:
     return f"RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} {box.right * dbu:.3f} {box.top * dbu:.3f} ;"
 
 
-def abstract(gds: str | Path, cell: str, ports: list[str] | None = None) -> str:
+def abstract(gds: str | Path, cell: str, ports: list[str] | None = None, directions: dict[str, str] | None = None) -> str:
+    """The LEF of cell. A port takes its direction from directions, then from DIRECTION, and is INOUT otherwise."""
     gds = Path(gds)
     if not gds.is_file():
         raise LefError(f"no layout at {gds}")
@@ -91,7 +92,7 @@ def abstract(gds: str | Path, cell: str, ports: list[str] | None = None) -> str:
         "  SYMMETRY X Y ;",
     ]
     for name in sorted(pins, key=lambda n: (ports or []).index(n) if n in (ports or []) else len(pins)):
-        direction, use = USE.get(name, (DIRECTION.get(name, "INOUT"), "SIGNAL"))
+        direction, use = USE.get(name, ((directions or {}).get(name) or DIRECTION.get(name, "INOUT"), "SIGNAL"))
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for metal, polygon in pins[name]:
             lines.append(f"      LAYER {metal} ;")
