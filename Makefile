@@ -3,7 +3,7 @@ PYTHON ?= python3
 TATS = PYTHONPATH=src $(PYTHON) -m tats.cli
 SOURCES = $(shell find src -name '*.py') src/tats/npn13g2.csv signoff/ldd.limits.toml
 
-CELLS = ldd_out
+CELLS = ldd_out swing_ref cml_buf
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
@@ -25,17 +25,17 @@ $(STAMP):
 	$(PYTHON) -c "import klayout.db, numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet $(DEPENDENCIES)
 	mkdir -p build && touch $@
 
-build/netlists/%.spice: $(SOURCES) | $(STAMP)
+$(NETLISTS) &: $(SOURCES) | $(STAMP)
 	$(TATS) netlist
 
 # Benches and layout follow the netlist, whose step refuses a design that breaks the cascode bound or the static check.
 $(BENCHES) &: $(NETLISTS) $(SOURCES) | $(STAMP)
 	$(TATS) benches
 
-build/gds/%.gds: build/netlists/%.spice $(SOURCES) | $(STAMP)
+$(GDS) &: $(NETLISTS) $(SOURCES) | $(STAMP)
 	$(TATS) layout
 
-build/lef/%.lef: build/gds/%.gds
+$(LEFS) &: $(GDS)
 	$(TATS) lef
 
 views: all

@@ -6,18 +6,26 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
-
-import provisional_cells  # noqa: E402
 
 from tats import kit  # noqa: E402
 from tats.circuit import Subcircuit  # noqa: E402
 from tats.layout import cell, layer, plans  # noqa: E402
 from tats.layout.cell import Matched, Plan, PlanError  # noqa: E402
 from tats.layout.rules import STACK  # noqa: E402
+from tats.sizing import cml, swing_ref  # noqa: E402
+from tats.spec import DriverSpec  # noqa: E402
 
-CELLS = {"cml_buf": (provisional_cells.cml_buf, provisional_cells.cml_buf_currents),
-         "swing_ref": (provisional_cells.swing_ref, provisional_cells.swing_ref_currents)}
+
+@pytest.fixture(scope="module")
+def family():
+    return cml.size(DriverSpec())
+
+
+def small_cells(family):
+    reference = swing_ref.circuit(family.reference)
+    buffer = cml.buffer_circuit(family)
+    return {"swing_ref": (reference, plans.swing_ref_currents(family.reference, reference)),
+            "cml_buf": (buffer, plans.cml_buf_currents(family, buffer))}
 
 
 def trio() -> Subcircuit:
@@ -34,13 +42,12 @@ TRIO = Plan("trio", (("XRr",), ("XQa", "XQm", "XQb")), (Matched(("XQa", "XQm", "
 TRIO_CURRENTS = {"VCC": 1e-4, "GND": 1e-4, "E": 1e-4}
 
 
-@pytest.fixture(scope="module", params=sorted(CELLS))
-def built(request, tmp_path_factory):
-    make, currents = CELLS[request.param]
-    circuit = make()
+@pytest.fixture(scope="module", params=["swing_ref", "cml_buf"])
+def built(request, family, tmp_path_factory):
+    circuit, currents = small_cells(family)[request.param]
     plan = plans.PLANS[circuit.name](circuit)
     path = tmp_path_factory.mktemp(circuit.name) / f"{circuit.name}.gds"
-    drawn, report = cell.write(circuit, plan, currents(circuit), path)
+    drawn, report = cell.write(circuit, plan, currents, path)
     found = db.Layout()
     found.read(str(path))
     return circuit, plan, drawn, found
@@ -86,8 +93,8 @@ def test_device_not_in_the_circuit_fails():
         cell.placed(trio(), replace(TRIO, rows=(("XRr", "XQz"), ("XQa", "XQm", "XQb"))))
 
 
-def test_shared_name_needs_the_instance():
-    circuit = provisional_cells.cml_buf()
+def test_shared_name_needs_the_instance(family):
+    circuit = cml.buffer_circuit(family)
     with pytest.raises(PlanError, match="2 devices named t0"):
         cell.resolve(circuit, "t0")
     assert cell.resolve(circuit, "XRt0").model == kit.RPPD
@@ -153,3 +160,28 @@ def test_picture_lists_every_row():
     lines = [line for line in text.splitlines() if line.startswith("|")]
     assert len(lines) == 2
     assert "a Nx=4" in lines[0] and "m Nx=1" in lines[0] and "r 1.1k" in lines[1]
+
+
+@pytest.mark.parametrize("lines", [["IPRE", "ISEL"], ["IPRE", "ISB", "ISEL"], ["IPRE", "ISB", "ISEL", "IX"]])
+def test_swing_ref_plan_is_symmetric_for_any_number_of_lines(lines):
+    reference = swing_ref.size(DriverSpec(), {line: ("buffer", 0.0) for line in lines})
+    circuit = swing_ref.circuit(reference)
+    plan = plans.swing_ref(circuit)
+    cell.placed(circuit, plan)
+    cell.check_order(circuit, plan)
+    pmos = [row for row in plan.rows if "XMpa" in row][0]
+    assert len(pmos) == sum(1 for device in circuit.devices if device.model == kit.PMOS_HV)
+    cell.build(circuit, plan, plans.swing_ref_currents(reference, circuit))
+
+
+def test_odd_tail_of_the_buffer_fails(family):
+    circuit = cml.buffer_circuit(family)
+    circuit.devices = [device for device in circuit.devices if device.instance not in ("XQt1", "XRt1")]
+    with pytest.raises(PlanError, match="1 tail devices"):
+        plans.cml_buf(circuit)
+
+
+def test_currents_cover_every_net(family):
+    for circuit, currents in small_cells(family).values():
+        assert circuit.nets() <= set(currents)
+        assert currents["VCC"] >= max(value for net, value in currents.items() if net != "GND")

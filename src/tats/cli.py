@@ -145,6 +145,42 @@ def layout(args: argparse.Namespace) -> None:
                   f"{100 * report.ir.connection_gain_error:+.3f} %, past the budget of {100 * report.ir.budget:.2f} %",
                   file=sys.stderr)
         raise LayoutRefused(f"{path} fails its current-density or IR-drop check")
+    for circuit, plan, currents in _small_cells(args):
+        _layout_small(args, circuit, plan, currents)
+
+
+def _small_cells(args: argparse.Namespace) -> list:
+    """The cells drawn from a placement plan: each circuit with its plan and the design currents of its nets."""
+    from tats.layout import plans
+
+    family = _family(args)
+    reference = swing_ref.circuit(family.reference)
+    buffer = cml.buffer_circuit(family)
+    return [(reference, plans.swing_ref(reference), plans.swing_ref_currents(family.reference, reference)),
+            (buffer, plans.cml_buf(buffer), plans.cml_buf_currents(family, buffer))]
+
+
+def _layout_small(args: argparse.Namespace, circuit: Subcircuit, plan, currents: dict[str, float]) -> None:
+    from tats.layout import cell
+
+    path = args.out / "gds" / f"{circuit.name}.gds"
+    beside = path.with_suffix(".currents.json")
+    try:
+        drawn, report = cell.write(circuit, plan, currents, path, beside)
+    except cell.LayoutRefused as error:
+        raise LayoutRefused(str(error)) from None
+    box = drawn.layout.top_cell().dbbox()
+    print(f"wrote {path} and {beside}, {box.width():.2f} x {box.height():.2f} um")
+    for line in report.summary():
+        print(line)
+
+
+def placement(args: argparse.Namespace) -> None:
+    from tats.layout import cell
+
+    for circuit, plan, _ in _small_cells(args):
+        print(f"{circuit.name}\n")
+        print(cell.picture(circuit, plan))
 
 
 def lef(args: argparse.Namespace) -> None:
@@ -152,6 +188,11 @@ def lef(args: argparse.Namespace) -> None:
 
     gds = args.out / "gds" / "ldd_out.gds"
     _write(args.out / "lef" / "ldd_out.lef", lef_writer.abstract(gds, "ldd_out", output_stage.PORTS))
+    family = _family(args)
+    lines = {line.port: "OUTPUT" for line in family.reference.lines}
+    for name, ports in (("swing_ref", swing_ref.ports(family.reference)), ("cml_buf", cml.BUFFER_PORTS)):
+        _write(args.out / "lef" / f"{name}.lef",
+               lef_writer.abstract(args.out / "gds" / f"{name}.gds", name, ports, lines))
 
 
 def build(args: argparse.Namespace) -> None:
@@ -170,7 +211,7 @@ def main(argv: list[str] | None = None) -> int:
     checker.add_argument("--runs", type=Path, help="keep the runs in this folder")
     checker.set_defaults(function=check)
     for name, function in (("size", size), ("netlist", netlist), ("benches", write_benches), ("layout", layout),
-                           ("lef", lef), ("build", build)):
+                           ("lef", lef), ("build", build), ("placement", placement)):
         commands.add_parser(name).set_defaults(function=function)
     args = parser.parse_args(argv)
     try:
