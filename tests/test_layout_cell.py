@@ -158,8 +158,10 @@ def test_every_port_is_labelled_on_metal(built):
 def test_picture_lists_every_row():
     text = cell.picture(trio(), TRIO)
     lines = [line for line in text.splitlines() if line.startswith("|")]
-    assert len(lines) == 2
-    assert "a Nx=4" in lines[0] and "m Nx=1" in lines[0] and "r 1.1k" in lines[1]
+    assert len(lines) == 4
+    assert [text.strip() for text in lines[0].split("|")[1:4]] == ["a", "m", "b"]
+    assert "Nx=4" in lines[1] and "Nx=1" in lines[1]
+    assert "r" in lines[2] and "1.1 kΩ" in lines[3]
 
 
 @pytest.mark.parametrize("lines", [["IPRE", "ISEL"], ["IPRE", "ISB", "ISEL"], ["IPRE", "ISB", "ISEL", "IX"]])

@@ -153,29 +153,30 @@ def check_drawn(circuit: Subcircuit, plan: Plan, drawn: Drawn) -> None:
 
 
 def picture(circuit: Subcircuit, plan: Plan) -> str:
-    """The plan as a reStructuredText grid table, the top row first, each device with its size."""
+    """The plan as a reStructuredText grid table, the top row first, each device's name over its size."""
     cells = [[describe(resolve(circuit, name)) for name in names] for names in reversed(plan.rows)]
     columns = max(len(row) for row in cells)
-    cells = [row + [""] * (columns - len(row)) for row in cells]
-    width = max(len(text) for row in cells for text in row) + 2
-    rule = "+" + "+".join("-" * width for _ in range(columns)) + "+"
+    cells = [row + [("", "")] * (columns - len(row)) for row in cells]
+    widths = [max(len(text) for row in cells for text in row[column]) + 2 for column in range(columns)]
+    rule = "+" + "+".join("-" * width for width in widths) + "+"
     lines = [rule]
     for row in cells:
-        lines.append("|" + "|".join(f" {text:<{width - 1}}" for text in row) + "|")
+        for part in (0, 1):
+            lines.append("|" + "|".join(f" {texts[part]:<{width - 1}}" for texts, width in zip(row, widths)) + "|")
         lines.append(rule)
     return "\n".join(lines) + "\n"
 
 
-def describe(device: Part) -> str:
+def describe(device: Part) -> tuple[str, str]:
     p = device.params
     if device.model == kit.NPN:
-        return f"{device.name} Nx={p['Nx']}"
+        return device.name, f"Nx={p['Nx']}"
     if device.model in (kit.RPPD, kit.RSIL):
-        return f"{device.name} {kit.rppd_resistance(p['w'], p['l']) / 1e3:.3g}k"
+        return device.name, f"{kit.rppd_resistance(p['w'], p['l']) / 1e3:.3g} kΩ"
     if device.model in (kit.NMOS_HV, kit.PMOS_HV):
         kind = "n" if device.model == kit.NMOS_HV else "p"
-        return f"{device.name} {kind} {p['w'] * 1e6:g}/{p['l'] * 1e6:g}"
-    return device.name
+        return device.name, f"{kind} {p['w'] * 1e6:g}/{p['l'] * 1e6:g}"
+    return device.name, device.model
 
 
 # drawing
