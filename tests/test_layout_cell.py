@@ -119,7 +119,7 @@ def test_drawn_trio_is_symmetric_and_a_shifted_device_fails():
 def test_every_device_is_drawn_once(built):
     circuit, plan, drawn, found = built
     assert sorted(drawn.boxes) == sorted(device.instance for device in circuit.devices)
-    pcells = {"npn13G2": kit.NPN, "rppd": kit.RPPD, "nmosHV": kit.NMOS_HV, "pmosHV": kit.PMOS_HV}
+    pcells = {"npn13G2": kit.NPN, "rppd": kit.RPPD, "nmosHV": kit.NMOS_HV, "pmosHV": kit.PMOS_HV, "cmim": kit.CMIM}
     counted = {}
     for instance in found.top_cell().each_inst():
         for child in instance.cell.each_inst():

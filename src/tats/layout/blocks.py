@@ -13,10 +13,10 @@ import klayout.db as db
 from tats.sizing.output_stage import OutputStage
 
 from .currents import paused
-from .pcells import Device, base_current, npn13g2, rppd, sg13_hv_nmos, sg13_hv_pmos
+from .pcells import Device, base_current, cap_cmim, npn13g2, rppd, sg13_hv_nmos, sg13_hv_pmos
 from .ptap import TIE_WIDTH, tie_row
 from .route import rectangle, route, stack_side, via_stack
-from .rules import cut_between, cut_rule, snap, snap_up, via_count, wire_width
+from .rules import cut_between, cut_rule, metal, snap, snap_up, via_count, wire_width
 from .strap import strap
 
 GAP = 2.5
@@ -28,6 +28,8 @@ FLAT_LENGTH = 10.0
 # height of the Via1 pad at the top of a pmos well tie
 WELL_TIE_PAD = 0.6
 SHORT_STRIP = 2.0
+# space from a cap's Metal5 plate to the via stacks beside it
+CAP_TAB_SPACE = 0.6
 
 
 @dataclass
@@ -280,6 +282,36 @@ class Row:
         via_stack(self.cell, "Metal1", "Metal2", box=area, count=2, net=gate, current=gate_current)
         self.taps.append(Tap(gate, x, snap(area.center().y), gate_current))
         self.cursor = max(self.cursor, edge + 3.0)
+        return device
+
+    def capacitor(self, name: str, width: float, length: float, plus: str, minus: str, branch: float) -> Device:
+        """A cap_cmim whose Metal5 plate (MINUS) comes out on a tab to the left and whose TopMetal1 plate (PLUS)
+        comes out on a tab to the right, each down a via stack to Metal2 beside the cap."""
+        self.cursor += 2.0
+        nets = {"PLUS": plus, "MINUS": minus}
+        device = self.place(lambda at: cap_cmim(self.cell, width, length, at=at, name=name, nets=nets, current=branch),
+                            name)
+        plate, top_plate = device["MINUS"].box, device["PLUS"].box
+        y = snap(plate.center().y)
+
+        # bottom plate to the left
+        current = self.current(minus, branch)
+        side = stack_side(cut_between("Metal2", "Metal5"), via_count(current))
+        x = snap(plate.left - CAP_TAB_SPACE - side / 2)
+        rectangle(self.cell, "Metal5", db.DBox(x, snap(y - side / 2), plate.left + 0.5, snap(y + side / 2)), net=minus,
+                  current=current, along="x")
+        via_stack(self.cell, "Metal2", "Metal5", centre=(x, y), net=minus, current=current)
+        self.taps.append(Tap(minus, x, y, current))
+
+        # top plate to the right, its stack clear of the bottom plate
+        current = self.current(plus, branch)
+        side = max(metal("TopMetal1").width, stack_side(cut_between("Metal2", "TopMetal1"), via_count(current)))
+        x = snap(plate.right + CAP_TAB_SPACE + side / 2)
+        rectangle(self.cell, "TopMetal1", db.DBox(top_plate.right - 1.0, snap(y - side / 2), snap(x + side / 2),
+                                                  snap(y + side / 2)), net=plus, current=current, along="x")
+        via_stack(self.cell, "Metal2", "TopMetal1", centre=(x, y), net=plus, current=current)
+        self.taps.append(Tap(plus, x, y, current))
+        self.cursor = max(self.cursor, x + side / 2 + GAP)
         return device
 
     # wiring

@@ -176,6 +176,8 @@ def describe(device: Part) -> tuple[str, str]:
     if device.model in (kit.NMOS_HV, kit.PMOS_HV):
         kind = "n" if device.model == kit.NMOS_HV else "p"
         return device.name, f"{kind} {p['w'] * 1e6:g}/{p['l'] * 1e6:g}"
+    if device.model == kit.CMIM:
+        return device.name, f"{kit.cmim_capacitance(p['w'], p['l']) * 1e15:.3g} fF"
     return device.name, device.model
 
 
@@ -190,7 +192,7 @@ class Size:
 def branch(device: Part, currents: dict[str, float]) -> float:
     """Largest current of a device: that of the lesser of the two nets that its main current joins."""
     first, second = {kit.NPN: ("c", "e"), kit.RPPD: ("1", "2"), kit.RSIL: ("1", "2"), kit.NMOS_HV: ("d", "s"),
-                     kit.PMOS_HV: ("d", "s")}[device.model]
+                     kit.PMOS_HV: ("d", "s"), kit.CMIM: ("plus", "minus")}[device.model]
     return min(currents[device.nets[first]], currents[device.nets[second]])
 
 
@@ -210,9 +212,11 @@ def draw(row: Row, device: Part, current: float) -> None:
     elif device.model == kit.PMOS_HV:
         row.pmos(device.instance, p["w"] * 1e6, p["l"] * 1e6, p["ng"], nets["d"], nets["g"], nets["s"], nets["b"],
                  current)
+    elif device.model == kit.CMIM:
+        row.capacitor(device.instance, p["w"] * 1e6, p["l"] * 1e6, nets["plus"], nets["minus"], current)
     else:
         raise PlanError(f"{device.instance}: the rows draw no {device.model}")
-    if device.model != kit.PMOS_HV and device.nets.get("bn", "GND") != "GND":
+    if device.nets.get("bn", "GND") != "GND":
         raise PlanError(f"{device.instance} has its substrate terminal on {device.nets['bn']}, not GND")
 
 

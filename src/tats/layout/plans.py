@@ -32,8 +32,9 @@ def pairs(names: list[str]) -> list[tuple[str, str]]:
 
 
 def swing_ref(circuit: Subcircuit) -> Plan:
-    """The ΔVBE pair with Q1 between the halves of Q2; the nmos with the PTAT cascodes about c3; the pmos
-    with the loop's pair pa, pb in the middle and the other copies of each mirror gate in pairs about it.
+    """The ΔVBE pair with Q1 between the halves of Q2; the nmos with the PTAT cascodes about c3 and the CTAT
+    loop's cap at their end; the pmos with the loop's pair pa, pb in the middle and the other copies of each
+    mirror gate in pairs about it.
 
     The pmos of PG (the loop's own, the CTAT loop's z, one copy a line) and those of PC (pc and one copy a
     line) must each come in pairs. With an even number of lines pc stands between pa and pb, and the start-up
@@ -65,7 +66,7 @@ def swing_ref(circuit: Subcircuit) -> Plan:
     pmos = (*left, *middle, *right, *tail)
     return Plan(circuit.name, (
         ("XRr1", "XQq2a", "XQq1", "XQq2b", "XQq3", "XRr2"),
-        ("XMcc", "XMca", "XMc3", "XMcb", "XMkill", "XMkd", "XMst"),
+        ("XMcc", "XMca", "XMc3", "XMcb", "XMkill", "XMkd", "XMst", "XCz"),
         pmos,
         ("XRst",),
     ), (
