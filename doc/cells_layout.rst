@@ -23,6 +23,10 @@ in one NWell drawn over the PCell's and the tie's with 0.24 um around the tie (N
 is the device's B terminal, which rises to the bulk's track like any other terminal. Its source stub
 rises beyond the tie, clear of the drain bar.
 
+A cap_cmim in a row brings its Metal5 plate (MINUS) out on a tab to the left and its TopMetal1 plate
+(PLUS) on a tab to the right, each down a via stack to Metal2 beside the cap, 0.6 um clear of the
+Metal5 plate.
+
 Nets that reach more than one row, and every port, run on Metal4 lanes to the right of the rows, one
 lane a net. Each row carries its track on Metal3 to the lane, and its ground rail on Metal1 to the GND
 lane, with a via stack sized for the current. Each port is labelled on Metal4 at the top end of its
@@ -60,8 +64,8 @@ After drawing, each device's PCell centre must have a device of its size at the 
 the same height, within 5 nm. A plan that breaks either stops the layout.
 
 In ``swing_ref`` Q1 stands between the two halves of Q2, and the PTAT cascodes ca and cb stand about
-c3. The PMOS copies of PG (pa, pb, the CTAT loop's z and one a line) and of PC (pc and one a line)
-share one row. The loop's pair pa, pb stands in the middle, and the remaining copies of each gate go
+c3, with the CTAT loop's cap z at the end of their row. The PMOS copies of PG (pa, pb, the CTAT loop's
+z and one a line) and of PC (pc and one a line) share one row. The loop's pair pa, pb stands in the middle, and the remaining copies of each gate go
 out in pairs, a PC pair and a PG pair in turn, so that both groups share the axis between pa and pb.
 Each gate must then have an even number of copies. With an odd number of lines (three at present) pc
 pairs with a line's CTAT copy, and the start-up sense k stands at the end of the row, outside the
@@ -72,7 +76,7 @@ In ``cml_buf`` the reference diode r stands between the tail devices, with the f
 sn outside them, and their emitter resistors lie in the same order in the row below. The pair p, n
 stands between its loads lp, ln, with the followers fp, fn outside.
 
-The tables show the plans as ``tats placement`` printed them at commit cb0e51e, the top row first. A
+The tables show the plans as ``tats placement`` printed them at commit b08b72e, the top row first. A
 row is drawn centred on the cell's axis, so its first and last devices are further out than the table
 suggests.
 
@@ -85,8 +89,8 @@ suggests.
 | isb_p     | isb_c     | z      | pc        | pa     | pb      | ipre_c    | ipre_p | isel_c    | isel_p | k      |
 | p 10/2    | p 25.11/2 | p 10/2 | p 25.11/2 | p 10/2 | p 10/2  | p 25.11/2 | p 10/2 | p 25.11/2 | p 10/2 | p 10/2 |
 +-----------+-----------+--------+-----------+--------+---------+-----------+--------+-----------+--------+--------+
-| cc        | ca        | c3     | cb        | kill   | kd      | st        |        |           |        |        |
-| n 25.11/2 | n 10/2    | n 10/2 | n 10/2    | n 8/2  | n 2/2   | n 1/2     |        |           |        |        |
+| cc        | ca        | c3     | cb        | kill   | kd      | st        | z      |           |        |        |
+| n 25.11/2 | n 10/2    | n 10/2 | n 10/2    | n 8/2  | n 2/2   | n 1/2     | 152 fF |           |        |        |
 +-----------+-----------+--------+-----------+--------+---------+-----------+--------+-----------+--------+--------+
 | r1        | q2a       | q1     | q2b       | q3     | r2      |           |        |           |        |        |
 | 2.15 kΩ   | Nx=4      | Nx=1   | Nx=4      | Nx=1   | 11.8 kΩ |           |        |           |        |        |
@@ -108,8 +112,8 @@ suggests.
 Sign-off
 --------
 
-``make`` and ``signoff run signoff/ldd.toml --only drc,lvs,pex,lef`` at commit cb0e51e passed both cells
-with the figures below.
+``make`` and ``signoff run signoff/ldd.toml --only drc,lvs,pex,lef,rebuilt`` at commit b08b72e passed
+both cells with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +124,9 @@ with the figures below.
      - Wiring
      - drc, lvs, pex, lef
    * - ``swing_ref``
-     - 442.9 x 83.9 um
-     - 37,147 um²
-     - 763 fF
+     - 442.9 x 85.0 um
+     - 37,634 um²
+     - 785 fF
      - pass
    * - ``cml_buf``
      - 235.5 x 57.1 um
