@@ -13,10 +13,10 @@ import klayout.db as db
 from tats.sizing.output_stage import OutputStage
 
 from .currents import paused
-from .pcells import Device, base_current, npn13g2, rppd, sg13_hv_nmos
+from .pcells import Device, base_current, cap_cmim, npn13g2, rppd, sg13_hv_nmos, sg13_hv_pmos
 from .ptap import TIE_WIDTH, tie_row
 from .route import rectangle, route, stack_side, via_stack
-from .rules import cut_between, cut_rule, snap, snap_up, via_count, wire_width
+from .rules import cut_between, cut_rule, metal, snap, snap_up, via_count, wire_width
 from .strap import strap
 
 GAP = 2.5
@@ -25,6 +25,11 @@ TRACK_CLEARANCE = 1.2
 TRACK_SPACE = 0.6
 STUB_OFFSET = 0.35
 FLAT_LENGTH = 10.0
+# height of the Via1 pad at the top of a pmos well tie
+WELL_TIE_PAD = 0.6
+SHORT_STRIP = 2.0
+# space from a cap's Metal5 plate to the via stacks beside it
+CAP_TAB_SPACE = 0.6
 
 
 @dataclass
@@ -67,7 +72,7 @@ class Row:
         with paused(self.cell.layout()):
             trial = (probe or make)((0.0, 0.0))
             box = trial.bbox
-            trial.instance.delete()
+            trial.delete()
         device = make((snap(self.cursor - box.left), snap(self.base - box.bottom)))
         self.cursor = device.bbox.right + GAP
         self.top = max(self.top, device.bbox.top)
@@ -201,15 +206,25 @@ class Row:
     def nmos(self, name: str, width: float, length: float, fingers: int, drain: str, gate: str, source: str,
              branch: float) -> Device:
         """An hv nmos with its gate contacts below; drain strips comb up to a top bar, sources down to a bottom bar."""
+        return self.mos(sg13_hv_nmos, name, width, length, fingers, {"D": drain, "G": gate, "S": source}, branch)
+
+    def pmos(self, name: str, width: float, length: float, fingers: int, drain: str, gate: str, source: str, bulk: str,
+             branch: float) -> Device:
+        """An hv pmos drawn as nmos, with its well tie on the right joined to the bulk's track."""
+        return self.mos(sg13_hv_pmos, name, width, length, fingers, {"D": drain, "G": gate, "S": source, "B": bulk},
+                        branch)
+
+    def mos(self, draw, name: str, width: float, length: float, fingers: int, nets: dict[str, str],
+            branch: float) -> Device:
+        drain, gate, source = nets["D"], nets["G"], nets["S"]
         self.cursor += 2.0
         # The gate draws no DC current, and its wire keeps the contact row's height to stay clear of the strips.
         gate_current = 1e-6
-        nets = {"D": drain, "G": gate, "S": source}
         currents = {"D": branch, "G": gate_current, "S": branch}
-        device = self.place(lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact="bottom", name=name,
-                                                    nets=nets, currents=currents), name,
-                            lambda at: sg13_hv_nmos(self.cell, width, length, fingers, at=at, gate_contact=None, name=name,
-                                                    nets=nets, currents=currents))
+        device = self.place(lambda at: draw(self.cell, width, length, fingers, at=at, gate_contact="bottom", name=name,
+                                            nets=nets, currents=currents), name,
+                            lambda at: draw(self.cell, width, length, fingers, at=at, gate_contact=None, name=name,
+                                            nets=nets, currents=currents))
         strip_current = branch / len(device["D"].boxes)
         source_strip_current = branch / len(device["S"].boxes)
         count = via_count(strip_current)
@@ -221,28 +236,41 @@ class Row:
                           high + 0.6 + max(0.5, wire_width("Metal2", self.current(drain, branch))))
         bottom_bar = db.DBox(min(b.left for b in sources) - 0.2, contact.bottom - 0.8 - max(0.5, wire_width("Metal2", branch)),
                              max(b.right for b in sources) + 0.2, contact.bottom - 0.8)
+        # Strips shorter than SHORT_STRIP take their vias in the middle.
+        if high - low >= SHORT_STRIP:
+            drain_span, source_span = (low + 1.0, high - 0.5), (low + 0.5, high - 1.0)
+        else:
+            middle = snap((low + high) / 2)
+            drain_span = source_span = (middle - 0.2, middle + 0.2)
         for strip in drains:
-            finger = db.DBox(strip.center().x - 0.15, low + 1.0, strip.center().x + 0.15, top_bar.top)
-            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), net=drain,
-                      current=strip_current)
+            finger = db.DBox(strip.center().x - 0.15, drain_span[0], strip.center().x + 0.15, top_bar.top)
+            pad = db.DBox(finger.left, drain_span[0], finger.right, drain_span[1])
+            rectangle(self.cell, "Metal1", pad, net=drain, current=strip_current)
             rectangle(self.cell, "Metal2", finger, net=drain, current=strip_current)
-            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 1.0, finger.right, high - 0.5), count=count,
-                      net=drain, current=strip_current)
+            via_stack(self.cell, "Metal1", "Metal2", box=pad, count=count, net=drain, current=strip_current)
         for strip in sources:
-            finger = db.DBox(strip.center().x - 0.15, bottom_bar.bottom, strip.center().x + 0.15, high - 1.0)
-            rectangle(self.cell, "Metal1", db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), net=source,
-                      current=source_strip_current)
+            finger = db.DBox(strip.center().x - 0.15, bottom_bar.bottom, strip.center().x + 0.15, source_span[1])
+            pad = db.DBox(finger.left, source_span[0], finger.right, source_span[1])
+            rectangle(self.cell, "Metal1", pad, net=source, current=source_strip_current)
             rectangle(self.cell, "Metal2", finger, net=source, current=source_strip_current)
-            via_stack(self.cell, "Metal1", "Metal2", box=db.DBox(finger.left, low + 0.5, finger.right, high - 1.0), count=count,
-                      net=source, current=source_strip_current)
+            via_stack(self.cell, "Metal1", "Metal2", box=pad, count=count, net=source, current=source_strip_current)
         rectangle(self.cell, "Metal2", top_bar, net=drain, current=self.current(drain, branch))
         rectangle(self.cell, "Metal2", bottom_bar, net=source, current=branch)
         self.top = max(self.top, top_bar.top)
         self.taps.append(Tap(drain, snap(top_bar.center().x), snap(top_bar.center().y), self.current(drain, branch)))
 
+        # well tie up to the bulk's track; the source's stub rises clear of the drain's bar
+        edge = max(bottom_bar.right, top_bar.right)
+        if "B" in device.terminals:
+            tie = device["B"].box
+            area = db.DBox(tie.left, snap(tie.top - WELL_TIE_PAD), tie.right, tie.top)
+            via_stack(self.cell, "Metal1", "Metal2", box=area, net=nets["B"], current=gate_current)
+            self.taps.append(Tap(nets["B"], snap(area.center().x), snap(area.center().y), gate_current))
+            edge = max(edge, device.bbox.right)
+
         # source bar out to the right, gate out to the left
         current = self.current(source, branch)
-        x = snap(bottom_bar.right + 1.0 + self.stub_width(current) / 2)
+        x = snap(edge + 1.0 + self.stub_width(current) / 2)
         y = snap(bottom_bar.center().y)
         route(self.cell, "Metal2", (bottom_bar.center().x, y), (x, y), width=bottom_bar.height(), net=source, current=current)
         self.taps.append(Tap(source, x, y, current))
@@ -253,7 +281,37 @@ class Row:
         rectangle(self.cell, "Metal1", area, net=gate, current=gate_current, kind="pad")
         via_stack(self.cell, "Metal1", "Metal2", box=area, count=2, net=gate, current=gate_current)
         self.taps.append(Tap(gate, x, snap(area.center().y), gate_current))
-        self.cursor = max(self.cursor, bottom_bar.right + 3.0)
+        self.cursor = max(self.cursor, edge + 3.0)
+        return device
+
+    def capacitor(self, name: str, width: float, length: float, plus: str, minus: str, branch: float) -> Device:
+        """A cap_cmim whose Metal5 plate (MINUS) comes out on a tab to the left and whose TopMetal1 plate (PLUS)
+        comes out on a tab to the right, each down a via stack to Metal2 beside the cap."""
+        self.cursor += 2.0
+        nets = {"PLUS": plus, "MINUS": minus}
+        device = self.place(lambda at: cap_cmim(self.cell, width, length, at=at, name=name, nets=nets, current=branch),
+                            name)
+        plate, top_plate = device["MINUS"].box, device["PLUS"].box
+        y = snap(plate.center().y)
+
+        # bottom plate to the left
+        current = self.current(minus, branch)
+        side = stack_side(cut_between("Metal2", "Metal5"), via_count(current))
+        x = snap(plate.left - CAP_TAB_SPACE - side / 2)
+        rectangle(self.cell, "Metal5", db.DBox(x, snap(y - side / 2), plate.left + 0.5, snap(y + side / 2)), net=minus,
+                  current=current, along="x")
+        via_stack(self.cell, "Metal2", "Metal5", centre=(x, y), net=minus, current=current)
+        self.taps.append(Tap(minus, x, y, current))
+
+        # top plate to the right, its stack clear of the bottom plate
+        current = self.current(plus, branch)
+        side = max(metal("TopMetal1").width, stack_side(cut_between("Metal2", "TopMetal1"), via_count(current)))
+        x = snap(plate.right + CAP_TAB_SPACE + side / 2)
+        rectangle(self.cell, "TopMetal1", db.DBox(top_plate.right - 1.0, snap(y - side / 2), snap(x + side / 2),
+                                                  snap(y + side / 2)), net=plus, current=current, along="x")
+        via_stack(self.cell, "Metal2", "TopMetal1", centre=(x, y), net=plus, current=current)
+        self.taps.append(Tap(plus, x, y, current))
+        self.cursor = max(self.cursor, x + side / 2 + GAP)
         return device
 
     # wiring
