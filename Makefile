@@ -39,7 +39,7 @@ $(LEFS) &: $(GDS)
 	$(TATS) lef
 
 views: all
-	cp $(NETLISTS) netlists/
+	cp $(NETLISTS) build/netlists/cml_levels.csv netlists/
 	cp $(LEFS) lef/
 	cp $(BENCHES) benches/
 

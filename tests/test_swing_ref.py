@@ -120,7 +120,7 @@ def test_circuit_holds_every_device_once(cell):
     assert set(instances) == {
         "XQq1", "XQq2a", "XQq2b", "XRr1", "XMca", "XMcb", "XMpa", "XMpb",
         "XQq3", "XMc3", "XMz", "XMcc", "XRr2", "XMpc", "XCz",
-        "XRst", "XMk", "XMkd", "XMkill", "XMst",
+        "XMpu", "XMk", "XMkd", "XMkill", "XMst",
         "XMipre_p", "XMipre_c", "XMisb_p", "XMisb_c", "XMisel_p", "XMisel_c",
     }
     cell.check()

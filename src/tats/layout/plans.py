@@ -68,7 +68,7 @@ def swing_ref(circuit: Subcircuit) -> Plan:
         ("XRr1", "XQq2a", "XQq1", "XQq2b", "XQq3", "XRr2"),
         ("XMcc", "XMca", "XMc3", "XMcb", "XMkill", "XMkd", "XMst", "XCz"),
         pmos,
-        ("XRst",),
+        ("XMpu",),
     ), (
         Matched(("XQq2a", "XQq1", "XQq2b"), ("XQq1",)),
         Matched(("XMca", "XMc3", "XMcb"), ("XMc3",)),
@@ -101,15 +101,19 @@ def cml_buf(circuit: Subcircuit) -> Plan:
     ))
 
 
+# bound of the start-up pull-up's current, a long hv PMOS with its gate on GND, which drew at most 4.2 uA in
+# the chains' operating points at the four extremes
+STARTUP_PULLUP = 20e-6
+
+
 def swing_ref_currents(ref: reference.SwingRef, circuit: Subcircuit) -> dict[str, float]:
     """Each net's design current. No branch of the cell carries more than a line (one PTAT and one CTAT copy),
     so every net but the supplies takes the largest line current over the corners, with the sizing's margin;
-    VCC and GND take every pmos copy and the start-up resistor."""
+    VCC and GND take every pmos copy and the start-up pull-up."""
     ptat, ctat = (max(reference.reference_current(ref, passive, hbt, temp)[part] for passive, hbt in CORNERS
                       for temp in TEMPERATURES) for part in (0, 1))
     line = (ptat + ctat) * CURRENT_MARGIN
-    startup = ref.spec.supply.vcc_max / min(ref.startup.at(passive, temp) for passive in ("typ", "wcs", "bcs")
-                                            for temp in TEMPERATURES)
+    startup = STARTUP_PULLUP
     supply = (len(copies(circuit, "PG")) * ptat + len(copies(circuit, "PC")) * ctat) * CURRENT_MARGIN + startup
     return {net: line for net in circuit.nets()} | {"VCC": supply, "GND": supply}
 

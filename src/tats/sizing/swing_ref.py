@@ -29,7 +29,9 @@ class Choices:
     nmos_density: float = 2.5
     mirror_length: float = 2e-6
     finger_width: float = 10e-6
-    startup_resistor: float = 200e3
+    # a long PMOS holds the start-up gate up with a few uA, where an rppd of 200 kohm was 389 um long
+    pullup_width: float = 1e-6
+    pullup_length: float = 20e-6
     startup_width: float = 1e-6
     startup_length: float = 2e-6
     kill_width: float = 2e-6
@@ -72,7 +74,6 @@ class SwingRef:
     ctat_mos: Mos
     ptat_nmos: Mos
     ctat_nmos: Mos
-    startup: Resistor
     compensation: Capacitor
     lines: tuple[Line, ...]
     vbe_slope: float
@@ -138,8 +139,7 @@ def size(spec: DriverSpec, line_currents: dict[str, tuple[str, float]] | None = 
     ctat_nmos = Mos.for_current(ctat, c.nmos_density, c.mirror_length, c.finger_width)
 
     lines = tuple(Line(port, gate, ptat + ctat) for port, (gate, _) in (line_currents or {}).items())
-    startup = Resistor.of(c.startup_resistor, 0.5e-6)
-    return SwingRef(spec, c, r1, r2, ptat_mos, ctat_mos, ptat_nmos, ctat_nmos, startup,
+    return SwingRef(spec, c, r1, r2, ptat_mos, ctat_mos, ptat_nmos, ctat_nmos,
                     Capacitor.square(c.ctat_compensation), lines, slope)
 
 
@@ -199,9 +199,11 @@ def circuit(ref: SwingRef, name: str = "swing_ref") -> Subcircuit:
     pmos("pc", "PC", "PC", ref.ctat_mos, "ctat")
     cell.add("z", kit.CMIM, {"plus": "Z", "minus": "VCC"}, "ctat", w=ref.compensation.width, l=ref.compensation.length)
 
-    # start-up: ST pulls PG down into Q1 until a PTAT copy in the kill branch pulls ST low. The kill senses
+    # start-up: ST, held up by a long PMOS, pulls PG down into Q1 until a PTAT copy in the kill branch pulls
+    # ST low. The kill senses
     # the loop's current, not a voltage, because NA alone floats up to about 1 V with the loop off at -40 C.
-    rppd("st", "VCC", "ST", ref.startup, "startup")
+    cell.add("pu", kit.PMOS_HV, {"d": "ST", "g": "GND", "s": "VCC", "b": "VCC"}, "startup",
+             w=c.pullup_width, l=c.pullup_length, ng=1)
     pmos("k", "K", "PG", ref.ptat_mos, "startup")
     nmos("kd", "K", "K", "GND", Mos(c.kill_width, c.startup_length, 1), "startup")
     nmos("kill", "ST", "K", "GND", Mos(c.kill_ratio * c.kill_width, c.startup_length, 1), "startup")
