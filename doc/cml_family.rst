@@ -54,16 +54,27 @@ PTAT current's own VT/T. The equations then give −19 ppm/K for a swing whose l
 Start-up
 ~~~~~~~~
 
-The loop also holds with no current, so an hv NMOS pulls the PMOS gate line down into Q1 while a resistor
-from VCC holds its gate high. A PMOS copy of the PTAT current into an NMOS diode drives the kill device that
-pulls that gate low once the loop runs. The kill senses the loop's current on purpose. An earlier kill with
-its gate on the NMOS gate line was defeated at fast_cold: with the loop off that line floats up to about
-0.97 V, enough to turn the kill on, and a DC ramp of VCC ended in the off state.
+The loop also holds with no current, so an hv NMOS pulls the PMOS gate line down into Q1 while a long hv
+PMOS (W/L = 1/10 µm, gate on GND, a few µA) holds its gate high. A PMOS copy of the PTAT current into an
+NMOS diode drives the kill device that pulls that gate low once the loop runs. The kill senses the loop's
+current on purpose. An earlier kill with its gate on the NMOS gate line was defeated at fast_cold: with the
+loop off that line floats up to about 0.97 V, enough to turn the kill on, and a DC ramp of VCC ended in the
+off state. The pull-up was first a 200 kΩ rppd, 389 µm long, which set the width of the cell.
 
-The CTAT loop needs the 152 fF from Z to VCC. Without it the start-up transient stopped with "timestep too
-small" near VCC = 1.4 V at slow_hot at 125 °C and at the typical models at 27 °C, and a cap from Z to ground
-failed in seven of nine cases, because the PMOS drives Z from VCC. With it the transient completes at every
-corner with trapezoidal integration and a 50 ns maximum step.
+The ``startup`` bench ramps VCC from 0 to its value over 20 µs, holds it for 5 µs, and divides the line
+current at the end by its level from a DC ramp of VCC in the same deck. Two things were needed before the
+transient completed at every corner:
+
+- The CTAT loop needs its 152 fF from Z to VCC. Without it the transient stopped with "timestep too small"
+  near VCC = 1.4 V at slow_hot (at 125 °C) and with the typical models at 27 °C, and a cap from Z to ground
+  stopped in seven of nine cases of corner and temperature, because the PMOS drives Z from VCC.
+- The bench integrates with gear and a 50 ns maximum step. With trapezoidal integration an earlier layout
+  of the cell stopped near 1.4 V at tt on the extracted netlist, in the Q2 halves, while a copy of the same
+  deck with gear completed. Gear's damping cannot hide a failed start-up, since the figure is the level
+  that the line settles to, and a run that stops gives no figure, which fails the row.
+
+The ramp of ``ldd_out`` that stopped near VCC = 1.7 V in earlier probes was not repeated here: the
+start-up bench holds the swing reference and three buffers only.
 
 Operating points
 ~~~~~~~~~~~~~~~~

@@ -172,7 +172,8 @@ def test_swing_ref_plan_is_symmetric_for_any_number_of_lines(lines):
     cell.placed(circuit, plan)
     cell.check_order(circuit, plan)
     pmos = [row for row in plan.rows if "XMpa" in row][0]
-    assert len(pmos) == sum(1 for device in circuit.devices if device.model == kit.PMOS_HV)
+    # every pmos of the two mirror gates shares the row; the start-up pull-up has a row of its own
+    assert len(pmos) == sum(1 for device in circuit.devices if device.model == kit.PMOS_HV and device.nets["g"] != "GND")
     cell.build(circuit, plan, plans.swing_ref_currents(reference, circuit))
 
 

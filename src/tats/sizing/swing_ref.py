@@ -31,7 +31,7 @@ class Choices:
     finger_width: float = 10e-6
     # a long PMOS holds the start-up gate up with a few uA, where an rppd of 200 kohm was 389 um long
     pullup_width: float = 1e-6
-    pullup_length: float = 20e-6
+    pullup_length: float = 10e-6
     startup_width: float = 1e-6
     startup_length: float = 2e-6
     kill_width: float = 2e-6

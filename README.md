@@ -2,7 +2,7 @@
 
 TATS sizes a current-mode laser-diode driver on IHP SG13G2 from equations written as Python code, and writes each block's SPICE netlist, its GDS through the kit's SG13_dev PCells, and its LEF. The design follows the 2.5 Gb/s laser-driver IC of Riishøj ("2.5 Gb/s Laser-Driver GaAs IC", J. Lightwave Technol., 1993), redrawn with the SiGe HBTs of SG13G2. It is meant for people who model burst-mode optical transmitters and need a driver whose every size can be traced to an equation.
 
-The first cell is `ldd_out`, the cascode output stage with its tail mirror, cascode reference, replica level, keep-alive and reduced rail VCCL. The pre-driver, the 2:1 selector and the swing reference join the same cell later.
+The first cell is `ldd_out`, the cascode output stage with its tail mirror, cascode reference, replica level, keep-alive and reduced rail VCCL. The swing reference `swing_ref` and the CML buffer `cml_buf` are laid out and signed off as cells of their own (`doc/cml_family.rst`, `doc/cells_layout.rst`). The swing reference's current makes every CML swing a product of ratios, and the buffer is the first gate of the family that the pre-driver and the selector will use. The pre-driver and the 2:1 selector join `ldd_out` later, with the swing reference.
 
 ## Setting up and running
 
@@ -12,9 +12,9 @@ The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Ma
     make test     # the tests
     PYTHONPATH=src python3 -m tats.cli check   # the static check's report
 
-The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. The cascode bound holds the modulation current under (BVCEO − Vsat)/(RL + 2·Lpkg/tI) at every corner, where tI is the edge of the current in the bond wire, which the tool computes from the pair's switching window, the drive and the collector snubber. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails either, and `tats size` prints the bound's figures. The npn13G2 table behind Vsat is written by `PYTHONPATH=src python3 -m tats.characterise`.
+The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. `tats netlist` also runs it on two chains of CML gates with the swing reference, and writes their levels to `netlists/cml_levels.csv`. The cascode bound holds the modulation current under (BVCEO − Vsat)/(RL + 2·Lpkg/tI) at every corner, where tI is the edge of the current in the bond wire, which the tool computes from the pair's switching window, the drive and the collector snubber. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails either, and `tats size` prints the bound's figures. The npn13G2 table behind Vsat is written by `PYTHONPATH=src python3 -m tats.characterise`.
 
-The benches load each output with the reference load of the specification, whose laser is Tucker's large-signal model of the reference paper with the values of its Ortel SL-620 (`doc/laser_model.rst`). The `laser` bench checks the model against the paper's threshold and natural frequencies, and the `eye` bench measures bit errors, the current eye, edges, jitter, supply current and the light. `PYTHONPATH=src python3 -m tats.swing_study` simulates the ratio-set CML gate and a control gate with a fixed tail over process, temperature and supply, and writes `doc/swing_study.rst` in the form of the reference paper's Table I. After a sign-off run, `PYTHONPATH=src python3 -m tats.eyeplot build/signoff/ldd/spec/eye/tt --out eye.png --caption "..."` draws the current and light eyes of a run.
+The benches load each output with the reference load of the specification, whose laser is Tucker's large-signal model of the reference paper with the values of its Ortel SL-620 (`doc/laser_model.rst`). The `laser` bench checks the model against the paper's threshold and natural frequencies, and the `eye` bench measures bit errors, the current eye, edges, jitter, supply current and the light. The `swing` bench measures the swing reference's line current and the CML buffer's swing, and the `startup` bench ramps VCC from 0 over 20 us and checks that the reference reaches its level. `PYTHONPATH=src python3 -m tats.swing_study` simulates the ratio-set CML gate and a control gate with a fixed tail over process, temperature and supply, and writes `doc/swing_study.rst` in the form of the reference paper's Table I. After a sign-off run, `PYTHONPATH=src python3 -m tats.eyeplot build/signoff/ldd/spec/eye/tt --out eye.png --caption "..."` draws the current and light eyes of a run.
 
 `make views` copies the built netlists, benches and LEF over the committed ones in `netlists/`, `benches/` and `lef/`. `.ci/run` does all of the above from nothing, then runs the sign-off and prints `signoff/pending`.
 
@@ -44,7 +44,7 @@ Wires and vias are sized against the process specification's current-density lim
 |---|---|
 | `src/tats/` | the package: kit facts, specification, sizing, SPICE writer, benches, layout, LEF |
 | `benches/` | ngspice decks, the reference load of both outputs (`reference_load.inc`) and Tucker's laser model (`laser.inc`), written by `tats benches` |
-| `netlists/` | SPICE of each cell, written by `tats netlist` |
+| `netlists/` | SPICE of each cell and the CML chains' level table, written by `tats netlist` |
 | `lef/` | LEF of each laid-out cell, written by `tats lef` |
 | `signoff/` | `ldd.toml`, the locked `ldd.limits.toml`, and `pending` |
 | `doc/` | design notes and the design-review table |
