@@ -70,21 +70,22 @@ out in pairs, a PC pair and a PG pair in turn, so that both groups share the axi
 Each gate must then have an even number of copies. With an odd number of lines (three at present) pc
 pairs with a line's CTAT copy, and the start-up sense k stands at the end of the row, outside the
 groups. With an even number pc stands between pa and pb, and k joins the PG copies. The start-up
-resistor (200 kΩ, 389 um of straight rppd) has a row of its own.
+pull-up, a long PMOS, has a row of its own. Q3, the CTAT loop's copy of Q1, stands beside Q2b and is not
+interleaved with Q1.
 
 In ``cml_buf`` the reference diode r stands between the tail devices, with the follower sources sp and
 sn outside them, and their emitter resistors lie in the same order in the row below. The pair p, n
 stands between its loads lp, ln, with the followers fp, fn outside.
 
-The tables show the plans as ``tats placement`` printed them at commit b08b72e, the top row first. A
+The tables show the plans as ``tats placement`` printed them at commit f419b46, the top row first. A
 row is drawn centred on the cell's axis, so its first and last devices are further out than the table
 suggests.
 
 ``swing_ref``:
 
 +-----------+-----------+--------+-----------+--------+---------+-----------+--------+-----------+--------+--------+
-| st        |           |        |           |        |         |           |        |           |        |        |
-| 200 kΩ    |           |        |           |        |         |           |        |           |        |        |
+| pu        |           |        |           |        |         |           |        |           |        |        |
+| p 1/10    |           |        |           |        |         |           |        |           |        |        |
 +-----------+-----------+--------+-----------+--------+---------+-----------+--------+-----------+--------+--------+
 | isb_p     | isb_c     | z      | pc        | pa     | pb      | ipre_c    | ipre_p | isel_c    | isel_p | k      |
 | p 10/2    | p 25.11/2 | p 10/2 | p 25.11/2 | p 10/2 | p 10/2  | p 25.11/2 | p 10/2 | p 25.11/2 | p 10/2 | p 10/2 |
@@ -112,7 +113,7 @@ suggests.
 Sign-off
 --------
 
-``make`` and ``signoff run signoff/ldd.toml --only drc,lvs,pex,lef,rebuilt`` at commit b08b72e passed
+``make views`` and ``signoff run signoff/ldd.toml --only drc,lvs,pex,lef,rebuilt`` at commit f419b46 passed
 both cells with the figures below.
 
 .. list-table::
@@ -124,9 +125,9 @@ both cells with the figures below.
      - Wiring
      - drc, lvs, pex, lef
    * - ``swing_ref``
-     - 442.9 x 85.0 um
-     - 37,634 um²
-     - 785 fF
+     - 205.3 x 87.8 um
+     - 18,023 um²
+     - 509 fF
      - pass
    * - ``cml_buf``
      - 235.5 x 57.1 um
@@ -137,8 +138,8 @@ both cells with the figures below.
 Weaknesses
 ----------
 
-- The rows draw straight rppd only, and a subcircuit with bends is refused. The start-up resistor alone
-  sets the width of ``swing_ref``, 389 um of its 443 um.
+- The rows draw straight rppd only, and a subcircuit with bends is refused. The start-up pull-up was
+  first a 200 kΩ rppd, 389 um long, which set the cell's width to 443 um, and is now a PMOS.
 - Every shared net takes a lane of its own, about 3.3 um of width each, and ``cml_buf`` has fifteen.
   Nets between neighbouring rows, such as the emitters over their resistors, could be joined directly.
 - The devices of a pair are translated copies, not mirror images, so their own wiring differs in
