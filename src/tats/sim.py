@@ -21,6 +21,42 @@ class SimulationError(RuntimeError):
     pass
 
 
+# lines of ngspice's output that void a run
+FAILURE = re.compile(r"error|aborted|doanalyses|no simulations run|timestep too small", re.IGNORECASE)
+
+
+def batch(folder: Path, files: dict[str, str], timeout: float, failure: re.Pattern = FAILURE) -> str:
+    """Writes files (run.sp among them) into folder with the kit's ngspice set-up, runs run.sp on one
+    thread and returns ngspice's output. A missing ngspice or set-up, a time-out, a non-zero exit or an
+    output line that failure matches raises."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on this machine")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spiceinit = pdk_root / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SimulationError(f"no ngspice set-up of {kit.KIT} at {spiceinit}")
+    if "run.sp" not in files:
+        raise SimulationError("a batch run needs a run.sp")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice took longer than {timeout} s in {folder}") from None
+    output = result.stdout + result.stderr
+    (folder / "run.out").write_text(output)
+    failures = [line.strip() for line in output.splitlines() if failure.search(line)]
+    if result.returncode != 0 or failures:
+        reason = "; ".join(failures[:3]) if failures else f"exit status {result.returncode}"
+        raise SimulationError(reason)
+    return output
+
+
 def corner_header(limits: Path, corner: str, temp: float | None = None) -> str:
     data = tomllib.loads(Path(limits).read_text())
     found = next((c for c in data["corner"] if c["name"] == corner), None)

@@ -14,7 +14,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -25,7 +24,7 @@ from typing import Sequence
 
 import numpy as np
 
-from tats import kit, measure, swing
+from tats import kit, measure, sim, swing
 from tats.circuit import Subcircuit
 from tats.sizing import cml, swing_ref
 from tats.spec import DriverSpec
@@ -50,6 +49,8 @@ NODES = ("inp", "inn", "qp", "qn", "outp", "outn")
 
 # ngspice goes on past a line that it cannot read, so a line that it ignored fails the run too
 _FAILURE = re.compile(r"error|aborted|doanalyses|no simulations run|timestep too small|ignored", re.IGNORECASE)
+# a run that finds no operating point within this many seconds fails the study
+TIMEOUT = 300
 
 
 class StudyError(RuntimeError):
@@ -218,34 +219,14 @@ def gate_figures(text: str, gate: Gate) -> GateFigures:
                        float(values[f"v({gate.node('inn')})"].mean()), falling[0])
 
 
-def _kit_set_up() -> tuple[str, Path, Path]:
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on this machine")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    spiceinit = pdk_root / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StudyError(f"no ngspice set-up of {kit.KIT} at {spiceinit}")
-    return ngspice, pdk_root, spiceinit
-
-
-def run(gate: Gate, condition: Condition, folder: Path) -> GateFigures:
+def run(gate: Gate, condition: Condition, folder: Path, timeout: float = TIMEOUT) -> GateFigures:
     """Figures of one gate at one condition, from one ngspice run in its own folder."""
-    ngspice, pdk_root, spiceinit = _kit_set_up()
-    folder.mkdir(parents=True, exist_ok=True)
     raw = folder / f"{gate.tag}.raw"
     raw.unlink(missing_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "cells.spice").write_text(cells_text(gate))
-    (folder / "run.sp").write_text(deck(gate, condition))
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        reason = "; ".join(failures[:3]) if failures else f"exit status {result.returncode}"
-        raise StudyError(f"ngspice failed on the {gate.title} at {condition.label}: {reason}")
+    try:
+        sim.batch(folder, {"cells.spice": cells_text(gate), "run.sp": deck(gate, condition)}, timeout, _FAILURE)
+    except sim.SimulationError as error:
+        raise StudyError(f"ngspice failed on the {gate.title} at {condition.label}: {error}") from None
     if not raw.is_file():
         raise StudyError(f"no {raw.name} in {folder}")
     try:

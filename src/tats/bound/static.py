@@ -10,10 +10,6 @@ a missing vector or a device that the results do not cover fails the check.
 from __future__ import annotations
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +17,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Sequence
 
-from tats import benches, kit, measure
+from tats import benches, kit, measure, sim
 from tats.stress import QUANTITIES, Quantity
 from tats.circuit import Subcircuit
 from tats.spec import Breakdown, DriverSpec
@@ -41,7 +37,6 @@ DEVICE_VECTOR = {
     kit.PMOS_HV: ("@n.{dut}.{instance}.nsg13_hv_pmos[ids]", ("d", "g", "s")),
 }
 
-_FAILURE = re.compile(r"error|aborted|doanalyses|no simulations run|timestep too small", re.IGNORECASE)
 
 
 class StaticError(ValueError):
@@ -323,31 +318,12 @@ def read_points(folder: Path, fixture: Fixture, condition: Condition) -> list[Po
 
 
 def _run(cell: Subcircuit, fixture: Fixture, condition: Condition, folder: Path, timeout: float) -> list[Point]:
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StaticError("ngspice is not on this machine")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    spiceinit = pdk_root / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StaticError(f"no ngspice set-up of {kit.KIT} at {spiceinit}")
-    folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("static*.raw"):
         old.unlink()
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "dut.spice").write_text(cell.spice(GENERATOR))
-    (folder / "run.sp").write_text(deck(cell, fixture, condition))
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise StaticError(f"ngspice took longer than {timeout} s at {condition}") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        reason = "; ".join(failures[:3]) if failures else f"exit status {result.returncode}"
-        raise StaticError(f"ngspice failed at {condition}: {reason}")
+        sim.batch(folder, {"dut.spice": cell.spice(GENERATOR), "run.sp": deck(cell, fixture, condition)}, timeout)
+    except sim.SimulationError as error:
+        raise StaticError(f"ngspice failed at {condition}: {error}") from None
     return read_points(folder, fixture, condition)
 
 

@@ -219,6 +219,15 @@ def _devices(cell: Subcircuit):
     return npn, rppd
 
 
+def _tail_mirror(cell: Subcircuit, mirror: Mirror, reference_nx: int) -> None:
+    npn, rppd = _devices(cell)
+    npn("r", "IREF", "IREF", "RE", reference_nx, "mirror")
+    rppd("r", "RE", "GND", mirror.rr, "mirror")
+    for index in range(mirror.devices):
+        npn(f"t{index}", "TAIL", "IREF", f"TE{index}", mirror.nx, "tail")
+        rppd(f"t{index}", f"TE{index}", "GND", mirror.re, "tail")
+
+
 def buffer_circuit(family: CmlFamily, name: str = "cml_buf") -> Subcircuit:
     """The buffer: INP high takes QP and OUTP high. QP and QN are the load nodes, OUTP and OUTN the
     followers' outputs, one VBE lower."""
@@ -227,11 +236,7 @@ def buffer_circuit(family: CmlFamily, name: str = "cml_buf") -> Subcircuit:
     npn, rppd = _devices(cell)
 
     # local mirror: reference diode between the tail halves, follower sources outside
-    npn("r", "IREF", "IREF", "RE", family.choices.reference_nx, "mirror")
-    rppd("r", "RE", "GND", b.mirror.rr, "mirror")
-    for index in range(b.mirror.devices):
-        npn(f"t{index}", "TAIL", "IREF", f"TE{index}", b.mirror.nx, "tail")
-        rppd(f"t{index}", f"TE{index}", "GND", b.mirror.re, "tail")
+    _tail_mirror(cell, b.mirror, family.choices.reference_nx)
     for side in "PN":
         npn(f"s{side.lower()}", f"OUT{side}", "IREF", f"SE{side}", b.source.nx, "follower_source")
         rppd(f"s{side.lower()}", f"SE{side}", "GND", b.source.re, "follower_source")
@@ -269,11 +274,7 @@ def selector_circuit(family: CmlFamily, name: str = "cml_sel") -> Subcircuit:
     cell = Subcircuit(name, list(SELECTOR_PORTS))
     npn, rppd = _devices(cell)
 
-    npn("r", "IREF", "IREF", "RE", family.choices.reference_nx, "mirror")
-    rppd("r", "RE", "GND", s.mirror.rr, "mirror")
-    for index in range(s.mirror.devices):
-        npn(f"t{index}", "TAIL", "IREF", f"TE{index}", s.mirror.nx, "tail")
-        rppd(f"t{index}", f"TE{index}", "GND", s.mirror.re, "tail")
+    _tail_mirror(cell, s.mirror, family.choices.reference_nx)
 
     # lower pair
     npn("s1", "E1", "SP", "TAIL", s.lower_nx, "lower_pair")
