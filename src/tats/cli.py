@@ -4,13 +4,12 @@ from __future__ import annotations
 
 import argparse
 import sys
+import tempfile
 from pathlib import Path
 
 from tats import benches, laser, spec
 from tats.bound import cascode, static
 from tats.circuit import Subcircuit
-import tempfile
-
 from tats.sizing import cml, output_stage, swing_ref
 
 LIMITS = Path("signoff/ldd.limits.toml")
@@ -47,6 +46,12 @@ def size(args: argparse.Namespace) -> None:
     print(f"snubbers: {stage.snubber_resistor.value:.2f} ohm and {1e12 * stage.snubber_cap.value:.3f} pF")
     for figure in cascode.check(stage)[:len(stage.amplitude)]:
         print(_bound_line(figure))
+    family = _family(args)
+    ref, buffer = family.reference, family.buffer
+    print(f"swing reference: R1 {ref.r1.value:.0f} ohm, R2 {ref.r2.value:.0f} ohm, PTAT {1e6 * ref.ptat_current:.2f} uA, "
+          f"CTAT {1e6 * ref.ctat_current:.2f} uA, dVBE/dT {1e3 * ref.vbe_slope:.3f} mV/K")
+    print(f"CML buffer: tail {1e3 * buffer.tail:.3f} mA for {1e15 * buffer.load_capacitance:.1f} fF, RL "
+          f"{buffer.rl.value:.1f} ohm, degeneration {buffer.degeneration:.3f} V, swing {1e3 * cml.swing(family):.1f} mV")
 
 
 def _bound_line(figure: output_stage.BoundFigure) -> str:
@@ -75,6 +80,9 @@ def check(args: argparse.Namespace) -> None:
     for figure in figures:
         print(_bound_line(figure))
     print(report.text())
+    reports, _ = check_chains(_family(args), args.runs)
+    for chain_report in reports:
+        print(chain_report.text())
 
 
 def _family(args: argparse.Namespace) -> cml.CmlFamily:
