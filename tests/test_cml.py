@@ -1,4 +1,6 @@
+import csv
 import math
+from pathlib import Path
 
 import pytest
 
@@ -188,3 +190,27 @@ def test_follower_chain_drives_the_lower_pair_from_the_followers(chains):
     assert npn["sel_s1"].nets["b"] == "S_OUTP" and npn["sel_s2"].nets["b"] == "S_OUTN"
     assert npn["sel_d1p"].nets["b"] == "A_QP" and npn["sel_d2p"].nets["b"] == "D2P"
     assert npn["sel_r"].nets["c"] == "ISEL" and npn["a_r"].nets["c"] == "IPRE" and npn["s_r"].nets["c"] == "ISB"
+
+
+# level table against the equations, a second calculation of the static check's levels
+
+LEVELS = Path(__file__).resolve().parents[1] / "netlists" / "cml_levels.csv"
+
+
+def level_rows(chain: str) -> list[dict[str, str]]:
+    lines = [line for line in LEVELS.read_text().splitlines() if not line.startswith("#")]
+    header = next(csv.reader([lines[0]]))
+    return [dict(zip(header, row)) for row in csv.reader(lines[1:]) if row[0] == chain]
+
+
+def test_level_table_tail_and_swing_by_the_equations(family):
+    rows = level_rows("gate_gate")
+    assert len(rows) == 24
+    for row in rows:
+        corner = kit.CORNERS[row["corner"]]
+        vcc, temp = float(row["vcc"]), float(row["temp"])
+        # the tail node sits one VBE of the pair (Itail over its emitters) below the high input at VCC
+        tail = vcc - kit.vbe(family.buffer.tail / family.buffer.pair_nx, corner.hbt, temp)
+        assert float(row["A tail"]) == pytest.approx(tail, abs=15e-3), row
+        swing = abs(float(row["A QP"]) - float(row["A QN"]))
+        assert swing == pytest.approx(cml.swing(family, corner.passive, corner.hbt, temp), rel=0.03), row
