@@ -154,5 +154,33 @@ of supply and temperature under each of the three model sets, and writes ``netli
   level of the series-gated pair.
 
 Every npn13G2 and hv MOS of the chains passes. The worst VCE is 1.297 V, a buffer's tail device at 3.465 V
-and 125 °C with wcs transistors, and the lowest VCE of a conducting npn13G2 is 0.433 V (``tats netlist`` at
-commit 1006bad).
+and 125 °C with wcs transistors, and the lowest VCE of a conducting npn13G2 is 0.4325 V, in the selector's upper pair (``tats check`` at
+commit a3bc648). As a second calculation, ``test_level_table_tail_and_swing_by_the_equations`` holds the
+first buffer's tail node within 15 mV of VCC less the pair's VBE from the kit's table, and its swing within
+3 % of the sizing's equation, at all 24 points of the gate-to-gate chain. The tail node agrees within 5 mV.
+
+Layout
+------
+
+Both cells are drawn from their Subcircuit and a placement plan through the kit's PCells, in rows on
+ptap tie rows with one track a net (``tats.layout.cell``). The ΔVBE pair stands as Q2a, Q1, Q2b, so that
+Q1 and Q2 share their centroid, and each buffer's mirror stands as sp, t0, r, t1, sn, with its emitter
+resistors in the same order below. The PMOS of each mirror gate are placed in pairs about the loop's own
+pair. ``doc/cells_layout.rst`` gives the plans, the two checks of their symmetry and the sign-off figures.
+
+Weaknesses
+----------
+
+- The line current is about 2.5 % above the equation (90.0 against 87.8 µA at tt). The equation's VBE at
+  25 µA is extrapolated from the kit's table at 75 µA and 1 mA (0.742 against 0.752 V simulated), and
+  R1 carries 55.7 mV, not VT·ln(8) = 53.8 mV. The swing agrees within 0.2 %, partly because the mirror
+  equation ignores the base currents that the tail and follower sources take from the line (about 1.6 %).
+- The CTAT loop's compensation was chosen from the start-up transient, not from a loop-gain measurement.
+  No AC check of its phase margin has been run.
+- Q3, whose VBE sets the CTAT part, stands beside Q2b and is not interleaved with Q1.
+- The follower outputs are not compensated in temperature. Their levels move by −16 to −22 % of the swing
+  from 27 to 80 °C with the followers' VBE, which the selector's lower pair sees as a shift of its
+  common-mode input.
+- The swing reference has no line for the output stage, whose tail is set by ISET from outside.
+- The chains' states in the static check are known by their names only. A ramp's point carries no mark of
+  its input state, so an alter of the wrong sense would go unseen by ``read_points``.

@@ -163,7 +163,7 @@ Findings of the first review
        of supply and temperature under each model set, and the static check covers every device in every
        state of it. Followers have their collectors on VCC, and only the selector's lower pair takes
        follower levels.
-     - ``tats netlist`` (``netlists/cml_levels.csv``, lowest VCE of a conducting npn13G2 0.433 V, worst VCE
+     - ``tats netlist`` (``netlists/cml_levels.csv``, lowest VCE of a conducting npn13G2 0.4325 V, worst VCE
        1.297 V); ``test_chains_as_sized_pass``;
        ``test_pair_driven_from_followers_with_its_loads_on_vcc_breaks_bvceo``;
        ``test_follower_chain_drives_the_lower_pair_from_the_followers``.
