@@ -153,11 +153,12 @@ of supply and temperature under each of the three model sets, and writes ``netli
   buffer drives the upper pair D1, and D2 is held at a gate's levels (8 states). It also holds the lower
   level of the series-gated pair.
 
-Every npn13G2 and hv MOS of the chains passes. The worst VCE is 1.297 V, a buffer's tail device at 3.465 V
-and 125 °C with wcs transistors, and the lowest VCE of a conducting npn13G2 is 0.4325 V, in the selector's upper pair (``tats check`` at
-commit a3bc648). As a second calculation, ``test_level_table_tail_and_swing_by_the_equations`` holds the
-first buffer's tail node within 15 mV of VCC less the pair's VBE from the kit's table, and its swing within
-3 % of the sizing's equation, at all 24 points of the gate-to-gate chain. The tail node agrees within 5 mV.
+Every npn13G2 and hv MOS of the chains passes. The worst VCE is 1.297 V, a buffer's tail device at 3.465 V and
+125 °C with wcs transistors, and the lowest VCE of a conducting npn13G2 is 0.4325 V, in the selector's upper
+pair (``tats check`` at commit a3bc648). As a second calculation,
+``test_level_table_tail_and_swing_by_the_equations`` holds the first buffer's tail node within 15 mV of VCC
+less the pair's VBE from the kit's table, and its swing within 3 % of the sizing's equation, at all 24 points
+of the gate-to-gate chain. The tail node agrees within 5 mV.
 
 Layout
 ------
