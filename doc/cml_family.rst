@@ -160,6 +160,56 @@ pair (``tats check`` at commit a3bc648). As a second calculation,
 less the pair's VBE from the kit's table, and its swing within 3 % of the sizing's equation, at all 24 points
 of the gate-to-gate chain. The tail node agrees within 5 mV.
 
+Benches and rows
+----------------
+
+The ``swing`` bench feeds three buffers in a chain from the reference's three lines, with a 0 V source in
+the line of the first, and reaches each input state by a DC ramp of VCC. It prints the line current
+``iref_ua`` and the first buffer's single-ended swing ``swing_mv``, the high level less the low level at its
+loads from both input states. The ``startup`` bench is described above. The rows are the project's own,
+with limits chosen for the gates' noise margin: the swing within 10 % of 300 mV, and the line current within
+20 % of its 90 µA, which follows the rppd sheet resistance by design.
+
+.. list-table:: Rows on the extracted cells (``.ci/run`` at commit 047ca91, ``signoff run signoff/ldd.toml``)
+   :header-rows: 1
+
+   * - Row
+     - Limits
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``swing_ref_current`` (µA)
+     - 72 to 108
+     - 90.05
+     - 81.22
+     - 100.13
+   * - ``swing_ref_current_27_80`` (µA, 27 / 80 °C)
+     - 72 to 108
+     - 90.05 / 89.44
+     - 82.29 / 81.81
+     - 99.64 / 98.92
+   * - ``swing_ref_startup``
+     - 0.98 to 1.02
+     - 1.00
+     - 1.00
+     - 1.00
+   * - ``cml_swing`` (mV)
+     - 270 to 330
+     - 300.24
+     - 288.56
+     - 306.18
+   * - ``cml_swing_27_80`` (mV, 27 / 80 °C)
+     - 270 to 330
+     - 300.24 / 297.76
+     - 295.38 / 291.71
+     - 304.35 / 302.62
+
+Over 10 mismatch samples at tt the swing ran from 290.5 to 312.4 mV (σ 7.2 mV, 2.4 %) and the line
+current from 87.7 to 92.4 µA (σ 1.8 µA), from ``signoff sim signoff/ldd.toml swing --samples 10`` at commit
+a3bc648. The row ``cml_swing_mismatch`` holds every sample within the swing's limits. The swing's own study
+against the paper's Table I, over process, the crossings of passives against transistors, 27 to 80 °C and
+supply, is ``doc/swing_study.rst``.
+
 Layout
 ------
 
