@@ -91,7 +91,7 @@ suggests.
 | p 10/2    | p 25.11/2 | p 10/2 | p 25.11/2 | p 10/2 | p 10/2  | p 25.11/2 | p 10/2 | p 25.11/2 | p 10/2 | p 10/2 |
 +-----------+-----------+--------+-----------+--------+---------+-----------+--------+-----------+--------+--------+
 | cc        | ca        | c3     | cb        | kill   | kd      | st        | z      |           |        |        |
-| n 25.11/2 | n 10/2    | n 10/2 | n 10/2    | n 8/2  | n 2/2   | n 1/2     | 152 fF |           |        |        |
+| n 25.11/2 | n 10/2    | n 10/2 | n 10/2    | n 8/2  | n 2/2   | n 1/2     | 603 fF |           |        |        |
 +-----------+-----------+--------+-----------+--------+---------+-----------+--------+-----------+--------+--------+
 | r1        | q2a       | q1     | q2b       | q3     | r2      |           |        |           |        |        |
 | 2.15 kΩ   | Nx=4      | Nx=1   | Nx=4      | Nx=1   | 11.8 kΩ |           |        |           |        |        |

@@ -45,7 +45,7 @@ pre-driver's buffer), ISB (the buffer that drives the selector's SEL levels) and
    * - PTAT and CTAT PMOS (hv, L = 2 µm)
      - W = 10 µm and 25.1 µm (3 fingers)
    * - CTAT loop compensation, Z to VCC
-     - 152 fF (cap_cmim 10 × 10 µm)
+     - 603 fF (cap_cmim 20 × 20 µm)
 
 R2/R1 comes from setting the derivative of the swing to zero at 27 °C,
 R2/R1 = −(dVBE/dT) / ((k/q)·ln(n)), with dVBE/dT taken from the kit's VBE at −40, 27 and 125 °C and the
@@ -65,9 +65,11 @@ The ``startup`` bench ramps VCC from 0 to its value over 20 µs, holds it for 5 
 current at the end by its level from a DC ramp of VCC in the same deck. Two things were needed before the
 transient completed at every corner:
 
-- The CTAT loop needs its 152 fF from Z to VCC. Without it the transient stopped with "timestep too small"
+- The CTAT loop needs a cap from Z to VCC. Without it the transient stopped with "timestep too small"
   near VCC = 1.4 V at slow_hot (at 125 °C) and with the typical models at 27 °C, and a cap from Z to ground
-  stopped in seven of nine cases of corner and temperature, because the PMOS drives Z from VCC.
+  stopped in seven of nine cases of corner and temperature, because the PMOS drives Z from VCC. The first
+  value, 152 fF, let the transient complete but left a phase margin of only 20° at fast_cold, so the cap is
+  now 603 fF (see below).
 - The bench integrates with gear and a 50 ns maximum step. With trapezoidal integration an earlier layout
   of the cell stopped near 1.4 V at tt on the extracted netlist, in the Q2 halves, while a copy of the same
   deck with gear completed. Gear's damping cannot hide a failed start-up, since the figure is the level
@@ -75,6 +77,33 @@ transient completed at every corner:
 
 The ramp of ``ldd_out`` that stopped near VCC = 1.7 V in earlier probes was not repeated here: the
 start-up bench holds the swing reference and three buffers only.
+
+CTAT loop
+~~~~~~~~~
+
+The CTAT loop is a two-stage loop whose high-impedance node is Z. Its loop gain was measured with the loop
+opened between Z and the follower's gate by 1 GH and driven there through 1 F, so that the operating point
+stays closed (``PYTHONPATH=src python3 tests/cases/ctat_loop.py [fF]``, on the schematic, at commit 6e12fb5
+with the cap as argument). The DC loop gain is about 75 dB.
+
+.. list-table:: CTAT loop's crossover and phase margin
+   :header-rows: 1
+
+   * - Cap Z to VCC
+     - tt
+     - slow_hot
+     - fast_cold
+   * - 152 fF
+     - 510 MHz, 29°
+     - 405 MHz, 37°
+     - 619 MHz, 20°
+   * - 603 fF (as sized)
+     - 165 MHz, 67°
+     - 127 MHz, 71°
+     - 208 MHz, 62°
+
+``test_ctat_loop_keeps_45_degrees_of_phase_margin_at_every_corner`` holds the sized loop at 45° or more, and
+the same measurement of the 152 fF loop falls under it.
 
 Operating points
 ~~~~~~~~~~~~~~~~
@@ -226,8 +255,6 @@ Weaknesses
   25 µA is extrapolated from the kit's table at 75 µA and 1 mA (0.742 against 0.752 V simulated), and
   R1 carries 55.7 mV, not VT·ln(8) = 53.8 mV. The swing agrees within 0.2 %, partly because the mirror
   equation ignores the base currents that the tail and follower sources take from the line (about 1.6 %).
-- The CTAT loop's compensation was chosen from the start-up transient, not from a loop-gain measurement.
-  No AC check of its phase margin has been run.
 - Q3, whose VBE sets the CTAT part, stands beside Q2b and is not interleaved with Q1.
 - The follower outputs are not compensated in temperature. Their levels move by −16 to −22 % of the swing
   from 27 to 80 °C with the followers' VBE, which the selector's lower pair sees as a shift of its

@@ -1,5 +1,7 @@
 import dataclasses
+import importlib.util
 import math
+from pathlib import Path
 
 import pytest
 
@@ -151,3 +153,24 @@ def test_every_line_takes_one_ptat_and_one_ctat_pmos(ref, cell):
 def test_swing_ref_with_no_line_refused():
     with pytest.raises(SizingError, match="no mirror line"):
         swing_ref.circuit(swing_ref.size(DriverSpec()))
+
+
+# CTAT loop
+
+def loop_probe():
+    path = Path(__file__).with_name("cases") / "ctat_loop.py"
+    spec_ = importlib.util.spec_from_file_location("ctat_loop", path)
+    module = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(module)
+    return module
+
+
+def test_ctat_loop_keeps_45_degrees_of_phase_margin_at_every_corner():
+    for corner, (crossover, margin) in loop_probe().margins().items():
+        assert margin >= 45, f"{corner}: {margin:.1f} degrees at {crossover / 1e6:.0f} MHz"
+
+
+def test_ctat_loop_with_a_quarter_of_its_compensation_falls_under_45_degrees():
+    # 150 fF, the first value, left about 20 degrees at fast_cold
+    margins = loop_probe().margins(150e-15)
+    assert min(margin for _, margin in margins.values()) < 45

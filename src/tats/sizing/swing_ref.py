@@ -36,9 +36,10 @@ class Choices:
     startup_length: float = 2e-6
     kill_width: float = 2e-6
     kill_ratio: int = 4
-    # Z's own pole compensates the CTAT loop. Without it a VCC ramp stopped on a time-step error near
-    # 1.4 V at slow_hot and at typical 27 C, and a cap to ground did no better, since the PMOS drives Z from VCC.
-    ctat_compensation: float = 150e-15
+    # Z's own pole compensates the CTAT loop: 0.6 pF gives 62 to 71 degrees of phase margin at the three
+    # corners (tests/cases/ctat_loop.py). Without it a VCC ramp stopped on a time-step error near 1.4 V, and
+    # 150 fF left 20 degrees at fast_cold. The cap goes to VCC, since the PMOS drives Z from VCC.
+    ctat_compensation: float = 600e-15
 
 
 @dataclass(frozen=True)
