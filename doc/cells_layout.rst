@@ -77,7 +77,7 @@ In ``cml_buf`` the reference diode r stands between the tail devices, with the f
 sn outside them, and their emitter resistors lie in the same order in the row below. The pair p, n
 stands between its loads lp, ln, with the followers fp, fn outside.
 
-The tables show the plans as ``tats placement`` printed them at commit f419b46, the top row first. A
+The tables show the plans as ``tats placement`` printed them at commit 47e228a, the top row first. A
 row is drawn centred on the cell's axis, so its first and last devices are further out than the table
 suggests.
 
@@ -113,7 +113,7 @@ suggests.
 Sign-off
 --------
 
-``make views`` and ``signoff run signoff/ldd.toml --only drc,lvs,pex,lef,rebuilt`` at commit f419b46 passed
+``make views`` and ``signoff run signoff/ldd.toml --only drc,lvs,pex,lef,rebuilt`` at commit 47e228a passed
 both cells with the figures below.
 
 .. list-table::
@@ -125,9 +125,9 @@ both cells with the figures below.
      - Wiring
      - drc, lvs, pex, lef
    * - ``swing_ref``
-     - 205.3 x 87.8 um
-     - 18,023 um²
-     - 509 fF
+     - 205.3 x 97.4 um
+     - 19,990 um²
+     - 529 fF
      - pass
    * - ``cml_buf``
      - 235.5 x 57.1 um

@@ -83,7 +83,7 @@ CTAT loop
 
 The CTAT loop is a two-stage loop whose high-impedance node is Z. Its loop gain was measured with the loop
 opened between Z and the follower's gate by 1 GH and driven there through 1 F, so that the operating point
-stays closed (``PYTHONPATH=src python3 tests/cases/ctat_loop.py [fF]``, on the schematic, at commit 6e12fb5
+stays closed (``PYTHONPATH=src python3 tests/cases/ctat_loop.py [fF]``, on the schematic, at commit 47e228a
 with the cap as argument). The DC loop gain is about 75 dB.
 
 .. list-table:: CTAT loop's crossover and phase margin
