@@ -233,12 +233,11 @@ with limits chosen for the gates' noise margin: the swing within 10 % of 300 mV,
      - 295.38 / 291.71
      - 304.35 / 302.62
 
-Over 10 mismatch samples at tt the swing ran from 290.2 to 311.4 mV (σ 7.1 mV, 2.4 %) in ``.ci/run`` at
-commit 1cf142d, where the row ``cml_swing_mismatch`` was met. Before the CTAT loop's cap grew, ``signoff sim
+Over 10 mismatch samples at tt the swing ran from 290.2 to 311.4 mV (σ 7.1 mV, 2.4 %) in ``.ci/run`` at commit
+1cf142d, where the row ``cml_swing_mismatch`` was met. Before the CTAT loop's cap grew, ``signoff sim
 signoff/ldd.toml swing --samples 10`` at commit a3bc648 gave 290.5 to 312.4 mV and a line current of 87.7 to
-92.4 µA (σ 1.8 µA). The swing's own study
-against the paper's Table I, over process, the crossings of passives against transistors, 27 to 80 °C and
-supply, is ``doc/swing_study.rst``.
+92.4 µA (σ 1.8 µA). The swing's own study against the paper's Table I, over process, the crossings of passives
+against transistors, 27 to 80 °C and supply, is ``doc/swing_study.rst``.
 
 Layout
 ------
