@@ -9,6 +9,7 @@ from tats.bound import static
 from tats.bound.static import Condition, Fixture, Point, State, StaticError, Sweep
 from tats.circuit import Subcircuit
 from tats.sizing import cml, output_stage
+from rawfiles import ascii_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ldd.limits.toml"
@@ -381,20 +382,6 @@ def test_cli_refuses_a_design_that_fails(guard, command, tmp_path, capsys):
 
 RAMP = Sweep(("dc Vcc 0.3 $&vramp $&vstep",), (State("INP high"),), ramp=True)
 RAMP_FIXTURE = Fixture(("Vcc vcc 0 {vdd}", "xdut vcc 0 pair"), {}, (RAMP,))
-
-
-def ascii_raw(vectors: dict[str, list[float]]) -> str:
-    """An ngspice ASCII raw file of one DC sweep."""
-    names = list(vectors)
-    count = len(vectors[names[0]])
-    lines = ["Title: ramp", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(count):
-        lines.append(f" {point}\t{vectors[names[0]][point]!r}")
-        lines += [f"\t{vectors[name][point]!r}" for name in names[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def write_ramp(folder: Path, vectors: dict[str, list[float]], index: int = 0) -> None:

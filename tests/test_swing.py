@@ -6,6 +6,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 
 from tats import swing
 from tats.swing import Deviation, Levels, SwingError
+from rawfiles import ascii_raw
 
 # gate centred on the mid level MID, with the output's half swing HALF and the input's scale WIDTH
 MID, HALF, WIDTH = 2.8, 0.15, 0.05
@@ -14,20 +15,6 @@ MID, HALF, WIDTH = 2.8, 0.15, 0.05
 def tanh_gate(points: int = 6001, half: float = HALF, offset: float = 0.0, span: float = 0.3) -> swing.Transfer:
     vin = np.linspace(MID - span, MID + span, points)
     return swing.transfer(vin, MID - half * np.tanh((vin - MID - offset) / WIDTH))
-
-
-def raw_text(vectors: dict[str, list[float]]) -> str:
-    """An ngspice ASCII raw file of one DC plot."""
-    names = list(vectors)
-    count = len(next(iter(vectors.values())))
-    lines = ["Title: swing test", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(count):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
-        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def brute_square(curve: swing.Transfer) -> float:
@@ -154,14 +141,14 @@ def test_sweep_just_short_of_the_output_fails():
 
 def test_transfer_from_a_raw_file():
     curve = tanh_gate(points=201)
-    text = raw_text({"v(v-sweep)": list(curve.vin), "v(inp)": list(curve.vin), "v(outn)": list(curve.vout)})
+    text = ascii_raw({"v(v-sweep)": list(curve.vin), "v(inp)": list(curve.vin), "v(outn)": list(curve.vout)})
     read = swing.read_transfer(text, "v(inp)", "V(OUTN)")
     assert np.allclose(read.vin, curve.vin, atol=1e-12) and np.allclose(read.vout, curve.vout, atol=1e-12)
 
 
 def test_raw_file_without_the_vector_fails():
     curve = tanh_gate(points=201)
-    text = raw_text({"v(inp)": list(curve.vin), "v(outp)": list(curve.vout)})
+    text = ascii_raw({"v(inp)": list(curve.vin), "v(outp)": list(curve.vout)})
     with pytest.raises(SwingError, match="no v\\(outn\\)"):
         swing.read_transfer(text, "v(inp)", "v(outn)")
 
@@ -169,11 +156,12 @@ def test_raw_file_without_the_vector_fails():
 @pytest.mark.parametrize("damage", ["cut", "word", "header"])
 def test_garbled_raw_file_fails(damage):
     curve = tanh_gate(points=201)
-    text = raw_text({"v(inp)": list(curve.vin), "v(outn)": list(curve.vout)})
+    text = ascii_raw({"v(inp)": list(curve.vin), "v(outn)": list(curve.vout)})
     if damage == "cut":
         text = text[:len(text) // 2]
     elif damage == "word":
-        text = text.replace(f"{curve.vout[7]:.12e}", "garbage", 1)
+        text = text.replace(repr(float(curve.vout[7])), "garbage", 1)
+        assert "garbage" in text
     else:
         text = text.replace("No. Points", "Points")
     with pytest.raises(SwingError):
