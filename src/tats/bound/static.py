@@ -38,7 +38,6 @@ DEVICE_VECTOR = {
 }
 
 
-
 class StaticError(ValueError):
     def __init__(self, message: str, report: "Report | None" = None) -> None:
         super().__init__(message)
