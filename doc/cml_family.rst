@@ -22,14 +22,15 @@ are joined at the drain of the one above Q1. No npn13G2 of the cell then sees mo
 The CTAT part is VBE/R2 with the VBE of Q3, a copy of Q1 that carries the PTAT current from a PMOS of the
 same mirror. An hv NMOS follower drives R2 and Q3's base, its gate is Q3's collector node Z (held one VBE
 above ground by a third NMOS on the joined gate line), and a diode-connected PMOS above the follower gives the
-CTAT gate line. The loop holds Q3's base at Q1's VBE to 0.1 mV from −40 °C to 125 °C. A first version that
+CTAT gate line. In design probes on the schematic (DC temperature sweeps at the typical corner, run by hand
+and not kept as scripts) the loop held Q3's base at Q1's VBE to 0.1 mV from −40 °C to 125 °C. A first version that
 copied Q1's VBE with an NMOS follower of the same gate line alone moved by 0.56 mV/K against Q1, because the
 follower's VGS changes with a current that falls with temperature while the line's rises.
 
 Each line is one PTAT and one CTAT PMOS copy, so every line carries Iref. The lines are IPRE (the
 pre-driver's buffer), ISB (the buffer that drives the selector's SEL levels) and ISEL (the selector).
 
-.. list-table:: Swing reference as sized (``tats.sizing.swing_ref.size``)
+.. list-table:: Swing reference as sized (``tats.sizing.swing_ref.size``, printed by ``tats size`` at commit f8cc00d)
    :header-rows: 1
 
    * - Part
@@ -58,8 +59,9 @@ The loop also holds with no current, so an hv NMOS pulls the PMOS gate line down
 PMOS (W/L = 1/10 µm, gate on GND, a few µA) holds its gate high. A PMOS copy of the PTAT current into an
 NMOS diode drives the kill device that pulls that gate low once the loop runs. The kill senses the loop's
 current on purpose. An earlier kill with its gate on the NMOS gate line was defeated at fast_cold: with the
-loop off that line floats up to about 0.97 V, enough to turn the kill on, and a DC ramp of VCC ended in the
-off state. The pull-up was first a 200 kΩ rppd, 389 µm long, which set the width of the cell.
+loop off that line floated up to about 0.97 V, enough to turn the kill on, and a DC ramp of VCC ended in the
+off state (a design probe on the schematic, run by hand and not kept as a script, like the other probe
+figures of this section and the next). The pull-up was first a 200 kΩ rppd, 389 µm long, which set the width of the cell.
 
 The ``startup`` bench ramps VCC from 0 to its value over 20 µs, holds it for 5 µs, and divides the line
 current at the end by its level from a DC ramp of VCC in the same deck. Two things were needed before the
@@ -71,7 +73,7 @@ transient completed at every corner:
   value, 152 fF, let the transient complete but left a phase margin of only 20° at fast_cold, so the cap is
   now 603 fF (see below).
 - The bench integrates with gear and a 50 ns maximum step. With trapezoidal integration an earlier layout
-  of the cell stopped near 1.4 V at tt on the extracted netlist, in the Q2 halves, while a copy of the same
+  of the cell (commit cc174dc) stopped near 1.4 V at tt on the extracted netlist in ``signoff run``, in the Q2 halves, while a copy of the same
   deck with gear completed. Gear's damping cannot hide a failed start-up, since the figure is the level
   that the line settles to, and a run that stops gives no figure, which fails the row.
 
@@ -133,9 +135,10 @@ rounded up to 50 µA steps. The pair's Nx follows from 1 mA per emitter (Nx = 1)
 
 RL is never an absolute value. The sizing sets RL/R1 = swing / (k·(VT·ln(n) + VBE·R1/R2)), with k the tail's
 mirror ratio from the equations, and ``tats.sizing.cml.swing`` evaluates the swing from those ratios at any
-corner and temperature (300.0 mV nominal, 298.4 mV at 80 °C, 298.8 and 302.1 mV at the wcs and bcs passives).
+corner and temperature (300.0 mV nominal, 298.4 mV at 80 °C, 298.8 and 302.1 mV at the wcs and bcs passives,
+evaluated at commit 50b3a58 and unchanged since).
 
-.. list-table:: CML buffer as sized (``tats.sizing.cml.size``)
+.. list-table:: CML buffer as sized (``tats.sizing.cml.size``, printed by ``tats size`` at commit f8cc00d)
    :header-rows: 1
 
    * - Part

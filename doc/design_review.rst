@@ -56,8 +56,8 @@ Findings of the first review
        temperature under each of the three model sets. Every CML tail and follower source is degenerated
        by a drop sized at 3.465 V and 125 °C and checked at 3.135 V and −40 °C (``test_degeneration_by_hand``,
        ``test_degeneration_at_its_headroom_floor``). The static check of the CML chains passes with a worst
-       VCE of 1.297 V, and ``test_tail_without_its_degeneration_breaks_bvceo`` shows it refusing tails
-       with 0.1 V of degeneration.
+       VCE of 1.297 V (``tats check`` at commit a3bc648), and
+       ``test_tail_without_its_degeneration_breaks_bvceo`` shows it refusing tails with 0.1 V of degeneration.
    * - 5
      - The overshoot budget used the pre-driver's edge, not the edge of the current in the bond wire.
      - critical
@@ -164,7 +164,7 @@ Findings of the first review
        state of it. Followers have their collectors on VCC, and only the selector's lower pair takes
        follower levels.
      - ``tats netlist`` (``netlists/cml_levels.csv``, lowest VCE of a conducting npn13G2 0.4325 V, worst VCE
-       1.297 V); ``test_chains_as_sized_pass``;
+       1.297 V, at commit a3bc648); ``test_chains_as_sized_pass``;
        ``test_pair_driven_from_followers_with_its_loads_on_vcc_breaks_bvceo``;
        ``test_follower_chain_drives_the_lower_pair_from_the_followers``.
    * - 19
