@@ -7,11 +7,12 @@ CELLS = ldd_out swing_ref cml_buf
 NETLISTS = $(CELLS:%=build/netlists/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
-BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp build/benches/eye.sp \
+BENCHES = build/benches/imod.sp build/benches/headroom.sp build/benches/breakdown.sp build/benches/breakdown_static.sp \
+	build/benches/eye.sp \
 	build/benches/reference_load.inc
 BENCHES += build/benches/laser.inc build/benches/laser.sp build/benches/swing.sp build/benches/startup.sp
 
-DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7" "matplotlib>=3.6"
+DEPENDENCIES = "klayout>=0.30" "numpy>=1.26" "pytest>=7" "pytest-xdist>=3" "matplotlib>=3.6"
 STAMP = build/dependencies.stamp
 
 # A layout that fails its current-density or IR-drop check leaves no GDS behind.
@@ -22,7 +23,7 @@ STAMP = build/dependencies.stamp
 all: $(NETLISTS) $(BENCHES) $(GDS) $(LEFS)
 
 $(STAMP):
-	$(PYTHON) -c "import klayout.db, numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet $(DEPENDENCIES)
+	$(PYTHON) -c "import klayout.db, numpy, pytest, xdist, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet $(DEPENDENCIES)
 	mkdir -p build && touch $@
 
 $(NETLISTS) &: $(SOURCES) | $(STAMP)
@@ -43,8 +44,11 @@ views: all
 	cp $(LEFS) lef/
 	cp $(BENCHES) benches/
 
+# one pytest worker a core; every ngspice run that the tests start keeps to one thread
+JOBS ?= $(shell nproc)
+
 test: | $(STAMP)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n $(JOBS)
 
 signoff: all
 	signoff run signoff/ldd.toml

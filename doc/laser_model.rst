@@ -117,7 +117,7 @@ Newton steps of the driver's gmin stepping overflowed the B sources, which voids
 Check
 -----
 
-The bench ``laser`` (``benches/laser.sp``, from ``tats.laser.check_deck``) sweeps the current of one
+The bench ``laser`` (``benches/laser.sp``, from ``tats.benches.laser_check``) sweeps the current of one
 laser from 0 to 50 mA and back down in steps of 0.5 mA, the downward sweep starting from a fresh
 operating point at 50 mA. Three more lasers are biased at 1.25, 1.75 and 2.25 times the equation 11
 threshold and driven by AC currents, so that one operating point serves all three responses

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from tats import benches, kit, measure, spec
+from tats import benches, kit, measure, spec, stimulus
 from tats.circuit import Subcircuit
-from tats.measure import MeasureError
+from tats.waves import MeasureError
 from tats.sim import SimulationError, run
 from tats.sizing import cml, output_stage, swing_ref
 from tats.spec import DriverSpec
@@ -155,15 +155,15 @@ def test_eye_deck_sends_the_lead_in_pattern_and_lead_out_after_the_settling(cell
     steps = _data_steps(deck)
     # low at the operating point, high from the first picosecond through the settling
     assert steps[0] == ("0", "0") and steps[1] == ("1e-12", "1")
-    bits = eye.LEAD_IN + eye.PATTERN + eye.LEAD_OUT
+    bits = stimulus.LEAD_IN + stimulus.PATTERN + stimulus.LEAD_OUT
     bitrate = 2.5e9
     times = [eval(time.strip("{}").replace("bitrate", repr(bitrate))) for time, _ in steps[2:]]
     levels = [level for _, level in steps[2:]]
     for index, bit in enumerate(bits):
-        middle = eye.SETTLING + (index + 0.5) / bitrate
+        middle = stimulus.SETTLING + (index + 0.5) / bitrate
         previous = [level for time, level in zip(times, levels) if time <= middle]
         assert previous[-1] == bit, f"bit {index}"
-    assert f".csparam stop = {{{eye.SETTLING:g}+{len(bits)}/bitrate}}" in deck
+    assert f".csparam stop = {{{stimulus.SETTLING:g}+{len(bits)}/bitrate}}" in deck
     assert "write eye.raw" in deck and "iset vset iset {iset_max}" in deck.lower()
 
 

@@ -3,16 +3,15 @@ import math
 
 import pytest
 
-from tats import kit
+from tats import kit, laser
 from tats.bound import cascode, edge
 from tats.bound.cascode import BoundError
-from tats.bound.edge import EdgeError, Network
+from tats.bound.edge import EdgeError
 from tats.sizing import output_stage
-from tats.sizing.output_stage import Capacitor, bound_figure, size
+from tats.sizing.output_stage import bound_figure, size
 from tats.spec import DriverSpec
 
 VT = kit.thermal_voltage(27.0)
-LOAD = Network(cpad=1e-18, lpkg=0.5e-9, load_resistance=25.0)
 
 
 @pytest.fixture(scope="module")
@@ -20,17 +19,14 @@ def stage():
     return size(DriverSpec())
 
 
-def figure_at(stage, corner, capacitance=None, emitters=None):
+def figure_at(stage, corner, emitters=None, sigma=None):
     return bound_figure(stage.spec, stage.choices, stage.group_devices,
                         emitters or stage.cascode_devices * stage.cascode_nx, stage.snubber_resistor,
-                        stage.snubber_cap.value if capacitance is None else capacitance, stage.amplitude[corner],
-                        stage.mismatch_sigma, corner)
+                        stage.snubber_cap.value, stage.amplitude[corner],
+                        stage.mismatch_sigma if sigma is None else sigma, corner)
 
 
-def test_bound_by_hand():
-    # the architecture's figure: (1.4 - 0.15) / (25 + 2 x 0.5 nH / 70 ps) = 31.8 mA
-    assert edge.breakdown_limit(1.4, 0.15, 25.0, 0.5e-9, 70e-12) == pytest.approx(31.82e-3, rel=1e-3)
-
+# the pair's edge
 
 def test_switching_window_by_hand():
     # VT ln 4 and 0.6 I re on each side of the crossing
@@ -45,67 +41,70 @@ def test_pair_fraction_is_a_logistic_without_emitter_resistance():
 
 def test_pair_edge_is_window_over_slope():
     # a slow drive crosses the window at its mid slope, swing / tau
-    found = edge.bond_wire_edge(30e-3, 0.5, VT, 500e-12, 0.3, LOAD)
-    assert found.pair == pytest.approx(found.window / (0.3 / 500e-12), rel=0.03)
+    found = edge.pair_edge(30e-3, 0.5, VT, 500e-12, 0.3)
+    assert found.rise == pytest.approx(found.window / (0.3 / 500e-12), rel=0.03)
 
 
-def test_bond_wire_without_snubber_carries_the_collector_current():
-    # with no pad capacitance and no snubber the bond wire is in series with the collector
-    found = edge.bond_wire_edge(30e-3, 1.0, VT, 130e-12, 0.3, LOAD)
-    assert found.bond_wire == pytest.approx(found.pair, rel=0.02)
-
-
-def test_matched_snubber_keeps_the_load_pole():
-    # Rs = RL and Cs = L / RL^2 make the node a flat 25 ohm; the bond wire still sees one pole of L / RL
-    zobel = Network(cpad=1e-18, lpkg=0.5e-9, load_resistance=25.0, snubber_resistance=25.0,
-                    snubber_capacitance=0.5e-9 / 25.0 ** 2)
-    found = edge.bond_wire_edge(30e-3, 0.0, VT, 0.2e-12, 0.3, zobel)
-    assert found.bond_wire == pytest.approx(math.log(4) * 0.5e-9 / 25.0, rel=0.03)
-
-
-def test_larger_snubber_slows_the_bond_wire():
-    small = edge.bond_wire_edge(30e-3, 1.0, VT, 130e-12, 0.3, Network(0.15e-12, 0.5e-9, 25.0, 25.0, 1e-12))
-    large = edge.bond_wire_edge(30e-3, 1.0, VT, 130e-12, 0.3, Network(0.15e-12, 0.5e-9, 25.0, 25.0, 2e-12))
-    assert small.pair == pytest.approx(large.pair)
-    assert large.bond_wire > small.bond_wire > small.pair
+def test_steepest_slope_by_hand():
+    # Without emitter resistance the fraction's slope is 1/(4 VT) at the crossing, where the drive
+    # swing*(1 - 2 exp(-t/tau)) rises at swing/tau, so the ramp at the steepest slope lasts 4 VT tau / swing.
+    found = edge.pair_edge(30e-3, 0.0, VT, 500e-12, 0.3)
+    assert found.ramp == pytest.approx(4 * VT * 500e-12 / 0.3, rel=0.01)
+    # the ramp at the steepest slope is shorter than a linear ramp of the same 20 to 80 % time
+    assert found.ramp < found.rise / 0.6
 
 
 @pytest.mark.parametrize("arguments", [
     (0.0, 1.0, VT, 130e-12, 0.3),
     (30e-3, 1.0, VT, 0.0, 0.3),
     (30e-3, 1.0, VT, 130e-12, 0.04),
+    (30e-3, -1.0, VT, 130e-12, 0.3),
+    (float("nan"), 1.0, VT, 130e-12, 0.3),
 ])
 def test_edge_refuses_what_it_cannot_compute(arguments):
     with pytest.raises(EdgeError):
-        edge.bond_wire_edge(*arguments, LOAD)
+        edge.pair_edge(*arguments)
 
 
-def test_network_refuses_half_a_snubber():
-    with pytest.raises(EdgeError):
-        Network(0.15e-12, 0.5e-9, 25.0, snubber_resistance=25.0)
+# the bound of the sized stage
+
+def test_bound_is_the_window_over_reff(stage):
+    for corner in kit.CORNERS:
+        figure = figure_at(stage, corner)
+        assert figure.limit == pytest.approx((stage.spec.breakdown.bvceo - figure.vsat) / figure.reff, rel=1e-12)
+        # the architecture's figure at fast_cold: (1.4 - 0.15) / 29.5 ohm, about 42 mA
+        assert 40e-3 < figure.limit < 45e-3
 
 
-def test_snubber_resistor_is_the_load(stage):
-    # Rterm || Z0 = 25 ohm
+def test_snubber_is_the_constant_resistance_pair(stage):
+    # Rs = Rterm || Z0 = 25 ohm and Cs = Lpkg / RL^2 = 0.8 pF
     assert stage.snubber_resistor.value == pytest.approx(25.0, rel=0.01)
+    assert stage.snubber_cap.value == pytest.approx(0.5e-9 / 25.0 ** 2, rel=0.01)
 
 
-def test_snubber_capacitor_is_the_least_that_keeps_the_margin(stage):
-    margin = 1 + stage.choices.bound_margin
+def test_reff_takes_the_worse_laser_state_in_either_order(stage, monkeypatch):
+    """Below threshold the laser's resistance is about 2.9 ohm, above it about 0.03 ohm, and the lower one
+    reflects more at the line's far end. Swapping the two makes the other state the worse."""
+    corner = "fast_cold"
+    plain = figure_at(stage, corner)
+    assert plain.laser_state == "lit" and plain.laser_resistance < 0.1
 
-    def holds(capacitance):
-        return all(figure_at(stage, corner, capacitance).limit >= figure_at(stage, corner, capacitance).current * margin
-                   for corner in kit.CORNERS)
-
-    assert holds(stage.snubber_cap.value)
-    assert not holds(stage.snubber_cap.value - 0.03e-12)
+    dark_current = stage.spec.load.laser_current(kit.CORNERS[corner].vcc, plain.current + 0.6e-3)
+    lit_current = stage.spec.load.laser_current(kit.CORNERS[corner].vcc, 0.6e-3)
+    assert 15e-3 < dark_current < 20.8e-3 < lit_current < 40e-3
+    low, high = laser.small_signal_resistance(lit_current), laser.small_signal_resistance(dark_current)
+    swapped = {dark_current: low, lit_current: high}
+    monkeypatch.setattr(laser, "small_signal_resistance", lambda current: swapped[current])
+    flipped = figure_at(stage, corner)
+    assert flipped.laser_state == "dark" and flipped.laser_resistance == low
+    assert flipped.reff == pytest.approx(plain.reff, rel=1e-12)
 
 
 def test_sized_stage_keeps_the_bound(stage):
     figures = cascode.check(stage)
     assert len(figures) == 2 * len(kit.CORNERS)
     for figure in figures:
-        assert figure.limit >= figure.current * (1 + stage.choices.bound_margin) * 0.999
+        assert figure.limit >= figure.current * (1 + stage.choices.bound_margin)
         assert figure.current_per_emitter == pytest.approx((figure.current + 0.6e-3) / 30, rel=1e-6)
 
 
@@ -128,68 +127,34 @@ def test_lookup_below_the_table_is_refused(stage):
         cascode.check(spread)
 
 
-def threshold_capacitance(stage, corner):
-    low, high = 0.2e-12, 4e-12
-    for _ in range(40):
-        middle = (low + high) / 2
-        low, high = (low, middle) if figure_at(stage, corner, middle).margin >= 0 else (middle, high)
-    return high
+def with_bvceo(stage, bvceo):
+    breakdown = dataclasses.replace(stage.spec.breakdown, bvceo=bvceo)
+    return dataclasses.replace(stage, spec=dataclasses.replace(stage.spec, breakdown=breakdown))
 
 
 def test_just_past_the_bound_is_refused_and_just_inside_passes(stage):
-    capacitance = threshold_capacitance(stage, "fast_cold")
-    inside = dataclasses.replace(stage, snubber_cap=Capacitor.square(capacitance * 1.01))
-    past = dataclasses.replace(stage, snubber_cap=Capacitor.square(capacitance * 0.99))
-    assert figure_at(inside, "fast_cold").margin > 0 > figure_at(past, "fast_cold").margin
+    # the least BVCEO that holds the current at every corner: I Reff + Vsat, largest at fast_cold
+    needed = {corner: figure.current * figure.reff + figure.vsat
+              for corner, figure in ((corner, figure_at(stage, corner)) for corner in kit.CORNERS)}
+    worst = max(needed, key=needed.get)
+    assert all(0.9 < value < 1.2 for value in needed.values())
+    cascode.check(with_bvceo(stage, needed[worst] + 1e-3))
     with pytest.raises(BoundError) as refused:
-        cascode.check(past)
+        cascode.check(with_bvceo(stage, needed[worst] - 1e-3))
     message = str(refused.value)
-    for word in ("fast_cold", "J = ", "Vsat = ", "tI = ", "RL = 25.0 ohm", "margin -"):
+    for word in (worst, "J = ", "Vsat = ", "tI = ", "Reff = ", "laser lit", "margin -"):
         assert word in message
 
 
-def test_sizing_refuses_when_no_snubber_can_keep_the_bound():
-    with pytest.raises(output_stage.SizingError, match="snubber"):
-        size(DriverSpec(), output_stage.Choices(snubber_capacitance_max=0.5e-12))
-
-
-def test_edge_matches_a_simulated_bond_wire_current(stage, tmp_path):
-    """The tool's tI against the 20 to 80 % time of the pin current, in a second simulation of the schematic
-    at tt, with the benches' load and 130 ps drive. The tool leaves out the devices' own capacitance and
-    reads 10 to 20 % short, which is the safe side for the bound."""
-    from pathlib import Path
-
-    from tats import benches
-    from tats.sim import run
-
-    cell = output_stage.circuit(stage)
-    rise, fall = 1.4e-9, 2.2e-9
-    lines = [
-        "bond-wire edge: pin current of OUTP through one rising and one falling data edge",
-        *benches._frame(cell, benches.rc_drive("0110", 1e-9), iset="{iset_max}"),
-        ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
-        ".control",
-        "tran 1p 3n 0 2p",
-        "let pin = vpin_p#branch",
-        f"meas tran on find pin at={rise - 0.05e-9}",
-        f"meas tran off find pin at={fall - 0.05e-9}",
-        "let low = on + 0.2*(off - on)",
-        "let high = on + 0.8*(off - on)",
-        "meas tran t20 when pin=$&low rise=1",
-        "meas tran t80 when pin=$&high rise=1",
-        "let edge_ps = (t80 - t20)*1e12",
-        "let swing_ma = (off - on)*1000",
-        'echo "edge_ps = $&edge_ps"',
-        'echo "swing_ma = $&swing_ma"',
-        ".endc",
-        ".end",
-    ]
-    limits = Path(__file__).resolve().parents[1] / "signoff" / "ldd.limits.toml"
-    figures = run("\n".join(lines) + "\n", cell.spice("tats netlist"), limits, "tt", tmp_path)
-    simulated = figures["edge_ps"] * 1e-12
-    assert 29 < figures["swing_ma"] < 34
-    tool = figure_at(stage, "tt").edge
-    assert 0.75 < tool / simulated < 1.25
+def test_sizing_refuses_a_bound_just_short_of_its_margin(stage):
+    # the least BVCEO that keeps the bound 5 % above the current at every corner
+    margin = 1 + stage.choices.bound_margin
+    needed = max(figure.current * margin * figure.reff + figure.vsat
+                 for figure in (figure_at(stage, corner) for corner in kit.CORNERS))
+    spec = stage.spec
+    size(dataclasses.replace(spec, breakdown=dataclasses.replace(spec.breakdown, bvceo=needed + 1e-3)))
+    with pytest.raises(output_stage.SizingError, match="cascode bound at .* is not 5 % above"):
+        size(dataclasses.replace(spec, breakdown=dataclasses.replace(spec.breakdown, bvceo=needed - 1e-3)))
 
 
 def test_snubber_is_read_from_the_netlist(stage):

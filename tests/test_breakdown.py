@@ -1,11 +1,14 @@
+import os
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tats import benches, kit, measure
-from tats.measure import MeasureError, Transistor
+from rawfiles import ascii_raw
+from tats import benches, breakdown_bench, kit, measure, stimulus, waves
+from tats.measure import Transistor
+from tats.waves import MeasureError
 from tats.sim import run
 from tats.sizing import output_stage
 from tats.spec import DriverSpec
@@ -60,26 +63,26 @@ def test_breakdown_measures_every_npn_and_mos_of_the_design(cell, bench_run):
 
 def test_breakdown_stimulus(bench_run):
     folder, _ = bench_run
-    vectors = measure.read_binary_raw(folder / "breakdown.raw")
+    vectors = waves.read_binary_raw(folder / "breakdown.raw")
     time = vectors["time"]
     bitrate = LIMIT["bitrate"]
-    centres = benches.ENABLE_TIME + (np.arange(len(benches.BREAKDOWN_BITS)) + 0.5) / bitrate
+    centres = stimulus.ENABLE_TIME + (np.arange(len(stimulus.BREAKDOWN_BITS)) + 0.5) / bitrate
     bits = "".join(str(int(round(level))) for level in np.interp(centres, time, vectors["v(bit)"]))
     assert bits == "01100101110100" + "1" * 8 + "0" * 8
 
     # the R-C reaches 1 - 1/e of a step one time constant after it
-    rise = benches.ENABLE_TIME + 1 / bitrate + benches.DRIVE_TIME_CONSTANT
+    rise = stimulus.ENABLE_TIME + 1 / bitrate + benches.DRIVE_TIME_CONSTANT
     assert np.interp(rise, time, vectors["v(data)"]) == pytest.approx(1 - np.exp(-1), abs=0.01)
 
     # laser bias off while disabled, on through the pattern
     bias = vectors["i(@ibias_p[current])"]
     ilaser = float(ENVIRONMENT["SIGNOFF_ILASER"])
-    enabled = (time > benches.ENABLE_TIME + benches.BIAS_EDGE) & (time < benches.ENABLE_TIME + 30 / bitrate)
-    disabled = (time < benches.ENABLE_TIME) | (time > benches.ENABLE_TIME + 30 / bitrate + benches.BIAS_EDGE)
+    enabled = (time > stimulus.ENABLE_TIME + stimulus.BIAS_EDGE) & (time < stimulus.ENABLE_TIME + 30 / bitrate)
+    disabled = (time < stimulus.ENABLE_TIME) | (time > stimulus.ENABLE_TIME + 30 / bitrate + stimulus.BIAS_EDGE)
     assert np.allclose(bias[enabled], ilaser) and np.allclose(bias[disabled], 0)
 
     # data low turns the OUTP switch on: INN above INP
-    assert np.all(vectors["v(inn)"][time < benches.ENABLE_TIME] > vectors["v(inp)"][time < benches.ENABLE_TIME])
+    assert np.all(vectors["v(inn)"][time < stimulus.ENABLE_TIME] > vectors["v(inp)"][time < stimulus.ENABLE_TIME])
 
 
 def test_breakdown_vce_agrees_with_a_second_simulation(cell, bench_run, tmp_path):
@@ -224,7 +227,7 @@ def write_raw(path: Path, vectors: dict[str, np.ndarray], points: int | None = N
 def test_binary_raw_round_trip(tmp_path):
     vectors = waveforms()
     write_raw(tmp_path / "good.raw", vectors)
-    read = measure.read_binary_raw(tmp_path / "good.raw")
+    read = waves.read_binary_raw(tmp_path / "good.raw")
     assert set(read) == set(vectors)
     assert np.array_equal(read["v(xdut.ca)"], vectors["v(xdut.ca)"])
 
@@ -247,7 +250,7 @@ def test_garbled_binary_raw_fails(tmp_path, damage):
         data = data.replace(b"Flags: real", b"Flags: complex")
     path.write_bytes(data)
     with pytest.raises(MeasureError):
-        measure.read_binary_raw(path)
+        waves.read_binary_raw(path)
 
 
 # whole post step on a hand-made run folder
@@ -266,7 +269,7 @@ def run_folder(folder: Path, end: float | None = None, cell: str = CELL) -> Path
     (folder / "dut.spice").write_text(cell)
     (folder / "run.sp").write_text("hand-made run\n.include dut.spice\n"
                                    "xdut vcc 0 iset inp inn outp outn vrep vccl ldd_out\n.end\n")
-    stop = benches.breakdown_stop(LIMIT["bitrate"]) if end is None else end
+    stop = stimulus.breakdown_stop(LIMIT["bitrate"]) if end is None else end
     vectors = {"time": np.array([0.0, stop / 2, stop])}
     for name, value in (("outp", 1.9), ("xdut.ba", 1.8), ("xdut.ea", 0.9), ("xdut.da", 3.3), ("xdut.ga", 1.0),
                         ("xdut.sa", 0.5)):
@@ -309,3 +312,223 @@ def test_breakdown_refuses_a_netlist_that_could_hide_a_device(tmp_path, line, me
     folder = run_folder(tmp_path, cell=CELL.replace("XMa DA GA SA GND sg13_hv_nmos w=1u l=0.45u ng=1", line))
     with pytest.raises(MeasureError, match=message):
         measure.breakdown_run(folder, ENVIRONMENT)
+
+
+# static states before the transient
+
+ISET_MAX = float(ENVIRONMENT["SIGNOFF_ISET_MAX"])
+STATIC_SWEEP = {"i(i-sweep)": [ISET_MAX, 0.0, ISET_MAX, 0.0], "v(data)": [0.0, 0.0, 1.0, 1.0]}
+
+
+def static_vectors(peaks: dict[int, float] | None = None) -> dict[str, list[float]]:
+    """One static raw file's vectors: xqa's collector at 1.9 V and emitter at 0.9 V in every state, with the
+    collector at `peaks[state]` in the given states."""
+    vectors = {name: list(values) for name, values in STATIC_SWEEP.items()}
+    for name, value in (("outp", 1.9), ("xdut.ba", 1.8), ("xdut.ea", 0.9), ("xdut.da", 3.3), ("xdut.ga", 1.0),
+                        ("xdut.sa", 0.5)):
+        vectors[f"v({name})"] = [value] * 4
+    for state, value in (peaks or {}).items():
+        vectors["v(outp)"][state] = value
+    vectors["i(@q.xdut.xqa.qnpn13g2[ic])"] = [10e-3, 0.0, 10e-3, 0.0]
+    return vectors
+
+
+def static_folder(folder: Path, lit: dict | None = None, dark: dict | None = None) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dut.spice").write_text(CELL)
+    (folder / "static.sp").write_text("hand-made static run\n.include dut.spice\n"
+                                      "xdut vcc 0 iset inp inn outp outn vrep vccl ldd_out\n.end\n")
+    for (name, _), vectors in zip(stimulus.STATIC_RAWS, (lit or static_vectors(), dark or static_vectors())):
+        (folder / name).write_text(ascii_raw(vectors))
+    return folder
+
+
+@pytest.mark.parametrize("where", ["lit", "dark"])
+def test_static_run_names_the_state_of_the_worst(tmp_path, where):
+    # VCE 1.2 V in one state of one file and 1.1 V in another state of the other
+    high, low = static_vectors({3: 2.1}), static_vectors({0: 2.0})
+    folder = static_folder(tmp_path, *((high, low) if where == "lit" else (low, high)))
+    found = measure.static_run(folder, ENVIRONMENT)
+    assert found.vce_max.value == pytest.approx(1.2)
+    bias = "laser bias on" if where == "lit" else "laser bias off"
+    assert found.state(found.vce_max) == f"{bias}, ISET 0 uA, data high"
+    assert found.stress.value == pytest.approx(1.2 / LIMIT["bvceo"])
+    assert len(found.states) == 8
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "no breakdown_dark.raw"),
+    ("garbled", "not a number"),
+    ("three states", "four states"),
+    ("half data", "four states"),
+    ("no sweep", "i\\(i-sweep\\)"),
+    ("no current", "xqa"),
+    ("nan", "not finite"),
+    ("other vectors", "does not hold the vectors"),
+])
+def test_garbled_or_missing_operating_point_fails(tmp_path, damage, message):
+    folder = static_folder(tmp_path)
+    dark = folder / stimulus.STATIC_RAWS[1][0]
+    vectors = static_vectors()
+    if damage == "missing":
+        dark.unlink()
+    elif damage == "garbled":
+        dark.write_text(dark.read_text().replace("\t1.8\n", "\t1.8x\n", 1))
+    elif damage == "three states":
+        dark.write_text(ascii_raw({name: values[:3] for name, values in vectors.items()}))
+    elif damage == "half data":
+        vectors["v(data)"][2] = 0.5
+        dark.write_text(ascii_raw(vectors))
+    elif damage == "no sweep":
+        del vectors["i(i-sweep)"]
+        dark.write_text(ascii_raw(vectors))
+    elif damage == "no current":
+        for target in stimulus.STATIC_RAWS:
+            trimmed = dict(vectors)
+            del trimmed["i(@q.xdut.xqa.qnpn13g2[ic])"]
+            (folder / target[0]).write_text(ascii_raw(trimmed))
+    elif damage == "nan":
+        vectors["v(xdut.ea)"][1] = float("nan")
+        dark.write_text(ascii_raw(vectors))
+    elif damage == "other vectors":
+        vectors["v(extra)"] = [0.0] * 4
+        dark.write_text(ascii_raw(vectors))
+    with pytest.raises(MeasureError, match=message):
+        measure.static_run(folder, ENVIRONMENT)
+
+
+def test_static_run_without_iset_max_fails(tmp_path):
+    environment = dict(ENVIRONMENT)
+    del environment["SIGNOFF_ISET_MAX"]
+    with pytest.raises(MeasureError, match="SIGNOFF_ISET_MAX"):
+        measure.static_run(static_folder(tmp_path), environment)
+
+
+# the bench's order: static states, then the transient only while they hold
+
+def fake_runs(monkeypatch, static_collector: float, transient: str | None = None) -> list[str]:
+    """Stands in for ngspice: the static deck leaves raw files with xqa's collector at `static_collector`, and the
+    transient deck the hand-made transient run."""
+    ran = []
+
+    def simulate(folder, deck, environment):
+        ran.append(deck)
+        if deck == breakdown_bench.STATIC_RUN:
+            for name, _ in stimulus.STATIC_RAWS:
+                (folder / name).write_text(ascii_raw(static_vectors({2: static_collector})))
+            (folder / "dut.spice").write_text(CELL)
+        else:
+            run_folder(folder)
+
+    monkeypatch.setattr(breakdown_bench, "simulate", simulate)
+    return ran
+
+
+def bench_root(tmp_path: Path) -> tuple[Path, dict[str, str]]:
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    body = "\nxdut vcc 0 iset inp inn outp outn vrep vccl ldd_out\n.include $ROOT/dut.spice\n.end\n"
+    (root / breakdown_bench.STATIC_DECK).write_text("static deck" + body)
+    (root / breakdown_bench.TRANSIENT_DECK).write_text("transient deck" + body)
+    (root / "dut.spice").write_text(CELL)
+    header = root / "header.spice"
+    header.write_text("* corner\n")
+    return root, dict(ENVIRONMENT, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(root / "dut.spice"))
+
+
+def test_static_state_past_a_limit_runs_no_transient(tmp_path, monkeypatch):
+    root, environment = bench_root(tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    # VCE just past BVCEO in one static state
+    ran = fake_runs(monkeypatch, 0.9 + 1.001 * LIMIT["bvceo"])
+    printed = breakdown_bench.bench(folder, environment, root)
+    assert ran == [breakdown_bench.STATIC_RUN]
+    assert "static_only = 1\n" in printed
+    assert "stress = 1.001\n" in printed
+    assert (folder / "static.sp").read_text().splitlines()[:3] == [
+        "static deck", f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
+    assert f".include {root}/dut.spice" in (folder / "static.sp").read_text()
+
+
+def test_static_states_inside_the_limits_run_the_transient(tmp_path, monkeypatch):
+    root, environment = bench_root(tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    ran = fake_runs(monkeypatch, 0.9 + 0.999 * LIMIT["bvceo"])
+    printed = breakdown_bench.bench(folder, environment, root)
+    assert ran == [breakdown_bench.STATIC_RUN, breakdown_bench.TRANSIENT_RUN]
+    assert "static_only = 0\n" in printed
+    # the static VCE, 1.3986 V, is above the hand-made transient's 1.0 V, so it is the figure
+    assert f"vce_max_v = {0.999 * LIMIT['bvceo']:.6g}\n" in printed
+
+
+@pytest.mark.parametrize("order", ["static", "transient"])
+def test_bench_prints_the_greater_of_static_and_transient(order):
+    worst = measure.Worst(1.1, "xqa", "vce", 0)
+    low = measure.Worst(0.7, "xqa", "vce/bvceo", 0)
+    static = measure.Static(worst if order == "static" else low, low, ("state",), {})
+    transient = {"vce_max_v": 0.7 if order == "static" else 1.1, "stress": 0.9}
+    printed = breakdown_bench.figures(static, transient)
+    assert "vce_max_v = 1.1\n" in printed and "stress = 0.9\n" in printed
+
+
+def test_bench_without_its_header_or_a_deck_fails(tmp_path, monkeypatch):
+    root, environment = bench_root(tmp_path)
+    fake_runs(monkeypatch, 1.9)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        breakdown_bench.bench(tmp_path, {k: v for k, v in environment.items() if k != "SIGNOFF_HEADER"}, root)
+    (root / breakdown_bench.TRANSIENT_DECK).unlink()
+    with pytest.raises(MeasureError, match="breakdown.sp"):
+        breakdown_bench.bench(tmp_path, environment, root)
+
+
+def test_ngspice_error_fails_the_bench(tmp_path):
+    (tmp_path / "broken.sp").write_text("broken deck\nR1 a 0 nowhere\n.tran 1p 1n\n.end\n")
+    with pytest.raises(MeasureError, match="ngspice failed on broken.sp"):
+        breakdown_bench.simulate(tmp_path, "broken.sp", dict(os.environ))
+
+
+def test_garbled_transient_figure_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        breakdown_bench._printed("vce_max_v = 1.1\nstress = nan?\n")
+    with pytest.raises(MeasureError, match="no stress"):
+        breakdown_bench._printed("vce_max_v = 1.1\n")
+
+
+# static states on the schematic at every corner
+
+@pytest.fixture(scope="module")
+def shrunk_netlist(tmp_path_factory) -> str:
+    """The netlist of a copy of the project with the shrunk cascode fault planted."""
+    from test_faults import FAULTS, planted, run_in
+
+    folder = tmp_path_factory.mktemp("shrunk")
+    target = planted(FAULTS / "shrunk_cascode.patch", folder)
+    result = run_in(target, "-m", "tats.cli", "--out", str(folder / "out"), "netlist")
+    assert result.returncode == 0, result.stderr
+    return (folder / "out" / "netlists" / "ldd_out.spice").read_text()
+
+
+def static_figures(cell, netlist: str, corner: str, folder: Path) -> measure.Static:
+    found = {}
+
+    def post(path: Path) -> str:
+        found["static"] = measure.static_run(path, corner_environment(corner), "run.sp")
+        return f"stress = {found['static'].stress.value:.6g}\n"
+
+    run(benches.breakdown_static(cell), netlist, LIMITS, corner, folder, post=post)
+    return found["static"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_clean_design_holds_every_limit_in_every_static_state(cell, corner, tmp_path):
+    found = static_figures(cell, cell.spice("tats netlist"), corner, tmp_path)
+    assert found.stress.value < 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_shrunk_cascode_is_past_icmax_before_any_transient(cell, shrunk_netlist, corner, tmp_path):
+    found = static_figures(cell, shrunk_netlist, corner, tmp_path)
+    assert found.stress.value > 1
+    assert found.stress.quantity == "ic/icmax_emitter" and found.stress.device.startswith("xqcas_")

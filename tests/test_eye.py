@@ -7,20 +7,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tats import eye, eyeplot, measure
-from tats.measure import MeasureError
+from tats import eye, eyeplot, measure, stimulus, waves
+from tats.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 BITRATE = 2.5e9
 UI = 400e-12
-ORIGIN = eye.pattern_start(BITRATE)
+ORIGIN = stimulus.pattern_start(BITRATE)
 ONE, ZERO = -1e-3, -31e-3
 LIGHT_ONE, LIGHT_ZERO = 2.0, 0.02
 STEP = 5e-12
 
 
 def stream_levels(one: float = ONE, zero: float = ZERO) -> list[float]:
-    return [one if bit == "1" else zero for bit in eye.STREAM]
+    return [one if bit == "1" else zero for bit in stimulus.STREAM]
 
 
 def waveform(levels: list[float] | None = None, delay: float = 120e-12, edge: float = 50e-12,
@@ -43,9 +43,9 @@ def waveform(levels: list[float] | None = None, delay: float = 120e-12, edge: fl
     previous = one
     for index, level in enumerate(levels):
         if level != previous:
-            ramp(eye.SETTLING + index * UI, index - len(eye.LEAD_IN), previous, level)
+            ramp(stimulus.SETTLING + index * UI, index - len(stimulus.LEAD_IN), previous, level)
         previous = level
-    stop = eye.stop(BITRATE) if end is None else end
+    stop = stimulus.stop(BITRATE) if end is None else end
     corners_t.append(max(stop, corners_t[-1]) + 1e-9)
     corners_v.append(previous)
     time = np.union1d(np.arange(0.0, stop, STEP), [t for t in corners_t if t <= stop] + [stop])
@@ -63,12 +63,12 @@ def measured(vectors: dict[str, np.ndarray], light_delay: float = 0.0) -> eye.Ey
 # stimulus
 
 def test_stimulus_times():
-    assert eye.STREAM == "00" + "01100101110100" + "01"
-    assert eye.pattern_start(BITRATE) == pytest.approx(1.8e-9)
-    assert eye.stop(BITRATE) == pytest.approx(8.2e-9)
-    assert eye.data_edges() == [(0, "0"), (3, "1"), (5, "0"), (7, "1"), (8, "0"), (9, "1"), (12, "0"), (13, "1"),
+    assert stimulus.STREAM == "00" + "01100101110100" + "01"
+    assert stimulus.pattern_start(BITRATE) == pytest.approx(1.8e-9)
+    assert stimulus.stop(BITRATE) == pytest.approx(8.2e-9)
+    assert stimulus.data_edges() == [(0, "0"), (3, "1"), (5, "0"), (7, "1"), (8, "0"), (9, "1"), (12, "0"), (13, "1"),
                                 (14, "0"), (17, "1")]
-    assert eye.pattern_transitions() == [1, 3, 5, 6, 7, 10, 11, 12]
+    assert stimulus.pattern_transitions() == [1, 3, 5, 6, 7, 10, 11, 12]
 
 
 # synthetic trapezoid, by hand
@@ -109,7 +109,7 @@ def test_jitter_of_one_shifted_edge():
 
 @pytest.mark.parametrize("one, passes", [(-6.01e-3, False), (-5.99e-3, True)])
 def test_opening_just_either_side_of_25_ma(one, passes):
-    levels = [one if bit == "1" else ZERO for bit in eye.STREAM]
+    levels = [one if bit == "1" else ZERO for bit in stimulus.STREAM]
     eye_ma = measured(waveform(levels)).figures()["eye_ma"]
     assert eye_ma == pytest.approx(1e3 * (one - ZERO), abs=1e-9)
     assert (eye_ma >= 25) == passes
@@ -121,7 +121,7 @@ def test_least_one_and_greatest_zero_wherever_they_sit(order):
     early, late = (-3e-3, -2e-3) if order == "early" else (-2e-3, -3e-3)
     first, last = (-30e-3, -29e-3) if order == "early" else (-29e-3, -30e-3)
     levels = stream_levels()
-    offset = len(eye.LEAD_IN)
+    offset = len(stimulus.LEAD_IN)
     levels[offset + 1], levels[offset + 11] = early, late
     levels[offset + 0], levels[offset + 13] = first, last
     found = measured(waveform(levels))
@@ -202,12 +202,12 @@ def test_latency_either_side_of_half_a_ui_gives_the_same_figures(delay, shift):
 
 def test_waveform_cut_short_fails():
     with pytest.raises(MeasureError, match="cut short"):
-        measured(waveform(end=eye.stop(BITRATE) - UI / 2))
+        measured(waveform(end=stimulus.stop(BITRATE) - UI / 2))
 
 
 def test_run_past_the_lead_out_fails():
     with pytest.raises(MeasureError, match="not with the lead-out"):
-        measured(waveform(end=eye.stop(BITRATE) + UI))
+        measured(waveform(end=stimulus.stop(BITRATE) + UI))
 
 
 def test_latency_that_puts_the_last_bit_past_the_run_fails():
@@ -234,18 +234,18 @@ def test_levels_that_do_not_separate_fail():
 
 def test_no_transition_fails():
     with pytest.raises(MeasureError, match="no transition"):
-        measured(waveform([ONE] * len(eye.STREAM)))
+        measured(waveform([ONE] * len(stimulus.STREAM)))
 
 
 def test_too_few_crossings_fail():
     with pytest.raises(MeasureError, match="too few crossings"):
-        measured(waveform([ZERO] * len(eye.STREAM)))
+        measured(waveform([ZERO] * len(stimulus.STREAM)))
 
 
 def test_edge_that_does_not_cross_fails():
     # the lone zero of pattern bit 6 only reaches -10 mA
     levels = stream_levels()
-    levels[len(eye.LEAD_IN) + 6] = -10e-3
+    levels[len(stimulus.LEAD_IN) + 6] = -10e-3
     with pytest.raises(MeasureError, match="pattern bit 6 does not cross"):
         measured(waveform(levels))
 
@@ -253,7 +253,7 @@ def test_edge_that_does_not_cross_fails():
 def test_edge_that_stops_short_of_80_percent_fails():
     # the ones of pattern bits 1 and 2 reach only 70 % of the swing
     levels = stream_levels()
-    levels[len(eye.LEAD_IN) + 1] = levels[len(eye.LEAD_IN) + 2] = ZERO + 0.7 * (ONE - ZERO)
+    levels[len(stimulus.LEAD_IN) + 1] = levels[len(stimulus.LEAD_IN) + 2] = ZERO + 0.7 * (ONE - ZERO)
     with pytest.raises(MeasureError, match="rising edge at the start of pattern bit 1"):
         measured(waveform(levels))
 
@@ -387,7 +387,7 @@ def test_ngspice_names_the_eye_vectors(tmp_path):
     result = subprocess.run([ngspice, "-b", "names.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
                             env={"PATH": "/usr/bin:/bin:/usr/local/bin", "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout + result.stderr
-    vectors = measure.read_binary_raw(tmp_path / "eye.raw")
+    vectors = waves.read_binary_raw(tmp_path / "eye.raw")
     assert set(vectors) == {"time", eye.PIN, eye.LIGHT, eye.SUPPLY}
     assert vectors[eye.PIN][-1] == pytest.approx(20e-3)
     assert vectors[eye.LIGHT][-1] == pytest.approx(2.0)

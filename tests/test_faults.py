@@ -12,18 +12,6 @@ FAULTS = ROOT / "tests" / "faults"
 PATCHES = sorted(FAULTS.glob("*.patch"))
 COPIED = ("src", "signoff", "benches", "netlists", "lef", "Makefile")
 
-VERDICT = """
-from tats import spec
-from tats.bound import cascode
-from tats.sizing import output_stage
-stage = output_stage.size(spec.from_limits("signoff/ldd.limits.toml"))
-try:
-    cascode.check(stage)
-except cascode.BoundError as error:
-    print("refused:", error)
-else:
-    print("accepted")
-"""
 
 
 def planted(patch: Path, folder: Path) -> Path:
@@ -49,14 +37,17 @@ def run_in(target: Path, *arguments: str) -> subprocess.CompletedProcess:
 
 
 def bound_verdict(target: Path) -> str:
-    result = run_in(target, "-c", VERDICT)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+    """What the fault entry's command, `tats bound`, says of the copy's design."""
+    result = run_in(target, "-m", "tats.cli", "bound")
+    if result.returncode == 0:
+        return "accepted\n"
+    assert result.returncode == 1 and result.stderr.startswith("tats: "), result.stderr
+    return "refused: " + result.stderr[len("tats: "):]
 
 
 def test_every_fault_is_listed_and_says_what_it_is():
     config = tomllib.loads((ROOT / "signoff" / "ldd.toml").read_text())
-    # shrunk_cascode is planted twice, against the breakdown row and against the headroom row
+    # shrunk_cascode is planted three times: against the breakdown row, the headroom row and the tool's own bound
     listed = {Path(fault["patch"]).name for fault in config.get("fault", [])}
     assert listed == {patch.name for patch in PATCHES}
     for fault in config["fault"]:
@@ -78,7 +69,9 @@ def test_shrunk_cascode_is_refused_by_the_bound(tmp_path):
     target = planted(FAULTS / "shrunk_cascode.patch", tmp_path)
     verdict = bound_verdict(target)
     assert verdict.startswith("refused:")
-    assert "1 x npn13G2 Nx=1" in verdict and "exceeds ICMAX" in verdict
+    config = tomllib.loads((ROOT / "signoff" / "ldd.toml").read_text())
+    entry = next(fault for fault in config["fault"] if fault["name"] == "shrunk_cascode_bound")
+    assert "1 x npn13G2 Nx=1" in verdict and entry["says"] in verdict
 
 
 def test_no_snubber_is_refused_by_the_bound(tmp_path):

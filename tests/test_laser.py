@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tats import laser
+from tats import benches, laser
 from tats.laser import CheckError
 from tats.sim import run
 from tats.sizing import output_stage
@@ -26,7 +26,7 @@ def checked(tmp_path_factory):
     """Figures of the check deck run in ngspice at tt on the schematic, and its folder."""
     cell = output_stage.circuit(output_stage.size(DriverSpec()))
     folder = tmp_path_factory.mktemp("laser")
-    return run(laser.check_deck(cell), cell.spice("tats netlist"), LIMITS, "tt", folder, post=laser.check_run), folder
+    return run(benches.laser_check(cell), cell.spice("tats netlist"), LIMITS, "tt", folder, post=laser.check_run), folder
 
 
 def rows() -> list[dict]:
@@ -90,7 +90,7 @@ def test_library_senses_isp_from_the_junction_voltage_at_27_c():
 
 def test_deck_leaves_the_model_to_the_includes():
     cell = output_stage.circuit(output_stage.size(DriverSpec()))
-    deck = laser.check_deck(cell)
+    deck = benches.laser_check(cell)
     assert deck.startswith("laser bench:")
     assert ".subckt" not in deck.lower() and ".options num_threads=1" in deck
 

@@ -119,10 +119,10 @@ def test_three_references_fail():
 def test_current_density_just_past_icmax_fails():
     with pytest.raises(SizingError, match="ICMAX"):
         size(DriverSpec(), Choices(switch_current_per_emitter=3.51e-3))
-    # At ICMAX one Nx = 10 group has a Vsat of about 0.43 V, and only a 10 pF snubber keeps the cascode bound.
-    with pytest.raises(SizingError, match="snubber"):
+    # At ICMAX one Nx = 10 group has a Vsat of about 0.49 V at slow_hot, and the bound of 33.2 mA that the
+    # constant-resistance snubber gives there is not 5 % above the 32.3 mA that the stage carries.
+    with pytest.raises(SizingError, match="cascode bound at slow_hot"):
         size(DriverSpec(), Choices(switch_current_per_emitter=3.5e-3))
-    size(DriverSpec(), Choices(switch_current_per_emitter=3.5e-3, snubber_capacitance_max=20e-12))
 
 
 def test_levels_keep_headroom_at_the_extremes(stage):
@@ -281,11 +281,21 @@ def test_net_without_a_design_current_fails(stage, monkeypatch):
         stage_module.net_currents(stage)
 
 
-@pytest.mark.parametrize("offset, widened", [(0.0, False), (-0.01e-6, True), (3e-6, False)])
-def test_snubber_resistor_widened_to_what_its_heads_need(stage, offset, widened):
-    # about 5.6 mA RMS x 1.3 on 1 mA/um of head, the head 0.04 um narrower than the resistor, on a 10 nm step
-    needed = math.ceil(round((stage.snubber_current * 1.3 / 1e-3 + 0.04) / 0.01, 6)) * 0.01e-6
-    assert 7.2e-6 < needed < 7.4e-6
-    trial = size(DriverSpec(), Choices(snubber_resistor_width=needed + offset))
-    assert trial.snubber_resistor.width == pytest.approx(needed if widened else needed + offset, abs=1e-12)
+def test_snubber_resistor_widened_to_what_its_heads_need(stage):
+    # about 3.4 mA RMS x 1.3 on 1 mA/um of head, the head 0.04 um narrower than the resistor, on a 10 nm step; the
+    # RMS current moves a little with the width, so the width is the least that covers its own current
+    def head(sized):
+        return math.ceil(round((sized.snubber_current * 1.3 / 1e-3 + 0.04) / 0.01, 6)) * 0.01e-6
+
+    narrow = size(DriverSpec(), Choices(snubber_resistor_width=3e-6))
+    least = narrow.snubber_resistor.width
+    assert 4.3e-6 < least < 4.6e-6 and least >= head(narrow) - 1e-12
+    assert head(narrow) > least - 0.02e-6
+    at_least = size(DriverSpec(), Choices(snubber_resistor_width=least))
+    assert at_least.snubber_resistor.width == pytest.approx(least, abs=1e-12)
+    short = size(DriverSpec(), Choices(snubber_resistor_width=least - 0.01e-6))
+    assert short.snubber_resistor.width > least - 0.01e-6 + 1e-12
+    assert short.snubber_resistor.width >= head(short) - 1e-12
+    wide = size(DriverSpec(), Choices(snubber_resistor_width=10e-6))
+    assert wide.snubber_resistor.width == pytest.approx(10e-6, abs=1e-12)
     assert stage.snubber_resistor.value == pytest.approx(25.06, abs=0.2)

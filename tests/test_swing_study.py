@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from tats import kit, measure, swing_study
+from tats import kit, swing_study, waves
 from tats.circuit import Subcircuit
 from tats.sizing import cml
 from tats.spec import DriverSpec
@@ -174,7 +174,7 @@ def test_garbled_raw_fails(study):
 
 def rewritten(text: str, change) -> str:
     """The raw file with its vectors changed in place by change(vectors)."""
-    vectors = {name: np.array(values) for name, values in measure.read_raw(text).items()}
+    vectors = {name: np.array(values) for name, values in waves.read_raw(text).items()}
     change(vectors)
     names = list(vectors)
     count = len(vectors[names[0]])

@@ -43,7 +43,8 @@ def size(args: argparse.Namespace) -> None:
     for corner, amplitude in stage.amplitude.items():
         print(f"amplitude at {corner}: {1e3 * amplitude:.3f} mA in the netlist, "
               f"{1e3 * stage.connected_amplitude[corner]:.3f} mA with the own connections")
-    print(f"snubbers: {stage.snubber_resistor.value:.2f} ohm and {1e12 * stage.snubber_cap.value:.3f} pF")
+    print(f"snubbers: {stage.snubber_resistor.value:.2f} ohm and {1e12 * stage.snubber_cap.value:.3f} pF, "
+          f"{1e3 * stage.snubber_current:.2f} mA rms")
     for figure in cascode.check(stage)[:len(stage.amplitude)]:
         print(_bound_line(figure))
     family = _family(args)
@@ -54,10 +55,17 @@ def size(args: argparse.Namespace) -> None:
           f"{buffer.rl.value:.1f} ohm, degeneration {buffer.degeneration:.3f} V, swing {1e3 * cml.swing(family):.1f} mV")
 
 
+def bound(args: argparse.Namespace) -> None:
+    """The cascode bound of the sized stage at every corner, read from its netlist; a refusal exits 1."""
+    for figure in cascode.check(_stage(args.limits)):
+        print(_bound_line(figure))
+
+
 def _bound_line(figure: output_stage.BoundFigure) -> str:
     return (f"bound at {figure.corner}: {1e3 * figure.current:.2f} mA against {1e3 * figure.limit:.2f} mA "
             f"(J {1e3 * figure.current_per_emitter:.3f} mA, Vsat {figure.vsat:.3f} V, tI {1e12 * figure.edge:.1f} ps, "
-            f"pair {1e12 * figure.pair_edge:.1f} ps, RL {figure.load_resistance:.1f} ohm)")
+            f"ramp {1e12 * figure.ramp:.1f} ps, Reff {figure.reff:.2f} ohm with the laser {figure.laser_state}, "
+            f"bond wire {1e12 * figure.bond_wire_edge:.1f} ps)")
 
 
 def _checked(args: argparse.Namespace,
@@ -120,10 +128,11 @@ def write_benches(args: argparse.Namespace) -> None:
     _write(args.out / "benches" / "imod.sp", benches.imod(cell))
     _write(args.out / "benches" / "headroom.sp", benches.headroom(cell))
     _write(args.out / "benches" / "breakdown.sp", benches.breakdown(cell))
+    _write(args.out / "benches" / "breakdown_static.sp", benches.breakdown_static(cell))
     _write(args.out / "benches" / "eye.sp", benches.eye(cell))
     _write(args.out / "benches" / benches.LOAD_FRAGMENT, benches.reference_load())
     _write(args.out / "benches" / "laser.inc", laser.library())
-    _write(args.out / "benches" / "laser.sp", laser.check_deck(cell))
+    _write(args.out / "benches" / "laser.sp", benches.laser_check(cell))
     family = _family(args)
     reference, buffer = swing_ref.circuit(family.reference), cml.buffer_circuit(family)
     _write(args.out / "benches" / "swing.sp", benches.swing(reference, buffer, family.choices.swing))
@@ -222,7 +231,7 @@ def main(argv: list[str] | None = None) -> int:
     checker = commands.add_parser("check", help="static check of every device against the breakdown limits")
     checker.add_argument("--runs", type=Path, help="keep the runs in this folder")
     checker.set_defaults(function=check)
-    for name, function in (("size", size), ("netlist", netlist), ("benches", write_benches), ("layout", layout),
+    for name, function in (("size", size), ("bound", bound), ("netlist", netlist), ("benches", write_benches), ("layout", layout),
                            ("lef", lef), ("build", build), ("placement", placement)):
         commands.add_parser(name).set_defaults(function=function)
     args = parser.parse_args(argv)

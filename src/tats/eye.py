@@ -1,4 +1,4 @@
-"""Stimulus of the eye bench and the figures read from its waveform.
+"""The figures of the eye bench, read from its waveform; its stimulus is in `tats.stimulus`.
 
 The transient starts from the operating point with data low, holds data high for SETTLING, then sends the
 lead-in, the pattern and the lead-out at the bitrate. The settled levels of the OUTP pin current come from
@@ -16,15 +16,12 @@ from pathlib import Path
 
 import numpy as np
 
-# stimulus
-SETTLING = 1e-9
-LEVEL_WINDOW = 100e-12
-LEAD_IN = "00"
-PATTERN = "01100101110100"
-LEAD_OUT = "01"
-STREAM = LEAD_IN + PATTERN + LEAD_OUT
+from tats.stimulus import (LEAD_IN, PATTERN, SETTLING, STREAM, pattern_start, pattern_transitions, stop,
+                            stream_transitions, unit_interval)
+from tats.waves import MeasureError, positive_parameter, read_binary_raw
 
 # measurement
+LEVEL_WINDOW = 100e-12
 EYE_WINDOW = 0.1
 SEPARATION = 1e-3
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
@@ -32,47 +29,6 @@ COMMON_PHASE = 0.5
 RAW = "eye.raw"
 DETAIL = "eye_bits.txt"
 PIN, LIGHT, SUPPLY = "i(vpin_p)", "v(light_p)", "i(vcc)"
-
-
-def _error(message: str) -> Exception:
-    # Import late: tats.measure imports the benches, which take this stimulus from here.
-    from tats.measure import MeasureError
-
-    return MeasureError(message)
-
-
-def unit_interval(bitrate: float) -> float:
-    return 1.0 / bitrate
-
-
-def pattern_start(bitrate: float) -> float:
-    """Start of the pattern's first bit."""
-    return SETTLING + len(LEAD_IN) / bitrate
-
-
-def stop(bitrate: float) -> float:
-    """End of the lead-out, where the run stops."""
-    return SETTLING + len(STREAM) / bitrate
-
-
-def data_edges() -> list[tuple[int, str]]:
-    """Every change of data after the settling, as (bits after the settling's end, new level)."""
-    edges, level = [], "1"
-    for index, bit in enumerate(STREAM):
-        if bit != level:
-            edges.append((index, bit))
-            level = bit
-    return edges
-
-
-def stream_transitions() -> list[int]:
-    """Bit boundaries, counted from the pattern's start, at which data changes after the settling."""
-    return [index - len(LEAD_IN) for index, _ in data_edges()]
-
-
-def pattern_transitions() -> list[int]:
-    """Bit boundaries inside the pattern at which data changes."""
-    return [index for index in stream_transitions() if 0 < index < len(PATTERN)]
 
 
 @dataclass(frozen=True)
@@ -92,14 +48,14 @@ class Levels:
 
 def _check_waveform(time: np.ndarray, values: dict[str, np.ndarray]) -> None:
     if time.ndim != 1 or len(time) < 2:
-        raise _error("the time axis has fewer than two points")
+        raise MeasureError("the time axis has fewer than two points")
     for name, vector in values.items():
         if vector.shape != time.shape:
-            raise _error(f"{name} has {vector.size} points against {time.size} of time")
+            raise MeasureError(f"{name} has {vector.size} points against {time.size} of time")
         if not np.isfinite(vector).all():
-            raise _error(f"{name} holds values that are not finite")
+            raise MeasureError(f"{name} holds values that are not finite")
     if not np.isfinite(time).all() or (np.diff(time) < 0).any():
-        raise _error("the time axis is not finite and rising")
+        raise MeasureError("the time axis is not finite and rising")
 
 
 def _window_mean(time: np.ndarray, values: np.ndarray, start: float, end: float) -> float:
@@ -113,18 +69,18 @@ def _window_mean(time: np.ndarray, values: np.ndarray, start: float, end: float)
 def check_span(time: np.ndarray, bitrate: float) -> None:
     """Refuse a time axis that misses t = 0 or the settled-one window, or does not end with the lead-out."""
     if time[0] > 0:
-        raise _error(f"the run starts at {1e9 * time[0]:.4g} ns, not at 0, so the settled zero "
+        raise MeasureError(f"the run starts at {1e9 * time[0]:.4g} ns, not at 0, so the settled zero "
                      f"level is unknown")
     window = (time >= SETTLING - LEVEL_WINDOW) & (time <= SETTLING)
     if time[-1] >= SETTLING and window.sum() < 2:
-        raise _error(f"the time axis has {int(window.sum())} points in the last "
+        raise MeasureError(f"the time axis has {int(window.sum())} points in the last "
                      f"{1e12 * LEVEL_WINDOW:g} ps of the settling")
     end = stop(bitrate)
     if time[-1] < end * (1 - 1e-6):
-        raise _error(f"the run is cut short: it ends at {1e9 * time[-1]:.4g} ns, before the lead-out "
+        raise MeasureError(f"the run is cut short: it ends at {1e9 * time[-1]:.4g} ns, before the lead-out "
                      f"ends at {1e9 * end:.4g} ns")
     if time[-1] > end * (1 + 1e-6):
-        raise _error(f"the run ends at {1e9 * time[-1]:.4g} ns, not with the lead-out at "
+        raise MeasureError(f"the run ends at {1e9 * time[-1]:.4g} ns, not with the lead-out at "
                      f"{1e9 * end:.4g} ns")
 
 
@@ -132,7 +88,7 @@ def levels(time: np.ndarray, values: np.ndarray, separation: float = SEPARATION)
     """Settled zero level at t = 0 and settled one level, the mean over the settling's last LEVEL_WINDOW."""
     found = Levels(one=_window_mean(time, values, SETTLING - LEVEL_WINDOW, SETTLING), zero=float(values[0]))
     if not abs(found.one - found.zero) > separation:
-        raise _error(f"the settled levels do not separate: {found.one:.6g} with data high and "
+        raise MeasureError(f"the settled levels do not separate: {found.one:.6g} with data high and "
                      f"{found.zero:.6g} with data low")
     return found
 
@@ -189,14 +145,14 @@ def align(times: np.ndarray, directions: np.ndarray, bitrate: float) -> Alignmen
     ui, origin = unit_interval(bitrate), pattern_start(bitrate)
     transitions = set(stream_transitions())
     if len(times) == 0:
-        raise _error("no transition: the waveform does not cross its mid level after the settling")
+        raise MeasureError("no transition: the waveform does not cross its mid level after the settling")
     needed = len(transitions) // 2 + 1
     if len(times) < needed:
-        raise _error(f"too few crossings: {len(times)} after the settling, against {len(transitions)} "
+        raise MeasureError(f"too few crossings: {len(times)} after the settling, against {len(transitions)} "
                      f"transmitted transitions")
     phase, resultant = _mean_phase(times - origin, ui)
     if resultant < COMMON_PHASE:
-        raise _error(f"the crossings share no phase (mean resultant {resultant:.3f})")
+        raise MeasureError(f"the crossings share no phase (mean resultant {resultant:.3f})")
     index = np.rint((times - origin - phase) / ui).astype(int)
 
     # whole bits of latency, never less than half a UI early
@@ -206,11 +162,11 @@ def align(times: np.ndarray, directions: np.ndarray, bitrate: float) -> Alignmen
             scores[shift] = len(transitions & {int(i) - shift for i in index})
     best = max(scores.values(), default=0)
     if best < needed:
-        raise _error(f"too few crossings: at best {best} of {len(transitions)} transmitted transitions "
+        raise MeasureError(f"too few crossings: at best {best} of {len(transitions)} transmitted transitions "
                      f"have one")
     shifts = [shift for shift, score in scores.items() if score == best]
     if len(shifts) > 1:
-        raise _error(f"the crossings match the transmitted transitions equally well at "
+        raise MeasureError(f"the crossings match the transmitted transitions equally well at "
                      f"{len(shifts)} alignments")
     shift = shifts[0]
     boundaries = index - shift
@@ -218,7 +174,7 @@ def align(times: np.ndarray, directions: np.ndarray, bitrate: float) -> Alignmen
     # mean phase of the pattern's own crossings, kept next to the first estimate
     mask = (boundaries >= 0) & (boundaries <= len(PATTERN))
     if not mask.any():
-        raise _error("no crossing falls within the pattern")
+        raise MeasureError("no crossing falls within the pattern")
     pattern_phase, _ = _mean_phase(times[mask] - origin, ui)
     step = (pattern_phase - phase + ui / 2) % ui - ui / 2
     return Alignment(bitrate, shift * ui + phase + step, shift, times, directions, boundaries)
@@ -229,7 +185,7 @@ def _edge(time: np.ndarray, current: np.ndarray, found: Levels, alignment: Align
     """Direction and 20 to 80 % time of the pin current's edge at one boundary of the pattern."""
     group = alignment.times[alignment.boundaries == boundary]
     if len(group) == 0:
-        raise _error(f"the edge at the start of pattern bit {boundary} does not cross the mid level")
+        raise MeasureError(f"the edge at the start of pattern bit {boundary} does not cross the mid level")
     first, last = group[0], group[-1]
     before = alignment.times[alignment.times < first]
     after = alignment.times[alignment.times > last]
@@ -241,7 +197,7 @@ def _edge(time: np.ndarray, current: np.ndarray, found: Levels, alignment: Align
     ends, _ = crossings(time, current, found.fraction(end_part), last, following)
     name = "rising" if direction > 0 else "falling"
     if len(starts) == 0 or len(ends) == 0:
-        raise _error(f"the {name} edge at the start of pattern bit {boundary} does not run from "
+        raise MeasureError(f"the {name} edge at the start of pattern bit {boundary} does not run from "
                      f"{100 * start_part:.0f} to {100 * end_part:.0f} % between its neighbouring "
                      f"crossings")
     return direction, float(ends[0] - starts[-1])
@@ -297,7 +253,7 @@ def sample_bits(time: np.ndarray, current: np.ndarray, centres: np.ndarray, bitr
     """The pin current at each eye centre and its extremes within EYE_WINDOW of a UI around it."""
     ui = unit_interval(bitrate)
     if centres[0] - EYE_WINDOW * ui < time[0] or centres[-1] + EYE_WINDOW * ui > time[-1]:
-        raise _error(f"the eye windows run from {1e9 * (centres[0] - EYE_WINDOW * ui):.4g} to "
+        raise MeasureError(f"the eye windows run from {1e9 * (centres[0] - EYE_WINDOW * ui):.4g} to "
                      f"{1e9 * (centres[-1] + EYE_WINDOW * ui):.4g} ns, past the run")
     bits = []
     for value, centre in zip(PATTERN, centres):
@@ -340,12 +296,12 @@ def light_levels(time: np.ndarray, photons: np.ndarray, alignment: Alignment, li
         for final in longest_runs(value):
             centre = pattern_start(alignment.bitrate) + (final + 0.5) * ui + alignment.latency + light_delay
             if centre + ui / 4 > time[-1]:
-                raise _error(f"the light of bit {final} ends {1e12 * (centre + ui / 4 - time[-1]):.1f} ps past the run")
+                raise MeasureError(f"the light of bit {final} ends {1e12 * (centre + ui / 4 - time[-1]):.1f} ps past the run")
             samples.append(_window_mean(time, photons, centre - ui / 4, centre + ui / 4))
         means[value] = float(np.mean(samples))
     found = Levels(one=means["1"], zero=means["0"])
     if not (found.one > 0 and found.zero > 0):
-        raise _error(f"the light levels are not both positive ({found.one:.6g} with data high, "
+        raise MeasureError(f"the light levels are not both positive ({found.one:.6g} with data high, "
                      f"{found.zero:.6g} with data low), so the extinction ratio has no value")
     return found
 
@@ -354,7 +310,7 @@ def measure_eye(time: np.ndarray, current: np.ndarray, photons: np.ndarray, vcc:
                 bitrate: float, light_delay: float) -> Eye:
     """Every figure of the eye bench from its waveforms."""
     if not (math.isfinite(bitrate) and bitrate > 0):
-        raise _error(f"the bitrate {bitrate} is not a positive number")
+        raise MeasureError(f"the bitrate {bitrate} is not a positive number")
     _check_waveform(time, {PIN: current, LIGHT: photons, SUPPLY: vcc})
     check_span(time, bitrate)
     found = levels(time, current)
@@ -371,44 +327,30 @@ def measure_eye(time: np.ndarray, current: np.ndarray, photons: np.ndarray, vcc:
         else:
             fall = max(fall, duration)
     if rise == 0 or fall == 0:
-        raise _error("the pattern's edges are not both rising and falling")
+        raise MeasureError("the pattern's edges are not both rising and falling")
 
     return Eye(found, alignment, bits, rise, fall, supply_current(time, vcc, bitrate),
                light_levels(time, photons, alignment, light_delay))
 
 
-def _parameter(environment: dict[str, str], name: str) -> float:
-    try:
-        value = float(environment[name])
-    except KeyError:
-        raise _error(f"{name} is not set") from None
-    except ValueError:
-        raise _error(f"{name} = {environment[name]} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise _error(f"{name} = {environment[name]} is not positive")
-    return value
-
-
 def bitrate_from(environment: dict[str, str]) -> float:
-    return _parameter(environment, "SIGNOFF_BITRATE")
+    return positive_parameter(environment, "SIGNOFF_BITRATE")
 
 
 def line_delay_from(environment: dict[str, str]) -> float:
     """The line's delay from the package pin to the laser module, by which the light lags the pin current."""
-    return _parameter(environment, "SIGNOFF_TLINE")
+    return positive_parameter(environment, "SIGNOFF_TLINE")
 
 
 def read_run(folder: Path) -> dict[str, np.ndarray]:
     """The eye bench's vectors from the run's binary raw file."""
     path = folder / RAW
     if not path.is_file():
-        raise _error(f"no {RAW} in {folder}")
-    from tats.measure import read_binary_raw
-
+        raise MeasureError(f"no {RAW} in {folder}")
     vectors = read_binary_raw(path)
     for name in (PIN, LIGHT, SUPPLY):
         if name not in vectors:
-            raise _error(f"{RAW} holds no vector {name}")
+            raise MeasureError(f"{RAW} holds no vector {name}")
     return vectors
 
 

@@ -13,15 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from tats import eye, measure  # noqa: E402
+from tats import eye, waves  # noqa: E402
 
 def _folder_parameter(folder: Path, name: str, deck_name: str = "run.sp") -> str:
     path = folder / deck_name
     if not path.is_file():
-        raise measure.MeasureError(f"no {deck_name} in {folder} to take the {name} from")
+        raise waves.MeasureError(f"no {deck_name} in {folder} to take the {name} from")
     found = re.search(rf"^\.param\b.*?\b{name}\s*=\s*([^\s{{}}]+)", path.read_text(), re.IGNORECASE | re.MULTILINE)
     if not found:
-        raise measure.MeasureError(f"{path} sets no {name} parameter")
+        raise waves.MeasureError(f"{path} sets no {name} parameter")
     return found.group(1)
 
 
@@ -95,7 +95,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         draw(args.folders, args.out, args.caption, args.bitrate)
-    except measure.MeasureError as error:
+    except waves.MeasureError as error:
         print(f"tats.eyeplot: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.out}")

@@ -9,18 +9,20 @@ locked parameters, which signoff hands to the post step as SIGNOFF_<PARAMETER>.
 from __future__ import annotations
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tats import benches, stress
+from tats import eye, stimulus, stress
+from tats.waves import MeasureError, logical_lines, positive_parameter, read_binary_raw, read_raw
 
 CELL = "ldd_out"
 DUT = "xdut"
 CONDUCTING = 10e-6
+# scale of a DC sweep of ISET
+SWEEP = "i(i-sweep)"
 
 # kit devices that a flat cell may hold; an instance of anything else would hide its npn13G2 from the count
 LEAVES = {"npn13g2", "rppd", "rsil", "rhigh", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "ptap1", "ntap1"}
@@ -30,26 +32,12 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 LIMITS = stress.LIMITS
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 @dataclass(frozen=True)
 class Bipolar:
     name: str
     collector: str
     base: str
     emitter: str
-
-
-def _logical_lines(text: str) -> list[str]:
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    return lines
 
 
 @dataclass(frozen=True)
@@ -66,7 +54,7 @@ def transistors(text: str, cell: str = CELL) -> tuple[list[str], list[Transistor
     """Ports, npn13G2 and hv MOS instances of a subcircuit in a SPICE text."""
     ports: list[str] | None = None
     found: list[Transistor] = []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and words[1].lower() == cell.lower():
@@ -114,7 +102,7 @@ def subcircuit(text: str, cell: str = CELL) -> tuple[list[str], list[Bipolar]]:
 
 def instance_nodes(deck: str, ports: list[str]) -> dict[str, str]:
     """Top-level node of each port of the cell, from the deck's instance line."""
-    for line in _logical_lines(deck):
+    for line in logical_lines(deck):
         words = line.split()
         if words[0].lower() == DUT:
             nodes = words[1:-1]
@@ -122,39 +110,6 @@ def instance_nodes(deck: str, ports: list[str]) -> dict[str, str]:
                 raise MeasureError(f"the deck's {DUT} line does not match the ports of {CELL}")
             return {port: node.lower() for port, node in zip(ports, nodes)}
     raise MeasureError(f"the deck has no {DUT} instance")
-
-
-def read_raw(text: str) -> dict[str, list[float]]:
-    """Vectors of an ngspice ASCII raw file with one plot."""
-    if "\nValues:" not in text or "\nVariables:" not in text:
-        raise MeasureError("the raw file has no variables or no values")
-    header, values = text.split("\nValues:", 1)
-    match = re.search(r"No\. Variables:\s*(\d+)", header)
-    points = re.search(r"No\. Points:\s*(\d+)", header)
-    if not match or not points:
-        raise MeasureError("the raw file does not say how many variables and points it holds")
-    count, point_count = int(match.group(1)), int(points.group(1))
-    names = []
-    for line in header.split("\nVariables:", 1)[1].splitlines():
-        words = line.split()
-        if len(words) >= 3:
-            names.append(words[1].lower())
-    if len(names) != count:
-        raise MeasureError(f"the raw file lists {len(names)} variables, not {count}")
-    numbers = values.split()
-    if len(numbers) != point_count * (count + 1):
-        raise MeasureError(f"the raw file holds {len(numbers)} numbers, not {point_count * (count + 1)}")
-    vectors: dict[str, list[float]] = {name: [] for name in names}
-    try:
-        for point in range(point_count):
-            row = numbers[point * (count + 1):(point + 1) * (count + 1)]
-            if int(row[0]) != point:
-                raise MeasureError(f"the raw file's point {row[0]} is out of order")
-            for name, number in zip(names, row[1:]):
-                vectors[name].append(float(number))
-    except ValueError as error:
-        raise MeasureError(f"the raw file has a value that is not a number: {error}") from None
-    return vectors
 
 
 def _voltage(vectors: dict[str, list[float]], net: str, nodes: dict[str, str]) -> list[float]:
@@ -195,7 +150,7 @@ def headroom(devices: list[Bipolar], vectors: dict[str, list[float]], nodes: dic
 
 def _included(deck: str, folder: Path) -> str:
     texts = []
-    for line in _logical_lines(deck):
+    for line in logical_lines(deck):
         words = line.split()
         if words[0].lower() == ".include":
             path = folder / words[1].strip("'\"")
@@ -220,58 +175,9 @@ def headroom_run(folder: Path, deck_name: str = "run.sp", raw_name: str = "headr
     return f"vce_min_v = {lowest:.6g}\nvce_max_v = {highest:.6g}\n"
 
 
-def read_binary_raw(path: Path) -> dict[str, np.ndarray]:
-    """Vectors of an ngspice binary raw file with one real plot."""
-    data = path.read_bytes()
-    marker = b"\nBinary:\n"
-    if marker not in data:
-        raise MeasureError(f"{path.name} has no binary values")
-    head, values = data.split(marker, 1)
-    try:
-        header = head.decode("ascii")
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path.name} has a header that is not text") from None
-    flags = re.search(r"^Flags:\s*(.*)$", header, re.MULTILINE)
-    if not flags or flags.group(1).split() != ["real"]:
-        raise MeasureError(f"{path.name} does not hold one real plot")
-    match = re.search(r"No\. Variables:\s*(\d+)", header)
-    points = re.search(r"No\. Points:\s*(\d+)", header)
-    if not match or not points or "\nVariables:" not in header:
-        raise MeasureError(f"{path.name} does not say how many variables and points it holds")
-    count, point_count = int(match.group(1)), int(points.group(1))
-    names = []
-    for line in header.split("\nVariables:", 1)[1].splitlines():
-        words = line.split()
-        if len(words) >= 3:
-            if words[0] != str(len(names)):
-                raise MeasureError(f"{path.name} lists variable {words[0]} out of order")
-            names.append(words[1].lower())
-    if len(names) != count or not names or names[0] != "time":
-        raise MeasureError(f"{path.name} lists {len(names)} variables, not {count} starting with time")
-    if point_count < 2 or len(values) != point_count * count * 8:
-        raise MeasureError(f"{path.name} holds {len(values)} bytes of values, not {point_count * count * 8}")
-    table = np.frombuffer(values, dtype="<f8").reshape(point_count, count)
-    if not np.isfinite(table).all():
-        raise MeasureError(f"{path.name} holds values that are not finite")
-    if (np.diff(table[:, 0]) < 0).any():
-        raise MeasureError(f"{path.name} has a time axis that falls")
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
 def corner_limits(environment: dict[str, str]) -> dict[str, float]:
     """The locked breakdown limits and the bitrate of the corner, from the post step's environment."""
-    limits = {}
-    for name in (*LIMITS, "bitrate"):
-        key = f"SIGNOFF_{name.upper()}"
-        try:
-            limits[name] = float(environment[key])
-        except KeyError:
-            raise MeasureError(f"{key} is not set") from None
-        except ValueError:
-            raise MeasureError(f"{key} = {environment[key]} is not a number") from None
-        if not limits[name] > 0:
-            raise MeasureError(f"{key} = {environment[key]} is not positive")
-    return limits
+    return {name: positive_parameter(environment, f"SIGNOFF_{name.upper()}") for name in (*LIMITS, "bitrate")}
 
 
 @dataclass(frozen=True)
@@ -285,7 +191,7 @@ class Worst:
 def _node_voltage(vectors: dict[str, np.ndarray], net: str, nodes: dict[str, str]) -> np.ndarray:
     node = nodes.get(net, f"{DUT}.{net}")
     if node in ("0", "gnd"):
-        return np.zeros_like(vectors["time"])
+        return np.zeros_like(next(iter(vectors.values())))
     try:
         return vectors[f"v({node})"]
     except KeyError:
@@ -306,13 +212,14 @@ def stress_ratios(device: Transistor, vectors: dict[str, np.ndarray], nodes: dic
 
 
 def breakdown(devices: list[Transistor], vectors: dict[str, np.ndarray], nodes: dict[str, str],
-              limits: dict[str, float]) -> tuple[Worst, Worst, dict[str, dict[str, float]]]:
-    """Largest VCE of any npn13G2 and largest stress ratio of any device, over every saved point."""
+              limits: dict[str, float], axis: str = "time") -> tuple[Worst, Worst, dict[str, dict[str, float]]]:
+    """Largest VCE of any npn13G2 and largest stress ratio of any device, over every saved point, each with
+    the value of `axis` (time, or a state's index) at which it falls."""
     if not any(device.model == NPN for device in devices):
         raise MeasureError("the cell has no npn13G2")
-    if "time" not in vectors:
-        raise MeasureError("the run saved no time axis")
-    time = vectors["time"]
+    if axis not in vectors:
+        raise MeasureError(f"the run saved no {axis} axis")
+    time = vectors[axis]
     vce_max: Worst | None = None
     stress: Worst | None = None
     detail = {}
@@ -344,7 +251,7 @@ def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "r
     ports, devices = transistors(_included(deck, folder))
     nodes = instance_nodes(deck, ports)
     vectors = read_binary_raw(raw_path)
-    stop = benches.breakdown_stop(limits["bitrate"])
+    stop = stimulus.breakdown_stop(limits["bitrate"])
     if abs(vectors["time"][-1] - stop) > 1e-6 * stop:
         raise MeasureError(f"the run ends at {vectors['time'][-1]:.4g} s, not at {stop:.4g} s")
     vce_max, stress, detail = breakdown(devices, vectors, nodes, limits)
@@ -359,14 +266,72 @@ def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "r
     return f"vce_max_v = {vce_max.value:.6g}\nstress = {stress.value:.6g}\n"
 
 
-def main(argv: list[str]) -> int:
-    from tats import eye
+@dataclass(frozen=True)
+class Static:
+    """The breakdown figures of the static states, each worst with the state that sets it."""
 
+    vce_max: Worst
+    stress: Worst
+    states: tuple[str, ...]
+    detail: dict[str, dict[str, float]]
+
+    def state(self, worst: Worst) -> str:
+        return self.states[int(worst.time)]
+
+
+def static_vectors(folder: Path, iset_max: float) -> tuple[dict[str, np.ndarray], tuple[str, ...]]:
+    """The operating points of the static deck's raw files, one after another on an axis `state`, and the name
+    of each state. Each file must hold ISET at iset_max and at 0, each with data low and high."""
+    merged: dict[str, list[float]] = {}
+    states: list[str] = []
+    for name, bias in stimulus.STATIC_RAWS:
+        path = folder / name
+        if not path.is_file():
+            raise MeasureError(f"no {name} in {folder}")
+        vectors = read_raw(path.read_text())
+        for needed in (SWEEP, "v(data)"):
+            if needed not in vectors:
+                raise MeasureError(f"{name} holds no {needed}")
+        if merged and set(vectors) != set(merged):
+            raise MeasureError(f"{name} does not hold the vectors of {stimulus.STATIC_RAWS[0][0]}")
+        found = sorted((round(iset / iset_max), round(data)) for iset, data in zip(vectors[SWEEP], vectors["v(data)"]))
+        wanted = [(0, 0), (0, 1), (1, 0), (1, 1)]
+        off = [(iset, data) for iset, data in zip(vectors[SWEEP], vectors["v(data)"])
+               if abs(iset / iset_max - round(iset / iset_max)) > 1e-6 or abs(data - round(data)) > 1e-6]
+        if found != wanted or off:
+            raise MeasureError(f"{name} does not hold the four states (ISET at iset_max and at 0, data low and high)")
+        lit = "laser bias on" if bias != "0" else "laser bias off"
+        states += [f"{lit}, ISET {1e6 * iset:.4g} uA, data {'high' if data > 0.5 else 'low'}"
+                   for iset, data in zip(vectors[SWEEP], vectors["v(data)"])]
+        for key, values in vectors.items():
+            merged.setdefault(key, []).extend(values)
+    arrays = {key: np.array(values) for key, values in merged.items()}
+    if not all(np.isfinite(values).all() for values in arrays.values()):
+        raise MeasureError("the static states hold values that are not finite")
+    arrays["state"] = np.arange(len(states), dtype=float)
+    return arrays, tuple(states)
+
+
+def static_run(folder: Path, environment: dict[str, str], deck_name: str = "static.sp") -> Static:
+    """The breakdown figures of the static deck's finished run in a folder."""
+    deck_path = folder / deck_name
+    if not deck_path.is_file():
+        raise MeasureError(f"no {deck_name} in {folder}")
+    limits = corner_limits(environment)
+    iset_max = positive_parameter(environment, "SIGNOFF_ISET_MAX")
+    deck = deck_path.read_text()
+    ports, devices = transistors(_included(deck, folder))
+    nodes = instance_nodes(deck, ports)
+    vectors, states = static_vectors(folder, iset_max)
+    vce_max, stress, detail = breakdown(devices, vectors, nodes, limits, axis="state")
+    return Static(vce_max, stress, states, detail)
+
+
+def main(argv: list[str]) -> int:
     steps = {"headroom": lambda folder: headroom_run(folder),
-             "breakdown": lambda folder: breakdown_run(folder, dict(os.environ)),
              "eye": lambda folder: eye.run(folder, dict(os.environ))}
     if len(argv) != 2 or argv[1] not in steps:
-        print("usage: python3 -m tats.measure headroom|breakdown|eye", file=sys.stderr)
+        print("usage: python3 -m tats.measure headroom|eye", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -378,7 +343,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    # Run the package's own copy of this module, so that tats.eye raises the MeasureError that main catches.
-    from tats import measure
-
-    sys.exit(measure.main(sys.argv))
+    sys.exit(main(sys.argv))

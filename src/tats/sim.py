@@ -39,7 +39,8 @@ def batch(folder: Path, files: dict[str, str], timeout: float, failure: re.Patte
     if "run.sp" not in files:
         raise SimulationError("a batch run needs a run.sp")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    # ngspice runs two threads without num_threads, whatever OMP_NUM_THREADS says
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
     for name, text in files.items():
         (folder / name).write_text(text)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")

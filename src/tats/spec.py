@@ -39,6 +39,8 @@ class Load:
     z0: float = 50.0
     tline: float = 150e-12
     rmatch: float = 45.0
+    lmodule: float = 0.5e-9
+    cmodule: float = 0.3e-12
     vlaser: float = 1.0
     ilaser: float = 10e-3
 
@@ -55,6 +57,10 @@ class Load:
         """Pin voltage with a current sunk into the chip, the laser held at vlaser."""
         open_circuit = (self.rmatch * vcc + self.rterm * self.vlaser) / (self.rterm + self.rmatch)
         return open_circuit - sunk * self.dc_resistance
+
+    def laser_current(self, vcc: float, sunk: float) -> float:
+        """Laser current with the bias on and a current sunk into the chip, the laser held at vlaser."""
+        return self.ilaser + (self.pin_voltage(vcc, sunk) - self.vlaser) / self.rmatch
 
 
 @dataclass(frozen=True)

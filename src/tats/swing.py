@@ -14,7 +14,7 @@ from typing import Sequence
 
 import numpy as np
 
-from tats import measure
+from tats import waves
 
 MIN_POINTS = 21
 
@@ -47,8 +47,8 @@ def transfer(vin: Sequence[float], vout: Sequence[float]) -> Transfer:
 def read_transfer(text: str, vin: str, vout: str) -> Transfer:
     """The transfer of two node voltages of an ngspice ASCII raw file, named as ngspice names them, e.g. v(inp)."""
     try:
-        vectors = measure.read_raw(text)
-    except measure.MeasureError as error:
+        vectors = waves.read_raw(text)
+    except waves.MeasureError as error:
         raise SwingError(str(error)) from None
     missing = [name for name in (vin, vout) if name.lower() not in vectors]
     if missing:

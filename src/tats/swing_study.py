@@ -24,7 +24,7 @@ from typing import Sequence
 
 import numpy as np
 
-from tats import kit, measure, sim, swing
+from tats import kit, sim, swing, waves
 from tats.circuit import Subcircuit
 from tats.sizing import cml, swing_ref
 from tats.spec import DriverSpec
@@ -184,8 +184,8 @@ class GateFigures:
 def gate_figures(text: str, gate: Gate) -> GateFigures:
     """Levels of the chain's second copy and margins of the swept gate, over the points of the INP sweep."""
     try:
-        vectors = measure.read_raw(text)
-    except measure.MeasureError as error:
+        vectors = waves.read_raw(text)
+    except waves.MeasureError as error:
         raise SwingError(str(error)) from None
     chain = {role: f"v({gate.node(role, 'b')})" for role in NODES[2:]}
     names = ["v(ramp)", *(f"v({gate.node(role)})" for role in NODES), *chain.values(), "v(vcc)"]

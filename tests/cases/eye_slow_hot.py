@@ -1,4 +1,5 @@
-"""Eye at slow_hot against the drive's time constant and the snubber's cap, with VCE at fast_cold, on the schematic."""
+"""Eye at slow_hot against the drive's time constant and the snubber's cap, with VCE at fast_cold, on the schematic:
+the sized constant-resistance snubber beside the earlier 2.19 pF one (38.19 um squares)."""
 
 import sys
 import tomllib
@@ -14,12 +15,14 @@ from tats.sizing import output_stage  # noqa: E402
 from tats.spec import DriverSpec  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "ldd.limits.toml"
-SNUBBER = "cap_cmim w=38.19u l=38.19u"
+EARLIER = 38.19
 
 stage = output_stage.size(DriverSpec())
 cell = output_stage.circuit(stage)
 netlist = cell.spice("tats netlist")
-assert netlist.count(SNUBBER) == 2, "the snubber caps are no longer 38.19 um squares"
+SIZED = round(stage.snubber_cap.width * 1e6, 3)
+SNUBBER = f"cap_cmim w={SIZED:g}u l={SIZED:g}u"
+assert netlist.count(SNUBBER) == 2, f"the snubber caps are not the sized {SIZED:g} um squares"
 corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
@@ -45,11 +48,10 @@ def run(case: tuple[str, float, float, str]) -> str:
             + ", ".join(f"{name} {figures[name]:.4g}" for name in names))
 
 
-# drive time constants with the sized snubber, then snubber caps down to Lpkg/RL^2 with the 130 ps drive
-cases = [("eye", tau, 38.19, "slow_hot") for tau in (130e-12, 100e-12, 80e-12, 60e-12)]
-cases += [("breakdown", 130e-12, 38.19, "fast_cold")]
-cases += [(bench, 130e-12, side, corner) for side in (28.28, 23.08)
-          for bench, corner in (("eye", "slow_hot"), ("breakdown", "fast_cold"))]
+# drive time constants with the sized snubber, then the earlier 2.19 pF snubber with the 130 ps drive
+cases = [("eye", tau, SIZED, "slow_hot") for tau in (130e-12, 100e-12, 80e-12, 60e-12)]
+cases += [("breakdown", 130e-12, SIZED, "fast_cold")]
+cases += [(bench, 130e-12, EARLIER, corner) for bench, corner in (("eye", "slow_hot"), ("breakdown", "fast_cold"))]
 with ThreadPoolExecutor(3) as pool:
     for line in pool.map(run, cases):
         print(line, flush=True)
@@ -57,7 +59,7 @@ with ThreadPoolExecutor(3) as pool:
 # the tool's cascode bound with each snubber cap
 group = cascode.cascodes(stage)[0]
 damper = cascode.snubber(cell, group.output)
-for side in (38.19, 28.28, 23.08):
+for side in (EARLIER, SIZED):
     limits = []
     for corner in kit.CORNERS:
         figure = output_stage.bound_figure(stage.spec, stage.choices, stage.group_devices, group.emitters,

@@ -2,9 +2,9 @@
 
 Each output's cascode group (every npn13G2 whose collector is the output) and its snubber (an rppd from
 the output in series with a cap_cmim to VCC) are read from the circuit, so that the check judges what is
-written, not what the sizing meant. At each corner the current per
-emitter is held to ICMAX on its own, Vsat is looked up in the kit's table (never outside it), and the
-modulation current is held under (BVCEO - Vsat) / (RL + 2·Lpkg/tI).
+written, not what the sizing meant. At each corner the current per emitter is held to ICMAX on its own,
+Vsat is looked up in the kit's table (never outside it), and the modulation current is held under
+(BVCEO - Vsat) / Reff, where Reff is the collector network's peak-to-peak excursion per ampere.
 """
 
 from __future__ import annotations
@@ -13,6 +13,7 @@ from dataclasses import dataclass
 
 from tats import kit
 from tats.bound.edge import EdgeError
+from tats.bound.network import NetworkError
 from tats.sizing import output_stage
 from tats.circuit import Subcircuit
 from tats.sizing.output_stage import BoundFigure, OutputStage, Resistor, SizingError
@@ -84,13 +85,13 @@ def check(stage: OutputStage) -> list[BoundFigure]:
                 figure = output_stage.bound_figure(
                     stage.spec, stage.choices, stage.group_devices, group.emitters, damper.resistor,
                     damper.capacitance, stage.amplitude[corner], stage.mismatch_sigma, corner)
-            except (SizingError, kit.KitError, EdgeError) as error:
+            except (SizingError, kit.KitError, EdgeError, NetworkError) as error:
                 raise BoundError(f"{group.name} at {corner}: {error}") from None
             if figure.current > figure.limit:
                 raise BoundError(
                     f"{group.name} at {corner} breaks the cascode bound: {1e3 * figure.current:.2f} mA against "
                     f"{1e3 * figure.limit:.2f} mA (J = {1e3 * figure.current_per_emitter:.3f} mA per emitter, "
-                    f"Vsat = {figure.vsat:.3f} V, tI = {1e12 * figure.edge:.1f} ps, RL = {figure.load_resistance:.1f} ohm, "
-                    f"margin {1e3 * figure.margin:.2f} mA)")
+                    f"Vsat = {figure.vsat:.3f} V, tI = {1e12 * figure.edge:.1f} ps, Reff = {figure.reff:.2f} ohm with the "
+                    f"laser {figure.laser_state}, margin {1e3 * figure.margin:.2f} mA)")
             figures.append(figure)
     return figures

@@ -17,7 +17,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Sequence
 
-from tats import benches, kit, measure, sim
+from tats import benches, kit, sim, waves
 from tats.stress import QUANTITIES, Quantity
 from tats.circuit import Subcircuit
 from tats.spec import Breakdown, DriverSpec
@@ -292,8 +292,8 @@ def read_points(folder: Path, fixture: Fixture, condition: Condition) -> list[Po
         if not path.is_file():
             raise StaticError(f"no {path.name} in {folder}")
         try:
-            vectors = measure.read_raw(path.read_text())
-        except measure.MeasureError as error:
+            vectors = waves.read_raw(path.read_text())
+        except waves.MeasureError as error:
             raise StaticError(f"{path}: {error}") from None
         counts = {len(vector) for vector in vectors.values()}
         if sweep.ramp:

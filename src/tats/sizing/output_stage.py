@@ -12,9 +12,10 @@ import math
 from dataclasses import dataclass, field
 
 from tats import kit
-from tats.bound import edge
+from tats import laser
+from tats.bound import edge, network
 from tats.circuit import Subcircuit
-from tats.spec import DriverSpec
+from tats.spec import DriverSpec, Load
 
 
 class SizingError(ValueError):
@@ -163,7 +164,6 @@ class Choices:
     reference_link_squares: float = 11.0
     resistor_width: float = 1e-6
     snubber_resistor_width: float = 10e-6
-    snubber_capacitance_max: float = 4e-12
     drive_time_constant: float = 130e-12
     bound_margin: float = 0.05
 
@@ -285,17 +285,21 @@ def mismatch_sigma(choices: Choices, tail_devices: int, temp: float = 27.0) -> f
 
 @dataclass(frozen=True)
 class BoundFigure:
-    """The paper's cascode bound at one corner: the modulation current against the largest that the
-    cascode's BVCEO allows, with the bond-wire edge tI that the drive and the snubber give."""
+    """The cascode bound at one corner: the modulation current against the largest whose collector excursion,
+    Reff times the current, fits between Vsat and BVCEO. The collector network is driven by a ramp at the pair's
+    steepest slope, and Reff is the worse of the laser's dark and lit states."""
 
     corner: str
     current: float
     current_per_emitter: float
     vsat: float
     edge: float
-    pair_edge: float
+    ramp: float
     window: float
-    load_resistance: float
+    reff: float
+    laser_state: str
+    laser_resistance: float
+    bond_wire_edge: float
     limit: float
     snubber_rms: float
 
@@ -304,60 +308,62 @@ class BoundFigure:
         return self.limit - self.current
 
 
+def collector_network(load: Load, laser_resistance: float, snubber_resistance: float = 0.0,
+                      snubber_capacitance: float = 0.0) -> network.Network:
+    return network.Network(load.cpad, load.lpkg, load.rterm, load.z0, load.tline, load.rmatch, load.lmodule,
+                           load.cmodule, laser_resistance, snubber_resistance, snubber_capacitance)
+
+
 def bound_figure(spec: DriverSpec, choices: Choices, switch_devices: int, cascode_emitters: int,
                  snubber_resistor: Resistor, snubber_capacitance: float, amplitude: float, sigma: float,
                  corner: str) -> BoundFigure:
     """The bound at a corner. A current per emitter past ICMAX or outside the Vsat table raises."""
     at = kit.CORNERS[corner]
+    load = spec.load
     current = amplitude * (1 + spec.modulation.mismatch_sigmas * sigma)
     keep_alive = spec.modulation.keep_alive_fraction * spec.modulation.imod_min
     per_emitter = (current + keep_alive) / cascode_emitters
     if per_emitter > spec.breakdown.icmax_emitter:
         raise SizingError(f"{1e3 * per_emitter:.2f} mA per emitter exceeds ICMAX ({1e3 * spec.breakdown.icmax_emitter:.2f} mA)")
     vsat = kit.vsat(per_emitter, at.hbt, at.temp)
-    network = edge.Network(spec.load.cpad, spec.load.lpkg, spec.load.high_frequency_resistance,
-                           snubber_resistor.at(at.passive), snubber_capacitance * kit.CMIM_CORNER[at.passive])
     emitter_resistance = kit.emitter_resistance(choices.group_nx, at.hbt, at.temp) / switch_devices
-    found = edge.bond_wire_edge(current, emitter_resistance, kit.thermal_voltage(at.temp), choices.drive_time_constant,
-                                choices.swing, network)
-    limit = edge.breakdown_limit(spec.breakdown.bvceo, vsat, spec.load.high_frequency_resistance, spec.load.lpkg,
-                                 found.bond_wire)
+    found = edge.pair_edge(current, emitter_resistance, kit.thermal_voltage(at.temp), choices.drive_time_constant,
+                           choices.swing)
+
+    # the laser dark while this side sinks the current, lit while it carries only the keep-alive
+    states = {"dark": load.laser_current(at.vcc, current + keep_alive), "lit": load.laser_current(at.vcc, keep_alive)}
+    responses = {}
+    for state, laser_current in states.items():
+        resistance = laser.small_signal_resistance(laser_current)
+        circuit = collector_network(load, resistance, snubber_resistor.at(at.passive),
+                                    snubber_capacitance * kit.CMIM_CORNER[at.passive])
+        responses[state] = (resistance, network.excursion(circuit, found.ramp))
+    state = max(responses, key=lambda name: responses[name][1].reff)
+    resistance, worst = responses[state]
+    limit = (spec.breakdown.bvceo - vsat) / worst.reff
     # one edge a bit, the densest pattern, for the snubber's RMS current
-    return BoundFigure(corner, current, per_emitter, vsat, found.bond_wire, found.pair, found.window,
-                       spec.load.high_frequency_resistance, limit, found.snubber_rms(spec.bitrate))
+    return BoundFigure(corner, current, per_emitter, vsat, found.rise, found.ramp, found.window, worst.reff, state,
+                       resistance, worst.bond_wire_edge, limit, worst.snubber_rms(current, spec.bitrate))
 
 
 def snubber(spec: DriverSpec, choices: Choices, group_devices: int, amplitudes: dict[str, float], sigma: float,
             width: float) -> tuple[Resistor, Capacitor, float]:
-    """A collector snubber of the given resistor width and its largest RMS current over the corners. The resistor
-    is the load's high-frequency resistance, so that the collector never sees more than RL, and the capacitor is
-    the least that keeps the bound with its margin at every corner."""
+    """The constant-resistance collector snubber of the given resistor width, and its largest RMS current over the
+    corners. With Rs = RL and Cs = Lpkg/RL², where RL is Rterm in parallel with Z0, the snubber and the bond wire's
+    branch show the collector RL at every frequency. A stage whose bound then lacks its margin at a corner is
+    refused."""
     c = choices
-    resistor = Resistor.of(spec.load.high_frequency_resistance, width)
-    zobel = spec.load.lpkg / spec.load.high_frequency_resistance ** 2
-
-    def bound_holds(capacitance: float) -> bool:
-        for corner in kit.CORNERS:
-            found = bound_figure(spec, c, group_devices, group_devices * c.group_nx, resistor, capacitance,
-                                 amplitudes[corner], sigma, corner)
-            if found.limit < found.current * (1 + c.bound_margin):
-                return False
-        return True
-
-    if not bound_holds(c.snubber_capacitance_max):
-        raise SizingError(f"no snubber up to {1e12 * c.snubber_capacitance_max:.1f} pF keeps the breakdown bound")
-    low, high = zobel, c.snubber_capacitance_max
-    if bound_holds(low):
-        high = low
-    while high - low > 0.01e-12:
-        middle = (low + high) / 2
-        low, high = (low, middle) if bound_holds(middle) else (middle, high)
-    capacitor = Capacitor.square(high)
-    if not bound_holds(capacitor.value):
-        capacitor = Capacitor.square(high + 0.01e-12)
-    current = max(bound_figure(spec, c, group_devices, group_devices * c.group_nx, resistor, capacitor.value,
-                               amplitudes[corner], sigma, corner).snubber_rms for corner in kit.CORNERS)
-    return resistor, capacitor, current
+    rl = spec.load.high_frequency_resistance
+    resistor = Resistor.of(rl, width)
+    capacitor = Capacitor.square(spec.load.lpkg / rl ** 2)
+    figures = [bound_figure(spec, c, group_devices, group_devices * c.group_nx, resistor, capacitor.value,
+                            amplitudes[corner], sigma, corner) for corner in kit.CORNERS]
+    for figure in figures:
+        if figure.limit < figure.current * (1 + c.bound_margin):
+            raise SizingError(f"the cascode bound at {figure.corner}, {1e3 * figure.limit:.2f} mA, is not "
+                              f"{100 * c.bound_margin:.0f} % above the {1e3 * figure.current:.2f} mA that the stage "
+                              f"carries (Reff {figure.reff:.2f} ohm, Vsat {figure.vsat:.3f} V)")
+    return resistor, capacitor, max(figure.snubber_rms for figure in figures)
 
 
 # The snubber resistor is sized again at most this many times while its width follows its current.

@@ -6,15 +6,15 @@ The first cell is `ldd_out`, the cascode output stage with its tail mirror, casc
 
 ## Setting up and running
 
-The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic and Netgen, and the sign-off command `signoff`. Its Python packages (`klayout`, `numpy`, `matplotlib` and `pytest`) are installed from PyPI by the first `make` where they are missing. On a fresh machine:
+The project needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic and Netgen, and the sign-off command `signoff`. Its Python packages (`klayout`, `numpy`, `matplotlib`, `pytest` and `pytest-xdist`) are installed from PyPI by the first `make` where they are missing. On a fresh machine:
 
     make          # sizes the driver and builds every netlist, bench, GDS and LEF under build/
-    make test     # the tests
+    make test     # the tests, one pytest-xdist worker a core (JOBS=N sets the count), one ngspice thread each
     PYTHONPATH=src python3 -m tats.cli check   # the static check's report
 
-The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. `tats netlist` also runs it on two chains of CML gates with the swing reference, and writes their levels to `netlists/cml_levels.csv`. The cascode bound holds the modulation current under (BVCEO − Vsat)/(RL + 2·Lpkg/tI) at every corner, where tI is the edge of the current in the bond wire, which the tool computes from the pair's switching window, the drive and the collector snubber. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails either, and `tats size` prints the bound's figures. The npn13G2 table behind Vsat is written by `PYTHONPATH=src python3 -m tats.characterise`.
+The static check compares every npn13G2 and hv MOS in every static state with the breakdown limits, at the four extremes of supply and temperature. `tats netlist` also runs it on two chains of CML gates with the swing reference, and writes their levels to `netlists/cml_levels.csv`. The cascode bound holds the modulation current under (BVCEO − Vsat)/Reff at every corner. Reff is the peak-to-peak excursion of the collector per ampere when the whole collector network (pad, snubber, bond wire, back termination, line and laser module with the laser dark and lit) is driven by a current ramp at the switching pair's steepest slope, which the tool computes from the pair's switching window and the drive. `tats netlist`, which `make` runs, and `tats build` write nothing for a design that fails either, and `tats size` and `tats bound` print the bound's figures. The npn13G2 table behind Vsat is written by `PYTHONPATH=src python3 -m tats.characterise`.
 
-The benches load each output with the reference load of the specification, whose laser is Tucker's large-signal model of the reference paper with the values of its Ortel SL-620 (`doc/laser_model.rst`). The `laser` bench checks the model against the paper's threshold and natural frequencies, and the `eye` bench measures bit errors, the current eye, edges, jitter, supply current and the light. The `swing` bench measures the swing reference's line current and the CML buffer's swing, and the `startup` bench ramps VCC from 0 over 20 us and checks that the reference reaches its level. `PYTHONPATH=src python3 -m tats.swing_study` simulates the ratio-set CML gate and a control gate with a fixed tail over process, temperature and supply, and writes `doc/swing_study.rst` in the form of the reference paper's Table I. After a sign-off run, `PYTHONPATH=src python3 -m tats.eyeplot build/signoff/ldd/spec/eye/tt --out eye.png --caption "..."` draws the current and light eyes of a run.
+The `breakdown` bench judges every static state (ISET at its maximum and at 0, data low and high, laser bias on and off) before its transient, and runs the transient only when no static state is already past a breakdown limit. The benches load each output with the reference load of the specification, whose laser is Tucker's large-signal model of the reference paper with the values of its Ortel SL-620 (`doc/laser_model.rst`). The `laser` bench checks the model against the paper's threshold and natural frequencies, and the `eye` bench measures bit errors, the current eye, edges, jitter, supply current and the light. The `swing` bench measures the swing reference's line current and the CML buffer's swing, and the `startup` bench ramps VCC from 0 over 20 us and checks that the reference reaches its level. `PYTHONPATH=src python3 -m tats.swing_study` simulates the ratio-set CML gate and a control gate with a fixed tail over process, temperature and supply, and writes `doc/swing_study.rst` in the form of the reference paper's Table I. After a sign-off run, `PYTHONPATH=src python3 -m tats.eyeplot build/signoff/ldd/spec/eye/tt --out eye.png --caption "..."` draws the current and light eyes of a run.
 
 `make views` copies the built netlists, benches and LEF over the committed ones in `netlists/`, `benches/` and `lef/`. `.ci/run` does all of the above from nothing, then runs the sign-off and prints `signoff/pending`.
 
