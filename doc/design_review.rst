@@ -3,8 +3,8 @@ Design review
 
 The plan of the driver was reviewed before any design work. Each finding below names the failing case,
 its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
-Findings 18 to 22 come from a later review of the laser, eye and swing-reference work, and stand in the
-first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
+Findings 18 to 22 come from a later review of the laser, eye and swing-reference work, and findings 23 to
+26 from a review of the network bound and the work after it. Both stand in the first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
 only with luck. The voltages and currents quoted in the failing cases are the review's own. The second table holds the cases of a second review of the plan, which was done by
 reading the plan and the specification.
 
@@ -61,13 +61,15 @@ Findings of the first review
    * - 5
      - The overshoot budget used the pre-driver's edge, not the edge of the current in the bond wire.
      - critical
-     - A snubber of RL (25 Ω) in series with a cap_cmim from each collector to VCC, the cap sized as the
-       least that keeps the bound with 5 % of margin at every corner (2.18 pF). The bound uses tI, the edge
-       of the bond-wire current, computed from the pair's window, the 130 ps drive and the snubber.
-     - ``test_edge_matches_a_simulated_bond_wire_current`` (the tool's tI within 25 % of a simulated pin
-       current edge at tt) and the other tests of ``tests/test_bound.py``; rows ``vce`` and ``breakdown``
-       of the ``breakdown`` bench; the fault ``no_snubber``, which the ``vce`` row does not catch (see
-       the design note Output stage, section Breakdown bench).
+     - A snubber of RL (25 Ω) in series with a cap_cmim from each collector to VCC. The cap was first the
+       least that kept the bound with 5 % of margin (2.18 pF), and is now Lpkg/RL² (0.80 pF, finding 23).
+       The bound drives the collector network with the pair's own edge, computed from the pair's window
+       and the 130 ps drive (finding 24).
+     - ``test_bond_wire_edge_and_snubber_current_agree_with_ngspice`` (the network's bond-wire edge and
+       snubber current within 5 % of ngspice on the same network) and the other tests of
+       ``tests/test_bound.py`` and ``tests/test_network.py``; rows ``vce`` and ``breakdown`` of the
+       ``breakdown`` bench; the fault ``no_snubber``, which the ``vce`` row does not catch (see the design
+       note Output stage, section Breakdown bench).
    * - 6
      - A fast disable edge overshoots past BVCEO.
      - major
@@ -206,6 +208,48 @@ Findings of the first review
        ``test_trapezoid_by_hand``, ``test_latency_either_side_of_half_a_ui_gives_the_same_figures`` and the
        other tests of ``tests/test_eye.py``; rows ``nrz_errors``, ``eye`` and ``eye_corners`` of the ``eye``
        bench.
+
+   * - 23
+     - The bound in its first form, (BVCEO − Vsat)/(RL + 2·Lpkg/tI), forced a 2.19 pF snubber. That
+       network is overdamped, leaves a tail of about 100 ps on each edge of the pin current, and the eye at
+       slow_hot came to 24.35 mA against 25 mA.
+     - major
+     - The snubber is Rs = RL and Cs = Lpkg/RL² (25 Ω and 0.80 pF), a constant-resistance network with the
+       bond wire, and the bound takes the collector network's own response (finding 24).
+     - Row ``eye_corners`` (30.22 mA at slow_hot, CI at commit 90052f5);
+       ``test_snubber_is_the_constant_resistance_pair``, ``test_constant_resistance_snubber_gives_rl_at_every_ramp``.
+   * - 24
+     - A network bound of the pad, the snubber, the bond wire and RL alone predicts 25 Ω, while the
+       reflection from the laser module moves the collector further, with its peak about 350 ps after
+       the edge, so it would bound nothing.
+     - major
+     - ``tats.bound.network`` holds the back termination, the line as a delay, the module and the laser's
+       small-signal resistance dark and lit, and drives them with a ramp up, a hold, a ramp down and a
+       hold of several round trips.
+     - ``test_reference_load_agrees_with_ngspice`` (28.805 Ω both), ``test_block_excursion_stays_under_the_bound``
+       (0.9429 V predicted against 0.9228 V in the block at fast_cold), the hand cases of
+       ``tests/test_network.py``, and ``test_just_past_the_bound_is_refused_and_just_inside_passes``.
+   * - 25
+     - The fault ``shrunk_cascode`` stopped every transient of the ``breakdown`` bench with a time step
+       too small in its lone Nx = 1 cascode, so the row gave no figure and the fault was not caught.
+     - major
+     - The bench judges the operating points of every static state first and runs no transient when one
+       is already past a limit, printing ``static_only = 1``. The tool's own bound is a second entry,
+       ``shrunk_cascode_bound``.
+     - Fault ``shrunk_cascode`` caught by ``breakdown`` (static stress 3.0 to 5.1) and
+       ``shrunk_cascode_bound``; row ``breakdown_transient``; ``test_shrunk_cascode_is_past_icmax_before_any_transient``,
+       ``test_static_state_past_a_limit_runs_no_transient`` and the other static tests of
+       ``tests/test_breakdown.py``.
+   * - 26
+     - The plan's CI budget undercounted the set-up, took targets for run times and left out benches and
+       the faults' own rebuilds, so it did not close on two cores.
+     - major
+     - Measured times go into each closing note and the plan's table. ``make test`` runs pytest-xdist with
+       one worker a core and one ngspice thread a run, and a test that needs an extracted netlist is a
+       ``signoff`` bench.
+     - ``.ci/run`` step times (at commit 90052f5 on a clean clone: install 2 s, build 41 s, test 165 s,
+       signoff 123 s, 5 min 31 s in all on eight cores); the ``Makefile``'s ``test`` target; ``test_no_module_of_the_package_imports_in_a_circle``
+       for the layered bench modules that came with it.
 
 Cases of the second review
 --------------------------

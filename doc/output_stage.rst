@@ -87,14 +87,43 @@ about 1 V below VCC, with a 0.3 mA load, brought out for the pre-driver's follow
 Collector snubbers
 ------------------
 
-Each collector has a snubber to VCC, an rppd in series with a cap_cmim, which carries the fast part of
-the current edge so that the bond wire sees a slower one. Both come from the sizing
-(``snubber_resistor`` and ``snubber_cap`` of the sized stage). The resistor is the load's
-high-frequency resistance, Rterm in parallel with Z0 (25 Ω, w = 10 um, l = 0.695 um), so that the
-collector never sees more than RL at any frequency and its swing does not peak. The capacitor is the
-least that keeps the cascode bound (next section) with 5 % of margin at every corner, found by
-bisection from L/RL² = 0.8 pF upward. It is 2.19 pF (38.19 um square, ``tats size`` at commit a8f2a7f),
-and fast_cold sets it.
+Each collector has a snubber to VCC, an rppd in series with a cap_cmim. Both come from the sizing
+(``snubber_resistor`` and ``snubber_cap`` of the sized stage) and from the load's parameters alone. The
+resistor is the load's high-frequency resistance RL, Rterm in parallel with Z0 (25 Ω), and the capacitor
+is Lpkg/RL² (0.80 pF). The snubber and the bond wire into RL then form a constant-resistance network,
+whose impedance is RL at every frequency, so the collector sees RL behind the pad capacitance and neither
+peaks nor lags. ``tats size`` gives 25.06 Ω (w = 10 um, l = 0.695 um) and 0.804 pF (23.095 um square).
+The cascode bound (next section) is then checked with these values, and a stage that lacks its 5 %
+margin at any corner is refused. The rppd's width is the larger of the choice (10 um) and what its heads
+need for the largest RMS current that the bound's network puts through it, 3.41 mA at 1.3 times
+(4.47 um).
+
+The first build sized the capacitor as the least that kept the bound in its earlier form,
+(BVCEO − Vsat)/(RL + 2·Lpkg/tI), which came to 2.19 pF (38.19 um square). That network is overdamped and
+leaves a tail of about 100 ps on each edge of the pin current. ``python3 tests/cases/eye_slow_hot.py``
+(schematic, the benches' 130 ps RC drive, at commit 90052f5) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Snubber
+     - eye at slow_hot
+     - rise / fall at slow_hot
+     - cascode VCE at fast_cold
+     - bound at fast_cold
+   * - 25 Ω, 2.19 pF
+     - 24.39 mA
+     - 144.4 / 135.9 ps
+     - 1.127 V
+     - 45.36 mA
+   * - 25 Ω, 0.80 pF
+     - 30.19 mA
+     - 90.0 / 83.2 ps
+     - 1.146 V
+     - 42.87 mA
+
+With the 0.80 pF snubber a faster drive opens the eye at slow_hot a little further (30.76, 31.03 and
+31.06 mA for 100, 80 and 60 ps, same run).
 
 The snubbers are drawn over the collector buses, above the cascodes. Each cap runs from the axis
 outward, its top plate (SNP or SNN) 1.64 um above the bus, and the Metal5 bottom plates of the two caps
@@ -114,7 +143,8 @@ the snubber current closes from one bottom plate to the other without entering t
 the sum of the two currents flows in the VCC lane. Its average is zero, as for any capacitor current,
 and the lane keeps the width of its bias current. ``python3 tests/cases/snubber_current.py`` toggles the
 switches at 2.5 Gb/s through a 130 ps RC stand-in for the pre-driver with ISET = 300 uA, on the
-schematic, and gave the currents below at commit ef37172.
+schematic, and gave the currents below at commit 90052f5. The bound's own figure for the RMS current, 3.41 mA, takes every bit as an
+edge at the pair's steepest slope, and lies 14 to 22 % above the simulated one.
 
 .. list-table::
    :header-rows: 1
@@ -124,50 +154,65 @@ schematic, and gave the currents below at commit ef37172.
      - slow_hot
      - fast_cold
    * - each snubber, peak
-     - −10.4 to 10.2 mA
-     - −9.5 to 9.3 mA
-     - −11.1 to 10.9 mA
+     - −7.4 to 7.0 mA
+     - −6.7 to 6.3 mA
+     - −8.0 to 7.5 mA
    * - OUTP snubber, rms
-     - 5.3 mA
-     - 5.5 mA
-     - 5.1 mA
+     - 2.91 mA
+     - 2.99 mA
+     - 2.80 mA
    * - sum of the two, peak
-     - −0.56 to 1.75 mA
-     - −0.56 to 2.07 mA
-     - −0.59 to 1.61 mA
+     - −0.51 to 1.50 mA
+     - −0.46 to 1.79 mA
+     - −0.58 to 1.33 mA
    * - sum of the two, rms
-     - 0.68 mA
-     - 0.71 mA
-     - 0.68 mA
+     - 0.50 mA
+     - 0.55 mA
+     - 0.48 mA
 
 Cascode bound
 -------------
 
 The cascode's VCE swings between Vsat, where it still conducts, and its off level, which must stay
-under BVCEO. The reference paper bounds the modulation current by Imod < (BV − Vsat)/RL, and in the
-kit's terms, with the bond wire's L·dI/dt added at each end of the swing, the tool uses
+under BVCEO. The reference paper bounds the modulation current by Imod < (BV − Vsat)/RL. On this chip the
+collector does not see RL alone, so the tool uses
 
-    Imod < (BVCEO − Vsat(J)) / (RL + 2·Lpkg/tI),
+    Imod < (BVCEO − Vsat(J)) / Reff(tI),
 
-where RL is Rterm in parallel with Z0 and tI is the 20 to 80 % time of the current in the bond wire.
-``tats.bound.edge`` computes tI. The differential drive rises as an RC edge of 130 ps from −0.3 V to
+where Reff is the peak-to-peak excursion of the collector node per ampere when the collector network is
+driven by a current ramp, rising and then falling, at the switching pair's steepest slope.
+
+``tats.bound.network`` holds the network in small signal, with VCC and ground both as ground: the pad
+capacitance and the snubber at the collector, the bond wire into the back termination, the line as a
+delay of ``tline`` in Branin's form, and at the far end the laser module (Rmatch, its 0.5 nH and 0.3 pF)
+and the laser's small-signal resistance. The laser is taken dark (2·VT/I at the keep-alive current, about
+2.9 Ω at 18 mA) and lit (about 0.03 Ω above threshold), and the worse of the two sets Reff. Both ends of
+the line are stepped exactly with the matrix exponential of each end's state equations, with inputs
+linear over each 0.5 ps step. The ramp rises, holds, falls and holds, and each hold lasts a number of
+round trips of the line plus twenty of the network's slowest time constants. The round trips are tried
+as 1, 2, 4, 8 and 16 until the collector lies within 0.5 % of its DC level at the end of each hold, and a
+network that does not settle by then is refused. The far end's reflection sets the peak, about 350 ps
+after the edge.
+
+``tats.bound.edge`` gives the ramp. The differential drive rises as an RC edge of 130 ps from −0.3 V to
 +0.3 V, and the fraction x of the tail in the side that turns on follows vd = VT·ln(x/(1 − x)) +
 re·I·(2x − 1), where re is the emitter resistance of one side's three npn13G2 (the model's 7.13 Ω ×
-4/Nx, with its corner factor and temperature exponent). That current leaves the collector node, which
-holds the pad capacitance, the snubber and the bond wire into RL, and the node's linear equations are
-integrated exactly in steps of 0.5 ps. The pair's window (20 to 80 %) is 2·(VT·ln 4 + 0.6·re·I),
-109 mV at tt.
+4/Nx, with its corner factor and temperature exponent). The ramp is the current over the pair's steepest
+slope (dI/dt), which for the logistic is 4·VT·τ/swing at tt without re. The pair's 20 to 80 % edge is
+reported as tI.
 
-``tats.bound.cascode`` checks the bound on the cascodes that the netlist holds (every npn13G2 whose
-collector is OUTP or OUTN), at each corner, with the modulation current raised by three sigma of
-mismatch. The current per emitter is held to ICMAX first, on its own, and Vsat comes from the kit's
-table (``python3 -m tats.characterise``), which refuses any current outside 0.25 to 3.5 mA rather than
-clamp it. A design that breaks the bound is refused with the device, J, Vsat, tI, RL and the margin in
+``tats.bound.cascode`` checks the bound on the cascodes and snubbers that the netlist holds (every
+npn13G2 whose collector is OUTP or OUTN, and an rppd from the output in series with a cap_cmim to VCC),
+at each corner, with the modulation current raised by three sigma of mismatch. The current per emitter
+is held to ICMAX first, on its own, and Vsat comes from the kit's table (``python3 -m
+tats.characterise``), which refuses any current outside 0.25 to 3.5 mA rather than clamp it. A design
+that breaks the bound is refused with the device, J, Vsat, tI, Reff, the laser state and the margin in
 the message. ``tats netlist`` and ``tats build`` run the bound and the static check before they write
-anything. A cascode group cut to one Nx = 1 device (the fault ``shrunk_cascode``) carries 33 mA in one
-emitter and is refused through ICMAX, not through VCE.
+anything, and ``tats bound`` prints the figures or the refusal. A cascode group cut to one Nx = 1 device
+(the fault ``shrunk_cascode``) carries 33 mA in one emitter and is refused through ICMAX, not through VCE,
+and the fault entry ``shrunk_cascode_bound`` runs ``tats bound`` on the planted copy to show it.
 
-``tats size`` at commit 714a348 gives these figures.
+``tats bound`` at commit 90052f5 gives these figures.
 
 .. list-table::
    :header-rows: 1
@@ -176,41 +221,53 @@ emitter and is refused through ICMAX, not through VCE.
      - Imod + 3σ
      - J
      - Vsat
-     - pair edge
      - tI
+     - ramp
+     - Reff (laser lit)
      - bound
    * - tt
      - 32.45 mA
      - 1.102 mA
      - 0.191 V
      - 47.6 ps
-     - 105.1 ps
-     - 35.02 mA
+     - 69.6 ps
+     - 28.36 Ω
+     - 42.63 mA
    * - slow_hot
      - 32.27 mA
      - 1.096 mA
      - 0.235 V
      - 60.3 ps
-     - 125.5 ps
-     - 35.34 mA
+     - 85.9 ps
+     - 27.87 Ω
+     - 41.80 mA
    * - fast_cold
      - 32.55 mA
      - 1.105 mA
      - 0.158 V
      - 37.5 ps
-     - 88.4 ps
-     - 34.21 mA
+     - 55.6 ps
+     - 28.97 Ω
+     - 42.88 mA
 
-Without the snubbers ``tats.bound.edge`` gives tI of about 42 ps at tt, and the bound 24.7 mA, under the
-32.45 mA that the stage carries (evaluated at commit 714a348), so the bound refuses the stage without
-them. The check reads each snubber from the netlist (an rppd from the output in series with a cap_cmim
-to VCC) and refuses an output that has none.
+Two comparisons in ``tests/test_network.py`` hold the network to simulation. The reference load with
+the sized snubber and the lit laser, driven by the 55.5 ps ramp of fast_cold, gives 28.805 Ω from
+``tats.bound.network`` and 28.805 Ω from an ngspice transient of the same linear network (at most 1 ps
+steps). The block's schematic at fast_cold, with the eye bench's drive and load, moved the OUTP
+collector by 0.9228 V from its least to its greatest value over the pattern, against the bound's
+prediction of 32.55 mA × 28.97 Ω = 0.9429 V, 2.2 % above it. The test requires the prediction to lie
+between the simulation and 1.3 times it. The hand cases of the same file give RL for a matched resistive
+network, RL + 2·Lpkg/tI for the bare bond wire with a slow ramp (30.03 Ω against 30.00 Ω), and RL within
+2 % for the constant-resistance snubber with ramps from 10 to 200 ps. The figures were printed by
+``python3 -m pytest tests/test_network.py`` at commit 90052f5.
 
-``test_edge_matches_a_simulated_bond_wire_current`` compares the tool's tI with a second simulation of
-the schematic at tt, with the same 130 ps drive and load and one rising data edge. At commit 307d38a
-(``python3 -m pytest -k simulated``) the simulated 20 to 80 % time of the pin current was 115.2 ps
-against the tool's 104.6 ps. The tool leaves out the devices' own capacitance on the collector node and
-reads about 10 % short, which is the safe side for the bound, and the test holds the two within 25 %.
+The prediction holds by the three sigma of mismatch in its current. Per ampere the block shows 29.41 Ω
+(0.9228 V over its 31.38 mA), 1.5 % above the network's 28.97 Ω, so the network misses something of the
+collector node, most likely the cascodes' own collector capacitance, which it leaves out. This is listed
+under Known weaknesses.
+
+Without the snubbers the network at fast_cold gives 38.6 Ω and a bound of 32.1 mA, just under
+the 32.55 mA that the stage carries. The check also refuses an output with no snubber outright.
 
 The Vsat table is the DC characteristic with the model's self-heating, as every bench simulates it. On a
 fast swing the device stays at the temperature it reached at VCE = 1 V. A probe with the self-heating
@@ -245,7 +302,12 @@ stepping (CI at commit ea7db1f). The ``imod`` deck therefore sets ``itl2`` to 50
 the static check keep the default, because with 500 the static check's sweeps took 82 s instead of 26 s
 (``tats check`` at commit 28097a3).
 
-``imod`` sweeps ISET from 0 to ``iset_max`` in 20 steps with data low and high. ``full_ma`` is the
+``imod`` sweeps ISET from ``iset_max`` down to 0 in 20 steps with data low and high. The sweep ran upward
+until the extracted stage with the 0.80 pF snubbers lost its operating point at 210 uA at slow_hot, with
+data low (``signoff run`` on the working tree just before commit 90052f5, whose deck still swept upward). Run again in the
+same folder, the downward sweep completed, while 40 upward steps and a higher ``itl1`` both stopped near
+the same point, so the bench now sweeps downward, as ``headroom`` does. The figures did not move
+(``imod_full`` 30.821 mA at tt sample 9, as before). ``full_ma`` is the
 amplitude at ``iset_max`` and ``zero_ma`` the absolute amplitude at ISET = 0, both at OUTP, and
 ``monotonic`` is 1 when the amplitude never falls as ISET rises.
 
@@ -398,6 +460,41 @@ Every bench run took between 0.23 and 0.35 s of ngspice time on this machine, at
 sample (timed by running each run folder's ``run.sp`` again with ``ngspice -b``). The ``spec`` check of
 the whole run took 21 s, drc 10 s, lvs 5 s and pex 4 s.
 
+With the 0.80 pF snubbers, ``signoff run signoff/ldd.toml`` in ``.ci/run`` on a clean clone at commit
+90052f5 passed drc, lvs, pex, lef and rebuilt for ``ldd_out`` of 308.8 x 191.0 um (58,985 um², 1,952 fF
+of wiring). The smaller snubber caps take 15.1 um off the height of commit 15c5d13 (308.8 x 206.1 um,
+63,646 um²). The static rows gave these figures (the ``vce`` and ``breakdown`` rows are in the section
+Breakdown bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``imod_full``
+     - at least 30 mA
+     - 31.30 mA; ten mismatch samples 30.82 to 31.70 mA
+     - 31.09 mA
+     - 31.38 mA
+   * - ``imod_zero``
+     - at most 0.3 mA
+     - 7.1e-7 mA
+     - 5.6e-5 mA
+     - 8.4e-8 mA
+   * - ``headroom_low``, −40 / 125 °C
+     - at least 0.3 V
+     - 0.378 / 0.389 V
+     - 0.339 / 0.345 V
+     - 0.405 / 0.399 V
+   * - ``headroom_high``, −40 / 125 °C
+     - at most 1.4 V
+     - 1.069 / 1.001 V
+     - 1.063 / 0.992 V
+     - 1.088 / 1.004 V
+
 Static check
 ------------
 
@@ -507,13 +604,29 @@ cascode, at commit fa07102. Re-running that deck with reltol = 1e-4, with gear i
 with a 2 ps maximum step completed, and reltol = 1e-4 moved the figures at tt and fast_cold by under
 0.05 mV, so the deck takes it.
 
-The deck saves every node voltage and device current (``.options savecurrents``) in the binary raw file
-``breakdown.raw``. ``python3 -m tats.measure breakdown`` then reads the netlist that the run simulated
-(``run.sp`` and its includes), lists every npn13G2 and hv MOS of ``ldd_out`` with its nets and Nx,
-reads the raw file with numpy and computes two figures. ``vce_max_v`` is the largest VCE of any
-npn13G2 at any time. VCE is read at the collector node, and the cascodes' collectors are OUTP and OUTN,
-on the chip side of the bond wire. ``stress`` is the largest ratio of a quantity below to its limit,
-over every device and every time point.
+The bench runs its static states first. ``signoff`` runs it as a command, ``python3 -m
+tats.breakdown_bench``, at each corner on the extracted cell. The command includes the corner's header
+and the cell's netlist after the title of ``benches/breakdown_static.sp`` and runs it. That deck takes
+every state that the transient holds as DC operating points: ISET at ``iset_max`` and at 0, each with
+data low and high, once with the laser bias on and once with it off, eight states in all, with every
+device current saved. ISET is swept downward, as in the ``headroom`` bench. When a static state already
+takes a device past a limit (a stress ratio above 1), the command prints that stress and
+``static_only = 1`` and runs no transient. A device driven that far can stop the simulator before the
+transient gives any figure, which is what the lone Nx = 1 cascode of the fault ``shrunk_cascode`` did.
+Otherwise it runs the transient deck ``benches/breakdown.sp`` to its end, prints ``static_only = 0`` and
+takes each figure as the greater of the static states' and the transient's. The row
+``breakdown_transient`` (``static_only`` at most 0) holds the clean design to running its transient at
+every corner. The command exits non-zero, and prints no figure, when ngspice exits non-zero or prints an
+error line, and when any figure cannot be read.
+
+The transient deck saves every node voltage and device current (``.options savecurrents``) in the
+binary raw file ``breakdown.raw``. The measurement (``tats.measure``) reads the netlist that the run
+simulated (``run.sp`` and its includes), lists every npn13G2 and hv MOS of ``ldd_out`` with its nets and
+Nx, reads the raw files with numpy and computes two figures. ``vce_max_v`` is the largest VCE of any
+npn13G2 at any time or in any static state. VCE is read at the collector node, and the cascodes'
+collectors are OUTP and OUTN, on the chip side of the bond wire. ``stress`` is the largest ratio of a
+quantity below to its limit, over every device and every time point and state. ``static_vce_max_v`` and
+``static_stress`` give the static states' own figures.
 
 .. list-table::
    :header-rows: 1
@@ -543,25 +656,31 @@ over every device and every time point.
 The limits are the corner's locked parameters, which ``signoff`` hands to the post step as
 ``SIGNOFF_BVCEO``, ``SIGNOFF_BVCBO``, ``SIGNOFF_BVEBO``, ``SIGNOFF_ICMAX_EMITTER``, ``SIGNOFF_BVDSS_HV``
 and ``SIGNOFF_VGATE_HV``, and the code holds no copy of them. The step also writes
-``breakdown_devices.txt`` in the run folder. Its first two lines name the device, the quantity and the
-time that set each figure, and the rest give every device's nets and its worst ratio of each quantity.
+``breakdown_devices.txt`` (the transient) and ``breakdown_static.txt`` (the static states) in the run
+folder. Their first two lines name the device, the quantity and the time or state that set each figure,
+and the rest give every device's worst ratio of each quantity.
 The measurement fails on an instance of anything other than a kit device, which could hide a
 transistor, on an npn13G2 without an integer Nx, on a device whose voltages or collector current were
 not saved, on a missing limit, on a raw file that is missing or garbled (its header, its byte count, a
-value that is not finite, a time axis that falls) and on a run that ends before the stimulus does.
+value that is not finite, a time axis that falls), on a static file that does not hold its four states
+and on a run that ends before the stimulus does.
 
-``tests/test_breakdown.py`` runs the bench on the schematic at tt. It checks that the devices measured
-are exactly the typed design's npn13G2 and hv MOS, that the stimulus holds the pattern, the time
+``tests/test_breakdown.py`` runs the transient on the schematic at tt. It checks that the devices
+measured are exactly the typed design's npn13G2 and hv MOS, that the stimulus holds the pattern, the time
 constant and the bias switching, and that ``vce_max_v`` is within 0.5 % of the cascodes' largest VCE
 from a second simulation, in which ngspice measures max(v(outp) − v(xdut.cep)) and max(v(outn) −
 v(xdut.cen)) itself. Hand-made waveforms take each quantity just past and just under its limit, pick
 the worst device and time from unequal values in both orders, and meet every refusal above. VCB cannot
 pass BVCBO unless VCE or the reverse VBE has passed its own limit first (VCB = VCE + VEB, and 1.4 V +
-1.0 V is less than 3.8 V), so for VCB the test checks the ratio alone.
+1.0 V is less than 3.8 V), so for VCB the test checks the ratio alone. For the static states, hand-made
+raw files put the worst state in either file, and a missing, garbled or incomplete file fails. With
+ngspice stood in for, a static VCE 0.1 % past BVCEO runs no transient and one 0.1 % inside runs it. On
+the schematic the static states of the clean design hold every limit at the three corners, and those
+of a copy with ``shrunk_cascode`` planted exceed ICMAX in a cascode at the three corners.
 
-The figures below come from ``.ci/run`` on a clean clone at commit 714a348 (``signoff run
-signoff/ldd.toml``), on the extracted netlist with the collector snubbers. The last column repeats the
-stage without snubbers, from the fault ``no_snubber`` of the same run.
+The figures below come from ``signoff run signoff/ldd.toml`` in ``.ci/run`` on a clean clone at commit
+90052f5, on the extracted netlist with the 0.80 pF snubbers. The last column repeats
+the stage without snubbers, from the fault ``no_snubber`` of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -569,31 +688,37 @@ stage without snubbers, from the fault ``no_snubber`` of the same run.
    * - Corner
      - ``vce_max_v``
      - ``stress``
+     - ``static_vce_max_v``
      - ``vce_max_v`` without snubbers
    * - tt
-     - 1.086 V
-     - 0.775
-     - 1.130 V
+     - 1.097 V
+     - 0.784
+     - 1.053 V
+     - 1.129 V
    * - slow_hot
-     - 1.012 V
-     - 0.723
-     - 1.035 V
+     - 1.063 V
+     - 0.759
+     - 0.992 V
+     - 1.063 V
    * - fast_cold
-     - 1.147 V
-     - 0.820
-     - 1.266 V
+     - 1.145 V
+     - 0.818
+     - 1.088 V
+     - 1.249 V
 
-At every corner both figures were set by the VCE of one OUTN cascode (the extracted device ``x87``),
-0.1 to 0.45 ns after a falling data edge, when the OUTN side turns off. Runs on the schematic at commit
-8511bf5 found the next largest ratios in the driver NMOS's \|VDS\| (0.44 to
-0.48) and the cascodes' collector current per emitter (0.31 to 0.32, about 1.1 mA), and no npn13G2 with
-a reverse base-emitter voltage.
+At every corner both transient figures were set by the VCE of one OUTN cascode (the extracted device
+``x87``) after a falling data edge. With the 2.19 pF snubbers of the first build, the same bench gave
+1.082, 1.042 and 1.126 V (``signoff sim signoff/ldd.toml breakdown`` at commit 15c5d13), so the faster
+edges of the constant-resistance snubber raise the peak VCE by 15 to 21 mV. Runs on the schematic at commit 8511bf5 found the next largest ratios
+in the driver NMOS's \|VDS\| (0.44 to 0.48) and the cascodes' collector current per emitter (0.31 to
+0.32, about 1.1 mA), and no npn13G2 with a reverse base-emitter voltage.
 
-The run times are those of ngspice alone, one thread, with each run folder's ``run.sp`` of that CI run
-run again with ``ngspice -b``, tt and slow_hot together and fast_cold after them: 37.7 s at tt
-(87 MB of binary raw file), 62.1 s at slow_hot (110 MB) and 34.4 s at fast_cold (75 MB). ngspice on this
-machine takes its thread count from its own ``num_threads`` variable and runs two threads whatever
-``OMP_NUM_THREADS`` says, so every bench deck and ``tats.sim`` set ``num_threads`` to 1.
+The command took 16.6 s at tt, 27.1 s at slow_hot and 16.4 s at fast_cold in that run, static states
+included (the times from each run folder's first file to its last, with ``signoff`` running several
+benches at a time on this 8-core machine). With the shrunk cascode planted it stopped after the static
+states, in 3.7, 6.0 and 3.9 s. ngspice on this machine takes its thread count from its own
+``num_threads`` variable and runs two threads whatever ``OMP_NUM_THREADS`` says, so every bench deck,
+``tats.sim`` and ``signoff``'s own set-up set ``num_threads`` to 1.
 
 Eye bench
 ---------
@@ -605,7 +730,7 @@ pre-driver replaces it. The transient starts from the operating point with data 
 at t = 0 is the settled zero. Data then goes high for 1 ns of settling, whose last 100 ps give the settled
 one. The lead-in 00 (the pattern's last two bits, which precede it in a repeated stream) follows, then
 the pattern, and the lead-out 01 (its first two bits), 8.2 ns in all at 2.5 Gb/s. The stimulus is
-defined once in ``tats.eye``, and ``tats.benches.eye`` writes the deck from it. The deck takes the
+defined once in ``tats.stimulus``, and ``tats.benches.eye`` writes the deck from it. The deck takes the
 ``breakdown`` bench's time-step control (trapezoidal integration, reltol = 1e-4, a maximum step of
 5 ps), saves the pin currents, the light of both lasers and the current of the VCC source, and writes
 them to ``eye.raw``.
@@ -650,8 +775,10 @@ below threshold. From the settled zero the laser turns on about 1.2 ns after the
 light is still rising at the end of the 1 ns settling, and at slow_hot the isolated one after 00 peaks
 at about a quarter of the settled light.
 
-The figures below come from ``signoff run signoff/ldd.toml`` in ``.ci/run`` at commit ea7db1f, on the
-extracted ``ldd_out``. The mismatch samples run at tt.
+The figures below come from ``signoff run signoff/ldd.toml`` in ``.ci/run`` on a clean clone at commit
+90052f5, on the extracted ``ldd_out``. The mismatch samples run at tt. The figures
+with the 2.19 pF snubbers of the first build, from ``signoff sim signoff/ldd.toml eye`` at commit
+15c5d13, follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -662,112 +789,83 @@ extracted ``ldd_out``. The mismatch samples run at tt.
      - fast_cold
      - tt, 5 samples
    * - ``bit_errors``
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
    * - ``eye_ma`` (at least 25)
-     - 25.95
-     - 24.35
-     - 27.36
-     - 25.67 to 26.20
+     - 31.24 (25.95)
+     - 30.22 (24.35)
+     - 31.26 (27.36)
+     - 31.01 to 31.66 (25.67 to 26.20)
    * - ``rise_ps`` / ``fall_ps``
-     - 119.9 / 114.0
-     - 146.5 / 135.0
-     - 99.7 / 97.8
-     - 118.8 to 120.3 / 112.5 to 117.7
+     - 73.9 / 65.7 (119.9 / 114.0)
+     - 92.1 / 82.6 (146.5 / 135.0)
+     - 61.2 / 53.2 (99.7 / 97.8)
+     - 72.7 to 74.6 / 64.4 to 68.5
    * - ``jitter_ps`` (stretch, at most 20)
-     - 11.4
-     - 13.1
-     - 10.7
-     - 8.5 to 19.1
+     - 10.7 (11.4)
+     - 11.5 (13.1)
+     - 10.3 (10.7)
+     - 8.0 to 17.3 (8.5 to 19.1)
    * - ``supply_ma`` (stretch, at most 25)
      - 5.71
      - 4.99
      - 6.62
-     - 5.69 to 5.71
+     - 5.68 to 5.70
    * - ``light_one`` / ``light_zero``
-     - 17.84 / 0.154
-     - 15.50 / 0.118
-     - 20.16 / 0.227
-     - 17.84 to 17.86 / 0.148 to 0.159
+     - 17.84 / 0.134
+     - 15.49 / 0.102
+     - 20.16 / 0.196
+     - 17.82 to 17.83 / 0.127 to 0.136
    * - ``extinction_db``
-     - 20.6
-     - 21.2
-     - 19.5
-     - 20.5 to 20.8
+     - 21.3
+     - 21.8
+     - 20.1
+     - 21.2 to 21.5
 
 ``signoff`` judges the ``eye`` row, which has mismatch samples, over its five samples at tt alone, and
 its ``values.csv`` lists no corner for it, as it lists none for ``imod_full``. The specification asks every
 row to hold at the three corners, so ``signoff/ldd.toml`` adds the rows ``eye_corners`` and
-``imod_full_corners``, which judge the same figures at tt, slow_hot and fast_cold. ``eye_corners`` is not
-met at slow_hot and stands in ``signoff/pending``.
+``imod_full_corners``, which judge the same figures at tt, slow_hot and fast_cold. ``eye_corners`` is met
+at every corner.
 
 Two figures were compared with a second calculation. The current into the VCC pin from DC operating
 points of the schematic, ``python3 tests/cases/supply_dc.py`` at commit f071f15, is 5.710, 4.991 and
 6.617 mA at tt, slow_hot and fast_cold with data low and high alike, against the eye's 5.711, 4.992 and
-6.617 mA. The tool's edge model gives the bond-wire current a 20 to 80 % time tI of 105, 126 and 88 ps
-(``tats size`` at commit 1d1769d), against the measured rise of 120, 146 and 100 ps and fall of 114, 135 and 98 ps. The
-model leaves out the cascode's own delay and the snubber's slow tail, so it is 10 to 20 % short.
+6.617 mA. The pin current's rise and fall are slower than the pair's own 20 to 80 % edge of the bound
+(47.6, 60.3 and 37.5 ps), because the RC drive's slow tail, the cascode's delay and the collector
+network all add to it. The bound does not use these figures, and it is compared with the collector's own
+excursion instead (section Cascode bound).
 
-``.ci/run`` at commit 28097a3 gave the same figures to the printed digits. In that run ngspice took
-20.2 s at tt, 22.2 s at slow_hot and 17.7 s at fast_cold, and 17.4 to 33.0 s for the samples, with
-``signoff`` running several benches at a time on this 8-core machine (the times from each run folder's
-deck to its log). The post step took under 1 s.
+In the run of the table the bench took 8.8 s at tt, 10.3 s at slow_hot and 8.8 s at fast_cold, and
+7.9 to 13.8 s for the samples, post step included, with ``signoff`` running several benches at a time on
+this 8-core machine (the times from each run folder's first file to its last).
 
 .. image:: eye_tt.png
    :width: 100%
 
 The picture shows the OUTP current eye at tt, folded over two UI about the measured eye centre with the
 ±0.1 UI window dashed, and the light 150 ps later. It was drawn by ``PYTHONPATH=src python3 -m
-tats.eyeplot`` from the run folder of the CI run at commit ea7db1f.
+tats.eyeplot`` from the run folder of the CI run at commit 90052f5.
 
 Eye at slow_hot
 ~~~~~~~~~~~~~~~
 
-At slow_hot the eye is 24.35 mA, 0.65 mA short. Every bit is right, and the opening is lost to a slow
-tail on both edges of the pin current (rise 146 ps, fall 135 ps). The tail comes from the collector
-snubber. The network from the collector current to the bond-wire current has the snubber's zero at
-Rs·Cs = 55 ps and a pole near (Rs + RL)·Cs = 110 ps, so about 0.44 of each step arrives with a time
-constant of about 100 ps, and 200 ps after a crossing 2 to 4 mA are still missing. ``python3
-tests/cases/eye_slow_hot.py`` at commit 5b44c32 tried the two ways out on the schematic, where the eye
-at slow_hot is 24.39 mA. The same script prints the bound for each snubber cap.
+With the first build's 2.19 pF snubbers the eye at slow_hot was 24.35 mA, 0.65 mA short. Every bit was
+right, and the opening was lost to a slow tail on both edges of the pin current (rise 146 ps, fall
+135 ps). The network from the collector current to the bond-wire current had the snubber's zero at
+Rs·Cs = 55 ps and a pole near (Rs + RL)·Cs = 110 ps, so about 0.44 of each step arrived with a time
+constant of about 100 ps. A faster drive did not close the eye (24.92 mA on the schematic with a 60 ps
+drive, ``python3 tests/cases/eye_slow_hot.py`` at commit 5b44c32). The earlier bound, which added
+2·Lpkg/tI to RL as if the whole L·dI/dt of the bond wire appeared at the collector, refused any smaller
+snubber.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - ``eye_ma`` at slow_hot
-     - ``vce_max_v`` at fast_cold
-   * - none (130 ps drive, 2.19 pF snubber)
-     - 24.39 mA
-     - 1.127 V
-   * - drive time constant 100 ps
-     - 24.71 mA
-     -
-   * - drive time constant 80 ps
-     - 24.85 mA
-     -
-   * - drive time constant 60 ps
-     - 24.92 mA
-     -
-   * - snubber 1.20 pF
-     - 28.75 mA
-     - 1.140 V
-   * - snubber 0.80 pF (Lpkg/RL²)
-     - 30.19 mA
-     - 1.146 V
-
-A faster drive does not close the eye, so the pre-driver alone will not. A snubber of Lpkg/RL² with
-Rs = RL makes the collector's load a constant 25 Ω, which passes the current to the bond wire with one
-time constant of Rs·Cs = 20 ps, and on the schematic it opens the eye to 30.19 mA while the peak VCE at
-fast_cold rises only from 1.127 to 1.146 V. The tool's cascode
-bound refuses it, with limits of 28.55, 30.00 and 26.64 mA at tt, slow_hot and fast_cold, because it
-adds 2·Lpkg/tI to RL as if the whole L·dI/dt of the bond wire appeared at the collector, while the
-snubber carries that part of the edge. The bound is a gate of the design and is not eased here, so the
-snubber stays at 2.19 pF, and the row stands in ``signoff/pending`` with both findings. Bounding the
-collector's excursion from the edge model's own network, which it already integrates, is the change that
-would let the snubber shrink.
+A snubber of Lpkg/RL² with Rs = RL makes the collector's load a constant 25 Ω and passes the current to
+the bond wire with one time constant of Rs·Cs = 20 ps. The bound now takes the collector network's own
+response (section Cascode bound), which accepts it with 9.3 to 9.5 mA of room, and the eye at slow_hot
+is 30.22 mA on the extracted stage, with the peak VCE at fast_cold raised from 1.126 to 1.145 V (tables
+above).
 
 Planted faults
 --------------
@@ -779,26 +877,26 @@ before it writes them (``tests/test_faults.py`` applies each patch to a copy and
 it), and only then can the design reach the benches.
 
 ``shrunk_cascode`` cuts each cascode group to one npn13G2 with Nx = 1, which then carries the whole
-output current in one emitter. The tool's bound refuses it through ICMAX, on current density, and not
-through VCE. To be drawn at all its lone cascode is strapped for 0.4 mA, and its collector bus is drawn
-as wide as the switch group's, so that the pad and the snubber land on it. ``signoff`` plants it twice.
-Against ``headroom_low`` it is caught: in CI at commit ea7db1f all six DC runs converged, with the
-lowest VCE of a conducting npn13G2 at 0.055 to 0.072 V against 0.3 V. With the diode that stood in for
-the laser, at commit 714a348, the operating point at tt and 125 °C did not converge, and that plant was
-not caught. Against ``breakdown`` it is not caught: at commit ea7db1f all three transients stopped with
-a time step too small in a lone cascode (tt at 1.58 ns, slow_hot at 12.69 ns, fast_cold at 1.32 ns),
-where the device runs away thermally in the model, and a run that stops gives no value. At commit
-714a348 slow_hot had completed, with a stress of 3.30 from 11.6 mA in one emitter and a VCE of 1.49 V.
-Probes of the shrunk schematic at tt, not committed, with four time-step settings (trapezoidal and gear
-integration, reltol 1e-3 and 1e-4, a looser gear at reltol 3e-3) all stopped at the same 9.45 ns, which
-points at the model, not the step control.
+output current in one emitter. To be drawn at all its lone cascode is strapped for 0.4 mA, and its
+collector bus is drawn as wide as the switch group's, so that the pad and the snubber land on it.
+``signoff`` plants it three times.
+
+* Against ``breakdown`` it is caught by the static states. In the run of the tables above, the lone
+  cascodes carried 3.9, 3.0 and 5.1 times ICMAX per emitter at tt, slow_hot and fast_cold with data low
+  at ISET = 300 uA, and the bench ran no transient. Before the static states, all three transients had
+  stopped with a time step too small in a lone cascode (tt at 1.58 ns, slow_hot at 12.69 ns, fast_cold
+  at 1.32 ns, CI at commit ea7db1f), where the device runs away thermally in the model, and a run that
+  stops gives no value.
+* Against ``headroom_low`` it is caught: in CI at commit ea7db1f all six DC runs converged, with the
+  lowest VCE of a conducting npn13G2 at 0.055 to 0.072 V against 0.3 V.
+* As ``shrunk_cascode_bound`` the entry runs ``tats bound`` on the planted copy, which must exit non-zero
+  and print "exceeds ICMAX". The tool refuses it through ICMAX, on current density, and not through VCE.
 
 ``no_snubber`` removes the collector snubbers. The ``vce`` row does not catch it, because with the
-bench's 130 ps RC drive the cascode reaches only 1.249 V at fast_cold without them, against 1.126 V with
-them (CI at commit ea7db1f). The edge that the pre-driver will give, and its least time constant at
-fast_cold, decide how much the snubbers are needed for VCE. The bound needs them at the 130 ps drive.
-
-The two plants that are not caught stand in ``signoff/pending`` with what their runs measured.
+bench's 130 ps RC drive the cascode reaches only 1.249 V at fast_cold without them, against 1.145 V with
+them (run of the tables above). The edge that the pre-driver will give, and its least time constant at
+fast_cold, decide how much the snubbers are needed for VCE. The bench's drive is not made faster to
+catch the fault, and the plant stands in ``signoff/pending`` with what its run measured.
 
 Base line during switching
 --------------------------
@@ -1001,8 +1099,13 @@ Known weaknesses
 * The ``eye`` bench's light figures are pattern figures, not settled ones. The laser's zero level lies
   far below threshold, its turn-on delay from a settled zero is about 1 ns at tt, and an isolated one
   after 00 lights only part way, so the optical eye depends strongly on the data's history.
-* The cascode bound adds the bond wire's whole L·dI/dt to the collector swing, although the snubber
-  carries the fast part of the edge. It holds the snubber at 2.19 pF, whose slow tail closes the eye at
-  slow_hot, where a constant-resistance snubber of 0.80 pF opened it to 30.19 mA on the schematic.
+* The cascode bound's network leaves out the devices' own capacitance on the collector node. At
+  fast_cold the block's collector moved 29.41 Ω per ampere of its simulated amplitude against the
+  network's 28.97 Ω, 1.5 % more, so the bound's prediction holds against the block only through the three
+  sigma of mismatch in its current (2.2 % above the simulated excursion).
+* The bound's ramp takes the pair's steepest slope under the bench's 130 ps RC drive. The pre-driver's
+  own edge will replace that drive, and the bound must be computed again with it.
+* The snubber's RMS current in the sizing takes every bit as an edge, which puts it 14 to 22 % above the
+  simulated current of a 1010 pattern.
 * The ``laser`` bench's figures do not change with the corner, since the laser runs at 27 °C, but it runs
   at all three corners, and each run spends most of its time on the driver's operating point.

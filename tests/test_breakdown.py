@@ -436,13 +436,19 @@ def bench_root(tmp_path: Path) -> tuple[Path, dict[str, str]]:
     return root, dict(ENVIRONMENT, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(root / "dut.spice"))
 
 
-def test_static_state_past_a_limit_runs_no_transient(tmp_path, monkeypatch):
+def bench_with_static_collector(tmp_path, monkeypatch, collector: float) -> tuple[list[str], str, Path, dict, Path]:
+    """The bench's runs and figures when the static states put xqa's collector at `collector` in one state."""
     root, environment = bench_root(tmp_path)
     folder = tmp_path / "run"
     folder.mkdir()
+    ran = fake_runs(monkeypatch, collector)
+    return ran, breakdown_bench.bench(folder, environment, root), folder, environment, root
+
+
+def test_static_state_past_a_limit_runs_no_transient(tmp_path, monkeypatch):
     # VCE just past BVCEO in one static state
-    ran = fake_runs(monkeypatch, 0.9 + 1.001 * LIMIT["bvceo"])
-    printed = breakdown_bench.bench(folder, environment, root)
+    ran, printed, folder, environment, root = bench_with_static_collector(tmp_path, monkeypatch,
+                                                                         0.9 + 1.001 * LIMIT["bvceo"])
     assert ran == [breakdown_bench.STATIC_RUN]
     assert "static_only = 1\n" in printed
     assert "stress = 1.001\n" in printed
@@ -452,11 +458,7 @@ def test_static_state_past_a_limit_runs_no_transient(tmp_path, monkeypatch):
 
 
 def test_static_states_inside_the_limits_run_the_transient(tmp_path, monkeypatch):
-    root, environment = bench_root(tmp_path)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    ran = fake_runs(monkeypatch, 0.9 + 0.999 * LIMIT["bvceo"])
-    printed = breakdown_bench.bench(folder, environment, root)
+    ran, printed, *_ = bench_with_static_collector(tmp_path, monkeypatch, 0.9 + 0.999 * LIMIT["bvceo"])
     assert ran == [breakdown_bench.STATIC_RUN, breakdown_bench.TRANSIENT_RUN]
     assert "static_only = 0\n" in printed
     # the static VCE, 1.3986 V, is above the hand-made transient's 1.0 V, so it is the figure

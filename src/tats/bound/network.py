@@ -17,6 +17,8 @@ from functools import lru_cache
 
 import numpy as np
 
+from tats.bound.edge import WINDOW_HIGH, WINDOW_LOW
+
 STEP = 0.5e-12
 TAYLOR_TERMS = 18
 # Each hold lasts a number of the line's round trips plus this many of the network's slowest time constant.
@@ -25,7 +27,6 @@ SETTLING_CONSTANTS = 20
 ROUND_TRIPS = (1, 2, 4, 8, 16)
 # the collector must lie this close to its DC level, relative to the DC step, at the end of each hold
 SETTLED = 0.005
-WINDOW_LOW, WINDOW_HIGH = 0.2, 0.8
 
 
 class NetworkError(ValueError):
