@@ -1102,7 +1102,11 @@ Known weaknesses
 * The cascode bound's network leaves out the devices' own capacitance on the collector node. At
   fast_cold the block's collector moved 29.41 Ω per ampere of its simulated amplitude against the
   network's 28.97 Ω, 1.5 % more, so the bound's prediction holds against the block only through the three
-  sigma of mismatch in its current (2.2 % above the simulated excursion).
+  sigma of mismatch in its current (2.2 % above the simulated excursion). More pad capacitance and a
+  larger laser resistance both lower the network's figure, so neither explains the gap. The bound drives
+  isolated edges, and on the same linear network in ngspice, a probe outside the tests, edges one UI
+  apart (0101) raised the excursion by 0.4 % (28.93 against 28.81 Ω at fast_cold), because the far end's
+  reflection of one edge meets the next.
 * The bound's ramp takes the pair's steepest slope under the bench's 130 ps RC drive. The pre-driver's
   own edge will replace that drive, and the bound must be computed again with it.
 * The snubber's RMS current in the sizing takes every bit as an edge, which puts it 14 to 22 % above the
