@@ -470,7 +470,8 @@ def test_bench_prints_the_greater_of_static_and_transient(order):
     worst = measure.Worst(1.1, "xqa", "vce", 0)
     low = measure.Worst(0.7, "xqa", "vce/bvceo", 0)
     static = measure.Static(worst if order == "static" else low, low, ("state",), {})
-    transient = {"vce_max_v": 0.7 if order == "static" else 1.1, "stress": 0.9}
+    transient = (measure.Worst(0.7 if order == "static" else 1.1, "xqb", "vce", 1e-9),
+                 measure.Worst(0.9, "xqb", "vce/bvceo", 1e-9))
     printed = breakdown_bench.figures(static, transient)
     assert "vce_max_v = 1.1\n" in printed and "stress = 0.9\n" in printed
 
@@ -491,11 +492,22 @@ def test_ngspice_error_fails_the_bench(tmp_path):
         breakdown_bench.simulate(tmp_path, "broken.sp", dict(os.environ))
 
 
-def test_garbled_transient_figure_fails():
-    with pytest.raises(MeasureError, match="not a number"):
-        breakdown_bench._printed("vce_max_v = 1.1\nstress = nan?\n")
-    with pytest.raises(MeasureError, match="no stress"):
-        breakdown_bench._printed("vce_max_v = 1.1\n")
+def test_garbled_transient_raw_file_fails_the_bench(tmp_path, monkeypatch):
+    root, environment = bench_root(tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    fake_runs(monkeypatch, 1.9)
+    original = breakdown_bench.simulate
+
+    def garbling(folder, deck, environment):
+        original(folder, deck, environment)
+        if deck == breakdown_bench.TRANSIENT_RUN:
+            raw = folder / "breakdown.raw"
+            raw.write_bytes(raw.read_bytes()[:-8])
+
+    monkeypatch.setattr(breakdown_bench, "simulate", garbling)
+    with pytest.raises(MeasureError, match="bytes of values"):
+        breakdown_bench.bench(folder, environment, root)
 
 
 # static states on the schematic at every corner

@@ -15,7 +15,6 @@ cannot be read: the command then exits non-zero and prints no figure.
 from __future__ import annotations
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,14 +37,11 @@ def compose(body: str, header: Path, netlist: Path, root: Path) -> str:
 
 
 def simulate(folder: Path, deck: str, environment: dict[str, str]) -> None:
-    """Runs one deck in the folder with ngspice in batch mode; a non-zero exit or an error line raises."""
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{Path(deck).stem}.out").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if sim.FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        reason = "; ".join(failures[:3]) if failures else f"exit status {result.returncode}"
-        raise MeasureError(f"ngspice failed on {deck}: {reason}")
+    """Runs one deck in the folder with signoff's set-up; a non-zero exit or an error line raises."""
+    try:
+        sim.ngspice(folder, deck, environment)
+    except sim.SimulationError as error:
+        raise MeasureError(str(error)) from None
 
 
 def _path(environment: dict[str, str], name: str) -> Path:
@@ -69,27 +65,13 @@ def static_detail(found: measure.Static) -> str:
     return "\n".join(lines) + "\n"
 
 
-def figures(static: measure.Static, transient: dict[str, float] | None) -> str:
+def figures(static: measure.Static, transient: tuple[measure.Worst, measure.Worst] | None) -> str:
     """The bench's figures: the static ones, and the greater of static and transient where both ran."""
     vce, stress = static.vce_max.value, static.stress.value
     if transient is not None:
-        vce, stress = max(vce, transient["vce_max_v"]), max(stress, transient["stress"])
+        vce, stress = max(vce, transient[0].value), max(stress, transient[1].value)
     return (f"static_vce_max_v = {static.vce_max.value:.6g}\nstatic_stress = {static.stress.value:.6g}\n"
             f"static_only = {0 if transient is not None else 1}\nvce_max_v = {vce:.6g}\nstress = {stress:.6g}\n")
-
-
-def _printed(text: str) -> dict[str, float]:
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"the transient's figure line '{line}' is not a number") from None
-    for name in ("vce_max_v", "stress"):
-        if name not in values:
-            raise MeasureError(f"the transient printed no {name}")
-    return values
 
 
 def bench(folder: Path, environment: dict[str, str], root: Path) -> str:
@@ -106,7 +88,7 @@ def bench(folder: Path, environment: dict[str, str], root: Path) -> str:
         return figures(static, None)
     (folder / TRANSIENT_RUN).write_text(compose((root / TRANSIENT_DECK).read_text(), header, netlist, root))
     simulate(folder, TRANSIENT_RUN, environment)
-    return figures(static, _printed(measure.breakdown_run(folder, environment, TRANSIENT_RUN)))
+    return figures(static, measure.transient_run(folder, environment, TRANSIENT_RUN))
 
 
 def main(argv: list[str]) -> int:

@@ -239,9 +239,10 @@ def breakdown(devices: list[Transistor], vectors: dict[str, np.ndarray], nodes: 
     return vce_max, stress, detail
 
 
-def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "run.sp",
-                  raw_name: str = "breakdown.raw") -> str:
-    """The breakdown figures of a finished run in a folder, as the bench prints them."""
+def transient_run(folder: Path, environment: dict[str, str], deck_name: str = "run.sp",
+                  raw_name: str = "breakdown.raw") -> tuple[Worst, Worst]:
+    """The largest VCE and stress of a finished breakdown transient in a folder, with every device's worst
+    ratios in breakdown_devices.txt."""
     deck_path, raw_path = folder / deck_name, folder / raw_name
     for path in (deck_path, raw_path):
         if not path.is_file():
@@ -263,6 +264,13 @@ def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "r
         lines.append(f"{device.name} {device.model} nets {' '.join(device.nets)}{nx} "
                      + " ".join(f"{quantity}={value:.4f}" for quantity, value in detail[device.name].items()))
     (folder / "breakdown_devices.txt").write_text("\n".join(lines) + "\n")
+    return vce_max, stress
+
+
+def breakdown_run(folder: Path, environment: dict[str, str], deck_name: str = "run.sp",
+                  raw_name: str = "breakdown.raw") -> str:
+    """The breakdown figures of a finished transient in a folder, as the bench prints them."""
+    vce_max, stress = transient_run(folder, environment, deck_name, raw_name)
     return f"vce_max_v = {vce_max.value:.6g}\nstress = {stress.value:.6g}\n"
 
 

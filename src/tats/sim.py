@@ -25,13 +25,31 @@ class SimulationError(RuntimeError):
 FAILURE = re.compile(r"error|aborted|doanalyses|no simulations run|timestep too small", re.IGNORECASE)
 
 
+def ngspice(folder: Path, deck: str, environment: dict[str, str], timeout: float | None = None,
+            failure: re.Pattern = FAILURE) -> str:
+    """Runs a deck in the folder with ngspice in batch mode and returns its output, also kept in DECK.out. A
+    missing ngspice, a time-out, a non-zero exit or an output line that failure matches raises."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError("ngspice is not on this machine")
+    try:
+        result = subprocess.run([program, "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice took longer than {timeout} s in {folder}") from None
+    output = result.stdout + result.stderr
+    (folder / f"{Path(deck).stem}.out").write_text(output)
+    failures = [line.strip() for line in output.splitlines() if failure.search(line)]
+    if result.returncode != 0 or failures:
+        reason = "; ".join(failures[:3]) if failures else f"exit status {result.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {reason}")
+    return output
+
+
 def batch(folder: Path, files: dict[str, str], timeout: float, failure: re.Pattern = FAILURE) -> str:
     """Writes files (run.sp among them) into folder with the kit's ngspice set-up, runs run.sp on one
     thread and returns ngspice's output. A missing ngspice or set-up, a time-out, a non-zero exit or an
     output line that failure matches raises."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimulationError("ngspice is not on this machine")
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     spiceinit = pdk_root / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
@@ -44,18 +62,7 @@ def batch(folder: Path, files: dict[str, str], timeout: float, failure: re.Patte
     for name, text in files.items():
         (folder / name).write_text(text)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=kit.KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice took longer than {timeout} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "run.out").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if failure.search(line)]
-    if result.returncode != 0 or failures:
-        reason = "; ".join(failures[:3]) if failures else f"exit status {result.returncode}"
-        raise SimulationError(reason)
-    return output
+    return ngspice(folder, "run.sp", environment, timeout, failure)
 
 
 def corner_header(limits: Path, corner: str, temp: float | None = None) -> str:
