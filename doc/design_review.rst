@@ -226,8 +226,8 @@ Findings of the first review
      - ``tats.bound.network`` holds the back termination, the line as a delay, the module and the laser's
        small-signal resistance dark and lit, and drives them with a ramp up, a hold, a ramp down and a
        hold of several round trips.
-     - ``test_reference_load_agrees_with_ngspice`` (28.805 Ω both), ``test_block_excursion_stays_under_the_bound``
-       (0.9429 V predicted against 0.9228 V in the block at fast_cold), the hand cases of
+     - ``test_reference_load_agrees_with_ngspice`` (28.805 Ω both, at commit 90052f5), ``test_block_excursion_stays_under_the_bound``
+       (0.9429 V predicted against 0.9228 V in the block at fast_cold, same commit), the hand cases of
        ``tests/test_network.py``, and ``test_just_past_the_bound_is_refused_and_just_inside_passes``.
    * - 25
      - The fault ``shrunk_cascode`` stopped every transient of the ``breakdown`` bench with a time step
@@ -236,7 +236,7 @@ Findings of the first review
      - The bench judges the operating points of every static state first and runs no transient when one
        is already past a limit, printing ``static_only = 1``. The tool's own bound is a second entry,
        ``shrunk_cascode_bound``.
-     - Fault ``shrunk_cascode`` caught by ``breakdown`` (static stress 3.0 to 5.1) and
+     - Fault ``shrunk_cascode`` caught by ``breakdown`` (static stress 3.0 to 5.1, CI at commit 90052f5) and
        ``shrunk_cascode_bound``; row ``breakdown_transient``; ``test_shrunk_cascode_is_past_icmax_before_any_transient``,
        ``test_static_state_past_a_limit_runs_no_transient`` and the other static tests of
        ``tests/test_breakdown.py``.

@@ -92,7 +92,7 @@ Each collector has a snubber to VCC, an rppd in series with a cap_cmim. Both com
 resistor is the load's high-frequency resistance RL, Rterm in parallel with Z0 (25 Ω), and the capacitor
 is Lpkg/RL² (0.80 pF). The snubber and the bond wire into RL then form a constant-resistance network,
 whose impedance is RL at every frequency, so the collector sees RL behind the pad capacitance and neither
-peaks nor lags. ``tats size`` gives 25.06 Ω (w = 10 um, l = 0.695 um) and 0.804 pF (23.095 um square).
+peaks nor lags. ``tats size`` at commit 90052f5 gives 25.06 Ω (w = 10 um, l = 0.695 um) and 0.804 pF (23.095 um square).
 The cascode bound (next section) is then checked with these values, and a stage that lacks its 5 %
 margin at any corner is refused. The rppd's width is the larger of the choice (10 um) and what its heads
 need for the largest RMS current that the bound's network puts through it, 3.41 mA at 1.3 times
@@ -185,8 +185,10 @@ driven by a current ramp, rising and then falling, at the switching pair's steep
 ``tats.bound.network`` holds the network in small signal, with VCC and ground both as ground: the pad
 capacitance and the snubber at the collector, the bond wire into the back termination, the line as a
 delay of ``tline`` in Branin's form, and at the far end the laser module (Rmatch, its 0.5 nH and 0.3 pF)
-and the laser's small-signal resistance. The laser is taken dark (2·VT/I at the keep-alive current, about
-2.9 Ω at 18 mA) and lit (about 0.03 Ω above threshold), and the worse of the two sets Reff. Both ends of
+and the laser's small-signal resistance (``tats.laser.small_signal_resistance``). The laser is taken dark,
+at its current while this side sinks the stage's current, and lit, at its current with the keep-alive
+alone (2.77 Ω at 18.5 mA and 0.028 Ω at 35.6 mA at 3.465 V, evaluated at commit 90052f5), and the worse
+of the two sets Reff. Both ends of
 the line are stepped exactly with the matrix exponential of each end's state equations, with inputs
 linear over each 0.5 ps step. The ramp rises, holds, falls and holds, and each hold lasts a number of
 round trips of the line plus twenty of the network's slowest time constants. The round trips are tried
@@ -267,7 +269,8 @@ collector node, most likely the cascodes' own collector capacitance, which it le
 under Known weaknesses.
 
 Without the snubbers the network at fast_cold gives 38.6 Ω and a bound of 32.1 mA, just under
-the 32.55 mA that the stage carries. The check also refuses an output with no snubber outright.
+the 32.55 mA that the stage carries (``tats.bound.network`` with the snubber left out, evaluated at commit
+90052f5 outside the tests). The check also refuses an output with no snubber outright.
 
 The Vsat table is the DC characteristic with the model's self-heating, as every bench simulates it. On a
 fast swing the device stays at the temperature it reached at VCE = 1 V. A probe with the self-heating
@@ -307,7 +310,7 @@ until the extracted stage with the 0.80 pF snubbers lost its operating point at 
 data low (``signoff run`` on the working tree just before commit 90052f5, whose deck still swept upward). Run again in the
 same folder, the downward sweep completed, while 40 upward steps and a higher ``itl1`` both stopped near
 the same point, so the bench now sweeps downward, as ``headroom`` does. The figures did not move
-(``imod_full`` 30.821 mA at tt sample 9, as before). ``full_ma`` is the
+(``imod_full`` 30.821 mA at tt sample 9, as at commit a8f2a7f, in CI at commit 90052f5). ``full_ma`` is the
 amplitude at ``iset_max`` and ``zero_ma`` the absolute amplitude at ISET = 0, both at OUTP, and
 ``monotonic`` is 1 when the amplitude never falls as ISET rises.
 
@@ -463,7 +466,7 @@ the whole run took 21 s, drc 10 s, lvs 5 s and pex 4 s.
 With the 0.80 pF snubbers, ``signoff run signoff/ldd.toml`` in ``.ci/run`` on a clean clone at commit
 90052f5 passed drc, lvs, pex, lef and rebuilt for ``ldd_out`` of 308.8 x 191.0 um (58,985 um², 1,952 fF
 of wiring). The smaller snubber caps take 15.1 um off the height of commit 15c5d13 (308.8 x 206.1 um,
-63,646 um²). The static rows gave these figures (the ``vce`` and ``breakdown`` rows are in the section
+63,646 um², the bounding box of the GDS that ``make`` wrote at that commit). The static rows gave these figures (the ``vce`` and ``breakdown`` rows are in the section
 Breakdown bench).
 
 .. list-table::
@@ -863,7 +866,8 @@ snubber.
 
 A snubber of Lpkg/RL² with Rs = RL makes the collector's load a constant 25 Ω and passes the current to
 the bond wire with one time constant of Rs·Cs = 20 ps. The bound now takes the collector network's own
-response (section Cascode bound), which accepts it with 9.3 to 9.5 mA of room, and the eye at slow_hot
+response (section Cascode bound), which accepts it with 9.5 to 10.3 mA of room (``tats bound`` at commit
+90052f5), and the eye at slow_hot
 is 30.22 mA on the extracted stage, with the peak VCE at fast_cold raised from 1.126 to 1.145 V (tables
 above).
 
@@ -1101,11 +1105,12 @@ Known weaknesses
   after 00 lights only part way, so the optical eye depends strongly on the data's history.
 * The cascode bound's network leaves out the devices' own capacitance on the collector node. At
   fast_cold the block's collector moved 29.41 Ω per ampere of its simulated amplitude against the
-  network's 28.97 Ω, 1.5 % more, so the bound's prediction holds against the block only through the three
+  network's 28.97 Ω, 1.5 % more (``python3 -m pytest tests/test_network.py`` at commit 90052f5), so the bound's prediction holds against the block only through the three
   sigma of mismatch in its current (2.2 % above the simulated excursion). More pad capacitance and a
-  larger laser resistance both lower the network's figure, so neither explains the gap. The bound drives
-  isolated edges, and on the same linear network in ngspice, a probe outside the tests, edges one UI
-  apart (0101) raised the excursion by 0.4 % (28.93 against 28.81 Ω at fast_cold), because the far end's
+  larger laser resistance both lower the network's figure, so neither explains the gap (probes of
+  ``tats.bound.network`` at commit 90052f5, outside the tests). The bound drives isolated edges, and on
+  the same linear network in ngspice, a probe outside the tests at commit 90052f5, edges one UI apart
+  (0101) raised the excursion by 0.4 % (28.93 against 28.81 Ω at fast_cold), because the far end's
   reflection of one edge meets the next.
 * The bound's ramp takes the pair's steepest slope under the bench's 130 ps RC drive. The pre-driver's
   own edge will replace that drive, and the bound must be computed again with it.
