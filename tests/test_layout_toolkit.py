@@ -119,3 +119,18 @@ def test_pmos_shorter_than_its_least_length_fails(top):
     with pytest.raises(ValueError, match="l >= 0.4"):
         sg13_hv_pmos(top, 2.0, 0.39, 1, name="p", nets={"D": "D", "G": "G", "S": "S", "B": "S"},
                      currents={"D": 1e-4, "G": 1e-6, "S": 1e-4})
+
+
+def test_pcell_library_preprocesses_in_a_folder_of_its_own(tmp_path):
+    # A folder where the kit's fixed preprocessing file would go makes a write to that name fail, as a build
+    # running beside this one does when it removes the file first.
+    import os
+    import subprocess
+
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    result = subprocess.run([sys.executable, "-c", "from tats.layout import pcells; pcells.library()"],
+                            env=dict(os.environ, TMPDIR=str(tmp_path),
+                                     PYTHONPATH=str(Path(__file__).resolve().parents[1] / "src")),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["via_stack_code_pre.py"]

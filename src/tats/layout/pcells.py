@@ -6,6 +6,7 @@ sg13g2_pycell_lib registers SG13_dev, which carries no technology, so any layout
 
 import math
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from functools import cache
 
@@ -79,7 +80,15 @@ def library() -> db.Library:
     for folder in (python / "pycell4klayout-api" / "source" / "python", python):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's library preprocesses some cells through a fixed file name in the temporary folder, so builds
+    # side by side (signoff's planted faults) race on it and one fails; each import takes a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="tats_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
