@@ -4,7 +4,7 @@ Design review
 The plan of the driver was reviewed before any design work. Each finding below names the failing case,
 its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
 Findings 18 to 22 come from a later review of the laser, eye and swing-reference work, and findings 23 to
-26 from a review of the network bound and the work after it. Both stand in the first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
+29 from a review of the network bound and the work after it. Both stand in the first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
 only with luck. The voltages and currents quoted in the failing cases are the review's own. The second table holds the cases of a second review of the plan, which was done by
 reading the plan and the specification.
 
@@ -250,6 +250,31 @@ Findings of the first review
      - ``.ci/run`` step times (at commit 90052f5 on a clean clone: install 2 s, build 41 s, test 165 s,
        signoff 123 s, 5 min 31 s in all on eight cores); the ``Makefile``'s ``test`` target; ``test_no_module_of_the_package_imports_in_a_circle``
        for the layered bench modules that came with it.
+   * - 27
+     - A run of the eye deck with a pattern of about 50 ns, on the extracted stage with the bench's RC drive,
+       stopped at typical at 47.1 ns with a time step too small in a tail device.
+     - major
+     - Not fixed yet. The eye deck is to complete long runs at every corner once it drives the data inputs,
+       with its settings named in the design note.
+     - Not covered yet. It comes with the benches through the data inputs, which wait for the operating
+       point of the whole cell (``doc/predriver.rst``, What stops the cell).
+   * - 28
+     - No collector rail keeps the switch-base followers under 1.4 V at both extremes: VCC gives 2.38 V and
+       VCCL 1.46 V at 3.465 V and 125 °C, and two followers from VCC cannot reach VREP at 3.135 V and −40 °C.
+     - major
+     - One follower from each load node, with a shift that follows VCC − VREP − VBE, and the followers'
+       collectors on VRAIL, a rail (1 − k)·(VCC − VREP − VBE) above VREP (``doc/predriver.rst``). The rail is
+       0.59 to 0.99 V above VREP, not 0.9 V, since VCC is only 1.72 V above VREP at 3.135 V and −40 °C.
+     - ``python3 tests/cases/predriver_schematic.py op`` on the schematic (VRAIL − VREP 0.59 to 0.99 V, switch
+       base within −13 and +28 mV of VREP, at the operating points that converged); ``tests/test_predriver.py``.
+       The static check and ``headroom`` rows wait for the whole cell.
+   * - 29
+     - With the pattern shifted by half its length on the unselected input, a stuck SEL gives a waveform that
+       the eye measurement cannot align, and it refuses instead of counting errors.
+     - minor
+     - Not fixed yet. The unselected input is to carry the complement of the selected stream, so that a stuck
+       SEL gives 14 bit errors.
+     - Not covered yet. It comes with the ``eye`` bench through the data inputs and the fault ``sel_stuck``.
 
 Cases of the second review
 --------------------------

@@ -2,7 +2,7 @@
 
 TATS sizes a current-mode laser-diode driver on IHP SG13G2 from equations written as Python code, and writes each block's SPICE netlist, its GDS through the kit's SG13_dev PCells, and its LEF. The design follows the 2.5 Gb/s laser-driver IC of Riishøj ("2.5 Gb/s Laser-Driver GaAs IC", J. Lightwave Technol., 1993), redrawn with the SiGe HBTs of SG13G2. It is meant for people who model burst-mode optical transmitters and need a driver whose every size can be traced to an equation.
 
-The first cell is `ldd_out`, the cascode output stage with its tail mirror, cascode reference, replica level, keep-alive and reduced rail VCCL. The swing reference `swing_ref` and the CML buffer `cml_buf` are laid out and signed off as cells of their own (`doc/cml_family.rst`, `doc/cells_layout.rst`). The swing reference's current makes every CML swing a product of ratios, and the buffer is the first gate of the family that the pre-driver and the selector will use. The pre-driver and the 2:1 selector join `ldd_out` later, with the swing reference.
+The first cell is `ldd_out`, the cascode output stage with its tail mirror, cascode reference, replica level, keep-alive and reduced rail VCCL. The swing reference `swing_ref` and the CML buffer `cml_buf` are laid out and signed off as cells of their own (`doc/cml_family.rst`, `doc/cells_layout.rst`). The swing reference's current makes every CML swing a product of ratios, and the buffer is the first gate of the family that the pre-driver and the selector will use. The 2:1 selector and the pre-driver are sized by the tool (`tats size`, `doc/predriver.rst`), and join `ldd_out` with the swing reference once the whole cell's operating point converges at every corner, which it does not yet.
 
 ## Setting up and running
 
