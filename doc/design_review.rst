@@ -265,7 +265,7 @@ Findings of the first review
      - One follower from each load node, with a shift that follows VCC − VREP − VBE, and the followers'
        collectors on VRAIL, a rail (1 − k)·(VCC − VREP − VBE) above VREP (``doc/predriver.rst``). The rail is
        0.59 to 0.99 V above VREP, not 0.9 V, since VCC is only 1.72 V above VREP at 3.135 V and −40 °C.
-     - ``python3 tests/cases/predriver_schematic.py op`` on the schematic (VRAIL − VREP 0.59 to 0.99 V, switch
+     - ``python3 tests/cases/predriver_schematic.py op`` on the schematic at commit 482286d (VRAIL − VREP 0.59 to 0.99 V, switch
        base within −13 and +28 mV of VREP, at the operating points that converged); ``tests/test_predriver.py``.
        The static check and ``headroom`` rows wait for the whole cell.
    * - 29

@@ -5,7 +5,7 @@ The 2:1 selector and the pre-driver take the data from on-chip CML levels (high 
 output stage's switch bases. Both are sized by the tool (``tats.sizing.selector`` and
 ``tats.sizing.predriver``), and ``tats.sizing.driver`` joins them with the swing reference and the output
 stage into one flat cell with the ports VCC, GND, ISET, D1P/D1N, D2P/D2N, SELP/SELN, OUTP and OUTN. ``tats
-size`` prints their main values. They are not yet part of the signed-off ``ldd_out`` (see the last section).
+size`` prints their main values, and the values below are its output at commit 482286d. They are not yet part of the signed-off ``ldd_out`` (see the last section).
 
 Selector
 --------
@@ -19,7 +19,8 @@ tail sits two VBE below VCC, so its degeneration is sized at 3.465 V and 125 °C
 
 The tail follows from the load: the pre-driver's pair (Nx = 2), the two upper collectors on each output and
 50 fF of wire, which is what the first extraction of the whole cell gave for the longer of the two outputs
-(49 fF). For a 40 ps edge (a tenth of a bit) this gives 0.75 mA and 402 Ω, with Nx = 1 in every pair.
+(49 fF, in the extraction of the layout kept on the branch ``issue-15-ldd-out-whole``, commit 75f1ab5). For a
+40 ps edge (a tenth of a bit) this gives 0.75 mA and 402 Ω, with Nx = 1 in every pair.
 
 Pre-driver
 ----------
@@ -29,7 +30,7 @@ selector's loads, a level shift, and an emitter follower on each side that drive
 
 The switch bases must sit at VREP when high and a swing lower when low, where VREP is the output stage's
 replica of its cascode reference. VCC − VREP − VBE varies from about 0.78 V at 3.135 V and −40 °C to 1.30 V at
-3.465 V and 125 °C, so no fixed shift can do it, and two followers from VCC cannot reach VREP at 3.135 V
+3.465 V and 125 °C (by hand from the kit's VBE table and the VREP of the runs below), so no fixed shift can do it, and two followers from VCC cannot reach VREP at 3.135 V
 and −40 °C at all. Each load node therefore feeds its follower's base through a resistor Rs, which a sink
 pulls with a current Is that follows VCC − VREP − VBE:
 
@@ -44,9 +45,9 @@ a VBE less the swing, so the sizing refuses a shift current that leaves the pair
 headroom floor (``test_pair_headroom_refused_just_past_its_margin``).
 
 The followers cannot take their collectors from VCC (2.4 V across them at 3.465 V and 125 °C) or from VCCL
-(1.46 V). Their rail VRAIL comes from a follower whose base hangs k = 0.25 of the same shift below VCC, from a
+(1.46 V), by the design review's own figures. Their rail VRAIL comes from a follower whose base hangs k = 0.25 of the same shift below VCC, from a
 resistor fed by a fourth copy of Im through two diodes. VRAIL − VREP is then (1 − k)·(VCC − VREP − VBE),
-0.59 V to 0.99 V in the runs below, which keeps the followers between about 0.6 V and 1.3 V of VCE and
+0.59 V to 0.99 V in the operating points below, which keeps the followers between about 0.6 V and 1.3 V of VCE and
 their VBC under 0.4 V at 3.135 V and −40 °C. By the equations the rail follower itself sees
 k·(VCC − VREP − VBE) + VBE, about 1.14 V at every extreme. The plan's rail of about 0.9 V above VREP cannot be made at 3.135 V and −40 °C, where VCC
 is only 1.72 V above VREP. The followers pull down into 707 Ω (2 mA with their side high), and a 2 pF
@@ -55,8 +56,8 @@ cap_cmim holds VRAIL.
 Figures on the schematic
 ------------------------
 
-``python3 tests/cases/predriver_schematic.py`` runs the whole driver's schematic through its data inputs,
-with a nodeset on the swing reference's PMOS gate lines (``driver.nodesets``). The operating points at the
+``python3 tests/cases/predriver_schematic.py``, run at commit 482286d, runs the whole driver's schematic through its data inputs,
+with a nodeset on the swing reference's PMOS gate lines (``driver.GATE_DROPS``). The operating points at the
 four extremes of supply and temperature for each process put the switch base's high level within −13 mV and
 +28 mV of VREP: −6 to −13 mV at −40 °C and 3.135 V, and +15 to +28 mV at 125 °C and 3.465 V. The error at
 125 °C is mostly the sinks' base current taken from the mirror node, about 2 % of Im where beta is lowest.
@@ -82,8 +83,10 @@ What stops the cell
 -------------------
 
 With the swing reference, the selector and the pre-driver inside, the schematic's operating point converged
-in only 34 of 48 runs (the four extremes for each process, each data and SEL level). Every failure ends in
-NaN in a swing-reference device. A bisection on the schematic showed that the output stage and the
+in only 34 of 48 runs (the four extremes for each process, each data and SEL level; the script above at commit
+482286d). Every failure ends in
+NaN in a swing-reference device. The rest of this paragraph comes from probes on the schematic at the
+sizing of commit 482286d whose scripts are not kept in the repository. A bisection on the schematic showed that the output stage and the
 pre-driver with the swing reference converge in every case tried, and that the selector brings the failures:
 the reference with the selector alone, and no laser load, converged in 18 of 24. ``.options rshunt=1e9``
 helps the DC sweeps (46 of 48 ramps of VCC from 1 V) but stops every transient with a time step too small in

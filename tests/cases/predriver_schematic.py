@@ -18,7 +18,7 @@ LIMITS = ROOT / "signoff" / "ldd.limits.toml"
 OUT = ROOT / "build" / "predriver_schematic"
 SIZED = driver.size(spec.from_limits(LIMITS))
 NETLIST = driver.circuit(SIZED).spice("tats netlist")
-NODESET = ".nodeset " + " ".join(f"v(xdut.{net.lower()})={{vdd-{drop:g}}}" for net, drop in driver.nodesets().items())
+NODESET = ".nodeset " + " ".join(f"v(xdut.{net.lower()})={{vdd-{drop:g}}}" for net, drop in driver.GATE_DROPS.items())
 PORTS = " ".join("0" if port == "GND" else port.lower() for port in driver.PORTS)
 
 

@@ -123,14 +123,10 @@ def cml_buf_currents(family: cml.CmlFamily, circuit: Subcircuit) -> dict[str, fl
     margin. The whole tail may flow in one load, and each follower carries its source's current."""
     b = family.buffer
 
-    def highest(mirror: cml.Mirror) -> float:
-        return max(cml.mirror_current(mirror, passive, hbt, temp, cml.line_current(family, passive, hbt, temp))
-                   for passive, hbt in CORNERS for temp in TEMPERATURES)
-
     line = max(cml.line_current(family, passive, hbt, temp) for passive, hbt in CORNERS
                for temp in TEMPERATURES) * CURRENT_MARGIN
-    tail = max(highest(b.mirror), b.tail) * CURRENT_MARGIN
-    follower = max(highest(b.source), b.follower) * CURRENT_MARGIN
+    tail = max(cml.highest_current(family, b.mirror), b.tail) * CURRENT_MARGIN
+    follower = max(cml.highest_current(family, b.source), b.follower) * CURRENT_MARGIN
     beta = min(min(table.values()) for table in kit.BETA_TABLE.values())
     currents = {"IREF": line + (tail + 2 * follower) / beta, "RE": line, "TAIL": tail, "QP": tail, "QN": tail,
                 "INP": tail / beta, "INN": tail / beta, "OUTP": follower, "OUTN": follower, "SEP": follower,

@@ -112,6 +112,19 @@ def line_current(family: CmlFamily, passive: str, hbt: str, temp: float) -> floa
     return sum(swing_ref.reference_current(family.reference, passive, hbt, temp))
 
 
+# the kit's corners of the passives and the npn13G2, and the temperatures at which a mirror is judged
+PASSIVES = ("typ", "wcs", "bcs")
+HBTS = ("typ", "wcs", "bcs")
+
+
+def highest_current(family: CmlFamily, mirror: Mirror) -> float:
+    """A mirror's output at its highest over the corners of passives and npn13G2 and the ends and middle of the
+    temperature range, from the line that the swing reference gives there."""
+    temps = (family.spec.supply.temp_min, 27.0, family.spec.supply.temp_max)
+    return max(mirror_current(mirror, passive, hbt, temp, line_current(family, passive, hbt, temp))
+               for passive in PASSIVES for hbt in HBTS for temp in temps)
+
+
 def swing(family: CmlFamily, passive: str = "typ", hbt: str = "typ", temp: float = 27.0) -> float:
     """The buffer's swing by the ratio equation: k·(RL/R1)·VT·ln(n) + k·(RL/R2)·VBE, where k is the tail's
     mirror ratio Itail/Iref. Only ratios of rppd enter, so the sheet resistance and its coefficient cancel."""
@@ -275,19 +288,25 @@ def selector_circuit(family: CmlFamily, name: str = "cml_sel") -> Subcircuit:
     npn, rppd = _devices(cell)
 
     _tail_mirror(cell, s.mirror, family.choices.reference_nx)
+    series_gate(cell, s.upper_nx, s.lower_nx, s.rl)
+    return cell
+
+
+def series_gate(cell: Subcircuit, upper_nx: int, lower_nx: int, rl: Resistor) -> None:
+    """The pairs and loads of a two-level series-gated gate over TAIL: SP high passes D1, SP low passes D2."""
+    npn, rppd = _devices(cell)
 
     # lower pair
-    npn("s1", "E1", "SP", "TAIL", s.lower_nx, "lower_pair")
-    npn("s2", "E2", "SN", "TAIL", s.lower_nx, "lower_pair")
+    npn("s1", "E1", "SP", "TAIL", lower_nx, "lower_pair")
+    npn("s2", "E2", "SN", "TAIL", lower_nx, "lower_pair")
 
     # upper pairs share the loads
-    npn("d1p", "QN", "D1P", "E1", s.upper_nx, "upper_pair")
-    npn("d1n", "QP", "D1N", "E1", s.upper_nx, "upper_pair")
-    npn("d2p", "QN", "D2P", "E2", s.upper_nx, "upper_pair")
-    npn("d2n", "QP", "D2N", "E2", s.upper_nx, "upper_pair")
-    rppd("lp", "VCC", "QP", s.rl, "load")
-    rppd("ln", "VCC", "QN", s.rl, "load")
-    return cell
+    npn("d1p", "QN", "D1P", "E1", upper_nx, "upper_pair")
+    npn("d1n", "QP", "D1N", "E1", upper_nx, "upper_pair")
+    npn("d2p", "QN", "D2P", "E2", upper_nx, "upper_pair")
+    npn("d2n", "QP", "D2N", "E2", upper_nx, "upper_pair")
+    rppd("lp", "VCC", "QP", rl, "load")
+    rppd("ln", "VCC", "QN", rl, "load")
 
 
 @dataclass(frozen=True)

@@ -34,15 +34,10 @@ class Block:
 
 
 # Drop below VCC of the swing reference's PMOS gate lines PG and PC at their operating point (1.26 and 1.25 V in
-# the op of ldd_out at tt), given to ngspice as a nodeset. Without it the schematic's op failed in 7 of 18 runs
-# over nine conditions of process, supply and temperature, and a ramp of VCC from 0.3 V stopped at its first
-# point; with it, all 12 runs at the four extremes of each process converged.
+# the op of ldd_out at tt), given to ngspice as a nodeset. In probes on the schematic that are not kept, the op
+# failed in 7 of 18 runs over nine conditions without it and in none of 12 at data low with it; over every
+# data and SEL level it still fails in 14 of 48 (tests/cases/predriver_schematic.py op).
 GATE_DROPS = {"REF_PG": 1.26, "REF_PC": 1.25}
-
-
-def nodesets() -> dict[str, float]:
-    """Nets of the flat cell to start from a given drop below VCC."""
-    return dict(GATE_DROPS)
 
 
 def size(spec: DriverSpec) -> Driver:

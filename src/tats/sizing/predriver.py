@@ -20,7 +20,7 @@ from dataclasses import dataclass, replace
 from tats import kit
 from tats.circuit import Subcircuit
 from tats.sizing import cml
-from tats.sizing.output_stage import Capacitor, Condition, OutputStage, Resistor, SizingError, levels
+from tats.sizing.output_stage import CURRENT_MARGIN, Capacitor, Condition, OutputStage, Resistor, SizingError, levels
 
 PORTS = ["VCC", "GND", "IREF", "INP", "INN", "VREP", "OUTP", "OUTN"]
 
@@ -79,7 +79,7 @@ LEAST_LENGTH = 2e-6
 def _resistor(value: float, current: float, family: cml.CmlFamily) -> Resistor:
     """An rppd wide enough for its current with margin, and wider still where its body would be shorter than
     LEAST_LENGTH."""
-    width = max(family.choices.resistor_width, kit.rppd_width_for(current * 1.3))
+    width = max(family.choices.resistor_width, kit.rppd_width_for(current * CURRENT_MARGIN))
     sheet = kit.RPPD_SHEET["typ"]
     width = max(width, math.ceil((sheet * LEAST_LENGTH + 2 * kit.RPPD_HEAD) / value / 0.1e-6) * 0.1e-6)
     return Resistor.of(value, width)
@@ -99,9 +99,7 @@ def size(family: cml.CmlFamily, stage: OutputStage, choices: Choices = Choices()
     degeneration = cml._degeneration(spec, family.choices, 1, c.tail / pair_nx, below=family.choices.swing)
     mirror = cml._mirror(c.tail, iref, degeneration, family.choices)
     # each tail resistor carries its device's share at the highest that the corners and temperatures give
-    per_device = max(cml.mirror_current(mirror, passive, hbt, temp, cml.line_current(family, passive, hbt, temp))
-                     for passive in ("typ", "wcs", "bcs") for hbt in ("typ", "wcs", "bcs")
-                     for temp in (spec.supply.temp_min, 27.0, spec.supply.temp_max)) / mirror.devices
+    per_device = cml.highest_current(family, mirror) / mirror.devices
     mirror = replace(mirror, re=_resistor(mirror.re.value, per_device, family))
     k = cml.mirror_current(mirror, "typ", "typ", 27.0, iref) / iref
     tail = k * iref

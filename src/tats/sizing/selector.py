@@ -14,7 +14,7 @@ from dataclasses import dataclass, replace
 from tats import kit
 from tats.circuit import Subcircuit
 from tats.sizing import cml
-from tats.sizing.output_stage import Resistor, SizingError
+from tats.sizing.output_stage import CURRENT_MARGIN, Resistor, SizingError
 
 PORTS = ["VCC", "GND", "IREF", "IFOL", "D1P", "D1N", "D2P", "D2N", "SELP", "SELN", "QP", "QN"]
 
@@ -54,8 +54,8 @@ class Selector:
 
 
 def _width(current: float, least: float) -> float:
-    """Width of an rppd whose heads carry current with the layout's margin of 1.3."""
-    return max(least, kit.rppd_width_for(1.3 * current))
+    """Width of an rppd whose heads carry current with the layout's margin."""
+    return max(least, kit.rppd_width_for(CURRENT_MARGIN * current))
 
 
 def size(family: cml.CmlFamily, next_input_nx: int, choices: Choices = Choices()) -> Selector:
@@ -83,9 +83,7 @@ def size(family: cml.CmlFamily, next_input_nx: int, choices: Choices = Choices()
     degeneration = cml._degeneration(family.spec, c, 2, density)
     mirror = cml._mirror(tail, iref, degeneration, c)
     k = cml.mirror_current(mirror, "typ", "typ", 27.0, iref) / iref
-    highest = max(cml.mirror_current(mirror, passive, hbt, temp, cml.line_current(family, passive, hbt, temp))
-                  for passive in ("typ", "wcs", "bcs") for hbt in ("typ", "wcs", "bcs")
-                  for temp in (family.spec.supply.temp_min, 27.0, family.spec.supply.temp_max))
+    highest = cml.highest_current(family, mirror)
     rl = Resistor.of(c.swing / (k * iref), _width(highest, c.resistor_width))
     mirror = replace(mirror, re=Resistor.of(mirror.re.value, _width(highest / mirror.devices, c.resistor_width)))
 
@@ -115,15 +113,5 @@ def circuit(selector: Selector, name: str = "ldd_sel") -> Subcircuit:
         npn(f"ss{side.lower()}", f"S{side}", "IFOL", f"SSE{side}", s.source.nx, "follower_source")
         rppd(f"ss{side.lower()}", f"SSE{side}", "GND", s.source.re, "follower_source")
 
-    # lower pair
-    npn("s1", "E1", "SP", "TAIL", s.lower_nx, "lower_pair")
-    npn("s2", "E2", "SN", "TAIL", s.lower_nx, "lower_pair")
-
-    # upper pairs share the loads
-    npn("d1p", "QN", "D1P", "E1", s.upper_nx, "upper_pair")
-    npn("d1n", "QP", "D1N", "E1", s.upper_nx, "upper_pair")
-    npn("d2p", "QN", "D2P", "E2", s.upper_nx, "upper_pair")
-    npn("d2n", "QP", "D2N", "E2", s.upper_nx, "upper_pair")
-    rppd("lp", "VCC", "QP", s.rl, "load")
-    rppd("ln", "VCC", "QN", s.rl, "load")
+    cml.series_gate(cell, s.upper_nx, s.lower_nx, s.rl)
     return cell
