@@ -9,6 +9,7 @@ gates from the same equations at the four extremes of supply and temperature.
 from __future__ import annotations
 
 import math
+from collections.abc import Callable
 from dataclasses import dataclass
 
 from tats import kit
@@ -144,6 +145,19 @@ def _tail_current(load: float, swing_: float, edge: float, step: float) -> float
     return math.ceil(need / step - 1e-9) * step
 
 
+def settled_tail(load: Callable[[int], float], choices: Choices, edge: float, gate: str) -> tuple[float, float]:
+    """The least tail, on the current step, whose load moves in edge, where load gives the capacitance for a
+    pair of nx emitters a side at one emitter per current_per_emitter of tail; and that capacitance."""
+    tail = choices.current_step
+    for _ in range(20):
+        capacitance = load(math.ceil(tail / choices.current_per_emitter - 1e-9))
+        needed = _tail_current(capacitance, choices.swing, edge, choices.current_step)
+        if needed <= tail:
+            return tail, capacitance
+        tail = needed
+    raise SizingError(f"the {gate}'s tail current does not settle")
+
+
 def _degeneration(spec: DriverSpec, choices: Choices, stacked_vbe: int, density: float, below: float = 0.0) -> float:
     """Emitter drop of a tail whose collector sits stacked_vbe VBE below VCC, from BVCEO at 3.465 V and 125 C,
     where VBE is smallest, and checked against the headroom floor at 3.135 V and -40 C with the collector a
@@ -176,17 +190,8 @@ def size(spec: DriverSpec, choices: Choices = Choices(), reference: swing_ref.Sw
     iref = reference.current
 
     # buffer: tail from its load, which holds the next gates' inputs and its own collector and follower
-    tail = c.current_step
-    for _ in range(20):
-        nx = math.ceil(tail / c.current_per_emitter - 1e-9)
-        load = (nx * COLLECTOR_CAPACITANCE + nx * COLLECTOR_CAPACITANCE
-                + c.fanout * nx * INPUT_CAPACITANCE + c.wire_capacitance)
-        needed = _tail_current(load, c.swing, edge, c.current_step)
-        if needed <= tail:
-            break
-        tail = needed
-    else:
-        raise SizingError("the buffer's tail current does not settle")
+    tail, load = settled_tail(lambda nx: (nx * COLLECTOR_CAPACITANCE + nx * COLLECTOR_CAPACITANCE
+                                          + c.fanout * nx * INPUT_CAPACITANCE + c.wire_capacitance), c, edge, "buffer")
     pair_nx = math.ceil(tail / c.current_per_emitter - 1e-9)
     kit.check_nx(pair_nx)
 

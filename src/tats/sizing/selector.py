@@ -14,7 +14,7 @@ from dataclasses import dataclass, replace
 from tats import kit
 from tats.circuit import Subcircuit
 from tats.sizing import cml
-from tats.sizing.output_stage import CURRENT_MARGIN, Resistor, SizingError
+from tats.sizing.output_stage import CURRENT_MARGIN, Resistor
 
 PORTS = ["VCC", "GND", "IREF", "IFOL", "D1P", "D1N", "D2P", "D2N", "SELP", "SELN", "QP", "QN"]
 
@@ -65,16 +65,8 @@ def size(family: cml.CmlFamily, next_input_nx: int, choices: Choices = Choices()
     iref = family.reference.current
 
     # tail from the load: the next pair's bases, the two upper collectors on each output and the wire
-    tail = c.current_step
-    for _ in range(20):
-        nx = math.ceil(tail / c.current_per_emitter - 1e-9)
-        load = next_input_nx * cml.INPUT_CAPACITANCE + 2 * nx * cml.COLLECTOR_CAPACITANCE + choices.wire_capacitance
-        needed = cml._tail_current(load, c.swing, edge, c.current_step)
-        if needed <= tail:
-            break
-        tail = needed
-    else:
-        raise SizingError("the selector's tail current does not settle")
+    tail, load = cml.settled_tail(lambda nx: (next_input_nx * cml.INPUT_CAPACITANCE + 2 * nx * cml.COLLECTOR_CAPACITANCE
+                                              + choices.wire_capacitance), c, edge, "selector")
     upper_nx = math.ceil(tail / c.current_per_emitter - 1e-9)
     kit.check_nx(upper_nx)
     density = tail / upper_nx
