@@ -131,7 +131,10 @@ The tail current comes from the load capacitance and the edge. A load RL with ca
 in ln(4)·RL·C, and RL = swing/Itail, so Itail ≥ ln(4)·swing·C/tedge. The load holds the pair's collector,
 the follower's base and two gate inputs (fan-out 2), taken at 2.9 fF and 8.0 fF per emitter from an AC run of
 the kit's npn13G2 at 1 mA, and 10 fF of wire. With tedge = 0.1 UI (40 ps) this gives 31.8 fF and 0.35 mA,
-rounded up to 50 µA steps. The pair's Nx follows from 1 mA per emitter (Nx = 1).
+rounded up to 50 µA steps. The budget leaves out the layout's coupling capacitance. Each input and follower
+output couples to the opposite collector, which acts as Miller capacitance at the next gate, so the extracted
+buffer does not reach the 40 ps edge at fan-out 2. The 40 ps is a sizing target, not the edge of the laid-out
+gate. The pair's Nx follows from 1 mA per emitter (Nx = 1).
 
 RL is never an absolute value. The sizing sets RL/R1 = swing / (k·(VT·ln(n) + VBE·R1/R2)), with k the tail's
 mirror ratio from the equations, and ``tats.sizing.cml.swing`` evaluates the swing from those ratios at any

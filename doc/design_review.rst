@@ -3,8 +3,9 @@ Design review
 
 The plan of the driver was reviewed before any design work. Each finding below names the failing case,
 its severity, the fix, and the test or run that covers it, or the later part that will bring the cover.
-Findings 18 to 22 come from a later review of the laser, eye and swing-reference work, and findings 23 to
-29 from a review of the network bound and the work after it. Both stand in the first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
+Findings 18 to 22 come from a later review of the laser, eye and swing-reference work, findings 23 to
+29 from a review of the network bound and the work after it, and finding 30 from a transient of a chain of
+extracted CML buffers. All stand in the first table. A severity is critical where a requirement could not be met as planned, and major where it would be met
 only with luck. The voltages and currents quoted in the failing cases are the review's own. The second table holds the cases of a second review of the plan, which was done by
 reading the plan and the specification.
 
@@ -275,6 +276,12 @@ Findings of the first review
      - Not fixed yet. The unselected input is to carry the complement of the selected stream, so that a stuck
        SEL gives 14 bit errors.
      - Not covered yet. It comes with the ``eye`` bench through the data inputs and the fault ``sel_stuck``.
+   * - 30
+     - The buffer's tail is sized for a 40 ps edge at fan-out 2 from a load without coupling capacitance,
+       and the extracted buffer misses it.
+     - minor
+     - The design note calls 40 ps a sizing target.
+     - No bench measures the edge.
 
 Cases of the second review
 --------------------------
