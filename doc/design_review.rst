@@ -277,11 +277,11 @@ Findings of the first review
        SEL gives 14 bit errors.
      - Not covered yet. It comes with the ``eye`` bench through the data inputs and the fault ``sel_stuck``.
    * - 30
-     - The buffer's tail is sized for a 40 ps edge at fan-out 2 from a load without coupling capacitance,
-       and the extracted buffer misses it.
+     - The buffer's tail is sized for a 40 ps edge at fan-out 2 without coupling capacitance, and the
+       extracted buffer misses it.
      - minor
      - The design note calls 40 ps a sizing target.
-     - No bench measures the edge.
+     - Not covered. No bench measures the edge.
 
 Cases of the second review
 --------------------------
