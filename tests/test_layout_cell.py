@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from tats import kit  # noqa: E402
 from tats.circuit import Subcircuit  # noqa: E402
-from tats.layout import cell, layer, plans  # noqa: E402
+from tats.layout import cell, layer, plans, spacing  # noqa: E402
 from tats.layout.cell import Matched, Plan, PlanError  # noqa: E402
 from tats.layout.rules import STACK  # noqa: E402
 from tats.sizing import cml, swing_ref  # noqa: E402
@@ -153,6 +153,11 @@ def test_every_port_is_labelled_on_metal(built):
             labelled[shape.text.string] = not (shapes & db.Region(point)).is_empty()
     assert sorted(labelled) == sorted(circuit.ports)
     assert all(labelled.values())
+
+
+def test_wide_lines_keep_their_space(built):
+    circuit, _, _, found = built
+    assert [str(finding) for finding in spacing.check_cell(found.cell(circuit.name))] == []
 
 
 def test_picture_lists_every_row():

@@ -166,8 +166,24 @@ def layout(args: argparse.Namespace) -> None:
                   f"{100 * report.ir.connection_gain_error:+.3f} %, past the budget of {100 * report.ir.budget:.2f} %",
                   file=sys.stderr)
         raise LayoutRefused(f"{path} fails its current-density or IR-drop check")
+    _wide_spaces(path, "ldd_out")
     for circuit, plan, currents in _small_cells(args):
         _layout_small(args, circuit, plan, currents)
+
+
+def _wide_spaces(path: Path, name: str) -> None:
+    """Refuses a layout that breaks the space beside wide lines, which the kit's deck holds but does not report,
+    and removes its GDS and current map."""
+    from tats.layout import spacing
+
+    findings = spacing.check(path, name)
+    if findings:
+        for finding in findings:
+            print(f"tats: {name}: {finding}", file=sys.stderr)
+        path.unlink()
+        path.with_suffix(".currents.json").unlink(missing_ok=True)
+        raise LayoutRefused(f"{path} breaks the space beside wide lines ({', '.join(f.rule.name for f in findings)})")
+    print(f"space beside wide lines ({', '.join(rule.name for rule in spacing.rules())}): no breach in {name}")
 
 
 def _small_cells(args: argparse.Namespace) -> list:
@@ -194,6 +210,7 @@ def _layout_small(args: argparse.Namespace, circuit: Subcircuit, plan, currents:
     print(f"wrote {path} and {beside}, {box.width():.2f} x {box.height():.2f} um")
     for line in report.summary():
         print(line)
+    _wide_spaces(path, circuit.name)
 
 
 def placement(args: argparse.Namespace) -> None:

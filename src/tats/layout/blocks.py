@@ -16,7 +16,7 @@ from .currents import paused
 from .pcells import Device, base_current, cap_cmim, npn13g2, rppd, sg13_hv_nmos, sg13_hv_pmos
 from .ptap import TIE_WIDTH, tie_row
 from .route import rectangle, route, stack_side, via_stack
-from .rules import cut_between, cut_rule, metal, snap, snap_up, via_count, wire_width
+from .rules import GRID, cut_between, cut_rule, metal, snap, snap_up, via_count, wire_width
 from .strap import strap
 
 GAP = 2.5
@@ -28,6 +28,8 @@ FLAT_LENGTH = 10.0
 # height of the Via1 pad at the top of a pmos well tie
 WELL_TIE_PAD = 0.6
 SHORT_STRIP = 2.0
+# pull of the base strap's top edge below its bar's, to keep clear of the emitter plate above
+BASE_INSET = 0.03
 # space from a cap's Metal5 plate to the via stacks beside it
 CAP_TAB_SPACE = 0.6
 
@@ -85,35 +87,48 @@ class Row:
         nets = {"C": collector, "B": base, "E": emitter}
         currents = {"C": branch, "B": base_current(branch, emitters), "E": branch}
         device = self.place(lambda at: npn13g2(self.cell, emitters, at=at, name=name, nets=nets, currents=currents), name)
-        self.collector_tap(device, collector, self.current(collector, branch))
+        # The emitter's Metal2 line lies between the base and collector straps, and may be wider than its plate,
+        # so each strap keeps the wide space from it (Mn.e).
+        line = self.emitter_line(device, self.current(emitter, branch))
+        self.collector_tap(device, collector, self.current(collector, branch), line.top)
         self.base_tap(device, base, self.current(base, branch))
-        self.emitter_tap(device, emitter, self.current(emitter, branch))
+        self.emitter_tap(device, emitter, self.current(emitter, branch), line)
         self.cursor += 1.0
         return device
 
-    def collector_tap(self, device: Device, net: str, current: float) -> None:
+    def collector_tap(self, device: Device, net: str, current: float, below: float) -> None:
+        """The collector's Metal2 strap, grown up from its bar and starting the wide space above below."""
         width = self.stub_width(current)
         bar = device["C"].box
-        grown = strap(self.cell, bar, "Metal1", current, grow="high", width=max(width, 0.6), net=net)
+        inset = max(0.0, snap_up(below + metal("Metal2").wide_space, GRID) - bar.bottom)
+        grown = strap(self.cell, bar, "Metal1", current, grow="high", inset=inset, width=max(width, 0.6), net=net)
         self.taps.append(Tap(net, snap(bar.center().x), snap(grown.box.center().y), current))
 
     def base_tap(self, device: Device, net: str, current: float) -> None:
         width = self.stub_width(current)
         bar = device["B"].box
-        grown = strap(self.cell, bar, "Metal1", current, grow="low", inset=0.03, width=max(0.4, wire_width("Metal2", current)),
-                      net=net)
+        grown = strap(self.cell, bar, "Metal1", current, grow="low", inset=BASE_INSET,
+                      width=max(0.4, wire_width("Metal2", current)), net=net)
         x = snap(bar.right + STUB_OFFSET + width / 2)
         y = snap(grown.box.center().y)
         route(self.cell, "Metal2", (grown.box.center().x, y), (x, y), width=grown.box.height(), net=net, current=current)
         self.taps.append(Tap(net, x, y, current))
 
-    def emitter_tap(self, device: Device, net: str, current: float) -> None:
+    def emitter_line(self, device: Device, current: float) -> db.DBox:
+        """Band of the emitter's Metal2 line: on the plate's centre, as wide as the plate or as its current needs,
+        and raised where needed to keep the wide space above the base strap."""
+        plate, bar = device["E"].box, device["B"].box
+        width = snap_up(max(min(plate.height(), max(self.stub_width(current), 0.5)), wire_width("Metal2", current)))
+        base_top = snap(bar.top - BASE_INSET)
+        y = max(snap(plate.center().y), snap_up(base_top + metal("Metal2").wide_space + width / 2, GRID))
+        return db.DBox(plate.left, y - width / 2, plate.right, y + width / 2)
+
+    def emitter_tap(self, device: Device, net: str, current: float, line: db.DBox) -> None:
         width = self.stub_width(current)
         plate = device["E"].box
         x = snap(plate.left - STUB_OFFSET - width / 2)
-        y = snap(plate.center().y)
-        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=min(plate.height(), max(width, 0.5)), net=net,
-              current=current)
+        y = snap(line.center().y)
+        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=line.height(), net=net, current=current)
         self.taps.append(Tap(net, x, y, current))
 
     def resistor(self, name: str, value, plus: str, minus: str, branch: float) -> Device:

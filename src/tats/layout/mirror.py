@@ -17,7 +17,7 @@ from .currents import current_map
 from .pcells import Terminal, base_current, boxes, micron, npn13g2, rppd, variant
 from .ptap import TIE_WIDTH, tie_row
 from .route import fit, pad_stack, rectangle, route, stack_side, via_array, via_stack
-from .rules import GRID, STACK, cut_between, cut_rule, metal, snap, snap_up, via_count, wire_width
+from .rules import GRID, STACK, cut_between, cut_rule, metal, snap, snap_down, snap_up, via_count, wire_width
 from .strap import strap
 
 NAME = "tail_mirror"
@@ -108,6 +108,11 @@ class Shape:
     def tie_half(self) -> float:
         """Distance of a tie row's centre from the npn outline beside it."""
         return TIE_WIDTH / 2 + TIE_CLEARANCE
+
+    def ties(self, y: float) -> tuple[float, float]:
+        """Centres of the tie rows below and above a tail row whose npn origin is at y, on the grid where
+        they are drawn."""
+        return snap(y + self.npn.bottom - self.tie_half), snap(y + self.npn.top + self.tie_half)
 
 
 def tie_metal(layout: db.Layout) -> float:
@@ -205,22 +210,21 @@ def tail_unit(cell: db.Cell, stage, shape: Shape, currents: Currents, index: int
     # The own connection's pads reach from each head to the tie row beyond it, the ground stack's upper pads
     # to the tie row's centre, so that each level holds the planned cuts.
     connection = stage.tail_connection
-    tie_below = origin.y + shape.npn.bottom - shape.tie_half
-    tie_above = origin.y + shape.npn.top + shape.tie_half
+    tie_below, tie_above = shape.ties(origin.y)
     first, second = metal("Metal1").wide_space, metal("Metal2").wide_space
 
-    # emitter plate to the upper head
+    # emitter plate to the upper head, its pad kept the wide space below the tie row's Metal1 (M1.e)
     head = resistor["MINUS"].box
-    pad = db.DBox(head.left, head.bottom, head.right, snap(tie_above - shape.tie_metal - first))
+    pad = db.DBox(head.left, head.bottom, head.right, snap_down(tie_above - shape.tie_metal - first))
     pad_stack(cell, {"Metal1": pad, "Metal2": pad}, net=node, current=emitter, counts=connection.emitter)
     link(cell, plate, pad, snap(collector.right + second), connection.squares[0][0], node, emitter)
 
     # ground head to the TopMetal1 riser
     foot = resistor["PLUS"].box
-    lowest = {"Metal1": snap(tie_below + shape.tie_metal + first)}
+    lowest = {"Metal1": snap_up(tie_below + shape.tie_metal + first, GRID)}
     pads = {}
     for name in STACK[:STACK.index(top_of(connection.ground_cuts)) + 1]:
-        pads[name] = db.DBox(foot.left, lowest.get(name, snap(tie_below)), foot.right, foot.top)
+        pads[name] = db.DBox(foot.left, lowest.get(name, tie_below), foot.right, foot.top)
     # TopMetal1 encloses TopVia1 by more than Metal5 does, so its pad runs on past the others along the riser.
     reach = cut_rule("TopVia1").above_endcap - cut_rule("TopVia1").below_endcap
     pads["TopMetal1"] = pads["TopMetal1"].enlarged(0.0, reach)
@@ -389,8 +393,7 @@ def mirror(layout: db.Layout, stage) -> Block:
 
     # Substrate ties, each joined to the ground riser in every column by a stack beside the resistor, clear
     # of the own connections' pads, its TopMetal1 pad running on into the riser.
-    ties = sorted({snap(y + shape.npn.bottom - tie_half) for y in rows}
-                  | {snap(y + shape.npn.top + tie_half) for y in rows})
+    ties = sorted({tie for y in rows for tie in shape.ties(y)})
     for y in ties:
         tie_row(cell, (left + PSD_OVERHANG, y - TIE_WIDTH / 2), right - left - 2 * PSD_OVERHANG, "x")
         for x in origins:

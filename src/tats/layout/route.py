@@ -128,7 +128,8 @@ def stack_side(cuts: list[Cut], count: int) -> float:
 
 
 def grown(box: db.DBox, layer: str) -> db.DBox:
-    """box grown about its centre to the metal's minimum width and area."""
+    """box grown about its centre to the metal's minimum width and area; a box that meets both keeps its
+    edges, on the grid."""
     rule = metal(layer)
     width, height = max(box.width(), rule.width), max(box.height(), rule.width)
     if width * height < rule.area:
@@ -136,6 +137,8 @@ def grown(box: db.DBox, layer: str) -> db.DBox:
             width = snap_up(rule.area / height)
         else:
             height = snap_up(rule.area / width)
+    if width == box.width() and height == box.height():
+        return db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
     centre = box.center()
     half_width, half_height = snap_up(width) / 2, snap_up(height) / 2
     return db.DBox(snap(centre.x - half_width), snap(centre.y - half_height), snap(centre.x + half_width), snap(centre.y + half_height))

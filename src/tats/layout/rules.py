@@ -105,6 +105,10 @@ def snap_up(value: float, step: float = 2 * GRID) -> float:
     return math.ceil(round(value / step, 6)) * step
 
 
+def snap_down(value: float, step: float = GRID) -> float:
+    return round(math.floor(round(value / step, 6)) * step, 6)
+
+
 def snap(value: float, step: float = GRID) -> float:
     return round(round(value / step) * step, 6)
 
