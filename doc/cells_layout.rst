@@ -40,7 +40,10 @@ its tail, follower and line currents at their highest over the same corners, and
 either load. Both add the sizing's 1.3 margin. Once the GDS and its current map are written,
 ``tats.layout.density`` holds every wire, via array and PCell terminal bar of the cell to its current.
 A cell that fails leaves no GDS behind. The IR-drop part of the check is only for the tail mirror of
-``ldd_out``.
+``ldd_out``. ``tats layout`` then holds the cell, with ``tats.layout.spacing``, to the space beside
+wide lines (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck holds but does not report, and a cell that
+breaks it leaves no GDS either (see the design note on the output stage, section Space beside wide
+lines).
 
 Common-centroid placement
 -------------------------

@@ -1059,6 +1059,42 @@ as the tail's shared metal lifts the tail grounds, so the shared error nearly ca
 36.935 um long and 2.0 um wide and carries ``ref3``'s 75 uA, so it drops 0.088 × 36.935 / 2.0 × 75 uA
 = 0.122 mV, and the check gives 0.122 mV.
 
+Space beside wide lines
+-----------------------
+
+The kit's rules ask for more space beside a wide line over a long run: 0.22 um on Metal1 beside a line
+wider than 0.3 um over a run of more than 1.0 um (M1.e), 0.24 um on Metal2 to Metal5 beside one wider
+than 0.39 um over more than 1.0 um (Mn.e), and 0.6 um beside one wider than 10 um over more than 10 um
+(M1.f, Mn.f). The kit's KLayout deck, which ``signoff`` runs, holds these rules but reports no breach of
+them: it checks each metal against its own wide part with a two-layer separation, and its
+``run_drc.py`` (full rule set, no density, deep and flat mode alike) reported nothing for two 0.6 um
+Metal1 lines 0.215 um apart over 5 um, nor for the 16 Metal1 and 2 Metal2 breaches that
+``tats.layout.spacing`` finds in a layout drawn without the measures below.
+
+So ``tats layout`` checks these rules itself on each GDS that it writes (``ldd_out``, ``swing_ref`` and
+``cml_buf``), flattened, and refuses a layout that breaks one, with the rule, the count and the places in
+the cell's um, and removes its GDS and current map. A breach is two edges of one merged metal closer than
+the rule's space, measured by projection as the deck measures it, whose facing run along the part of
+the metal wider than the rule's width (what is left after shrinking by half the width and growing back,
+as in the deck) is longer than the rule's run. A notch within one polygon counts as a space. Its cases
+in ``tests/cases/wide_space.py`` sit just inside and just past each space, width and run, with the wide
+line on either side, and a missing or garbled GDS or an unknown cell fails the check.
+
+The layout keeps these spaces as follows.
+
+* In the tail mirror, each resistor's Metal1 pads end the wide space from the Metal1 of the tie rows
+  above and below. The pads' edges are set from the tie rows' centres on the grid where the rows are
+  drawn, and rounded away from the tie, and a via pad that already meets the metal's minimum width and
+  area keeps its edges.
+* In a bias row, an npn13G2's emitter line on Metal2 is as wide as its current needs, which for the
+  cascode reference's ``vbdiode`` (3.26 mA, 1.63 um) is wider than the 1.555 um plate. The line is
+  raised until it lies the wide space above the base strap, and the collector strap starts the wide space
+  above the line. ``vbdiode``'s line lies 0.24 um from both straps, its centre 0.0125 um above the
+  plate's, and its collector strap starts 0.04 um above the bar's lower edge.
+
+``make`` at commit 110aaab wrote the three cells with no breach of the ten rules, and the kit's
+``run_drc.py`` on that ``ldd_out`` (full rule set, no density) reported no violation.
+
 Known weaknesses
 ----------------
 

@@ -38,6 +38,8 @@ The pin current is the current out of a pin into the package. At OUTP it is abou
 
 Wires and vias are sized against the process specification's current-density limits for 11 years at 105 °C (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA per via). While `tats layout` draws, it records the net and design current of every wire, bus, pad, strap, via array and PCell terminal bar in a current map beside the GDS (`build/gds/ldd_out.currents.json`, a build product). It then checks the GDS against the map and these limits, finds every metal and cut shape of its own cells in the map, and solves the tail mirror's ground return and each mirror resistor's own connection (emitter plate to resistor, resistor to the shared ground) from the drawn metal with the kit's sheet and via resistances. The sizing plans those connections from a resistance target and trims the tail resistor for rppd plus connection, and the check holds the shared return and the connections as drawn against the plan each to a third of the sizing's 1 % model margin of gain. A layout that fails is refused with the shape, net, current and limit named, and `make` stops. The design note on the output stage gives the rules and the figures.
 
+`tats layout` also holds each cell that it draws to the kit's space beside wide lines (M1.e, M1.f, Mn.e and Mn.f), which the kit's KLayout deck, and so `signoff`, holds but does not report. A cell that breaks one is refused with the rule, the count and the places, and leaves no GDS.
+
 ## Repository
 
 | Path | Content |
