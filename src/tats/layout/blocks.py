@@ -89,10 +89,10 @@ class Row:
         device = self.place(lambda at: npn13g2(self.cell, emitters, at=at, name=name, nets=nets, currents=currents), name)
         # The emitter's Metal2 line lies between the base and collector straps, and may be wider than its plate,
         # so each strap keeps the wide space from it (Mn.e).
-        line = self.emitter_line(device, self.current(emitter, branch))
-        self.collector_tap(device, collector, self.current(collector, branch), line.top)
+        y, width = self.emitter_line(device, self.current(emitter, branch))
+        self.collector_tap(device, collector, self.current(collector, branch), y + width / 2)
         self.base_tap(device, base, self.current(base, branch))
-        self.emitter_tap(device, emitter, self.current(emitter, branch), line)
+        self.emitter_tap(device, emitter, self.current(emitter, branch), y, width)
         self.cursor += 1.0
         return device
 
@@ -114,21 +114,19 @@ class Row:
         route(self.cell, "Metal2", (grown.box.center().x, y), (x, y), width=grown.box.height(), net=net, current=current)
         self.taps.append(Tap(net, x, y, current))
 
-    def emitter_line(self, device: Device, current: float) -> db.DBox:
-        """Band of the emitter's Metal2 line: on the plate's centre, as wide as the plate or as its current needs,
-        and raised where needed to keep the wide space above the base strap."""
+    def emitter_line(self, device: Device, current: float) -> tuple[float, float]:
+        """Centre and width of the emitter's Metal2 line: on the plate's centre, as wide as the plate or as its
+        current needs, and raised where needed to keep the wide space above the base strap."""
         plate, bar = device["E"].box, device["B"].box
-        width = snap_up(max(min(plate.height(), max(self.stub_width(current), 0.5)), wire_width("Metal2", current)))
+        width = snap_up(max(min(plate.height(), self.stub_width(current)), wire_width("Metal2", current)))
         base_top = snap(bar.top - BASE_INSET)
-        y = max(snap(plate.center().y), snap_up(base_top + metal("Metal2").wide_space + width / 2, GRID))
-        return db.DBox(plate.left, y - width / 2, plate.right, y + width / 2)
+        return max(snap(plate.center().y), snap_up(base_top + metal("Metal2").wide_space + width / 2, GRID)), width
 
-    def emitter_tap(self, device: Device, net: str, current: float, line: db.DBox) -> None:
+    def emitter_tap(self, device: Device, net: str, current: float, y: float, line_width: float) -> None:
         width = self.stub_width(current)
         plate = device["E"].box
         x = snap(plate.left - STUB_OFFSET - width / 2)
-        y = snap(line.center().y)
-        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=line.height(), net=net, current=current)
+        route(self.cell, "Metal2", (plate.center().x, y), (x, y), width=line_width, net=net, current=current)
         self.taps.append(Tap(net, x, y, current))
 
     def resistor(self, name: str, value, plus: str, minus: str, branch: float) -> Device:
