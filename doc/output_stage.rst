@@ -1066,10 +1066,12 @@ The kit's rules ask for more space beside a wide line over a long run: 0.22 um o
 wider than 0.3 um over a run of more than 1.0 um (M1.e), 0.24 um on Metal2 to Metal5 beside one wider
 than 0.39 um over more than 1.0 um (Mn.e), and 0.6 um beside one wider than 10 um over more than 10 um
 (M1.f, Mn.f). The kit's KLayout deck, which ``signoff`` runs, holds these rules but reports no breach of
-them: it checks each metal against its own wide part with a two-layer separation, and its
-``run_drc.py`` (full rule set, no density, deep and flat mode alike) reported nothing for two 0.6 um
-Metal1 lines 0.215 um apart over 5 um, nor for the 16 Metal1 and 2 Metal2 breaches that
-``tats.layout.spacing`` finds in a layout drawn without the measures below.
+them: it checks each metal against its own wide part with a two-layer separation. Its ``run_drc.py``
+with its Metal1 table reported nothing for two 0.6 um Metal1 lines 0.215 um apart over 5 um (the lines
+of case ``m1_space_short`` in ``tests/cases/wide_space.py``, run on 2026-12-24). Nor did it report any
+breach in the ``ldd_out`` that ``make`` wrote at commit d839afc, with ``--no_density`` in deep mode and
+with its metal tables in flat mode, where ``tats.layout.spacing.check`` finds 16 breaches of M1.e and 2
+of M2.e.
 
 So ``tats layout`` checks these rules itself on each GDS that it writes (``ldd_out``, ``swing_ref`` and
 ``cml_buf``), flattened, and refuses a layout that breaks one, with the rule, the count and the places in
@@ -1089,11 +1091,13 @@ The layout keeps these spaces as follows.
 * In a bias row, an npn13G2's emitter line on Metal2 is as wide as its current needs, which for the
   cascode reference's ``vbdiode`` (3.26 mA, 1.63 um) is wider than the 1.555 um plate. The line is
   raised until it lies the wide space above the base strap, and the collector strap starts the wide space
-  above the line. ``vbdiode``'s line lies 0.24 um from both straps, its centre 0.0125 um above the
-  plate's, and its collector strap starts 0.04 um above the bar's lower edge.
+  above the line. In the ``ldd_out`` that ``make`` wrote at commit 110aaab, ``vbdiode``'s line lies
+  0.24 um from both straps, its centre 0.0125 um above the plate's, and its collector strap starts
+  0.04 um above the bar's lower edge (read off the GDS with KLayout).
 
 ``make`` at commit 110aaab wrote the three cells with no breach of the ten rules, and the kit's
-``run_drc.py`` on that ``ldd_out`` (full rule set, no density) reported no violation.
+``run_drc.py --no_density`` on that ``ldd_out`` reported no violation. Commit 806e896 writes the same
+GDS for all three cells (compared shape by shape with KLayout).
 
 Known weaknesses
 ----------------
